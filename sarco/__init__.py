@@ -1,0 +1,1 @@
+"""Sarco: SKY130 standard cells from stick sources, compacted onto row templates."""

@@ -1,0 +1,827 @@
+"""Compacts a stick onto a row template: y from the template and the tracks, x by CP-SAT.
+
+All coordinates are whole 5 nm steps. The x problem is solved twice with one worker, a fixed
+seed and a limit in conflicts (never in seconds): first the fewest sites, then the least wire
+at that width. A limit hit in the sites stage is an error; in the wire stage the best layout
+found is kept and its gap to the bound is reported.
+"""
+import math
+import time
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from .errors import SarcoError
+
+RAILS = {"n": "VGND", "p": "VPWR"}
+SEED = 1
+CONFLICTS = 200_000          # per stage; a count, so a run is the same on every machine
+
+
+@dataclass
+class Rect:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    net: str = ""
+
+
+@dataclass
+class Layout:
+    cell: str
+    width: int
+    height: int
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)       # (layer, x, y, text)
+    pins: dict = field(default_factory=dict)          # net -> [Rect] on the pin layer
+    warnings: list = field(default_factory=list)
+    report: dict = field(default_factory=dict)
+
+
+@dataclass
+class Shape:
+    """A rectangle whose x edges are a variable plus an offset; y is fixed before the x stage."""
+    layer: str
+    net: str
+    xa: tuple           # (var key, offset)
+    xb: tuple
+    y0: int
+    y1: int
+    span: tuple         # stick columns it covers, for the order of the constraints
+    what: str           # for messages and for the relations that may overlap
+    row: str = ""
+
+
+def half_up(v):
+    return (v + 1) // 2
+
+
+class Compactor:
+    """One cell on one template."""
+
+    def __init__(self, stick, netlist, template, rules, conflicts=CONFLICTS):
+        self.st, self.nl, self.t, self.r = stick, netlist, template, rules
+        self.conflicts = conflicts
+        self.warnings = []
+
+    # ---------------------------------------------------------------- checks and folding
+    def err(self, line, msg):
+        raise SarcoError(f"{self.st.where(line)}: {msg}")
+
+    def check(self):
+        st, nl = self.st, self.nl
+        if st.cell != nl.name.split("__", 1)[-1]:
+            raise SarcoError(f"{st.path}: cell {st.cell} but the netlist is {nl.name}")
+        nets = nl.nets
+        placed = {}
+        self.tokens = {}
+        for row, toks in st.rows.items():
+            line = st.row_lines[row]
+            out = []
+            for tok in toks:
+                kind, name = tok.kind, tok.name
+                if kind == "name":
+                    if name in nl.devices:
+                        kind = "dev"
+                    elif name in nets:
+                        kind = "sd"
+                    else:
+                        self.err(line, f"{name} is neither a device nor a net of {nl.name}")
+                elif kind == "sd~" and name not in nets:
+                    self.err(line, f"{name} is not a net of {nl.name}")
+                out.append((kind, name))
+            for c, (kind, name) in enumerate(out):
+                if kind != "dev":
+                    continue
+                dev = nl.devices[name]
+                if name in placed:
+                    self.err(line, f"device {name} placed twice")
+                placed[name] = (row, c)
+                if dev.kind != row:
+                    self.err(line, f"device {name} ({dev.model}) stands in row {row}")
+                left = out[c - 1] if c > 0 else ("empty", "")
+                right = out[c + 1] if c + 1 < len(out) else ("empty", "")
+                if left[0] not in ("sd", "sd~") or right[0] not in ("sd", "sd~"):
+                    self.err(line, f"device {name} needs a source/drain on each side")
+                if {left[1], right[1]} != {dev.s, dev.d}:
+                    self.err(line, f"device {name} joins {dev.s} and {dev.d}, the stick gives {left[1]} and {right[1]}")
+            # a diffusion run must begin and end in a contact
+            runs = self.runs_of(out)
+            for a, b in runs:
+                for end in (a, b):
+                    if out[end][0] != "sd":
+                        self.err(line, f"the diffusion run of columns {a}..{b} must end in a contacted source/drain")
+            self.tokens[row] = out
+        for name in nl.devices:
+            if name not in placed:
+                raise SarcoError(f"{st.path}: device {name} of {nl.name} is missing from the stick")
+        self.placed = placed
+        for net, col, _, line in st.contacts:
+            if net not in nets:
+                self.err(line, f"unknown net {net}")
+        for w in st.wires:
+            if w.net not in nets:
+                self.err(w.line, f"unknown net {w.net}")
+        for net, _, _, line in st.vias:
+            if net not in nets:
+                self.err(line, f"unknown net {net}")
+        for net, _, _, line in st.pins:
+            if net not in nets:
+                self.err(line, f"unknown net {net}")
+            if net not in nl.ports:
+                self.err(line, f"{net} is not a port of {nl.name}")
+        pinned = {p[0] for p in st.pins}
+        for port in nl.ports:
+            if port not in ("VPWR", "VGND", "VPB", "VNB") and port not in pinned:
+                raise SarcoError(f"{st.path}: port {port} has no pin")
+        if st.mirror:
+            a, b, _, line = st.mirror
+            for net in (a, b):
+                if net not in nets:
+                    self.err(line, f"mirror names {net}, which is not a net of {nl.name}")
+        if st.crossover:
+            c1, c2, line = st.crossover
+            if c2 >= st.ncols:
+                self.err(line, f"crossover window {c1}..{c2} lies outside the cell's columns 0..{st.ncols - 1}")
+        for dev in nl.devices.values():
+            if dev.flavour == "lvt":
+                raise SarcoError(f"{st.path}: device {dev.name} is {dev.model}: lvtn per device is not built yet "
+                                 "(the entropy latch's issue)")
+
+    @staticmethod
+    def runs_of(tokens):
+        runs, start = [], None
+        for c, (kind, _) in enumerate(tokens + [("empty", "")]):
+            if kind != "empty" and start is None:
+                start = c
+            elif kind == "empty" and start is not None:
+                runs.append((start, c - 1))
+                start = None
+        return runs
+
+    def fold(self):
+        """Split each gate column into the fewest fingers that fit its band; none below w_min."""
+        t, r = self.t, self.r
+        band = {"n": t.nband[1] - t.nband[0], "p": t.pband[1] - t.pband[0]}
+        ncols = max(len(v) for v in self.tokens.values())
+        for row in ("n", "p"):
+            self.tokens.setdefault(row, [])
+            self.tokens[row] += [("empty", "")] * (ncols - len(self.tokens[row]))
+        self.fingers = {}               # stick column -> k
+        for c in range(ncols):
+            devs = [self.nl.devices[self.tokens[row][c][1]] for row in ("n", "p") if self.tokens[row][c][0] == "dev"]
+            if not devs:
+                continue
+            k = max(math.ceil(d.w / band[d.kind]) for d in devs)
+            for d in devs:
+                w_min, l_min = r.device(d.model)
+                line = self.st.row_lines[d.kind]
+                if d.l < l_min:
+                    self.err(line, f"device {d.name} has l = {d.l * 0.005:.3f} um, under {d.model}'s l_min "
+                                   f"{l_min * 0.005:.3f} um")
+                if d.w // k < w_min:
+                    self.err(line, f"device {d.name} (w = {d.w * 0.005:.3f} um) cannot fold into the "
+                                   f"{band[d.kind] * 0.005:.3f} um band of template {t.name}: {k} fingers of "
+                                   f"{d.w // k * 0.005:.3f} um are under {d.model}'s w_min {w_min * 0.005:.3f} um")
+            lens = {d.l for d in devs}
+            if len(lens) > 1:
+                self.err(self.st.row_lines["n"], f"column {c} gates devices of different lengths")
+            gates = {d.g for d in devs}
+            if len(gates) > 1:
+                self.err(self.st.row_lines["n"], f"column {c} gates {' and '.join(sorted(gates))} with one poly line")
+            if k > 1:
+                for row in ("n", "p"):
+                    kind = self.tokens[row][c][0]
+                    if kind not in ("dev", "empty"):
+                        self.err(self.st.row_lines[row], f"column {c} folds into {k} fingers, so row {row} must hold a device or '.' there")
+                    if kind == "dev":
+                        right = self.tokens[row][c + 1]
+                        nxt = self.tokens[row][c + 2] if c + 2 < ncols else ("empty", "")
+                        if k % 2 == 0 and nxt[0] == "dev":
+                            self.err(self.st.row_lines[row], f"device {self.tokens[row][c][1]} folds into {k} fingers, "
+                                     f"which turns its right terminal; its right source/drain must end the run")
+            self.fingers[c] = k
+        # expanded columns: (stick column, finger index) and tokens per row
+        self.cols = []                  # expanded column -> stick column
+        self.xtok = {"n": [], "p": []}
+        self.xwidth = {"n": [], "p": []}   # finger width per expanded gate column
+        self.first = {}                 # stick column -> first expanded column
+        for c in range(ncols):
+            k = self.fingers.get(c, 1)
+            self.first[c] = len(self.cols)
+            for i in range(2 * k - 1):
+                self.cols.append(c)
+                for row in ("n", "p"):
+                    kind, name = self.tokens[row][c]
+                    if kind == "dev":
+                        d = self.nl.devices[name]
+                        if i % 2 == 0:
+                            parts = [d.w // k + (1 if j < d.w % k else 0) for j in range(k)]
+                            self.xtok[row].append(("dev", name))
+                            self.xwidth[row].append(parts[i // 2])
+                        else:
+                            left = self.tokens[row][c - 1][1]
+                            right = self.tokens[row][c + 1][1]
+                            net = right if (i // 2) % 2 == 0 else left
+                            self.xtok[row].append(("sd", net))
+                            self.xwidth[row].append(None)
+                    elif i == 0:
+                        self.xtok[row].append((kind, name))
+                        self.xwidth[row].append(None)
+                    else:
+                        self.xtok[row].append(("empty", ""))
+                        self.xwidth[row].append(None)
+            if k > 1 and k % 2 == 0:
+                for row in ("n", "p"):
+                    if self.tokens[row][c][0] == "dev":
+                        left = self.tokens[row][c - 1][1]
+                        self.tokens[row][c + 1] = ("sd", left)
+        # the right terminal of an even fold: rewrite the following column's token
+        for row in ("n", "p"):
+            for x, c in enumerate(self.cols):
+                if self.xtok[row][x][0] == "sd" and x == self.first[c] and self.tokens[row][c][0] == "sd":
+                    self.xtok[row][x] = ("sd", self.tokens[row][c][1])
+        self.n = len(self.cols)
+
+    # ---------------------------------------------------------------- y: bands, contacts, tracks
+    def band_y(self, row, w):
+        t = self.t
+        return (t.nband[0], t.nband[0] + w) if row == "n" else (t.pband[1] - w, t.pband[1])
+
+    def build_y(self):
+        """Fix every y: diffusion per finger, contacts, poly contacts, wires; tracks by CP-SAT."""
+        t, r = self.t, self.r
+        H = t.height
+        lic = r("width", "licon")
+        half = lic // 2 if lic % 2 == 0 else lic / 2
+        self.lic_half = lic // 2            # 17 (0.085 um) for the 0.17 contact
+        li_space, li_w = r("space", "li1"), r("width", "li1")
+        rail_li_half = t.rail_li1_width // 2
+        clear = rail_li_half + li_space + r("enclosure", "li1_licon_end")   # a licon of another net this far from a rail
+        enc_end = r("enclosure", "diff_licon_end")
+        pitch = lic + r("space", "licon")
+        self.sd_y = {}          # (row, x) -> (diff y0, y1)
+        self.licons = {}        # (row, x) -> [y centres]
+        self.strap = {}         # (row, x) -> (y0, y1) li1
+        for row in ("n", "p"):
+            toks = self.xtok[row]
+            for x, (kind, net) in enumerate(toks):
+                if kind not in ("sd", "sd~"):
+                    continue
+                ws = [self.xwidth[row][j] for j in (x - 1, x + 1) if 0 <= j < self.n and toks[j][0] == "dev"]
+                if not ws:
+                    self.err(self.st.row_lines[row], f"source/drain {net} at column {self.cols[x]} touches no device")
+                y0, y1 = self.band_y(row, max(ws))
+                self.sd_y[(row, x)] = (y0, y1)
+                if kind == "sd~":
+                    continue
+                lo, hi = y0 + enc_end, y1 - enc_end
+                if net != RAILS[row]:
+                    lo, hi = max(lo, clear), min(hi, H - clear)
+                if net == RAILS[row] and row == "n":
+                    lo = max(lo, rail_li_half + 1)     # nothing to keep off; the strap joins the rail
+                count = (hi - lo - lic) // pitch + 1
+                if count < 1:
+                    self.err(self.st.row_lines[row], f"no room for a contact on {net} at column {self.cols[x]}")
+                used = (count - 1) * pitch + lic
+                start = lo + (hi - lo - used) // 2
+                centres = [start + lic // 2 + i * pitch for i in range(count)]
+                self.licons[(row, x)] = centres
+                ext = r("enclosure", "li1_licon_end")
+                s0, s1 = centres[0] - lic // 2 - ext, centres[-1] + lic // 2 + ext
+                if net == "VGND" and row == "n":
+                    s0 = 0
+                if net == "VPWR" and row == "p":
+                    s1 = H
+                self.strap[(row, x)] = (s0, s1)
+        # poly contacts: at the first finger of their gate column, on the given or first pc row
+        self.pcs = {}           # x -> (net, y)
+        for net, col, prow, line in self.st.contacts:
+            x = self.first.get(col)
+            if x is None or not any(self.xtok[row][x][0] == "dev" for row in ("n", "p")):
+                self.err(line, f"column {col} holds no gate for a poly contact")
+            gate = {self.nl.devices[self.xtok[row][x][1]].g for row in ("n", "p") if self.xtok[row][x][0] == "dev"}
+            if net not in gate:
+                self.err(line, f"column {col} gates {'/'.join(sorted(gate))}, not {net}")
+            prow = 0 if prow is None else prow
+            if prow >= len(t.pc_rows):
+                self.err(line, f"template {t.name} has {len(t.pc_rows)} poly contact rows; row {prow} does not exist")
+            self.pcs[x] = (net, t.pc_rows[prow])
+            k = self.fingers.get(col, 1)
+            for i in range(1, k):
+                self.pcs[x + 2 * i] = (net, t.pc_rows[prow])
+        # horizontal wires: given tracks, or chosen by the y stage
+        off, tp = t.pin_grid_y
+        ntr = (H - off) // tp + 1
+        self.track_y = [off + tp * k for k in range(ntr) if off + tp * k < H]
+        self.hwires = []        # dicts: net, layer, x0, x1 (expanded), y, line
+        free = []
+        for w in self.st.wires:
+            if w.cols is None:
+                continue
+            for c in w.cols:
+                if c not in self.first:
+                    self.err(w.line, f"column {c} lies outside the stick's columns")
+            x0, x1 = self.first[w.cols[0]], self.first[w.cols[1]]
+            hw = {"net": w.net, "layer": w.layer, "x0": x0, "x1": x1, "y": None, "line": w.line, "track": w.track}
+            if w.track is not None:
+                if w.track >= len(self.track_y):
+                    self.err(w.line, f"track {w.track} lies outside template {t.name}'s {len(self.track_y)} tracks")
+                hw["y"] = self.track_y[w.track]
+            else:
+                free.append(hw)
+            self.hwires.append(hw)
+        # folded gates: join the fingers with a poly bar at the contact row
+        for c, k in self.fingers.items():
+            if k > 1:
+                x = self.first[c]
+                net, y = self.pcs.get(x, (None, t.pc_rows[0]))
+                gate = {self.nl.devices[self.xtok[row][x][1]].g for row in ("n", "p") if self.xtok[row][x][0] == "dev"}
+                self.hwires.append({"net": gate.pop(), "layer": "poly", "x0": x, "x1": x + 2 * (k - 1), "y": y,
+                                    "line": 0, "track": None, "bar": True})
+        if free:
+            self.assign_tracks(free)
+
+    def fixed_li1_y(self):
+        """(net, x0, x1, y0, y1) of li1 already fixed in y, for the track choice."""
+        out = []
+        for (row, x), (s0, s1) in self.strap.items():
+            out.append((self.xtok[row][x][1], x, x, s0, s1))
+        ext = self.r("enclosure", "li1_licon_end") + 2
+        for x, (net, y) in self.pcs.items():
+            out.append((net, x, x, y - self.lic_half - ext, y + self.lic_half + ext))
+        return out
+
+    def assign_tracks(self, free):
+        """CP-SAT: a track for each free horizontal wire, no clash, least vertical wire."""
+        m = cp_model.CpModel()
+        li_half = self.r("width", "li1") // 2
+        space = self.r("space", "li1")
+        fixed = self.fixed_li1_y() + [(h["net"], h["x0"], h["x1"], h["y"] - li_half, h["y"] + li_half)
+                                      for h in self.hwires if h["y"] is not None and h["layer"] == "li1"]
+        choice = []
+        for h in free:
+            ok = []
+            for k, y in enumerate(self.track_y):
+                y0, y1 = y - li_half, y + li_half
+                clash = any(net != h["net"] and not (b < h["x0"] or a > h["x1"]) and y0 < f1 + space and f0 < y1 + space
+                            for net, a, b, f0, f1 in fixed) if h["layer"] == "li1" else False
+                if not clash and 0 < y0 and y1 < self.t.height:
+                    ok.append(k)
+            if not ok:
+                self.err(h["line"], f"no free track for {h['net']} on {h['layer']}")
+            v = m.NewIntVarFromDomain(cp_model.Domain.FromValues(ok), f"tr_{h['net']}_{h['line']}")
+            choice.append(v)
+        pitch = self.t.pin_grid_y[1]
+        need = (2 * li_half + space + pitch - 1) // pitch
+        for i, a in enumerate(free):
+            for j in range(i + 1, len(free)):
+                b = free[j]
+                if a["layer"] == b["layer"] and a["net"] != b["net"] and not (a["x1"] < b["x0"] or b["x1"] < a["x0"]):
+                    d = m.NewIntVar(-len(self.track_y), len(self.track_y), "")
+                    m.Add(d == choice[i] - choice[j])
+                    ad = m.NewIntVar(0, len(self.track_y), "")
+                    m.AddAbsEquality(ad, d)
+                    m.Add(ad >= need)
+        # least vertical wire: each free wire near the middle of its net's fixed li1 ends
+        cost = []
+        for h, v in zip(free, choice):
+            ys = [(f0 + f1) // 2 for net, a, b, f0, f1 in self.fixed_li1_y() if net == h["net"] and h["x0"] <= a <= h["x1"]]
+            target = (sum(ys) // len(ys)) if ys else self.t.height // 2
+            yv = m.NewIntVar(0, self.t.height, "")
+            m.Add(yv == self.t.pin_grid_y[0] + pitch * v)
+            dv = m.NewIntVar(-self.t.height, self.t.height, "")
+            m.Add(dv == yv - target)
+            av = m.NewIntVar(0, self.t.height, "")
+            m.AddAbsEquality(av, dv)
+            cost.append(av)
+        m.Minimize(sum(cost))
+        status, solver = self.solve(m)
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            raise SarcoError(f"{self.st.path}: no track assignment for the free horizontal wires")
+        for h, v in zip(free, choice):
+            h["track"] = solver.Value(v)
+            h["y"] = self.track_y[h["track"]]
+
+    # ---------------------------------------------------------------- x: shapes and constraints
+    def build_shapes(self):
+        t, r = self.t, self.r
+        S = []
+        col = lambda x: ("col", x)
+        lic_h = self.lic_half
+        li_h = r("width", "li1") // 2
+        enc = r("enclosure", "diff_licon")
+        # diffusion: one shape per run for the constraints, rects per finger and contact for the drawing
+        self.diff_rects = []
+        for row in ("n", "p"):
+            toks = self.xtok[row]
+            for run_i, (a, b) in enumerate(self.runs_of(toks)):
+                ys = []
+                for x in range(a, b + 1):
+                    if toks[x][0] == "dev":
+                        y0, y1 = self.band_y(row, self.xwidth[row][x])
+                        ys += [y0, y1]
+                        self.diff_rects.append((row, ("col", x - 1), 0, ("col", x + 1), 0, y0, y1))
+                    elif toks[x][0] == "sd":
+                        y0, y1 = self.sd_y[(row, x)]
+                        ys += [y0, y1]
+                        self.diff_rects.append((row, ("col", x), -(lic_h + enc), ("col", x), lic_h + enc, y0, y1))
+                S.append(Shape("diff", f"~run{row}{run_i}", (col(a), -(lic_h + enc)), (col(b), lic_h + enc),
+                               min(ys), max(ys), (a, b), "diffusion", row))
+        # contacts and straps on diffusion
+        for (row, x), centres in self.licons.items():
+            net = self.xtok[row][x][1]
+            S.append(Shape("licon", net, (col(x), -lic_h), (col(x), lic_h), centres[0] - lic_h, centres[-1] + lic_h,
+                           (x, x), "diffusion contact", row))
+            s0, s1 = self.strap[(row, x)]
+            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), s0, s1, (x, x), "strap", row))
+        # gate poly, per expanded gate column
+        endcap = r("extension", "poly_endcap")
+        pe, pe_end = r("enclosure", "poly_licon"), r("enclosure", "poly_licon_end")
+        self.gate_l = {}
+        for x in range(self.n):
+            devs = [(row, self.nl.devices[self.xtok[row][x][1]]) for row in ("n", "p") if self.xtok[row][x][0] == "dev"]
+            if not devs:
+                continue
+            L = devs[0][1].l
+            self.gate_l[x] = L
+            ys = []
+            for row, d in devs:
+                y0, y1 = self.band_y(row, self.xwidth[row][x])
+                ys += [y0 - endcap, y1 + endcap]
+            if x in self.pcs:
+                y = self.pcs[x][1]
+                ys += [y - lic_h - pe_end, y + lic_h + pe_end]
+            S.append(Shape("poly", devs[0][1].g, (col(x), -(L // 2)), (col(x), L - L // 2), min(ys), max(ys), (x, x), "gate"))
+        for x, (net, y) in self.pcs.items():
+            S.append(Shape("poly", net, (col(x), -(lic_h + pe)), (col(x), lic_h + pe), y - lic_h - pe_end,
+                           y + lic_h + pe_end, (x, x), "poly contact head"))
+            S.append(Shape("pcon", net, (col(x), -lic_h), (col(x), lic_h), y - lic_h, y + lic_h, (x, x), "poly contact"))
+            ext = r("enclosure", "li1_licon_end") + 2
+            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y - lic_h - ext, y + lic_h + ext, (x, x), "poly contact pad"))
+        # horizontal wires
+        for h in self.hwires:
+            if h["layer"] == "poly":
+                hw = lic_h + pe
+                S.append(Shape("poly", h["net"], (col(h["x0"]), -hw), (col(h["x1"]), hw), h["y"] - lic_h - pe_end,
+                               h["y"] + lic_h + pe_end, (h["x0"], h["x1"]), "poly wire"))
+            else:
+                w = r("width", h["layer"]) if h["layer"] == "met1" else 2 * li_h
+                S.append(Shape(h["layer"], h["net"], (col(h["x0"]), -li_h), (col(h["x1"]), li_h), h["y"] - w // 2,
+                               h["y"] + w - w // 2, (h["x0"], h["x1"]), "wire"))
+        # vertical wires
+        for w in self.st.wires:
+            if w.cols is not None:
+                continue
+            if w.col not in self.first:
+                self.err(w.line, f"column {w.col} lies outside the stick's columns")
+            xs = [self.first[w.col]]
+            k = self.fingers.get(w.col, 1)
+            ys = [self.end_y(w, e, xs[0]) for e in w.ends]
+            y0, y1 = min(ys) - li_h, max(ys) + li_h
+            S.append(Shape(w.layer, w.net, (col(xs[0]), -li_h), (col(xs[0]), li_h), y0, y1, (xs[0], xs[0]), "wire"))
+            # the same wire at each inner source/drain of a folded neighbour with this net
+            for x in self.copies(w):
+                S.append(Shape(w.layer, w.net, (col(x), -li_h), (col(x), li_h), y0, y1, (x, x), "wire"))
+        # vias
+        m1_enc = r("enclosure", "met1_mcon_end")
+        for net, c, track, line in self.st.vias:
+            if c not in self.first:
+                self.err(line, f"column {c} lies outside the stick's columns")
+            if track >= len(self.track_y):
+                self.err(line, f"track {track} lies outside template {t.name}")
+            x, y = self.first[c], self.track_y[track]
+            S.append(Shape("mcon", net, (col(x), -lic_h), (col(x), lic_h), y - lic_h, y + lic_h, (x, x), "mcon"))
+            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y - lic_h - 18, y + lic_h + 18, (x, x), "mcon pad"))
+            S.append(Shape("met1", net, (col(x), -(lic_h + m1_enc)), (col(x), lic_h + m1_enc), y - lic_h - m1_enc,
+                           y + lic_h + m1_enc, (x, x), "mcon pad"))
+        # pins: a pad on the pin grid, touching the net's li1 at its column
+        self.pin_pads = []
+        for i, (net, layer, c, line) in enumerate(self.st.pins):
+            if c not in self.first:
+                self.err(line, f"column {c} lies outside the stick's columns")
+            x = self.first[c]
+            here = [s for s in S if s.layer == "li1" and s.net == net and s.span[0] <= x <= s.span[1]]
+            if not here:
+                self.err(line, f"pin {net} at column {c}: {net} has no li1 there")
+            gy = self.pin_y(here, line, net)
+            S.append(Shape("li1", net, (("pin", i), -li_h), (("pin", i), li_h), gy - li_h, gy + li_h, (x, x), "pin pad"))
+            self.pin_pads.append((i, net, x, gy, line))
+        self.shapes = S
+
+    def copies(self, w):
+        """Inner source/drain columns of folded devices next to the wire's column, on the wire's net."""
+        out = []
+        for c, k in self.fingers.items():
+            if k > 1 and w.col in (c - 1, c + 1):
+                for x in range(self.first[c] + 1, self.first[c] + 2 * k - 2, 2):
+                    if any(self.xtok[row][x] == ("sd", w.net) for row in ("n", "p")):
+                        out.append(x)
+        return out
+
+    def end_y(self, w, e, x):
+        t = self.t
+        if e in ("n", "p"):
+            if self.xtok[e][x] != ("sd", w.net):
+                self.err(w.line, f"wire {w.net} ends in row {e} at column {w.col}, where there is no contact of {w.net}")
+            s0, s1 = self.strap[(e, x)]
+            return (s0 + s1) // 2
+        if e == "pc":
+            if self.pcs.get(x, (None,))[0] != w.net:
+                self.err(w.line, f"wire {w.net} ends at a poly contact at column {w.col}, where there is none of {w.net}")
+            return self.pcs[x][1]
+        if e == "vgnd":
+            return 0
+        if e == "vpwr":
+            return t.height
+        if e == "h":
+            hs = [h for h in self.hwires if h["net"] == w.net and h["layer"] == w.layer and h["x0"] <= x <= h["x1"]]
+            if len(hs) != 1:
+                self.err(w.line, f"wire {w.net} ends at 'h' at column {w.col}, where {len(hs)} horizontal wires of {w.net} cross")
+            return hs[0]["y"]
+        if e[1] >= len(self.track_y):
+            self.err(w.line, f"track {e[1]} lies outside template {t.name}")
+        return self.track_y[e[1]]
+
+    def pin_y(self, here, line, net):
+        """The pin-grid y inside the net's li1 at the pin's column that lies nearest the channel's middle."""
+        half = self.r("width", "mcon") // 2
+        mid = (self.t.nband[1] + self.t.pband[0]) // 2
+        best = None
+        for y in self.t.pin_grid_ys():
+            if any(s.y0 <= y - half and y + half <= s.y1 for s in here):
+                if best is None or abs(y - mid) < abs(best - mid):
+                    best = y
+        if best is None:
+            self.err(line, f"pin {net}: no pin-grid point (met1 track crossing) lies on {net}'s li1 at its column")
+        return best
+
+    # rules between layers: (layer a, layer b) -> spacing; same-layer spacing from the rules table
+    def spacing(self, a, b):
+        r = self.r
+        same = {"diff": r("space", "difftap"), "poly": r("space", "poly"), "licon": r("space", "licon"),
+                "pcon": r("space", "licon"), "li1": r("space", "li1"), "mcon": r("space", "mcon"),
+                "met1": r("space", "met1")}
+        pair = {frozenset(("licon", "pcon")): r("space", "licon"),
+                frozenset(("licon", "poly")): r("space", "licon_gate"),
+                frozenset(("poly", "diff")): r("space", "poly_diff"),
+                frozenset(("pcon", "diff")): r("space", "pc_pdiff")}
+        if a.layer == b.layer:
+            return same.get(a.layer)
+        return pair.get(frozenset((a.layer, b.layer)))
+
+    def may_overlap(self, a, b):
+        if a.layer == b.layer and a.net == b.net and not (a.span[1] < b.span[0] or b.span[1] < a.span[0]):
+            return True
+        layers = {a.layer, b.layer}
+        if layers == {"poly", "diff"}:
+            p, d = (a, b) if a.layer == "poly" else (b, a)
+            if p.what == "gate" and d.span[0] <= p.span[0] <= d.span[1]:
+                return self.xtok[d.row][p.span[0]][0] == "dev"
+        if layers == {"licon", "poly"}:
+            return False
+        return False
+
+    def margin(self, layer):
+        r = self.r
+        return {"diff": half_up(r("space", "difftap")), "poly": half_up(r("space", "poly")),
+                "licon": half_up(r("space", "licon")), "pcon": half_up(r("space", "licon")),
+                "li1": half_up(r("space", "li1")), "mcon": half_up(r("space", "mcon")),
+                "met1": half_up(r("space", "met1"))}[layer]
+
+    def solve(self, model, hint=None):
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = SEED
+        solver.parameters.max_number_of_conflicts = self.conflicts
+        status = solver.Solve(model)
+        return status, solver
+
+    def build_x(self):
+        """Two CP-SAT stages on the x edges: fewest sites, then least wire."""
+        t = self.t
+        site = t.site_width
+        maxw = site * (4 * self.n + 8)
+        m = cp_model.CpModel()
+        V = {}
+        for x in range(self.n):
+            V[("col", x)] = m.NewIntVar(0, maxw, f"x{x}")
+        for x in range(1, self.n):
+            m.Add(V[("col", x)] >= V[("col", x - 1)])
+        off, pitch = t.pin_grid_x
+        pink = {}
+        for i, net, x, gy, line in self.pin_pads:
+            k = m.NewIntVar(0, maxw // pitch + 1, f"pin{i}")
+            g = m.NewIntVar(0, maxw, f"g{i}")
+            m.Add(g == off + pitch * k)
+            m.Add(g - V[("col", x)] <= self.r("width", "li1"))
+            m.Add(V[("col", x)] - g <= self.r("width", "li1"))
+            V[("pin", i)] = g
+            pink[i] = g
+        sites = m.NewIntVar(1, 4 * self.n + 8, "sites")
+        W = m.NewIntVar(0, maxw, "W")
+        m.Add(W == site * sites)
+        ex = lambda e: V[e[0]] + e[1]
+        S = self.shapes
+        npairs = 0
+        for i, a in enumerate(S):
+            m.Add(ex(a.xa) >= self.margin(a.layer))
+            m.Add(ex(a.xb) <= W - self.margin(a.layer))
+            for b in S[i + 1:]:
+                s = self.spacing(a, b)
+                if s is None or self.may_overlap(a, b):
+                    continue
+                if a.y1 + s <= b.y0 or b.y1 + s <= a.y0:
+                    continue            # apart in y by the rule
+                if a.span[1] < b.span[0] or (a.span[1] == b.span[0] and a.span != b.span and a.span[0] < b.span[0]):
+                    m.Add(ex(a.xb) + s <= ex(b.xa))
+                elif b.span[1] < a.span[0] or (b.span[1] == a.span[0] and a.span != b.span and b.span[0] < a.span[0]):
+                    m.Add(ex(b.xb) + s <= ex(a.xa))
+                elif a.span == b.span and a.span[0] == a.span[1] and "pin pad" in (a.what, b.what):
+                    # a pin pad and another net's shape in one column: the pad goes to the free side
+                    side = m.NewBoolVar("")
+                    m.Add(ex(a.xb) + s <= ex(b.xa)).OnlyEnforceIf(side)
+                    m.Add(ex(b.xb) + s <= ex(a.xa)).OnlyEnforceIf(side.Not())
+                else:
+                    self.conflict(a, b)
+                npairs += 1
+        # stage 1: sites
+        m.Minimize(sites)
+        t0 = time.perf_counter()
+        status, solver = self.solve(m)
+        conflicts = solver.NumConflicts()
+        if status == cp_model.INFEASIBLE:
+            raise SarcoError(f"{self.st.path}: no layout fits template {t.name} (the rules, pins and columns conflict)")
+        if status != cp_model.OPTIMAL:
+            raise SarcoError(f"{self.st.path}: the sites stage hit its limit of {self.conflicts} conflicts "
+                             f"before proving the fewest sites")
+        nsites = solver.Value(sites)
+        first = {k: solver.Value(v) for k, v in V.items()}
+        # stage 2: least wire at that width
+        m.Add(sites == nsites)
+        wire = []
+        for h in self.hwires:
+            wire.append(V[("col", h["x1"])] - V[("col", h["x0"])])
+        for i, g in pink.items():
+            x = self.pin_pads[i][2]
+            d = m.NewIntVar(0, maxw, "")
+            m.AddAbsEquality(d, g - V[("col", x)])
+            wire.append(d)
+        if self.n:
+            wire.append(V[("col", self.n - 1)] - V[("col", 0)])
+        m.ClearObjective()
+        m.Minimize(sum(wire))
+        for k, v in V.items():
+            m.AddHint(v, first[k])
+        status2, solver2 = self.solve(m)
+        conflicts += solver2.NumConflicts()
+        elapsed = time.perf_counter() - t0
+        if status2 == cp_model.OPTIMAL:
+            gap = 0.0
+            values = {k: solver2.Value(v) for k, v in V.items()}
+            wl = solver2.ObjectiveValue()
+        elif status2 == cp_model.FEASIBLE:
+            values = {k: solver2.Value(v) for k, v in V.items()}
+            wl = solver2.ObjectiveValue()
+            bound = solver2.BestObjectiveBound()
+            gap = (wl - bound) / wl if wl else 0.0
+        else:
+            # no better layout within the limit: keep the sites stage's, and say how far it may be from the bound
+            values = first
+            wl = sum(first[("col", h["x1"])] - first[("col", h["x0"])] for h in self.hwires)
+            bound = solver2.BestObjectiveBound()
+            gap = (wl - bound) / wl if wl else 0.0
+        self.X = values
+        self.W = nsites * site
+        self.report = {"sites": nsites, "width_um": self.W * 0.005, "wire_um": round(wl * 0.005, 3),
+                       "gap": round(gap, 4), "conflicts": conflicts, "time_s": round(elapsed, 3), "pairs": npairs,
+                       "wire_stage": {cp_model.OPTIMAL: "optimal", cp_model.FEASIBLE: "limit hit"}.get(status2, "limit hit, sites layout kept")}
+
+    def conflict(self, a, b):
+        cols = lambda s: f"{self.cols[s.span[0]]}" if s.span[0] == s.span[1] else f"{self.cols[s.span[0]]}..{self.cols[s.span[1]]}"
+        raise SarcoError(f"{self.st.path}: {a.net} ({a.what}, {a.layer}, column {cols(a)}) and {b.net} ({b.what}, "
+                         f"{b.layer}, column {cols(b)}) overlap in y and share columns: give one another track or column")
+
+    # ---------------------------------------------------------------- drawing
+    def draw(self):
+        t, r = self.t, self.r
+        W, H = self.W, t.height
+        L = Layout(self.st.cell, W, H)
+        X = lambda e: self.X[e[0]] + e[1]
+        add = lambda layer, x0, y0, x1, y1, net="": L.rects.append(Rect(layer, x0, y0, x1, y1, net))
+        for s in self.shapes:
+            if s.layer == "diff":
+                continue
+            layer = {"licon": "licon", "pcon": "licon"}.get(s.layer, s.layer)
+            if s.layer == "licon":
+                continue    # drawn one by one below
+            add(layer, X(s.xa), s.y0, X(s.xb), s.y1, s.net)
+        lic_h = self.lic_half
+        for (row, x), centres in self.licons.items():
+            cx = self.X[("col", x)]
+            for c in centres:
+                add("licon", cx - lic_h, c - lic_h, cx + lic_h, c + lic_h, self.xtok[row][x][1])
+        for row, ea, oa, eb, ob, y0, y1 in self.diff_rects:
+            add("diff", self.X[ea] + oa, y0, self.X[eb] + ob, y1)
+        self.draw_row(L)
+        if self.pcs:
+            add("npc", 0, t.npc[0], W, t.npc[1])
+        for i, net, x, gy, line in self.pin_pads:
+            g = self.X[("pin", i)]
+            half = r("width", "li1") // 2
+            pad = Rect("li1", g - half, gy - half, g + half, gy + half, net)
+            L.pins.setdefault(net, []).append(pad)
+            L.labels.append(("li1", g, gy, net))
+        return L
+
+    def draw_row(self, L):
+        """Rails, wells, implants, vt band, cell boundary: the template's, full width."""
+        t, r = self.t, self.r
+        W, H = L.width, L.height
+        add = lambda layer, x0, y0, x1, y1, net="": L.rects.append(Rect(layer, x0, y0, x1, y1, net))
+        hm, hl = t.rail_met1_width // 2, t.rail_li1_width // 2
+        lic_h = r("width", "mcon") // 2
+        for net, y in (("VGND", 0), ("VPWR", H)):
+            add("met1", 0, y - hm, W, y + hm, net)
+            add("li1", 0, y - hl, W, y + hl, net)
+            x = t.rail_mcon_pitch // 2
+            while x + lic_h <= W:
+                add("mcon", x - lic_h, y - lic_h, x + lic_h, y + lic_h, net)
+                x += t.rail_mcon_pitch
+            L.pins.setdefault(net, []).append(Rect("met1", 0, y - hm, W, y + hm, net))
+            L.labels.append(("met1", t.rail_mcon_pitch // 2, y, net))
+        add("nwell", -t.nwell_side, t.nwell[0], W + t.nwell_side, t.nwell[1], "VPB")
+        L.labels.append(("nwell", t.rail_mcon_pitch // 2, H, "VPB"))
+        L.labels.append(("pwell", t.rail_mcon_pitch // 2, 0, "VNB"))
+        L.pins.setdefault("VPB", []).append(Rect("nwell", -t.nwell_side, t.nwell[0], W + t.nwell_side, t.nwell[1], "VPB"))
+        L.pins.setdefault("VNB", []).append(Rect("pwell", 0, 0, W, t.nwell[0], "VNB"))
+        if not self.st.tapcell:
+            add("nsdm", 0, t.nsdm[0], W, t.nsdm[1])
+            add("psdm", 0, t.psdm[0], W, t.psdm[1])
+            if any(d.flavour == "hvt" for d in self.nl.devices.values()):
+                add("hvtp", 0, t.hvtp[0], W, t.hvtp[1])
+        add("areaid_sc", 0, 0, W, H)
+        add("boundary", 0, 0, W, H)
+
+    # ---------------------------------------------------------------- the tap cell
+    def tapcell(self):
+        """The template's tap: a p+ tap to VGND, an n+ tap in the nwell to VPWR."""
+        t, r = self.t, self.r
+        tc = t.tapcell
+        if tc is None:
+            raise SarcoError(f"{self.st.path}: template {t.name} has no tap cell of its own (it uses {t.tap})")
+        W, H = tc["width_sites"] * t.site_width, t.height
+        self.W = W
+        L = Layout(self.st.cell, W, H)
+        add = lambda layer, x0, y0, x1, y1, net="": L.rects.append(Rect(layer, x0, y0, x1, y1, net))
+        x0, x1 = tc["tap_x"]
+        lic = r("width", "licon")
+        pitch = lic + r("space", "licon")
+        end = r("enclosure", "tap_licon_end")
+        ext = r("enclosure", "li1_licon_end")
+        cx = (x0 + x1) // 2
+        for net, (y0, y1) in (("VGND", tc["ptap_y"]), ("VPWR", tc["ntap_y"])):
+            add("tap", x0, y0, x1, y1, net)
+            count = (y1 - y0 - 2 * end - lic) // pitch + 1
+            if count < 1:
+                raise SarcoError(f"{t.path}: [{t.name}.tapcell] tap too short for a contact")
+            used = (count - 1) * pitch + lic
+            start = y0 + (y1 - y0 - used) // 2
+            cs = [start + i * pitch for i in range(count)]
+            for c in cs:
+                add("licon", cx - lic // 2, c, cx + lic // 2, c + lic, net)
+            li_h = r("width", "li1") // 2
+            if net == "VGND":
+                add("li1", cx - li_h, 0, cx + li_h, cs[-1] + lic + ext, net)
+            else:
+                add("li1", cx - li_h, cs[0] - ext, cx + li_h, H, net)
+        self.draw_row(L)
+        add("nsdm", 0, tc["nsdm_low"][0], W, tc["nsdm_low"][1])
+        add("psdm", 0, tc["psdm_ptap"][0], W, tc["psdm_ptap"][1])
+        add("nsdm", 0, tc["nsdm_ntap"][0], W, tc["nsdm_ntap"][1])
+        add("psdm", 0, tc["psdm_high"][0], W, tc["psdm_high"][1])
+        add("hvtp", 0, t.hvtp[0], W, t.hvtp[1])
+        L.report = {"sites": tc["width_sites"], "width_um": W * 0.005, "wire_um": 0.0, "gap": 0.0, "conflicts": 0,
+                    "time_s": 0.0, "pairs": 0, "wire_stage": "fixed"}
+        return L
+
+    def run(self):
+        if self.st.tapcell:
+            L = self.tapcell()
+        else:
+            self.check()
+            self.fold()
+            self.build_y()
+            self.build_shapes()
+            self.build_x()
+            L = self.draw()
+            L.report = self.report
+        L.warnings = self.warnings
+        return L
+
+
+def compact(stick, netlist, template, rules, conflicts=CONFLICTS):
+    """Compact one cell; returns its Layout or raises SarcoError."""
+    return Compactor(stick, netlist, template, rules, conflicts).run()

@@ -1,0 +1,65 @@
+"""Reads one row template of templates/templates.toml into grid units."""
+import tomllib
+from pathlib import Path
+
+from .errors import SarcoError
+from .rules import to_grid
+
+KEYS_UM = ["height_um", "track_pitch_um", "site_width_um", "rail_met1_width_um", "rail_li1_width_um",
+           "rail_mcon_pitch_um", "nwell_side_um", "tap_distance_um"]
+PAIRS_UM = ["pin_grid_x_um", "pin_grid_y_um", "nband_um", "pband_um", "npc_um", "nwell_um", "nsdm_um",
+            "psdm_um", "hvtp_um", "lvt_band_um"]
+OTHER = ["library", "tracks", "site", "site_lef", "pin_layer", "pc_rows_um", "tap", "flip_abut"]
+TAPCELL_PAIRS = ["tap_x_um", "ptap_y_um", "ntap_y_um", "nsdm_low_um", "psdm_ptap_um", "nsdm_ntap_um",
+                 "psdm_high_um"]
+
+
+class Template:
+    """One row template: heights, bands and layer edges in 5 nm units (names keep the _um key)."""
+
+    def __init__(self, path, name):
+        path = Path(path)
+        if not path.exists():
+            raise SarcoError(f"{path}: templates file missing")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as e:
+            raise SarcoError(f"{path}: {e}") from None
+        if name not in data:
+            raise SarcoError(f"{path}: template {name} missing")
+        t = data[name]
+        self.name, self.path = name, path
+
+        def need(key):
+            if key not in t:
+                raise SarcoError(f"{path}: [{name}] key {key} missing")
+            return t[key]
+
+        for key in KEYS_UM:
+            setattr(self, key.removesuffix("_um"), to_grid(need(key), f"{path}: [{name}] {key}"))
+        for key in PAIRS_UM:
+            value = need(key)
+            if not (isinstance(value, list) and len(value) == 2):
+                raise SarcoError(f"{path}: [{name}] {key} must be [low, high]")
+            setattr(self, key.removesuffix("_um"), tuple(to_grid(v, f"{path}: [{name}] {key}") for v in value))
+        for key in OTHER:
+            setattr(self, key.removesuffix("_um"), need(key))
+        self.pc_rows = [to_grid(v, f"{path}: [{name}] pc_rows_um") for v in self.pc_rows]
+        self.tapcell = None
+        if "tapcell" in t:
+            tc = t["tapcell"]
+            self.tapcell = {}
+            for key in TAPCELL_PAIRS:
+                if key not in tc:
+                    raise SarcoError(f"{path}: [{name}.tapcell] key {key} missing")
+                self.tapcell[key.removesuffix("_um")] = tuple(to_grid(v, f"{path}: [{name}.tapcell] {key}") for v in tc[key])
+            self.tapcell["width_sites"] = tc.get("width_sites", 1)
+
+    def pin_grid_ys(self):
+        """Centres of the met1 y tracks inside the cell, where a pin's mcon can land."""
+        off, pitch = self.pin_grid_y
+        ys, y = [], off
+        while y < self.height:
+            ys.append(y)
+            y += pitch
+        return ys

@@ -10,16 +10,21 @@ from .rules import Rules
 from .template import Template
 
 
-def compact_cell(root, tname, cell, conflicts, out):
-    """Compact one cell onto template `tname`; write build/T/gds and build/T/lef; return the report."""
-    t = Template(root / "templates/templates.toml", tname)
-    rules = Rules(root / "rules/sky130.toml")
-    st = stick.parse(root / "cells" / cell / f"{cell}.stk")
-    name = f"{t.library}__{cell}"
+def compact_cell(stick_path, cdl_dir, templates, rules_path, tname, out, conflicts=compact.CONFLICTS,
+                 wire_conflicts=compact.WIRE_CONFLICTS):
+    """Compact one cell onto template `tname`; write OUT/T/gds, lef and compact/; return the report.
+
+    Every input is read and the layout made before the first file is written, so an error
+    leaves nothing of the cell behind."""
+    t = Template(templates, tname)
+    rules = Rules(rules_path)
+    st = stick.parse(stick_path)
+    name = f"{t.library}__{st.cell}"
     nl = None
     if not st.tapcell:
-        nl = netlist.read(root / "build/cdl" / f"{name}.cdl", name)
-    layout = compact.compact(st, nl, t, rules, conflicts)
+        nl = netlist.read(Path(cdl_dir) / f"{name}.cdl", name)
+    layout = compact.compact(st, nl, t, rules, conflicts, wire_conflicts)
+    out = Path(out)
     gds.write(layout, name, out / tname / "gds" / f"{name}.gds")
     lef.write(layout, name, t, nl, out / tname / "lef" / f"{name}.lef")
     rep = dict(layout.report, cell=name, warnings=layout.warnings)
@@ -29,19 +34,50 @@ def compact_cell(root, tname, cell, conflicts, out):
     return rep
 
 
+HEAD = "| cell | sites | width_um | wire_um | gap | conflicts | time_s | wire stage |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def row(r):
+    return (f"| {r['cell']} | {r['sites']} | {r['width_um']:.2f} | {r['wire_um']} | {r['gap']} | {r['conflicts']} | "
+            f"{r['time_s']} | {r['wire_stage']} |")
+
+
+def report(out, tname, cells):
+    """The compactor's table of built cells, printed and written to build/T/compact.md; a missing report fails."""
+    lib = {"a": "sarco_a", "b": "sarco_b"}[tname]
+    lines = [HEAD]
+    for cell in cells:
+        path = out / tname / "compact" / f"{lib}__{cell}.json"
+        if not path.exists():
+            print(f"sarco: {path}: no compactor report (compact the cell first)", file=sys.stderr)
+            return 1
+        lines.append(row(json.loads(path.read_text())) + "\n")
+    text = "".join(lines)
+    print(text, end="")
+    (out / tname / "compact.md").write_text(text)
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="sarco")
     sub = ap.add_subparsers(dest="cmd", required=True)
     c = sub.add_parser("compact", help="compact cells onto a template")
     c.add_argument("-T", "--template", required=True, choices=["a", "b"])
-    c.add_argument("--conflicts", type=int, default=compact.CONFLICTS, help="CP-SAT conflict limit per stage")
+    c.add_argument("--conflicts", type=int, default=compact.CONFLICTS, help="CP-SAT conflict limit, sites stage")
+    c.add_argument("--wire-conflicts", type=int, default=compact.WIRE_CONFLICTS, help="CP-SAT conflict limit, wire stage")
     c.add_argument("--root", default=".")
     c.add_argument("--out", default="build")
     c.add_argument("cells", nargs="+")
     s = sub.add_parser("site", help="write a template's SITE LEF")
     s.add_argument("-T", "--template", required=True, choices=["a", "b"])
     s.add_argument("--root", default=".")
+    rp = sub.add_parser("report", help="print the compactor's table for built cells")
+    rp.add_argument("-T", "--template", required=True, choices=["a", "b"])
+    rp.add_argument("--out", default="build")
+    rp.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
+    if a.cmd == "report":
+        return report(Path(a.out), a.template, a.cells)
     root = Path(a.root)
     if a.cmd == "site":
         try:
@@ -52,17 +88,16 @@ def main(argv=None):
             return 1
         return 0
     status = 0
-    print("| cell | sites | width_um | wire_um | gap | conflicts | time_s | wire stage |")
-    print("|---|---|---|---|---|---|---|---|")
+    print(HEAD, end="")
     for cell in a.cells:
         try:
-            r = compact_cell(root, a.template, cell, a.conflicts, Path(a.out))
+            r = compact_cell(root / "cells" / cell / f"{cell}.stk", root / "build/cdl", root / "templates/templates.toml",
+                             root / "rules/sky130.toml", a.template, a.out, a.conflicts, a.wire_conflicts)
         except SarcoError as e:
             print(f"sarco: {e}", file=sys.stderr)
             status = 1
             continue
-        print(f"| {r['cell']} | {r['sites']} | {r['width_um']:.2f} | {r['wire_um']} | {r['gap']} | {r['conflicts']} | "
-              f"{r['time_s']} | {r['wire_stage']} |")
+        print(row(r))
         for w in r["warnings"]:
             print(f"sarco: warning: {r['cell']}: {w}", file=sys.stderr)
     return status

@@ -15,7 +15,8 @@ from .errors import SarcoError
 
 RAILS = {"n": "VGND", "p": "VPWR"}
 SEED = 1
-CONFLICTS = 200_000          # per stage; a count, so a run is the same on every machine
+CONFLICTS = 200_000          # sites stage; a count, so a run is the same on every machine
+WIRE_CONFLICTS = 200_000     # wire stage
 
 
 @dataclass
@@ -61,9 +62,9 @@ def half_up(v):
 class Compactor:
     """One cell on one template."""
 
-    def __init__(self, stick, netlist, template, rules, conflicts=CONFLICTS):
+    def __init__(self, stick, netlist, template, rules, conflicts=CONFLICTS, wire_conflicts=WIRE_CONFLICTS):
         self.st, self.nl, self.t, self.r = stick, netlist, template, rules
-        self.conflicts = conflicts
+        self.conflicts, self.wire_conflicts = conflicts, wire_conflicts
         self.warnings = []
 
     # ---------------------------------------------------------------- checks and folding
@@ -385,6 +386,10 @@ class Compactor:
                     ad = m.NewIntVar(0, len(self.track_y), "")
                     m.AddAbsEquality(ad, d)
                     m.Add(ad >= need)
+        by_line = {h["line"]: v for h, v in zip(free, choice)}
+        for la, lb in getattr(self, "track_pairs", []):
+            if la in by_line and lb in by_line:
+                m.Add(by_line[la] == by_line[lb])
         # least vertical wire: each free wire near the middle of its net's fixed li1 ends
         cost = []
         for h, v in zip(free, choice):
@@ -404,6 +409,68 @@ class Compactor:
         for h, v in zip(free, choice):
             h["track"] = solver.Value(v)
             h["y"] = self.track_y[h["track"]]
+
+    # ---------------------------------------------------------------- mirror pairs, by stick position
+    def mirror_pairs(self):
+        """Columns and elements whose stick positions mirror about the axis; the rest is warned of.
+
+        Pairing is by position and kind, never by net name, so a moved wire loses its partner
+        and is placed as written (finding R2 of the design review)."""
+        self.col_pairs, self.track_pairs = [], []
+        if not self.st.mirror:
+            return
+        _, _, axis2, line = self.st.mirror
+        ncols = len(self.tokens["n"])
+        win = self.st.crossover
+        inside = lambda *cs: win is not None and all(win[0] <= c <= win[1] for c in cs)
+        for c in range(ncols):
+            m = axis2 - c
+            if not c < m < ncols:
+                continue
+            kinds = lambda col: tuple(self.tokens[row][col][0] for row in ("n", "p"))
+            if kinds(c) != kinds(m) or self.fingers.get(c, 1) != self.fingers.get(m, 1):
+                self.warnings.append(f"columns {c} and {m} mirror about the axis but hold different elements; not bound")
+                continue
+            sub_c = [x for x in range(self.n) if self.cols[x] == c]
+            sub_m = [x for x in range(self.n) if self.cols[x] == m][::-1]
+            self.col_pairs += list(zip(sub_c, sub_m))
+        for x in range(self.n):         # a column on the axis is its own mirror
+            if 2 * self.cols[x] == axis2 and self.fingers.get(self.cols[x], 1) == 1:
+                self.col_pairs.append((x, x))
+
+        def mirrored(c):
+            return 0 <= axis2 - c < ncols
+
+        def key_of(w, flip):
+            if w.cols is None:
+                c = axis2 - w.col if flip else w.col
+                return ("v", w.layer, c, frozenset(w.ends))
+            c1, c2 = (axis2 - w.cols[1], axis2 - w.cols[0]) if flip else w.cols
+            return ("h", w.layer, c1, c2, w.track)
+        keys = [key_of(w, False) for w in self.st.wires]
+        for w, k in zip(self.st.wires, keys):
+            cs = [w.col] if w.cols is None else list(w.cols)
+            if not all(mirrored(c) for c in cs) or inside(*cs):
+                continue
+            if (w.cols is None and axis2 == 2 * w.col) or (w.cols is not None and w.cols[0] + w.cols[1] == axis2):
+                continue        # on the axis: its own mirror
+            partner = key_of(w, True)
+            if partner not in keys:
+                self.warnings.append(f"{self.st.where(w.line)}: wire {w.net} on {w.layer} has no partner at the mirrored "
+                                     f"position; placed as written")
+            elif w.cols is not None and w.track is None:
+                j = keys.index(partner)
+                self.track_pairs.append((w.line, self.st.wires[j].line))
+        spots = {(c, r) for _, c, r, _ in self.st.contacts}
+        for net, c, r, ln in self.st.contacts:
+            if mirrored(c) and not inside(c) and 2 * c != axis2 and (axis2 - c, r) not in spots:
+                self.warnings.append(f"{self.st.where(ln)}: poly contact {net} has no partner at the mirrored position; "
+                                     "placed as written")
+        spots = {(c, k) for _, c, k, _ in self.st.vias}
+        for net, c, k, ln in self.st.vias:
+            if mirrored(c) and not inside(c) and 2 * c != axis2 and (axis2 - c, k) not in spots:
+                self.warnings.append(f"{self.st.where(ln)}: via {net} has no partner at the mirrored position; "
+                                     "placed as written")
 
     # ---------------------------------------------------------------- x: shapes and constraints
     def build_shapes(self):
@@ -471,20 +538,22 @@ class Compactor:
                 w = r("width", h["layer"]) if h["layer"] == "met1" else 2 * li_h
                 S.append(Shape(h["layer"], h["net"], (col(h["x0"]), -li_h), (col(h["x1"]), li_h), h["y"] - w // 2,
                                h["y"] + w - w // 2, (h["x0"], h["x1"]), "wire"))
-        # vertical wires
+        # vertical wires: at their column, and at each inner source/drain of a folded neighbour on their net
+        self.vwire_cols = {}
         for w in self.st.wires:
             if w.cols is not None:
                 continue
             if w.col not in self.first:
                 self.err(w.line, f"column {w.col} lies outside the stick's columns")
-            xs = [self.first[w.col]]
-            k = self.fingers.get(w.col, 1)
-            ys = [self.end_y(w, e, xs[0]) for e in w.ends]
-            y0, y1 = min(ys) - li_h, max(ys) + li_h
-            S.append(Shape(w.layer, w.net, (col(xs[0]), -li_h), (col(xs[0]), li_h), y0, y1, (xs[0], xs[0]), "wire"))
-            # the same wire at each inner source/drain of a folded neighbour with this net
-            for x in self.copies(w):
-                S.append(Shape(w.layer, w.net, (col(x), -li_h), (col(x), li_h), y0, y1, (x, x), "wire"))
+            xs = [x for x in [self.first[w.col]] + self.copies(w)
+                  if all(e not in ("n", "p") or self.xtok[e][x] == ("sd", w.net) for e in w.ends)]
+            if not xs:
+                e = next(e for e in w.ends if e in ("n", "p"))
+                self.err(w.line, f"wire {w.net} ends in row {e} at column {w.col}, where there is no contact of {w.net}")
+            self.vwire_cols[w.line] = xs
+            for x in xs:
+                ys = [self.end_y(w, e, x) for e in w.ends]
+                S.append(Shape(w.layer, w.net, (col(x), -li_h), (col(x), li_h), min(ys) - li_h, max(ys) + li_h, (x, x), "wire"))
         # vias
         m1_enc = r("enclosure", "met1_mcon_end")
         for net, c, track, line in self.st.vias:
@@ -502,8 +571,12 @@ class Compactor:
         for i, (net, layer, c, line) in enumerate(self.st.pins):
             if c not in self.first:
                 self.err(line, f"column {c} lies outside the stick's columns")
-            x = self.first[c]
-            here = [s for s in S if s.layer == "li1" and s.net == net and s.span[0] <= x <= s.span[1]]
+            here = []
+            for x in [self.first[c]] + [x for w in self.st.wires if w.cols is None and w.col == c and w.net == net
+                                        for x in self.vwire_cols[w.line]]:
+                here = [s for s in S if s.layer == "li1" and s.net == net and s.span[0] <= x <= s.span[1]]
+                if here:
+                    break
             if not here:
                 self.err(line, f"pin {net} at column {c}: {net} has no li1 there")
             gy = self.pin_y(here, line, net)
@@ -591,11 +664,11 @@ class Compactor:
                 "li1": half_up(r("space", "li1")), "mcon": half_up(r("space", "mcon")),
                 "met1": half_up(r("space", "met1"))}[layer]
 
-    def solve(self, model, hint=None):
+    def solve(self, model, limit=None):
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = SEED
-        solver.parameters.max_number_of_conflicts = self.conflicts
+        solver.parameters.max_number_of_conflicts = self.conflicts if limit is None else limit
         status = solver.Solve(model)
         return status, solver
 
@@ -620,6 +693,16 @@ class Compactor:
             m.Add(V[("col", x)] - g <= self.r("width", "li1"))
             V[("pin", i)] = g
             pink[i] = g
+        if self.col_pairs:
+            ax2 = m.NewIntVar(0, 2 * maxw, "axis2")
+            for a, b in self.col_pairs:
+                m.Add(V[("col", a)] + V[("col", b)] == ax2)
+            # pin pads at mirrored columns mirror too; pairing is by position, as for every element
+            at = {x: i for i, net, x, gy, line in self.pin_pads}
+            for a, b in self.col_pairs:
+                if a < b and a in at and b in at:
+                    m.Add(V[("pin", at[a])] + V[("pin", at[b])] == ax2)
+            V[("axis", 0)] = ax2
         sites = m.NewIntVar(1, 4 * self.n + 8, "sites")
         W = m.NewIntVar(0, maxw, "W")
         m.Add(W == site * sites)
@@ -675,7 +758,7 @@ class Compactor:
         m.Minimize(sum(wire))
         for k, v in V.items():
             m.AddHint(v, first[k])
-        status2, solver2 = self.solve(m)
+        status2, solver2 = self.solve(m, self.wire_conflicts)
         conflicts += solver2.NumConflicts()
         elapsed = time.perf_counter() - t0
         if status2 == cp_model.OPTIMAL:
@@ -695,8 +778,10 @@ class Compactor:
             gap = (wl - bound) / wl if wl else 0.0
         self.X = values
         self.W = nsites * site
-        self.report = {"sites": nsites, "width_um": self.W * 0.005, "wire_um": round(wl * 0.005, 3),
+        self.axis2 = values.get(("axis", 0))
+        self.report = {"sites": nsites, "width_um": round(self.W * 0.005, 3), "wire_um": round(wl * 0.005, 3),
                        "gap": round(gap, 4), "conflicts": conflicts, "time_s": round(elapsed, 3), "pairs": npairs,
+                       "axis_um": None if self.axis2 is None else self.axis2 * 0.0025,
                        "wire_stage": {cp_model.OPTIMAL: "optimal", cp_model.FEASIBLE: "limit hit"}.get(status2, "limit hit, sites layout kept")}
 
     def conflict(self, a, b):
@@ -808,11 +893,13 @@ class Compactor:
         return L
 
     def run(self):
+        self.t.check(self.r)
         if self.st.tapcell:
             L = self.tapcell()
         else:
             self.check()
             self.fold()
+            self.mirror_pairs()
             self.build_y()
             self.build_shapes()
             self.build_x()
@@ -822,6 +909,6 @@ class Compactor:
         return L
 
 
-def compact(stick, netlist, template, rules, conflicts=CONFLICTS):
+def compact(stick, netlist, template, rules, conflicts=CONFLICTS, wire_conflicts=WIRE_CONFLICTS):
     """Compact one cell; returns its Layout or raises SarcoError."""
-    return Compactor(stick, netlist, template, rules, conflicts).run()
+    return Compactor(stick, netlist, template, rules, conflicts, wire_conflicts).run()

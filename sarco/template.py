@@ -55,6 +55,43 @@ class Template:
                 self.tapcell[key.removesuffix("_um")] = tuple(to_grid(v, f"{path}: [{name}.tapcell] {key}") for v in tc[key])
             self.tapcell["width_sites"] = tc.get("width_sites", 1)
 
+    def check(self, rules):
+        """The y structure is fixed by the template, so its edges are held to the rules here."""
+        r, name = rules, f"{self.path}: [{self.name}]"
+        lic_h = r("width", "licon") // 2
+        errors = []
+
+        def need(ok, key, text):
+            if not ok:
+                errors.append(f"{name} {key}: {text}")
+
+        for y in self.pc_rows:
+            um = y * 0.005
+            need(y - lic_h - self.nband[1] >= r("space", "pc_diff"), "pc_rows_um",
+                 f"poly contact row {um:.3f} lies closer than licon.14 ({r.raw('space', 'pc_diff')} um) to the N band")
+            need(self.pband[0] - (y + lic_h) >= r("space", "pc_pdiff"), "pc_rows_um",
+                 f"poly contact row {um:.3f} lies closer than licon.9 + psdm.5a ({r.raw('space', 'pc_pdiff')} um) to the P band")
+            need(y - lic_h - self.npc[0] >= r("enclosure", "npc_pc") and self.npc[1] - (y + lic_h) >= r("enclosure", "npc_pc"),
+                 "npc_um", f"npc does not enclose the poly contact row {um:.3f} by {r.raw('enclosure', 'npc_pc')} um")
+        need(self.nwell[0] - self.nband[1] >= r("space", "ndiff_nwell"), "nwell_um",
+             f"nwell lies closer than difftap.9 ({r.raw('space', 'ndiff_nwell')} um) to the N band")
+        need(self.pband[0] - self.nwell[0] >= r("enclosure", "nwell_pdiff"), "nwell_um",
+             f"nwell encloses the P band by less than difftap.8 ({r.raw('enclosure', 'nwell_pdiff')} um)")
+        imp = r("enclosure", "implant_diff")
+        need(self.nband[0] - self.nsdm[0] >= imp and self.nsdm[1] - self.nband[1] >= imp, "nsdm_um",
+             f"nsdm encloses the N band by less than n/psdm.5a ({r.raw('enclosure', 'implant_diff')} um)")
+        need(self.pband[0] - self.psdm[0] >= imp and self.psdm[1] - self.pband[1] >= imp, "psdm_um",
+             f"psdm encloses the P band by less than n/psdm.5a ({r.raw('enclosure', 'implant_diff')} um)")
+        end = r("enclosure", "diff_licon_end")
+        need(self.npc[0] - (self.nband[1] - end) >= r("space", "licon_npc") and
+             (self.pband[0] + end) - self.npc[1] >= r("space", "licon_npc"), "npc_um",
+             f"npc lies closer than licon.4 ({r.raw('space', 'licon_npc')} um) to a diffusion contact")
+        need(self.pband[0] - self.hvtp[0] >= r("enclosure", "hvtp_pgate") and
+             self.hvtp[1] - self.pband[1] >= r("enclosure", "hvtp_pgate"), "hvtp_um",
+             f"hvtp encloses the P band by less than hvtp.3 ({r.raw('enclosure', 'hvtp_pgate')} um)")
+        if errors:
+            raise SarcoError("; ".join(errors))
+
     def pin_grid_ys(self):
         """Centres of the met1 y tracks inside the cell, where a pin's mcon can land."""
         off, pitch = self.pin_grid_y

@@ -98,10 +98,11 @@ def read(path, cell):
             for key in ("w", "l"):
                 if key not in params:
                     raise SarcoError(f"{where}: device {words[0]} has no {key}")
-            mult = 1
-            for key in ("m", "mult", "nf"):
-                if key in params and float(params[key]) != 1:
-                    mult *= int(float(params[key]))
+            # m multiplies, as in LVS; nf splits a total w into fingers; mult only scales mismatch
+            # in the kit's models, so a device that uses it is refused rather than read two ways
+            if "mult" in params and float(params["mult"].strip("'")) != 1:
+                raise SarcoError(f"{where}: device {words[0]} has mult = {params['mult']}; give m instead")
+            mult = int(float(params.get("m", "1").strip("'")))
             w = to_grid(round(_value_um(params["w"], where) * mult, 6), where)
             l = to_grid(round(_value_um(params["l"], where), 6), where)
             name = words[0]

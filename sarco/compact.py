@@ -17,6 +17,7 @@ RAILS = {"n": "VGND", "p": "VPWR"}
 SEED = 1
 CONFLICTS = 200_000          # sites stage; a count, so a run is the same on every machine
 WIRE_CONFLICTS = 200_000     # wire stage
+TRACK_CONFLICTS = 200_000    # the y stage's track choice: the best found is kept, none found is an error
 
 
 @dataclass
@@ -146,10 +147,13 @@ class Compactor:
             c1, c2, line = st.crossover
             if c2 >= st.ncols:
                 self.err(line, f"crossover window {c1}..{c2} lies outside the cell's columns 0..{st.ncols - 1}")
-        for dev in nl.devices.values():
-            if dev.flavour == "lvt":
-                raise SarcoError(f"{st.path}: device {dev.name} is {dev.model}: lvtn per device is not built yet "
-                                 "(the entropy latch's issue)")
+        # a diffusion run is of one vt flavour: lvtn and hvtp are drawn per run
+        for row, out in self.tokens.items():
+            for a, b in self.runs_of(out):
+                flav = {nl.devices[n].flavour == "lvt" for k, n in out[a:b + 1] if k == "dev"}
+                if len(flav) > 1:
+                    self.err(st.row_lines[row], f"the diffusion run of columns {a}..{b} mixes lvt and other devices; "
+                                                f"put a break ('.') between them")
 
     @staticmethod
     def runs_of(tokens):
@@ -165,7 +169,7 @@ class Compactor:
     def fold(self):
         """Split each gate column into the fewest fingers that fit its band; none below w_min."""
         t, r = self.t, self.r
-        band = {"n": t.nband[1] - t.nband[0], "p": t.pband[1] - t.pband[0]}
+        band = lambda d: self.band_height(d.kind, d.flavour)
         ncols = max(len(v) for v in self.tokens.values())
         for row in ("n", "p"):
             self.tokens.setdefault(row, [])
@@ -175,7 +179,7 @@ class Compactor:
             devs = [self.nl.devices[self.tokens[row][c][1]] for row in ("n", "p") if self.tokens[row][c][0] == "dev"]
             if not devs:
                 continue
-            k = max(math.ceil(d.w / band[d.kind]) for d in devs)
+            k = max(math.ceil(d.w / band(d)) for d in devs)
             for d in devs:
                 w_min, l_min = r.device(d.model)
                 line = self.st.row_lines[d.kind]
@@ -184,7 +188,7 @@ class Compactor:
                                    f"{l_min * 0.005:.3f} um")
                 if d.w // k < w_min:
                     self.err(line, f"device {d.name} (w = {d.w * 0.005:.3f} um) cannot fold into the "
-                                   f"{band[d.kind] * 0.005:.3f} um band of template {t.name}: {k} fingers of "
+                                   f"{band(d) * 0.005:.3f} um band of template {t.name}: {k} fingers of "
                                    f"{d.w // k * 0.005:.3f} um are under {d.model}'s w_min {w_min * 0.005:.3f} um")
             lens = {d.l for d in devs}
             if len(lens) > 1:
@@ -208,6 +212,7 @@ class Compactor:
         self.cols = []                  # expanded column -> stick column
         self.xtok = {"n": [], "p": []}
         self.xwidth = {"n": [], "p": []}   # finger width per expanded gate column
+        self.xflav = {"n": [], "p": []}    # vt flavour per expanded column of a run
         self.first = {}                 # stick column -> first expanded column
         for c in range(ncols):
             k = self.fingers.get(c, 1)
@@ -218,6 +223,7 @@ class Compactor:
                     kind, name = self.tokens[row][c]
                     if kind == "dev":
                         d = self.nl.devices[name]
+                        self.xflav[row].append(d.flavour)
                         if i % 2 == 0:
                             parts = [d.w // k + (1 if j < d.w % k else 0) for j in range(k)]
                             self.xtok[row].append(("dev", name))
@@ -231,9 +237,11 @@ class Compactor:
                     elif i == 0:
                         self.xtok[row].append((kind, name))
                         self.xwidth[row].append(None)
+                        self.xflav[row].append(None)
                     else:
                         self.xtok[row].append(("empty", ""))
                         self.xwidth[row].append(None)
+                        self.xflav[row].append(None)
             if k > 1 and k % 2 == 0:
                 for row in ("n", "p"):
                     if self.tokens[row][c][0] == "dev":
@@ -245,11 +253,24 @@ class Compactor:
                 if self.xtok[row][x][0] == "sd" and x == self.first[c] and self.tokens[row][c][0] == "sd":
                     self.xtok[row][x] = ("sd", self.tokens[row][c][1])
         self.n = len(self.cols)
+        for row in ("n", "p"):
+            for a, b in self.runs_of(self.xtok[row]):
+                fl = [self.xflav[row][x] for x in range(a, b + 1) if self.xtok[row][x][0] == "dev"]
+                for x in range(a, b + 1):
+                    self.xflav[row][x] = fl[0] if fl else "svt"
 
     # ---------------------------------------------------------------- y: bands, contacts, tracks
-    def band_y(self, row, w):
+    def band_y(self, row, w, flavour="svt"):
+        """A finger's diffusion y: against the band's rail side, or for lvt 0.18 (lvtn.4b) inside lvtn's band."""
         t = self.t
+        if flavour == "lvt":
+            enc = self.r("enclosure", "lvtn_gate")
+            return (t.lvtn[0] + enc, t.lvtn[0] + enc + w) if row == "n" else (t.lvtn[1] - enc - w, t.lvtn[1] - enc)
         return (t.nband[0], t.nband[0] + w) if row == "n" else (t.pband[1] - w, t.pband[1])
+
+    def band_height(self, row, flavour):
+        lo, hi = self.band_y(row, 0, flavour)
+        return (self.t.nband[1] - lo) if row == "n" else (hi - self.t.pband[0])
 
     def build_y(self):
         """Fix every y: diffusion per finger, contacts, poly contacts, wires; tracks by CP-SAT."""
@@ -274,7 +295,7 @@ class Compactor:
                 ws = [self.xwidth[row][j] for j in (x - 1, x + 1) if 0 <= j < self.n and toks[j][0] == "dev"]
                 if not ws:
                     self.err(self.st.row_lines[row], f"source/drain {net} at column {self.cols[x]} touches no device")
-                y0, y1 = self.band_y(row, max(ws))
+                y0, y1 = self.band_y(row, max(ws), self.xflav[row][x])
                 self.sd_y[(row, x)] = (y0, y1)
                 if kind == "sd~":
                     continue
@@ -317,8 +338,7 @@ class Compactor:
         off, tp = t.pin_grid_y
         ntr = (H - off) // tp + 1
         self.track_y = [off + tp * k for k in range(ntr) if off + tp * k < H]
-        self.hwires = []        # dicts: net, layer, x0, x1 (expanded), y, line
-        free = []
+        self.hwires = []        # dicts: net, layer, x0, x1 (expanded), y, line, ref
         for w in self.st.wires:
             if w.cols is None:
                 continue
@@ -326,14 +346,8 @@ class Compactor:
                 if c not in self.first:
                     self.err(w.line, f"column {c} lies outside the stick's columns")
             x0, x1 = self.first[w.cols[0]], self.first[w.cols[1]]
-            hw = {"net": w.net, "layer": w.layer, "x0": x0, "x1": x1, "y": None, "line": w.line, "track": w.track}
-            if w.track is not None:
-                if w.track >= len(self.track_y):
-                    self.err(w.line, f"track {w.track} lies outside template {t.name}'s {len(self.track_y)} tracks")
-                hw["y"] = self.track_y[w.track]
-            else:
-                free.append(hw)
-            self.hwires.append(hw)
+            ref = ("free", w.line) if w.track is None else w.track
+            self.hwires.append({"net": w.net, "layer": w.layer, "x0": x0, "x1": x1, "y": None, "line": w.line, "ref": ref})
         # folded gates: join the fingers with a poly bar at the contact row
         for c, k in self.fingers.items():
             if k > 1:
@@ -341,9 +355,8 @@ class Compactor:
                 net, y = self.pcs.get(x, (None, t.pc_rows[0]))
                 gate = {self.nl.devices[self.xtok[row][x][1]].g for row in ("n", "p") if self.xtok[row][x][0] == "dev"}
                 self.hwires.append({"net": gate.pop(), "layer": "poly", "x0": x, "x1": x + 2 * (k - 1), "y": y,
-                                    "line": 0, "track": None, "bar": True})
-        if free:
-            self.assign_tracks(free)
+                                    "line": 0, "ref": None, "bar": True})
+        self.resolve_tracks()
 
     def fixed_li1_y(self):
         """(net, x0, x1, y0, y1) of li1 already fixed in y, for the track choice."""
@@ -355,60 +368,176 @@ class Compactor:
             out.append((net, x, x, y - self.lic_half - ext, y + self.lic_half + ext))
         return out
 
-    def assign_tracks(self, free):
-        """CP-SAT: a track for each free horizontal wire, no clash, least vertical wire."""
+    def resolve_tracks(self):
+        """CP-SAT: a track for every named or free track of the stick; no clash; least vertical wire.
+
+        A track name (ta) stands for one track wherever it is named, so mirrored wires that name
+        it stay on one track and a stick lands on templates with different track counts."""
+        t, r = self.t, self.r
         m = cp_model.CpModel()
-        li_half = self.r("width", "li1") // 2
-        space = self.r("space", "li1")
-        fixed = self.fixed_li1_y() + [(h["net"], h["x0"], h["x1"], h["y"] - li_half, h["y"] + li_half)
-                                      for h in self.hwires if h["y"] is not None and h["layer"] == "li1"]
-        choice = []
-        for h in free:
-            ok = []
-            for k, y in enumerate(self.track_y):
-                y0, y1 = y - li_half, y + li_half
-                clash = any(net != h["net"] and not (b < h["x0"] or a > h["x1"]) and y0 < f1 + space and f0 < y1 + space
-                            for net, a, b, f0, f1 in fixed) if h["layer"] == "li1" else False
-                if not clash and 0 < y0 and y1 < self.t.height:
-                    ok.append(k)
+        ntr = len(self.track_y)
+        H = t.height
+        syms, free = {}, {}
+
+        def expr(ref, line):
+            if isinstance(ref, int):
+                if ref >= ntr:
+                    self.err(line, f"track {ref} lies outside template {t.name}'s {ntr} tracks")
+                return ref
+            if ref[0] == "free":
+                if ref not in free:
+                    free[ref] = m.NewIntVar(0, ntr - 1, f"free{ref[1]}")
+                return free[ref]
+            name, step = ref
+            if name not in syms:
+                syms[name] = m.NewIntVar(0, ntr - 1, name)
+            return syms[name] + step
+
+        def allow(e, ok, line, what):
+            ok = sorted(ok)
             if not ok:
-                self.err(h["line"], f"no free track for {h['net']} on {h['layer']}")
-            v = m.NewIntVarFromDomain(cp_model.Domain.FromValues(ok), f"tr_{h['net']}_{h['line']}")
-            choice.append(v)
-        pitch = self.t.pin_grid_y[1]
-        need = (2 * li_half + space + pitch - 1) // pitch
-        for i, a in enumerate(free):
-            for j in range(i + 1, len(free)):
-                b = free[j]
-                if a["layer"] == b["layer"] and a["net"] != b["net"] and not (a["x1"] < b["x0"] or b["x1"] < a["x0"]):
-                    d = m.NewIntVar(-len(self.track_y), len(self.track_y), "")
-                    m.Add(d == choice[i] - choice[j])
-                    ad = m.NewIntVar(0, len(self.track_y), "")
-                    m.AddAbsEquality(ad, d)
-                    m.Add(ad >= need)
-        by_line = {h["line"]: v for h, v in zip(free, choice)}
+                self.err(line, f"no track of template {t.name} is free for {what}")
+            if isinstance(e, int):
+                if e not in ok:
+                    self.err(line, f"track {e} is not free for {what}")
+            else:
+                m.AddLinearExpressionInDomain(e, cp_model.Domain.FromValues(ok))
+
+        li_h = r("width", "li1") // 2
+        li_sp = r("space", "li1")
+        m1_h = r("width", "met1") // 2
+        m1_sp = r("space", "met1")
+        pad_m1 = r("width", "mcon") // 2 + r("enclosure", "met1_mcon")
+        pad_li = r("width", "mcon") // 2 + 18
+        rail_m1 = t.rail_met1_width // 2
+        rail_li = t.rail_li1_width // 2
+        fixed = self.fixed_li1_y()
+        hw_e = []
+        for h in self.hwires:
+            if h.get("bar"):
+                hw_e.append(None)
+                continue
+            e = expr(h["ref"], h["line"])
+            hw_e.append(e)
+            if h["layer"] == "li1":
+                ok = [k for k, y in enumerate(self.track_y)
+                      if y - li_h >= rail_li + li_sp and y + li_h <= H - rail_li - li_sp
+                      and not any(net != h["net"] and not (b < h["x0"] or a > h["x1"])
+                                  and y - li_h < f1 + li_sp and f0 < y + li_h + li_sp for net, a, b, f0, f1 in fixed)]
+            elif h["layer"] == "met1":
+                ok = [k for k, y in enumerate(self.track_y) if y - m1_h >= rail_m1 + m1_sp and y + m1_h <= H - rail_m1 - m1_sp]
+            else:
+                ok = [k for k, y in enumerate(self.track_y) if any(abs(y - pc) < 1 for pc in t.pc_rows)]
+            allow(e, ok, h["line"], f"{h['net']} on {h['layer']}")
+        via_e = []
+        for net, c, ref, line in self.st.vias:
+            if c not in self.first:
+                self.err(line, f"column {c} lies outside the stick's columns")
+            x = self.first[c]
+            e = expr(ref, line)
+            via_e.append((net, x, e, line))
+            ok = [k for k, y in enumerate(self.track_y)
+                  if y - pad_m1 >= rail_m1 + m1_sp and y + pad_m1 <= H - rail_m1 - m1_sp
+                  and not any(n2 != net and a <= x <= b and y - pad_li < f1 + li_sp and f0 < y + pad_li + li_sp
+                              for n2, a, b, f0, f1 in fixed)]
+            allow(e, ok, line, f"a via of {net}")
+
+        def apart(ea, eb, need):
+            if isinstance(ea, int) and isinstance(eb, int):
+                return abs(ea - eb) >= need
+            d = m.NewIntVar(-ntr, ntr, "")
+            m.Add(d == ea - eb)
+            ad = m.NewIntVar(0, ntr, "")
+            m.AddAbsEquality(ad, d)
+            m.Add(ad >= need)
+            return True
+
+        pitch = t.pin_grid_y[1]
+        for i, a in enumerate(self.hwires):
+            if a.get("bar"):
+                continue
+            for j in range(i + 1, len(self.hwires)):
+                b = self.hwires[j]
+                if b.get("bar") or a["layer"] != b["layer"] or a["net"] == b["net"] or a["x1"] < b["x0"] or b["x1"] < a["x0"]:
+                    continue
+                half = li_h if a["layer"] == "li1" else m1_h
+                need = -(-(2 * half + (li_sp if a["layer"] == "li1" else m1_sp)) // pitch)
+                if not apart(hw_e[i], hw_e[j], need):
+                    self.err(b["line"], f"{b['net']} and {a['net']} share a track where their columns overlap")
+        for net, x, e, line in via_e:
+            for h, he in zip(self.hwires, hw_e):
+                if he is None or h["net"] == net or not h["x0"] <= x <= h["x1"] or h["layer"] not in ("li1", "met1"):
+                    continue
+                half, sp, pad = (li_h, li_sp, pad_li) if h["layer"] == "li1" else (m1_h, m1_sp, pad_m1)
+                need = -(-(half + pad + sp) // pitch)
+                if not apart(e, he, need):
+                    self.err(line, f"the via of {net} lies on {h['net']}'s wire at column {self.cols[x]}")
+        by_line = {h["line"]: e for h, e in zip(self.hwires, hw_e) if e is not None}
         for la, lb in getattr(self, "track_pairs", []):
-            if la in by_line and lb in by_line:
+            if la in by_line and lb in by_line and not (isinstance(by_line[la], int) and isinstance(by_line[lb], int)):
                 m.Add(by_line[la] == by_line[lb])
-        # least vertical wire: each free wire near the middle of its net's fixed li1 ends
+        # least vertical wire: the ends of vertical wires that name a track, and free wires near their net
         cost = []
-        for h, v in zip(free, choice):
-            ys = [(f0 + f1) // 2 for net, a, b, f0, f1 in self.fixed_li1_y() if net == h["net"] and h["x0"] <= a <= h["x1"]]
-            target = (sum(ys) // len(ys)) if ys else self.t.height // 2
-            yv = m.NewIntVar(0, self.t.height, "")
-            m.Add(yv == self.t.pin_grid_y[0] + pitch * v)
-            dv = m.NewIntVar(-self.t.height, self.t.height, "")
-            m.Add(dv == yv - target)
-            av = m.NewIntVar(0, self.t.height, "")
-            m.AddAbsEquality(av, dv)
+
+        def dist(e, target):
+            yv = m.NewIntVar(-H, 2 * H, "")
+            m.Add(yv == t.pin_grid_y[0] + pitch * e)
+            av = m.NewIntVar(0, 3 * H, "")
+            m.AddAbsEquality(av, yv - target)
             cost.append(av)
-        m.Minimize(sum(cost))
-        status, solver = self.solve(m)
-        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            raise SarcoError(f"{self.st.path}: no track assignment for the free horizontal wires")
-        for h, v in zip(free, choice):
-            h["track"] = solver.Value(v)
-            h["y"] = self.track_y[h["track"]]
+
+        for w in self.st.wires:
+            if w.cols is not None:
+                continue
+            tr = [e for e in w.ends if isinstance(e, tuple) and e[0] == "t"]
+            other = [e for e in w.ends if not (isinstance(e, tuple) and e[0] == "t")]
+            for e in tr:
+                te = expr(e[1], w.line)
+                if other and not isinstance(te, int) and other[0] in ("pc", "vgnd", "vpwr"):
+                    x = self.first.get(w.col)
+                    target = {"vgnd": 0, "vpwr": H}.get(other[0], self.pcs.get(x, (None, H // 2))[1])
+                    dist(te, target)
+        for h, e in zip(self.hwires, hw_e):
+            if e is None or isinstance(e, int) or h["ref"][0] != "free":
+                continue
+            ys = [(f0 + f1) // 2 for net, a, b, f0, f1 in fixed if net == h["net"] and h["x0"] <= a <= h["x1"]]
+            dist(e, (sum(ys) // len(ys)) if ys else H // 2)
+        # Keep met1 off a pin's access point where it can: the router lands an mcon and a met1 pad
+        # there, so our met1 crossing that column should stand two tracks away.
+        for net, layer, c, line in self.st.pins:
+            x = self.first.get(c)
+            if x not in self.pcs:
+                continue
+            py = self.pcs[x][1]
+            pk = min(range(ntr), key=lambda k: abs(self.track_y[k] - py))
+            for h, e in zip(self.hwires, hw_e):
+                if e is None or isinstance(e, int) or h["layer"] != "met1" or h["net"] == net or not h["x0"] <= x <= h["x1"]:
+                    continue
+                near = m.NewBoolVar("")
+                d = m.NewIntVar(-ntr, ntr, "")
+                m.Add(d == e - pk)
+                ad = m.NewIntVar(0, ntr, "")
+                m.AddAbsEquality(ad, d)
+                m.Add(ad >= 2).OnlyEnforceIf(near.Not())
+                cost.append(10 * H * near)
+        if cost:
+            m.Minimize(sum(cost))
+        if syms or free:
+            status, solver = self.solve(m, TRACK_CONFLICTS)
+            if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                raise SarcoError(f"{self.st.path}: no choice of tracks on template {t.name} keeps the wires apart "
+                                 f"(or none found within {TRACK_CONFLICTS} conflicts)")
+            self.track_stage = "optimal" if status == cp_model.OPTIMAL else "limit hit"
+        else:
+            solver, self.track_stage = None, "fixed"
+        val = lambda e: e if isinstance(e, int) else solver.Value(e)
+        for h, e in zip(self.hwires, hw_e):
+            if e is not None:
+                h["track"] = val(e)
+                h["y"] = self.track_y[h["track"]]
+        self.via_pos = [(net, x, self.track_y[val(e)], line) for net, x, e, line in via_e]
+        self.track_value = lambda ref, line: val(expr(ref, line))
+        self.track_names = {name: solver.Value(v) for name, v in syms.items()} if solver else {}
 
     # ---------------------------------------------------------------- mirror pairs, by stick position
     def mirror_pairs(self):
@@ -482,13 +611,14 @@ class Compactor:
         enc = r("enclosure", "diff_licon")
         # diffusion: one shape per run for the constraints, rects per finger and contact for the drawing
         self.diff_rects = []
+        self.runs = []
         for row in ("n", "p"):
             toks = self.xtok[row]
             for run_i, (a, b) in enumerate(self.runs_of(toks)):
                 ys = []
                 for x in range(a, b + 1):
                     if toks[x][0] == "dev":
-                        y0, y1 = self.band_y(row, self.xwidth[row][x])
+                        y0, y1 = self.band_y(row, self.xwidth[row][x], self.xflav[row][x])
                         ys += [y0, y1]
                         self.diff_rects.append((row, ("col", x - 1), 0, ("col", x + 1), 0, y0, y1))
                     elif toks[x][0] == "sd":
@@ -496,7 +626,8 @@ class Compactor:
                         ys += [y0, y1]
                         self.diff_rects.append((row, ("col", x), -(lic_h + enc), ("col", x), lic_h + enc, y0, y1))
                 S.append(Shape("diff", f"~run{row}{run_i}", (col(a), -(lic_h + enc)), (col(b), lic_h + enc),
-                               min(ys), max(ys), (a, b), "diffusion", row))
+                               min(ys), max(ys), (a, b), "diffusion " + self.xflav[row][a], row))
+                self.runs.append((row, a, b, self.xflav[row][a], (col(a), -(lic_h + enc)), (col(b), lic_h + enc)))
         # contacts and straps on diffusion
         for (row, x), centres in self.licons.items():
             net = self.xtok[row][x][1]
@@ -516,8 +647,11 @@ class Compactor:
             self.gate_l[x] = L
             ys = []
             for row, d in devs:
-                y0, y1 = self.band_y(row, self.xwidth[row][x])
+                y0, y1 = self.band_y(row, self.xwidth[row][x], d.flavour)
                 ys += [y0 - endcap, y1 + endcap]
+                # the device's channel, for the FET-to-FET rules of the vt layers
+                S.append(Shape("fet", d.flavour + ("_p" if row == "p" else "_n"), (col(x), -(d.l // 2)),
+                               (col(x), d.l - d.l // 2), y0, y1, (x, x), "fet", row))
             if x in self.pcs:
                 y = self.pcs[x][1]
                 ys += [y - lic_h - pe_end, y + lic_h + pe_end]
@@ -556,16 +690,14 @@ class Compactor:
                 S.append(Shape(w.layer, w.net, (col(x), -li_h), (col(x), li_h), min(ys) - li_h, max(ys) + li_h, (x, x), "wire"))
         # vias
         m1_enc = r("enclosure", "met1_mcon_end")
-        for net, c, track, line in self.st.vias:
-            if c not in self.first:
-                self.err(line, f"column {c} lies outside the stick's columns")
-            if track >= len(self.track_y):
-                self.err(line, f"track {track} lies outside template {t.name}")
-            x, y = self.first[c], self.track_y[track]
+        m1_side = r("enclosure", "met1_mcon")
+        for net, x, y, line in self.via_pos:
             S.append(Shape("mcon", net, (col(x), -lic_h), (col(x), lic_h), y - lic_h, y + lic_h, (x, x), "mcon"))
             S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y - lic_h - 18, y + lic_h + 18, (x, x), "mcon pad"))
-            S.append(Shape("met1", net, (col(x), -(lic_h + m1_enc)), (col(x), lic_h + m1_enc), y - lic_h - m1_enc,
-                           y + lic_h + m1_enc, (x, x), "mcon pad"))
+            # m1.5's 0.06 along x, m1.4's 0.03 along y: a pad that fits a track pitch above a wire
+            S.append(Shape("met1", net, (col(x), -(lic_h + m1_enc)), (col(x), lic_h + m1_enc), y - lic_h - m1_side,
+                           y + lic_h + m1_side, (x, x), "mcon pad"))
+        self.vt_shapes(S)
         # pins: a pad on the pin grid, touching the net's li1 at its column
         self.pin_pads = []
         for i, (net, layer, c, line) in enumerate(self.st.pins):
@@ -579,10 +711,44 @@ class Compactor:
                     break
             if not here:
                 self.err(line, f"pin {net} at column {c}: {net} has no li1 there")
-            gy = self.pin_y(here, line, net)
+            gy = self.pin_y(here, line, net, x)
             S.append(Shape("li1", net, (("pin", i), -li_h), (("pin", i), li_h), gy - li_h, gy + li_h, (x, x), "pin pad"))
             self.pin_pads.append((i, net, x, gy, line))
         self.shapes = S
+
+    def vt_shapes(self, S):
+        """lvtn over each lvt run; hvtp over groups of hvt pfet runs that no lvt run divides.
+
+        The vt layers follow the device, not the row (finding R5 of the design review): an hvtp
+        group reaches the cell's side unless an lvt run lies between, so that the kit's cells,
+        whose hvtp spans their row, abut; lvtn keeps lvtn.9 from the side for the same reason."""
+        t = self.t
+        lvt = [r for r in self.runs if r[3] == "lvt"]
+        for row, a, b, fl, xa, xb in lvt:
+            S.append(Shape("lvtn", "~lvtn", xa, xb, t.lvtn[0], t.lvtn[1], (a, b), "lvtn"))
+        hv = sorted((r for r in self.runs if r[0] == "p" and r[3] == "hvt"), key=lambda r: r[1])
+        groups = []
+        for r in hv:
+            if groups and not any(groups[-1][-1][2] < lr[2] and lr[1] < r[1] for lr in lvt):
+                groups[-1].append(r)
+            else:
+                groups.append([r])
+        # An hvtp edge inside the cell meets the facing row's hvtp at the row edge; on a site
+        # boundary it lies a whole number of sites from every hvtp edge of any neighbour, so no
+        # two of them come closer than hvtp.2 however the rows are placed and flipped.
+        self.hv_edges = []
+        for gi, g in enumerate(groups):
+            first, last = g[0], g[-1]
+            left = not any(lr[1] < first[1] for lr in lvt)
+            right = not any(lr[2] > last[2] for lr in lvt)
+            xa = (("zero", 0), 0) if left else (("hvl", gi), 0)
+            xb = (("W", 0), 0) if right else (("hvr", gi), 0)
+            if not left:
+                self.hv_edges.append((("hvl", gi), first[4], "le"))
+            if not right:
+                self.hv_edges.append((("hvr", gi), last[5], "ge"))
+            S.append(Shape("hvtp", "~hvtp", xa, xb, t.hvtp[0], t.hvtp[1], (first[1], last[2]),
+                           "hvtp" + (" left" if left else "") + (" right" if right else "")))
 
     def copies(self, w):
         """Inner source/drain columns of folded devices next to the wire's column, on the wire's net."""
@@ -614,18 +780,19 @@ class Compactor:
             if len(hs) != 1:
                 self.err(w.line, f"wire {w.net} ends at 'h' at column {w.col}, where {len(hs)} horizontal wires of {w.net} cross")
             return hs[0]["y"]
-        if e[1] >= len(self.track_y):
-            self.err(w.line, f"track {e[1]} lies outside template {t.name}")
-        return self.track_y[e[1]]
+        return self.track_y[self.track_value(e[1], w.line)]
 
-    def pin_y(self, here, line, net):
-        """The pin-grid y inside the net's li1 at the pin's column that lies nearest the channel's middle."""
+    def pin_y(self, here, line, net, x):
+        """The pin-grid y inside the net's li1 at the pin's column: farthest from our met1 across that
+        column (where the router lands its mcon and pad), then nearest the channel's middle."""
         half = self.r("width", "mcon") // 2
         mid = (self.t.nband[1] + self.t.pband[0]) // 2
+        m1 = [h["y"] for h in self.hwires if h["layer"] == "met1" and h["net"] != net and h["x0"] <= x <= h["x1"]]
+        clear = lambda y: min([abs(y - v) for v in m1] + [self.t.height])
         best = None
         for y in self.t.pin_grid_ys():
             if any(s.y0 <= y - half and y + half <= s.y1 for s in here):
-                if best is None or abs(y - mid) < abs(best - mid):
+                if best is None or (-clear(y), abs(y - mid)) < (-clear(best), abs(best - mid)):
                     best = y
         if best is None:
             self.err(line, f"pin {net}: no pin-grid point (met1 track crossing) lies on {net}'s li1 at its column")
@@ -636,11 +803,31 @@ class Compactor:
         r = self.r
         same = {"diff": r("space", "difftap"), "poly": r("space", "poly"), "licon": r("space", "licon"),
                 "pcon": r("space", "licon"), "li1": r("space", "li1"), "mcon": r("space", "mcon"),
-                "met1": r("space", "met1")}
+                "met1": r("space", "met1"), "lvtn": r("space", "lvtn"), "hvtp": r("space", "hvtp")}
+        layers = {a.layer, b.layer}
+        if layers == {"fet"}:
+            fa, fb = a.net.split("_")[0], b.net.split("_")[0]
+            if (fa == "lvt") == (fb == "lvt"):
+                return None
+            other, kind = (b, b.net) if fa == "lvt" else (a, a.net)
+            return r("space", "lvt_hvt_fet") if kind == "hvt_p" else r("space", "lvt_fet")
+        if layers == {"lvtn", "hvtp"}:
+            return r("space", "lvtn_hvtp")
+        if layers == {"lvtn", "fet"}:
+            f = a if a.layer == "fet" else b
+            return None if f.net.startswith("lvt") else r("space", "lvtn_gate")
+        if layers == {"lvtn", "diff"}:
+            d = a if a.layer == "diff" else b
+            return None if d.what.endswith("lvt") else r("space", "lvtn_pdiff")
+        if layers == {"hvtp", "fet"}:
+            f = a if a.layer == "fet" else b
+            return r("space", "hvtp_pgate") if f.net == "lvt_p" else None
+        if layers == {"pcon", "diff"}:
+            d = a if a.layer == "diff" else b
+            return r("space", "pc_pdiff") if d.row == "p" else r("space", "pc_diff")
         pair = {frozenset(("licon", "pcon")): r("space", "licon"),
                 frozenset(("licon", "poly")): r("space", "licon_gate"),
-                frozenset(("poly", "diff")): r("space", "poly_diff"),
-                frozenset(("pcon", "diff")): r("space", "pc_pdiff")}
+                frozenset(("poly", "diff")): r("space", "poly_diff")}
         if a.layer == b.layer:
             return same.get(a.layer)
         return pair.get(frozenset((a.layer, b.layer)))
@@ -657,8 +844,18 @@ class Compactor:
             return False
         return False
 
-    def margin(self, layer):
-        r = self.r
+    def margin(self, shape):
+        """Least distance from the cell's side: half the spacing rule, so that any two cells abut.
+
+        lvt devices and lvtn keep the whole rule from the side, since the neighbour may be a kit
+        cell whose hvtp and hvt pfets reach its own side."""
+        r, layer = self.r, shape.layer
+        if layer == "fet":
+            return r("space", "lvt_hvt_fet") if shape.net.startswith("lvt") else 0
+        if layer == "lvtn":
+            return r("space", "lvtn_hvtp")
+        if layer == "hvtp":
+            return 0 if ("left" in shape.what or "right" in shape.what) else half_up(r("space", "hvtp"))
         return {"diff": half_up(r("space", "difftap")), "poly": half_up(r("space", "poly")),
                 "licon": half_up(r("space", "licon")), "pcon": half_up(r("space", "licon")),
                 "li1": half_up(r("space", "li1")), "mcon": half_up(r("space", "mcon")),
@@ -706,12 +903,24 @@ class Compactor:
         sites = m.NewIntVar(1, 4 * self.n + 8, "sites")
         W = m.NewIntVar(0, maxw, "W")
         m.Add(W == site * sites)
+        V[("W", 0)] = W
+        V[("zero", 0)] = m.NewIntVar(0, 0, "zero")
+        for key, bound, sense in self.hv_edges:
+            k = m.NewIntVar(0, maxw // site, "")
+            V[key] = m.NewIntVar(0, maxw, str(key))
+            m.Add(V[key] == site * k)
+            edge = V[bound[0]] + bound[1]
+            m.Add(V[key] <= edge) if sense == "le" else m.Add(V[key] >= edge)
         ex = lambda e: V[e[0]] + e[1]
         S = self.shapes
         npairs = 0
         for i, a in enumerate(S):
-            m.Add(ex(a.xa) >= self.margin(a.layer))
-            m.Add(ex(a.xb) <= W - self.margin(a.layer))
+            ml, mr = self.margin(a), self.margin(a)
+            if a.layer == "hvtp":
+                ml = 0 if "left" in a.what else half_up(self.r("space", "hvtp"))
+                mr = 0 if "right" in a.what else half_up(self.r("space", "hvtp"))
+            m.Add(ex(a.xa) >= ml)
+            m.Add(ex(a.xb) <= W - mr)
             for b in S[i + 1:]:
                 s = self.spacing(a, b)
                 if s is None or self.may_overlap(a, b):
@@ -781,6 +990,7 @@ class Compactor:
         self.axis2 = values.get(("axis", 0))
         self.report = {"sites": nsites, "width_um": round(self.W * 0.005, 3), "wire_um": round(wl * 0.005, 3),
                        "gap": round(gap, 4), "conflicts": conflicts, "time_s": round(elapsed, 3), "pairs": npairs,
+                       "tracks": self.track_names, "track_stage": self.track_stage,
                        "axis_um": None if self.axis2 is None else self.axis2 * 0.0025,
                        "wire_stage": {cp_model.OPTIMAL: "optimal", cp_model.FEASIBLE: "limit hit"}.get(status2, "limit hit, sites layout kept")}
 
@@ -797,7 +1007,7 @@ class Compactor:
         X = lambda e: self.X[e[0]] + e[1]
         add = lambda layer, x0, y0, x1, y1, net="": L.rects.append(Rect(layer, x0, y0, x1, y1, net))
         for s in self.shapes:
-            if s.layer == "diff":
+            if s.layer in ("diff", "fet"):
                 continue
             layer = {"licon": "licon", "pcon": "licon"}.get(s.layer, s.layer)
             if s.layer == "licon":
@@ -845,8 +1055,6 @@ class Compactor:
         if not self.st.tapcell:
             add("nsdm", 0, t.nsdm[0], W, t.nsdm[1])
             add("psdm", 0, t.psdm[0], W, t.psdm[1])
-            if any(d.flavour == "hvt" for d in self.nl.devices.values()):
-                add("hvtp", 0, t.hvtp[0], W, t.hvtp[1])
         add("areaid_sc", 0, 0, W, H)
         add("boundary", 0, 0, W, H)
 

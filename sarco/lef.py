@@ -30,17 +30,20 @@ def direction(net, nl):
 def write(layout, name, template, nl, path):
     """The cell's abstract: signal pins are all of their net's li1; rails, wells and the rest as the kit's LEF."""
     L = layout
-    li1 = {}
+    li1, met1 = {}, []
     for r in L.rects:
         if r.layer == "li1":
             li1.setdefault(r.net, []).append(r)
+        elif r.layer == "met1" and not (r.net in SUPPLY and r.x0 == 0 and r.x1 == L.width):
+            met1.append(r)
     ports = nl.ports if nl is not None else ["VGND", "VNB", "VPB", "VPWR"]
     tap = template.tapcell is not None and nl is None
     out = [HEADER, f"MACRO {name}\n", f"  CLASS CORE{' WELLTAP' if tap else ''} ;\n", f"  FOREIGN {name} ;\n",
            "  ORIGIN 0.000 0.000 ;\n", f"  SIZE {f(L.width)} BY {f(L.height)} ;\n", "  SYMMETRY X Y ;\n",
            f"  SITE {template.site} ;\n"]
     signal = set()
-    for port in sorted(ports):
+    # pins in the schematic's port order, which LVS holds the LEF to
+    for port in ports:
         if port in SUPPLY:
             rects = L.pins.get(port, [])
             layer = rects[0].layer if rects else "met1"
@@ -56,9 +59,12 @@ def write(layout, name, template, nl, path):
             out.append(f"        RECT {f(r.x0)} {f(r.y0)} {f(r.x1)} {f(r.y1)} ;\n")
         out += ["    END\n", f"  END {port}\n"]
     obs = [r for net, rs in li1.items() if net not in signal for r in rs]
-    if obs:
-        out += ["  OBS\n", "      LAYER li1 ;\n"]
-        out += [f"        RECT {f(r.x0)} {f(r.y0)} {f(r.x1)} {f(r.y1)} ;\n" for r in obs]
+    if obs or met1:
+        out.append("  OBS\n")
+        for layer, rects in (("li1", obs), ("met1", met1)):
+            if rects:
+                out.append(f"      LAYER {layer} ;\n")
+                out += [f"        RECT {f(r.x0)} {f(r.y0)} {f(r.x1)} {f(r.y1)} ;\n" for r in rects]
         out.append("  END\n")
     out += [f"END {name}\n", "END LIBRARY\n"]
     _write(path, "".join(out))

@@ -56,13 +56,26 @@ def _int(word, where, what):
     return int(word)
 
 
+def _track(word, where):
+    """A track: a number (the template's met1 y track K), or a name with an optional step (ta, ta+1)
+    that the y stage turns into one track for every statement that names it."""
+    if re.fullmatch(r"\d+", word):
+        return int(word)
+    m = re.fullmatch(r"([a-z][a-z0-9_]*)([+-]\d+)?", word)
+    if m and m.group(1) not in ENDS:
+        return (m.group(1), int(m.group(2) or 0))
+    raise SarcoError(f"{where}: track {word!r} is neither a number nor a track name (ta, ta+1)")
+
+
 def _end(word, where):
     if word in ENDS:
         return word
     m = re.fullmatch(r"t(\d+)", word)
     if m:
         return ("t", int(m.group(1)))
-    raise SarcoError(f"{where}: wire end {word!r} is none of n p pc vgnd vpwr h tK")
+    if re.fullmatch(r"[a-z][a-z0-9_]*([+-]\d+)?", word):
+        return ("t", _track(word, where))
+    raise SarcoError(f"{where}: wire end {word!r} is none of n p pc vgnd vpwr h, tK or a track name")
 
 
 def parse(path):
@@ -112,10 +125,10 @@ def parse(path):
             if len(w) == 8:
                 if w[6] != "track":
                     raise SarcoError(f"{where}: expected 'track K'")
-                track = _int(w[7], where, "track")
+                track = _track(w[7], where)
             st.wires.append(Wire(w[1], w[2], n, cols=(c1, c2), track=track))
         elif op == "via" and len(w) == 7 and w[2] == "mcon" and w[3] == "col" and w[5] == "track":
-            st.vias.append((w[1], _int(w[4], where, "column"), _int(w[6], where, "track"), n))
+            st.vias.append((w[1], _int(w[4], where, "column"), _track(w[6], where), n))
         elif op == "pin" and len(w) == 5 and w[2] in LAYERS and w[3] == "col":
             st.pins.append((w[1], w[2], _int(w[4], where, "column"), n))
         elif op == "tapcell" and len(w) == 1:

@@ -8,7 +8,7 @@ from .rules import to_grid
 KEYS_UM = ["height_um", "track_pitch_um", "site_width_um", "rail_met1_width_um", "rail_li1_width_um",
            "rail_mcon_pitch_um", "nwell_side_um", "tap_distance_um"]
 PAIRS_UM = ["pin_grid_x_um", "pin_grid_y_um", "nband_um", "pband_um", "npc_um", "nwell_um", "nsdm_um",
-            "psdm_um", "hvtp_um", "lvt_band_um"]
+            "psdm_um", "hvtp_um", "lvtn_um"]
 OTHER = ["library", "tracks", "site", "site_lef", "pin_layer", "pc_rows_um", "tap", "flip_abut"]
 TAPCELL_PAIRS = ["tap_x_um", "ptap_y_um", "ntap_y_um", "nsdm_low_um", "psdm_ptap_um", "nsdm_ntap_um",
                  "psdm_high_um"]
@@ -58,6 +58,7 @@ class Template:
     def check(self, rules):
         """The y structure is fixed by the template, so its edges are held to the rules here."""
         r, name = rules, f"{self.path}: [{self.name}]"
+        half = lambda v: (v + 1) // 2
         lic_h = r("width", "licon") // 2
         errors = []
 
@@ -89,6 +90,17 @@ class Template:
         need(self.pband[0] - self.hvtp[0] >= r("enclosure", "hvtp_pgate") and
              self.hvtp[1] - self.pband[1] >= r("enclosure", "hvtp_pgate"), "hvtp_um",
              f"hvtp encloses the P band by less than hvtp.3 ({r.raw('enclosure', 'hvtp_pgate')} um)")
+        # lvt devices sit 0.18 (lvtn.4b) inside the lvtn band, which keeps clear of facing rows
+        need(self.lvtn[0] >= half(r("space", "lvtn")), "lvtn_um",
+             f"lvtn starts closer to VGND than half of lvtn.2 ({r.raw('space', 'lvtn')} um), so facing rows' lvtn would clash")
+        need(self.height - self.lvtn[1] >= r("space", "lvtn_hvtp"), "lvtn_um",
+             f"lvtn ends closer to VPWR than lvtn.9 ({r.raw('space', 'lvtn_hvtp')} um) to a facing row's hvtp")
+        w_min = r("device.nfet_01v8_lvt", "w_min")
+        enc = r("enclosure", "lvtn_gate")
+        need(self.lvtn[0] + enc >= self.nband[0] and self.lvtn[0] + enc + w_min <= self.nband[1], "lvtn_um",
+             "an lvt nfet of w_min, 0.18 (lvtn.4b) above the lvtn edge, does not fit the N band")
+        need(self.lvtn[1] - enc <= self.pband[1] and self.lvtn[1] - enc - w_min >= self.pband[0], "lvtn_um",
+             "an lvt pfet of w_min, 0.18 (lvtn.4b) below the lvtn edge, does not fit the P band")
         if errors:
             raise SarcoError("; ".join(errors))
 

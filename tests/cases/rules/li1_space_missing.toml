@@ -46,9 +46,11 @@ npc = 0.27                            # npc.2
 nsdm = 0.38                           # nsdm.1
 psdm = 0.38                           # psdm.1
 hvtp_pgate = 0.18                     # hvtp.4: hvtp to a pfet gate it does not cover
-lvtn_gate = 0.36                      # lvtn.3a (Magic's value; KLayout's is 0.18)
-lvtn_sd = 0.415                       # lvtn.3b (Magic's edge rule; KLayout's projection is 0.235)
-lvtn_hvtp = 0.74                      # lvtn.9 (Magic's value, between lvt and hvt FETs; KLayout's is 0.38)
+lvtn_gate = 0.18                      # lvtn.3a (KLayout): lvtn to a gate it does not cover
+lvtn_pdiff = 0.235                    # lvtn.3b (KLayout, projection): lvtn to a pfet's source/drain it does not cover
+lvtn_hvtp = 0.38                      # lvtn.9 (KLayout): lvtn to hvtp
+lvt_fet = 0.415                       # lvtn.3a and lvtn.3b (Magic): an lvt FET to any other FET, 0.415 in the S/D direction
+lvt_hvt_fet = 0.74                    # lvtn.9 (Magic): an lvt FET to an hvt pfet
 
 [enclosure]
 diff_licon = 0.04                     # licon.5a: diffusion around a diffusion contact

@@ -1,0 +1,63 @@
+"""rng_eqlatch_1: the metastable entropy latch at alpha = 1 (PMOS:NMOS width ratio).
+
+Two cross-coupled inverters on the low-vt devices hold nodes V1 and V2; while EQ is high the
+equalising nfet shorts them, so both sit near the inverters' switching voltage V_S; when EQ
+falls, noise decides which way they resolve. An inverter on V1 drives Q (so Q = !V1); an
+identical inverter on V2 drives nothing but loads V2 as Q's inverter loads V1.
+
+Sizes ("Design Space Exploration of TRNG Latches for Improved Entropy and Efficiency",
+sections III and IV, on which the study is built): the core at L = 0.35 um, the lvt pfet's
+least length, and the lvt models' least width 0.42 um on both sides (alpha = 1), the smallest
+G_m and so the most input-referred noise; the equaliser at the least length for the most
+drive per gate area. The output inverter is as small as the logic models allow (0.42 um; a
+0.64 um pfet as the kit's buf_2 input stage), since its input loads the latch node.
+"""
+
+import sys
+from pathlib import Path
+
+import hdl21 as h
+import sky130_hdl21 as sky
+
+W_CORE_UM = 0.42            # lvt w_min
+L_CORE_UM = 0.35            # pfet_01v8_lvt l_min; the nfet matches it
+ALPHA = 1.0
+W_EQ_UM, L_EQ_UM = 0.42, 0.15
+W_BUF_N_UM, W_BUF_P_UM, L_BUF_UM = 0.42, 0.64, 0.15
+
+
+def rng_eqlatch_1(alpha=ALPHA) -> h.Module:
+    """The latch core, equaliser, output inverter and dummy load."""
+    n_lvt = sky.primitives.NMOS_1p8V_LOW(sky.MosParams(w=W_CORE_UM, l=L_CORE_UM))
+    p_lvt = sky.primitives.PMOS_1p8V_LOW(sky.MosParams(w=round(W_CORE_UM * alpha, 3), l=L_CORE_UM))
+    eq = sky.primitives.NMOS_1p8V_LOW(sky.MosParams(w=W_EQ_UM, l=L_EQ_UM))
+    n_buf = sky.primitives.NMOS_1p8V_STD(sky.MosParams(w=W_BUF_N_UM, l=L_BUF_UM))
+    p_buf = sky.primitives.PMOS_1p8V_HIGH(sky.MosParams(w=W_BUF_P_UM, l=L_BUF_UM))
+
+    @h.module
+    class rng_eqlatch_1:
+        EQ = h.Input()
+        Q = h.Output()
+        VPWR, VGND, VPB, VNB = h.Inputs(4)
+        V1, V2, QD = h.Signals(3)
+
+        # inverter 1: V2 -> V1; inverter 2: V1 -> V2
+        mn1 = n_lvt(d=V1, g=V2, s=VGND, b=VNB)
+        mp1 = p_lvt(d=V1, g=V2, s=VPWR, b=VPB)
+        mn2 = n_lvt(d=V2, g=V1, s=VGND, b=VNB)
+        mp2 = p_lvt(d=V2, g=V1, s=VPWR, b=VPB)
+        meq = eq(d=V1, g=EQ, s=V2, b=VNB)
+        # Q = !V1, and the same load on V2
+        mnb = n_buf(d=Q, g=V1, s=VGND, b=VNB)
+        mpb = p_buf(d=Q, g=V1, s=VPWR, b=VPB)
+        mnd = n_buf(d=QD, g=V2, s=VGND, b=VNB)
+        mpd = p_buf(d=QD, g=V2, s=VPWR, b=VPB)
+
+    return rng_eqlatch_1
+
+
+if __name__ == "__main__":
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+    from sarco import cdl
+
+    cdl.main(rng_eqlatch_1, __file__)

@@ -4,14 +4,16 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 HPY := .venv-hdl21/bin/python
 STAGE := tools/stage.sh
-CELLS_B := inv_1 tap
+CELLS_A := inv_1 rng_eqlatch_1
+CELLS_B := inv_1 tap rng_eqlatch_1
+LIB_A := $(addprefix sarco_a__,$(CELLS_A))
 LIB_B := $(addprefix sarco_b__,$(CELLS_B))
 SARCO := $(wildcard sarco/*.py sarco/*.tcl) templates/templates.toml rules/sky130.toml
 
-.PHONY: all venv lib-b cdl-b gds-b mag-b test unit signoff-b pending clean
+.PHONY: all venv lib-a lib-b symmetry-a symmetry-b unit signoff-a signoff-b pending test clean
 .SECONDEXPANSION:
 
-all: lib-b
+all: lib-a lib-b
 
 venv: .venv/.done .venv-hdl21/.done
 .venv/.done: requirements.txt
@@ -23,27 +25,40 @@ venv: .venv/.done .venv-hdl21/.done
 	.venv-hdl21/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 
-# Schematics: CDL from each cell's Hdl21 netlist, in its own venv.
-build/cdl/sarco_b__%.cdl: cells/%/netlist.py sarco/cdl.py | .venv-hdl21/.done
-	$(HPY) cells/$*/netlist.py --lib sarco_b --out $@
+# Schematics: CDL from each cell's Hdl21 netlist, in its own venv; one netlist, both libraries.
+build/cdl/sarco_%.cdl: cells/$$(word 2,$$(subst __, ,$$*))/netlist.py sarco/cdl.py | .venv-hdl21/.done
+	$(HPY) $< --lib sarco_$(word 1,$(subst __, ,$*)) --out $@
 
-# Layout: the compactor writes GDS, LEF and a report per cell.
-build/b/gds/sarco_b__%.gds build/b/lef/sarco_b__%.lef: cells/%/$$*.stk $$(if $$(filter tap,$$*),,build/cdl/sarco_b__$$*.cdl) $(SARCO) | .venv/.done
+# Layout: the compactor writes GDS, LEF, its report and the net-labelled shapes per cell.
+cell = $(word 2,$(subst __, ,$*))
+build/a/gds/sarco_a__%.gds: cells/%/$$*.stk build/cdl/sarco_a__%.cdl $(SARCO) | .venv/.done
+	$(PY) -m sarco compact -T a $*
+build/b/gds/sarco_b__%.gds: cells/%/$$*.stk $$(if $$(filter tap,$$*),,build/cdl/sarco_b__%.cdl) $(SARCO) | .venv/.done
 	$(PY) -m sarco compact -T b $*
 build/b/lef/sarco12t.lef: templates/templates.toml sarco/lef.py | .venv/.done
 	$(PY) -m sarco site -T b
+build/a/mag/sarco_a__%.mag: build/a/gds/sarco_a__%.gds sarco/gds2mag.tcl | .venv/.done
+	$(PY) -m sarco.mag $< sarco_a__$* $@
 build/b/mag/sarco_b__%.mag: build/b/gds/sarco_b__%.gds sarco/gds2mag.tcl | .venv/.done
 	$(PY) -m sarco.mag $< sarco_b__$* $@
 
-cdl-b: $(LIB_B:%=build/cdl/%.cdl)
-gds-b: $(LIB_B:%=build/b/gds/%.gds) $(LIB_B:%=build/b/lef/%.lef) build/b/lef/sarco12t.lef
-mag-b: $(LIB_B:%=build/b/mag/%.mag)
-lib-b: cdl-b gds-b mag-b
+lib-a: $(LIB_A:%=build/cdl/%.cdl) $(LIB_A:%=build/a/gds/%.gds) $(LIB_A:%=build/a/mag/%.mag)
+	@$(PY) -m sarco report -T a $(CELLS_A)
+lib-b: $(LIB_B:%=build/cdl/%.cdl) $(LIB_B:%=build/b/gds/%.gds) \
+       $(LIB_B:%=build/b/mag/%.mag) build/b/lef/sarco12t.lef
 	@$(PY) -m sarco report -T b $(CELLS_B)
+
+# The latch's symmetry test (a): V1 mirrors V2 outside the crossover, equal area and perimeter inside.
+symmetry-a: build/a/gds/sarco_a__rng_eqlatch_1.gds
+	$(PY) -m sarco.symmetry build/a/compact/sarco_a__rng_eqlatch_1.shapes.json V1 V2
+symmetry-b: build/b/gds/sarco_b__rng_eqlatch_1.gds
+	$(PY) -m sarco.symmetry build/b/compact/sarco_b__rng_eqlatch_1.shapes.json V1 V2
 
 unit: | .venv/.done .venv-hdl21/.done
 	$(PY) -m pytest -q tests
 
+signoff-a: lib-a
+	signoff run signoff/sarco_a.toml
 signoff-b: lib-b
 	signoff run signoff/sarco_b.toml
 
@@ -52,8 +67,10 @@ pending:
 
 test: | .venv/.done .venv-hdl21/.done
 	$(STAGE) unit 2 -- $(MAKE) --no-print-directory unit
-	$(STAGE) compaction 2 -- $(MAKE) --no-print-directory lib-b
-	$(STAGE) signoff 10 -- signoff run signoff/sarco_b.toml
+	$(STAGE) compaction 2 -- $(MAKE) --no-print-directory lib-a lib-b
+	$(STAGE) symmetry 1 -- $(MAKE) --no-print-directory symmetry-a symmetry-b
+	$(STAGE) signoff-a 5 -- signoff run signoff/sarco_a.toml
+	$(STAGE) signoff-b 5 -- signoff run signoff/sarco_b.toml
 	@$(MAKE) --no-print-directory pending
 
 clean:

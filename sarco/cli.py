@@ -28,6 +28,11 @@ def compact_cell(stick_path, cdl_dir, templates, rules_path, tname, out, conflic
     gds.write(layout, name, out / tname / "gds" / f"{name}.gds")
     lef.write(layout, name, t, nl, out / tname / "lef" / f"{name}.lef")
     rep = dict(layout.report, cell=name, warnings=layout.warnings)
+    shapes = {"cell": name, "unit_um": 0.005, "mirror": layout.mirror,
+              "rects": [[r.layer, r.net, r.x0, r.y0, r.x1, r.y1] for r in layout.rects if r.net and not r.net.startswith("~")]}
+    spath = out / tname / "compact" / f"{name}.shapes.json"
+    spath.parent.mkdir(parents=True, exist_ok=True)
+    spath.write_text(json.dumps(shapes) + "\n")
     path = out / tname / "compact" / f"{name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(rep, indent=1) + "\n")

@@ -38,6 +38,7 @@ class Layout:
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)       # (layer, x, y, text)
     pins: dict = field(default_factory=dict)          # net -> [Rect] on the pin layer
+    mirror: dict = None                               # axis and crossover window of a matched cell
     warnings: list = field(default_factory=list)
     report: dict = field(default_factory=dict)
 
@@ -408,7 +409,7 @@ class Compactor:
         m1_h = r("width", "met1") // 2
         m1_sp = r("space", "met1")
         pad_m1 = r("width", "mcon") // 2 + r("enclosure", "met1_mcon")
-        pad_li = r("width", "mcon") // 2 + 18
+        pad_li = r("width", "mcon") // 2 + r("enclosure", "li1_mcon")
         rail_m1 = t.rail_met1_width // 2
         rail_li = t.rail_li1_width // 2
         fixed = self.fixed_li1_y()
@@ -472,6 +473,14 @@ class Compactor:
                 need = -(-(half + pad + sp) // pitch)
                 if not apart(e, he, need):
                     self.err(line, f"the via of {net} lies on {h['net']}'s wire at column {self.cols[x]}")
+        # balanced tracks lie symmetric about the row's middle, so each sees the rails alike
+        for a, b, line in self.st.balance:
+            span = H - 2 * t.pin_grid_y[0]
+            if span % pitch:
+                self.err(line, f"template {t.name} has no pair of tracks symmetric about its middle")
+            if a not in syms or b not in syms:
+                self.err(line, f"balance names a track that no wire uses")
+            m.Add(syms[a] + syms[b] == span // pitch)
         by_line = {h["line"]: e for h, e in zip(self.hwires, hw_e) if e is not None}
         for la, lb in getattr(self, "track_pairs", []):
             if la in by_line and lb in by_line and not (isinstance(by_line[la], int) and isinstance(by_line[lb], int)):
@@ -693,7 +702,10 @@ class Compactor:
         m1_side = r("enclosure", "met1_mcon")
         for net, x, y, line in self.via_pos:
             S.append(Shape("mcon", net, (col(x), -lic_h), (col(x), lic_h), y - lic_h, y + lic_h, (x, x), "mcon"))
-            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y - lic_h - 18, y + lic_h + 18, (x, x), "mcon pad"))
+            # li1 needs only cover the mcon (ct.4); a via lands on an li1 wire of its net, whose area
+            # meets li.6, and a pad no larger than the mcon never sticks out of it unevenly
+            li_enc = r("enclosure", "li1_mcon")
+            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y - lic_h - li_enc, y + lic_h + li_enc, (x, x), "mcon pad"))
             # m1.5's 0.06 along x, m1.4's 0.03 along y: a pad that fits a track pitch above a wire
             S.append(Shape("met1", net, (col(x), -(lic_h + m1_enc)), (col(x), lic_h + m1_enc), y - lic_h - m1_side,
                            y + lic_h + m1_side, (x, x), "mcon pad"))
@@ -1023,6 +1035,8 @@ class Compactor:
         self.draw_row(L)
         if self.pcs:
             add("npc", 0, t.npc[0], W, t.npc[1])
+        if self.st.mirror and self.axis2 is not None:
+            L.mirror = self.mirror_frame()
         for i, net, x, gy, line in self.pin_pads:
             g = self.X[("pin", i)]
             half = r("width", "li1") // 2
@@ -1030,6 +1044,20 @@ class Compactor:
             L.pins.setdefault(net, []).append(pad)
             L.labels.append(("li1", g, gy, net))
         return L
+
+    def mirror_frame(self):
+        """The axis and the crossover window for the symmetry test, in half grid steps (so that
+        an axis between two grid points stays a whole number): x mirrors to 2 * axis2 - x there."""
+        X = lambda x: self.X[("col", x)]
+        frame = {"nets": list(self.st.mirror[:2]), "axis2": self.axis2, "window2": None}
+        if self.st.crossover:
+            c1, c2, _ = self.st.crossover
+            f1 = self.first[c1]
+            l2 = self.first[c2] + 2 * self.fingers.get(c2, 1) - 2
+            lo = X(f1 - 1) + X(f1) if f1 > 0 else 0
+            hi = X(l2) + X(l2 + 1) if l2 + 1 < self.n else 2 * self.W
+            frame["window2"] = [lo, hi]
+        return frame
 
     def draw_row(self, L):
         """Rails, wells, implants, vt band, cell boundary: the template's, full width."""

@@ -1,4 +1,5 @@
 """Writes a Layout as GDS with gdstk, on the kit's layer numbers."""
+import datetime
 import os
 from pathlib import Path
 
@@ -32,5 +33,6 @@ def write(layout, name, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".tmp")
-    lib.write_gds(str(tmp))
+    # a fixed time stamp, so the same layout gives the same bytes
+    lib.write_gds(str(tmp), timestamp=datetime.datetime(2026, 1, 1))
     os.replace(tmp, path)

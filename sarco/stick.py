@@ -41,6 +41,7 @@ class Stick:
     tapcell: bool = False
     mirror: tuple = None                            # (net1, net2, axis_x2, line): axis in half columns
     crossover: tuple = None                         # (c1, c2, line)
+    balance: list = field(default_factory=list)     # (track name, track name, line)
 
     @property
     def ncols(self):
@@ -138,6 +139,11 @@ def parse(path):
             if not m:
                 raise SarcoError(f"{where}: mirror axis must be a column or a half column, found {w[4]!r}")
             st.mirror = (w[1], w[2], 2 * int(m.group(1)) + (1 if m.group(2) else 0), n)
+        elif op == "balance" and len(w) == 3:
+            a, b = _track(w[1], where), _track(w[2], where)
+            if not (isinstance(a, tuple) and isinstance(b, tuple) and a[1] == 0 and b[1] == 0):
+                raise SarcoError(f"{where}: balance takes two track names")
+            st.balance.append((a[0], b[0], n))
         elif op == "crossover" and len(w) == 2 and re.fullmatch(r"\d+\.\.\d+", w[1]):
             c1, c2 = (int(x) for x in w[1].split(".."))
             if c2 < c1:

@@ -1037,6 +1037,12 @@ class Compactor:
             add("npc", 0, t.npc[0], W, t.npc[1])
         if self.st.mirror and self.axis2 is not None:
             L.mirror = self.mirror_frame()
+            # the matched nodes keep their names in an extraction of a faulted copy (R2)
+            for net in self.st.mirror[:2]:
+                li = [s for s in L.rects if s.layer == "li1" and s.net == net]
+                if li:
+                    s = max(li, key=lambda s: s.y1 - s.y0)
+                    L.labels.append(("li1", (s.x0 + s.x1) // 2, (s.y0 + s.y1) // 2, net))
         for i, net, x, gy, line in self.pin_pads:
             g = self.X[("pin", i)]
             half = r("width", "li1") // 2

@@ -181,6 +181,11 @@ class Compactor:
             if not devs:
                 continue
             k = max(math.ceil(d.w / band(d)) for d in devs)
+            # An even count brings the left net out on the right; where that terminal is shared
+            # with the next device, take one finger more so that each side keeps its net.
+            if k % 2 == 0 and any(self.tokens[row][c][0] == "dev" and c + 2 < ncols and self.tokens[row][c + 2][0] == "dev"
+                                  for row in ("n", "p")):
+                k += 1
             for d in devs:
                 w_min, l_min = r.device(d.model)
                 line = self.st.row_lines[d.kind]
@@ -296,7 +301,9 @@ class Compactor:
                 ws = [self.xwidth[row][j] for j in (x - 1, x + 1) if 0 <= j < self.n and toks[j][0] == "dev"]
                 if not ws:
                     self.err(self.st.row_lines[row], f"source/drain {net} at column {self.cols[x]} touches no device")
-                y0, y1 = self.band_y(row, max(ws), self.xflav[row][x])
+                # contacts within the narrower neighbour, so that each half of the column's
+                # diffusion can follow its own device and no poly end cap meets a taller one (poly.4)
+                y0, y1 = self.band_y(row, min(ws), self.xflav[row][x])
                 self.sd_y[(row, x)] = (y0, y1)
                 if kind == "sd~":
                     continue
@@ -572,9 +579,9 @@ class Compactor:
             sub_c = [x for x in range(self.n) if self.cols[x] == c]
             sub_m = [x for x in range(self.n) if self.cols[x] == m][::-1]
             self.col_pairs += list(zip(sub_c, sub_m))
-        for x in range(self.n):         # a column on the axis is its own mirror
-            if 2 * self.cols[x] == axis2 and self.fingers.get(self.cols[x], 1) == 1:
-                self.col_pairs.append((x, x))
+        if axis2 % 2 == 0:              # a column on the axis is its own mirror, finger by finger
+            sub = [x for x in range(self.n) if self.cols[x] == axis2 // 2]
+            self.col_pairs += list(zip(sub, sub[::-1]))[:(len(sub) + 1) // 2]
 
         def mirrored(c):
             return 0 <= axis2 - c < ncols
@@ -631,9 +638,13 @@ class Compactor:
                         ys += [y0, y1]
                         self.diff_rects.append((row, ("col", x - 1), 0, ("col", x + 1), 0, y0, y1))
                     elif toks[x][0] == "sd":
-                        y0, y1 = self.sd_y[(row, x)]
-                        ys += [y0, y1]
-                        self.diff_rects.append((row, ("col", x), -(lic_h + enc), ("col", x), lic_h + enc, y0, y1))
+                        wl = self.xwidth[row][x - 1] if x > 0 and toks[x - 1][0] == "dev" else None
+                        wr = self.xwidth[row][x + 1] if x + 1 < self.n and toks[x + 1][0] == "dev" else None
+                        for side, w in ((-1, wl or wr), (1, wr or wl)):
+                            y0, y1 = self.band_y(row, w, self.xflav[row][x])
+                            ys += [y0, y1]
+                            lo, hi = ((-(lic_h + enc), 0) if side < 0 else (0, lic_h + enc))
+                            self.diff_rects.append((row, ("col", x), lo, ("col", x), hi, y0, y1))
                 S.append(Shape("diff", f"~run{row}{run_i}", (col(a), -(lic_h + enc)), (col(b), lic_h + enc),
                                min(ys), max(ys), (a, b), "diffusion " + self.xflav[row][a], row))
                 self.runs.append((row, a, b, self.xflav[row][a], (col(a), -(lic_h + enc)), (col(b), lic_h + enc)))
@@ -906,11 +917,14 @@ class Compactor:
             ax2 = m.NewIntVar(0, 2 * maxw, "axis2")
             for a, b in self.col_pairs:
                 m.Add(V[("col", a)] + V[("col", b)] == ax2)
-            # pin pads at mirrored columns mirror too; pairing is by position, as for every element
+            # pin pads at mirrored columns mirror too; pairing is by position, as for every element;
+            # a pin on the axis sits on it, so that its net couples to both matched nodes alike
             at = {x: i for i, net, x, gy, line in self.pin_pads}
             for a, b in self.col_pairs:
                 if a < b and a in at and b in at:
                     m.Add(V[("pin", at[a])] + V[("pin", at[b])] == ax2)
+                elif a == b and a in at:
+                    m.Add(2 * V[("pin", at[a])] == ax2)
             V[("axis", 0)] = ax2
         sites = m.NewIntVar(1, 4 * self.n + 8, "sites")
         W = m.NewIntVar(0, maxw, "W")

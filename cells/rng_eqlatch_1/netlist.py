@@ -6,11 +6,16 @@ falls, noise decides which way they resolve. An inverter on V1 drives Q (so Q = 
 identical inverter on V2 drives nothing but loads V2 as Q's inverter loads V1.
 
 Sizes ("Design Space Exploration of TRNG Latches for Improved Entropy and Efficiency",
-sections III and IV, on which the study is built): the core at L = 0.35 um, the lvt pfet's
-least length, and the lvt models' least width 0.42 um on both sides (alpha = 1), the smallest
-G_m and so the most input-referred noise; the equaliser at the least length for the most
-drive per gate area. The output inverter is as small as the logic models allow (0.42 um; a
-0.64 um pfet as the kit's buf_2 input stage), since its input loads the latch node.
+sections III and IV, on which the study is built): the core at the lvt models' least width,
+0.42 um, on both sides (alpha = 1), for the smallest G_m and so the most input-referred noise,
+and L = 0.5 um. The equaliser is at the least length for the most drive per gate area and 0.5 um
+wide, the widest single finger that template A's lvt band holds (a folded equaliser would need
+its inner source and drain wired across the axis). At L = 0.35 um the core's loop gain beats
+that equaliser at ss_100C_1v60: a resolved latch stays split by 14.6 mV after 1 ns with EQ high
+(schematic with 2 fF on each node); at L = 0.5 um the split is 40 uV after 1 ns. The latch
+bench's eq_residual_uv and eq_min_ns give the drawn cell's. The output inverter is as small as
+the logic models allow (0.42 um; a 0.64 um pfet as the kit's buf_2 input stage), since its input
+loads the latch node.
 """
 
 import sys
@@ -20,9 +25,9 @@ import hdl21 as h
 import sky130_hdl21 as sky
 
 W_CORE_UM = 0.42            # lvt w_min
-L_CORE_UM = 0.35            # pfet_01v8_lvt l_min; the nfet matches it
+L_CORE_UM = 0.5             # pfet_01v8_lvt l_min is 0.35; 0.5 lets the equaliser win at ss (docstring)
 ALPHA = 1.0
-W_EQ_UM, L_EQ_UM = 0.42, 0.15
+W_EQ_UM, L_EQ_UM = 0.5, 0.15
 W_BUF_N_UM, W_BUF_P_UM, L_BUF_UM = 0.42, 0.64, 0.15
 
 

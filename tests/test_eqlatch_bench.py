@@ -1,0 +1,177 @@
+"""The latch bench's own logic (benches/eqlatch.py), on small cases; no ngspice here."""
+from pathlib import Path
+
+import pytest
+
+from benches import eqlatch as eb
+
+CASES = Path(__file__).resolve().parent / "cases" / "eqlatch"
+FF = 1e-15
+
+
+def caps(name):
+    path = CASES / name
+    return eb.node_caps(eb.read_subckt(path), path)
+
+
+def test_numbers_in_both_of_magics_forms():
+    assert eb.spice_number("2.551e-17") == pytest.approx(2.551e-17)
+    assert eb.spice_number("0.05405f") == pytest.approx(5.405e-17)
+    assert eb.spice_number("54fF") == pytest.approx(5.4e-14)
+    assert eb.spice_number("1meg") == pytest.approx(1e6)
+    assert eb.spice_number("1e-15F") == pytest.approx(1e-30)   # F is femto, as in ngspice
+    for bad in ("0.41q", "abc", "1.2.3", ""):
+        with pytest.raises(eb.BenchError, match="not a number"):
+            eb.spice_number(bad)
+
+
+def test_node_capacitance_counts_coupling_on_both_sides():
+    # V1: Cw0 (to V2) 0.05 + Cw1 0.4 + Cw2 0.12 + C5 0.03 + C7 0.02 = 0.62 fF
+    # V2: Cw0 (to V1) 0.05 + Cw3 0.41 + Cw4 0.12 (continued line) + C6 (as v2) 0.03 + C8 0.02
+    c1, c2 = caps("extracted.spice")
+    assert c1 == pytest.approx(0.62 * FF)
+    assert c2 == pytest.approx(0.63 * FF)
+    dc, pct = eb.mismatch(c1, c2)
+    assert dc == pytest.approx(0.01 * FF)
+    assert pct == pytest.approx(0.01 / 0.62 * 100)
+
+
+def test_mismatch_either_way_round():
+    # the same |dC| on the larger and on the smaller side of C(V1)
+    dc_up, pct_up = eb.mismatch(10 * FF, 10.1 * FF)
+    dc_down, pct_down = eb.mismatch(10 * FF, 9.9 * FF)
+    assert pct_up == pytest.approx(1.0)
+    assert pct_down == pytest.approx(1.0)
+    assert dc_up == pytest.approx(0.1 * FF)
+    assert dc_down == pytest.approx(-0.1 * FF)
+    # the specification's percentage is of C(V1)
+    assert eb.mismatch(12 * FF, 10 * FF)[1] == pytest.approx(2 / 12 * 100)
+
+
+def test_schematic_has_no_capacitance_figures():
+    assert caps("schematic.spice") is None
+
+
+def test_missing_node_fails():
+    with pytest.raises(eb.BenchError, match="no net V2"):
+        caps("no_v2.spice")
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(eb.BenchError, match=r"garbled.spice:\d+: can't read the capacitor's "
+                                            r"value '0.41q'"):
+        caps("garbled.spice")
+
+
+def test_capacitor_without_value_fails(tmp_path):
+    path = tmp_path / "short.spice"
+    path.write_text(".subckt c EQ VGND VNB VPB VPWR Q\nX0 V1 V2 VGND VNB n\nC0 V1 V2\n.ends\n")
+    with pytest.raises(eb.BenchError, match="without two nets and a value"):
+        eb.node_caps(eb.read_subckt(path), path)
+
+
+def test_rc_pieces_fail(tmp_path):
+    path = tmp_path / "rc.spice"
+    path.write_text(".subckt c EQ VGND VNB VPB VPWR Q\nX0 V1 V2 VGND VNB n\n"
+                    "C0 V1 V2 1f\nC1 V1__1 VGND 1f\nC2 V2 VGND 1f\n.ends\n")
+    with pytest.raises(eb.BenchError, match="rc extraction"):
+        eb.node_caps(eb.read_subckt(path), path)
+
+
+def test_offset_transform_finds_the_four_core_devices():
+    sub = eb.read_subckt(CASES / "extracted.spice")
+    core = eb.core_devices(sub)
+    assert sorted(sub[2][i][1][0] for i, _ in core) == ["X0", "X1", "X2", "X3"]
+    text = eb.offset_subckt(sub)
+    lines = {line.split()[0]: line.split() for line in text.splitlines()[1:-1]}
+    assert text.splitlines()[0] == (".subckt eqlatch_dut EQ VGND VNB VPB VPWR Q V1 V2 G1 G2")
+    # inverter 1 (gate was V2, drives V1) gets G1; inverter 2 gets G2; nothing else moves
+    assert lines["X0"][1:5] == ["V1", "G1", "VGND", "VNB"]
+    assert lines["X1"][1:5] == ["VPWR", "G1", "V1", "VPB"]
+    assert lines["X2"][1:5] == ["VGND", "G2", "V2", "VNB"]
+    assert lines["X3"][1:5] == ["V2", "G2", "VPWR", "VPB"]
+    assert lines["X4"][1:5] == ["V2", "EQ", "V1", "VNB"]
+    assert lines["X5"][2] == "V1" and lines["X7"][2] == "V2"
+    assert sum(1 for w in text.split() if w.startswith("C")) == 11
+    assert eb.instance(sub) == "xdut eq 0 0 vpwr vpwr q v1 v2 g1 g2 eqlatch_dut"
+
+
+@pytest.mark.parametrize("name, count", [("five_core.spice", 5), ("three_core.spice", 3)])
+def test_offset_transform_fails_on_another_count(name, count):
+    sub = eb.read_subckt(CASES / name)
+    with pytest.raises(eb.BenchError, match=f"{count} core devices"):
+        eb.offset_subckt(sub)
+
+
+def test_complete_log_parses():
+    raw = eb.parse_log((CASES / "complete.out").read_text())
+    assert raw["vs_v"] == pytest.approx(0.841194)
+    assert raw["t_settle_a_s"] == pytest.approx(1.25315e-9)
+
+
+def test_failed_measure_fails():
+    with pytest.raises(eb.BenchError, match="ngspice: Error: measure  m_t_settle"):
+        eb.parse_log((CASES / "meas_failed.out").read_text())
+
+
+def test_missing_value_fails():
+    with pytest.raises(eb.BenchError, match="no value for q_pos_v, q_neg_v, trip_v"):
+        eb.parse_log((CASES / "no_value.out").read_text())
+
+
+def test_eq2_at_a_hand_computed_point():
+    # 1/2 * 1 fF / (4 fF + 1 fF) * (0.80 V - 0.85 V) = -5 mV
+    assert eb.eq2(1 * FF, 4 * FF, 1 * FF, 0.80, 0.85) == pytest.approx(-5e-3)
+    # dC of the other sign, or V_out0 on the other side of V_S, flips it
+    assert eb.eq2(-1 * FF, 4 * FF, 1 * FF, 0.80, 0.85) == pytest.approx(5e-3)
+    assert eb.eq2(1 * FF, 4 * FF, 1 * FF, 0.90, 0.85) == pytest.approx(5e-3)
+
+
+def test_figures_signs_and_units():
+    raw = eb.parse_log((CASES / "complete.out").read_text())
+    out = eb.figures(raw, (0.62 * FF, 0.63 * FF), eb.SETTINGS, 1.8)
+    c = (5.35636e-15 - 7.63935e-16)
+    assert out["cnode_ff"] == pytest.approx(c / FF)
+    assert out["dc_ff"] == pytest.approx(0.01)
+    assert out["voff_eq2_uv"] == pytest.approx(
+        0.5 * 0.01 * FF / 5.35636e-15 * (0.790269 - 0.841194) * 1e6)
+    # ctest on V2 moved the trip to -2050 uV: it acts on the latch as +2050 uV would
+    assert out["voff_bal_uv"] == pytest.approx(2050.03 + 0.00476837, rel=1e-6)
+    assert out["eq2_ratio"] == pytest.approx(out["voff_bal_uv"] / out["voff_eq2_test_uv"])
+    assert out["pos_ok"] == 1 and out["neg_ok"] == 1
+    assert out["eq_min_ns"] == pytest.approx(1.25315 - 0.52)
+
+
+def test_no_equalisation_fails_plainly():
+    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw["res_last_a_v"] = 0.0799
+    del raw["t_settle_a_s"]
+    with pytest.raises(eb.BenchError, match="EQ does not equalise: .* 79.9 mV"):
+        eb.figures(raw, None, eb.SETTINGS, 1.8)
+
+
+def test_wrong_forced_output_is_zero():
+    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw["q_pos_v"] = 0.9
+    out = eb.figures(raw, None, eb.SETTINGS, 1.8)
+    assert out["pos_ok"] == 0 and out["neg_ok"] == 1
+    assert "dc_pct" not in out and "voff_eq2_uv" not in out
+
+
+def test_template_is_filled_completely():
+    values = eb.derived(eb.SETTINGS, 1.8)
+    values.update(corner="tt_025C_1v80", header="header.spice", dut="eqlatch_dut.spice",
+                  instance="xdut eq 0 0 vpwr vpwr q v1 v2 g1 g2 eqlatch_dut")
+    deck = eb.fill(eb.TEMPLATE.read_text(), values)
+    assert "@" not in deck.replace("alter @", "")
+    assert deck.splitlines()[0].startswith("* eqlatch")
+    assert "set num_threads=1" in deck
+    with pytest.raises(eb.BenchError, match="no value for @corner@"):
+        eb.fill("* t @corner@\n", {})
+
+
+def test_missing_environment_fails(monkeypatch):
+    for key in ("CORNER", "VDD", "TEMP", "DIR", "HEADER", "NETLIST"):
+        monkeypatch.delenv("SIGNOFF_" + key, raising=False)
+    with pytest.raises(eb.BenchError, match="SIGNOFF_CORNER is not set"):
+        eb.environment()

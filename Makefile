@@ -42,10 +42,17 @@ build/a/mag/sarco_a__%.mag: build/a/gds/sarco_a__%.gds sarco/gds2mag.tcl | .venv
 build/b/mag/sarco_b__%.mag: build/b/gds/sarco_b__%.gds sarco/gds2mag.tcl | .venv/.done
 	$(PY) -m sarco.mag $< sarco_b__$* $@
 
-lib-a: $(LIB_A:%=build/cdl/%.cdl) $(LIB_A:%=build/a/gds/%.gds) $(LIB_A:%=build/a/mag/%.mag)
+# Verilog models from each cell's cell.toml, in the schematic's port order.
+build/a/verilog/sarco_a__%.v: cells/%/cell.toml build/cdl/sarco_a__%.cdl sarco/verilog.py | .venv/.done
+	$(PY) -m sarco.verilog -T a $*
+build/b/verilog/sarco_b__%.v: cells/%/cell.toml build/cdl/sarco_b__%.cdl sarco/verilog.py | .venv/.done
+	$(PY) -m sarco.verilog -T b $*
+
+lib-a: $(LIB_A:%=build/cdl/%.cdl) $(LIB_A:%=build/a/gds/%.gds) $(LIB_A:%=build/a/mag/%.mag) \
+       $(LIB_A:%=build/a/verilog/%.v)
 	@$(PY) -m sarco report -T a $(CELLS_A)
 lib-b: $(LIB_B:%=build/cdl/%.cdl) $(LIB_B:%=build/b/gds/%.gds) \
-       $(LIB_B:%=build/b/mag/%.mag) build/b/lef/sarco12t.lef
+       $(LIB_B:%=build/b/mag/%.mag) $(LIB_B:%=build/b/verilog/%.v) build/b/lef/sarco12t.lef
 	@$(PY) -m sarco report -T b $(CELLS_B)
 
 # The latch's symmetry test (a): V1 mirrors V2 outside the crossover, equal area and perimeter inside.

@@ -57,11 +57,14 @@ SETTINGS = {
     "bis_lo_mv": -50.0,     # bounds not symmetric, so no step tries exactly 0 V
     "bis_hi_mv": 60.0,
     "n_bisect": 20,         # 110 mV / 2**20 = 0.1 uV
+    "decided_mv": 1.0,      # a bisection run has decided once |V1 - V2| passes this at t_decide: with no
+                            # noise the sign is set by then, and near the trip at ss the latch needs
+                            # longer than t_decide to reach a rail from 0.1 uV
     "f_ac_hz": 1e6,
     "t_rel_ns": 0.1,        # a held state is let go
     "t_rise_ns": 0.5,       # EQ starts to rise
     "eq_high_ns": 1.0,
-    "eq_long_ns": 5.0,      # the one long EQ pulse that eq_min_ns is read from
+    "eq_long_ns": 10.0,     # the one long EQ pulse that eq_min_ns is read from (about 6 ns at ss)
     "res_max_uv": 5.0,
     "tmax_ps": 1.0,         # 2 ps moves the 1 fF balance by 0.7 uV, 5 ps by 7 uV
     "dc_coarse_mv": 1.0,
@@ -76,7 +79,7 @@ GATES = ("G1", "G2")        # the gate nets the transform gives inverters 1 and 
 # the cell's ports and the bench's nets for them
 PORT_NETS = {"EQ": "eq", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", "Q": "q"}
 RAW = (
-    "vs_v", "ctot_f", "cc_f", "ac_v1", "ac_v2", "vout0_v", "vd_out0_v", "q_pos_v", "q_neg_v",
+    "vs_v", "ctot_f", "cc_f", "ac_v1", "ac_v2", "vout0_v", "vd_out0_v", "vd_eq_v", "q_pos_v", "q_neg_v",
     "trip_v", "trip_test_v", "trip_held_v", "trip_held_test_v", "undecided", "bad_bracket",
     "held_a_v", "res_a_v", "res_last_a_v", "held_b_v", "res_b_v", "res_last_b_v", "done",
 )
@@ -283,7 +286,7 @@ def derived(s, vdd):
     t_rise_end = (s["t_rise_ns"] * 1e3 + s["tr_ps"]) * 1e-12
     d = dict(s)
     d.update({
-        "vdd_v": vdd, "vdd_half_v": vdd / 2,
+        "vdd_v": vdd, "decided_v": s["decided_mv"] * 1e-3,
         "t_fall_s": s["t_fall_ns"] * 1e-9, "tf_s": s["tf_ps"] * 1e-12, "tr_s": s["tr_ps"] * 1e-12,
         "t_out0_s": t_out0, "t_held_s": t_out0,
         "t_decide_s": s["t_decide_ns"] * 1e-9, "tstop_s": s["tstop_ns"] * 1e-9,
@@ -345,16 +348,17 @@ def check(raw, s, vdd):
     if not (raw["held_a_v"] > 0.9 * vdd and raw["held_b_v"] < -0.9 * vdd):
         raise BenchError(f"a held state did not stay: V1 - V2 = {raw['held_a_v']:g} and "
                          f"{raw['held_b_v']:g} V when EQ rose")
+    # Every EQ-start run begins at the operating point with EQ high; where that point is not
+    # V1 = V2 the loop beats the equaliser, and no decision from it means anything.
+    if abs(raw["vd_eq_v"]) >= s["res_max_uv"] * 1e-6:
+        raise BenchError(f"EQ does not equalise: V1 - V2 = {raw['vd_eq_v'] * 1e3:.4g} mV at the operating "
+                         f"point with EQ high (limit {s['res_max_uv']:g} uV)")
     for side in "ab":
-        left = raw[f"res_last_{side}_v"]
-        if left >= s["res_max_uv"] * 1e-6:
-            raise BenchError(f"EQ does not equalise: |V1 - V2| is still {left * 1e3:.4g} mV "
-                             f"after EQ has been high {s['eq_long_ns']:g} ns (limit "
-                             f"{s['res_max_uv']:g} uV)")
-        if f"t_settle_{side}_s" not in raw:
+        settled = raw[f"res_last_{side}_v"] < s["res_max_uv"] * 1e-6
+        if settled and f"t_settle_{side}_s" not in raw:
             raise BenchError(f"ngspice log: no value for t_settle_{side}_s")
     if raw["undecided"] != 0:
-        raise BenchError(f"{raw['undecided']:g} bisection runs left |V1 - V2| under vdd/2 at "
+        raise BenchError(f"{raw['undecided']:g} bisection runs left |V1 - V2| under {s['decided_mv']:g} mV at "
                          f"t_decide: the latch had not decided")
     if raw["bad_bracket"] != 0:
         raise BenchError(f"the bisection bounds {s['bis_lo_mv']:g} and {s['bis_hi_mv']:g} mV "
@@ -388,8 +392,14 @@ def figures(raw, caps, s, vdd):
     out["voff_held_uv"] = (raw["trip_held_v"] - raw["trip_held_test_v"]) * 1e6
     out["eq2_ratio_held"] = out["voff_held_uv"] / test
     out["eq_residual_uv"] = max(raw["res_a_v"], raw["res_b_v"]) * 1e6
+    out["eq_long_residual_uv"] = max(raw["res_last_a_v"], raw["res_last_b_v"]) * 1e6
     t_rise_end = s["t_rise_ns"] + s["tr_ps"] * 1e-3
-    out["eq_min_ns"] = max(raw["t_settle_a_s"], raw["t_settle_b_s"]) * 1e9 - t_rise_end
+    if "t_settle_a_s" in raw and "t_settle_b_s" in raw:
+        out["eq_min_ns"] = max(raw["t_settle_a_s"], raw["t_settle_b_s"]) * 1e9 - t_rise_end
+    else:
+        # not measured: printing a number here would claim a time that was not reached
+        print(f"eqlatch: the residual stays over {s['res_max_uv']:g} uV through the "
+              f"{s['eq_long_ns']:g} ns EQ pulse, so eq_min_ns is not measured", file=sys.stderr)
     return out
 
 

@@ -707,6 +707,14 @@ class Compactor:
             self.vwire_cols[w.line] = xs
             for x in xs:
                 ys = [self.end_y(w, e, x) for e in w.ends]
+                if w.layer == "poly":
+                    # poly on a gate column lengthens that gate's line, at the gate's length
+                    if x not in self.gate_l:
+                        self.err(w.line, f"a vertical poly wire stands on a gate column; column {w.col} has no gate")
+                    L = self.gate_l[x]
+                    S.append(Shape("poly", w.net, (col(x), -(L // 2)), (col(x), L - L // 2), min(ys) - li_h,
+                                   max(ys) + li_h, (x, x), "gate"))
+                    continue
                 S.append(Shape(w.layer, w.net, (col(x), -li_h), (col(x), li_h), min(ys) - li_h, max(ys) + li_h, (x, x), "wire"))
         # vias
         m1_enc = r("enclosure", "met1_mcon_end")

@@ -113,3 +113,8 @@ def read(path, cell):
     if ports is None:
         raise SarcoError(f"{path}: subcircuit {cell} missing")
     return Netlist(cell, ports, devices, path)
+
+
+def read_ports(path, cell):
+    """The port order of subcircuit `cell`, for views that follow the schematic (a tap has no devices)."""
+    return read(path, cell).ports

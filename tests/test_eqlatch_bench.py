@@ -105,8 +105,8 @@ def test_offset_transform_fails_on_another_count(name, count):
 
 def test_complete_log_parses():
     raw = eb.parse_log((CASES / "complete.out").read_text())
-    assert raw["vs_v"] == pytest.approx(0.841194)
-    assert raw["t_settle_a_s"] == pytest.approx(1.25315e-9)
+    assert raw["vs_v"] == pytest.approx(0.807287)
+    assert raw["t_settle_a_s"] == pytest.approx(1.21318e-9)
 
 
 def test_failed_measure_fails():
@@ -115,7 +115,7 @@ def test_failed_measure_fails():
 
 
 def test_missing_value_fails():
-    with pytest.raises(eb.BenchError, match="no value for q_pos_v, q_neg_v, trip_v"):
+    with pytest.raises(eb.BenchError, match="no value for vd_eq_v, q_pos_v, q_neg_v, trip_v"):
         eb.parse_log((CASES / "no_value.out").read_text())
 
 
@@ -130,24 +130,51 @@ def test_eq2_at_a_hand_computed_point():
 def test_figures_signs_and_units():
     raw = eb.parse_log((CASES / "complete.out").read_text())
     out = eb.figures(raw, (0.62 * FF, 0.63 * FF), eb.SETTINGS, 1.8)
-    c = (5.35636e-15 - 7.63935e-16)
+    c = (6.90921e-15 - 9.88537e-16)
     assert out["cnode_ff"] == pytest.approx(c / FF)
     assert out["dc_ff"] == pytest.approx(0.01)
     assert out["voff_eq2_uv"] == pytest.approx(
-        0.5 * 0.01 * FF / 5.35636e-15 * (0.790269 - 0.841194) * 1e6)
-    # ctest on V2 moved the trip to -2050 uV: it acts on the latch as +2050 uV would
-    assert out["voff_bal_uv"] == pytest.approx(2050.03 + 0.00476837, rel=1e-6)
+        0.5 * 0.01 * FF / 6.90921e-15 * (0.741901 - 0.807287) * 1e6)
+    # ctest on V2 moved the trip to -2269 uV: it acts on the latch as +2269 uV would
+    assert out["voff_bal_uv"] == pytest.approx(2268.86 + 0.00476837, rel=1e-6)
     assert out["eq2_ratio"] == pytest.approx(out["voff_bal_uv"] / out["voff_eq2_test_uv"])
     assert out["pos_ok"] == 1 and out["neg_ok"] == 1
-    assert out["eq_min_ns"] == pytest.approx(1.25315 - 0.52)
+    assert out["eq_min_ns"] == pytest.approx(1.21318 - 0.52)
 
 
 def test_no_equalisation_fails_plainly():
+    """Where the operating point with EQ high splits V1 and V2, no decision means anything."""
     raw = eb.parse_log((CASES / "complete.out").read_text())
-    raw["res_last_a_v"] = 0.0799
-    del raw["t_settle_a_s"]
-    with pytest.raises(eb.BenchError, match="EQ does not equalise: .* 79.9 mV"):
+    raw["vd_eq_v"] = -0.0799
+    with pytest.raises(eb.BenchError, match="EQ does not equalise: V1 - V2 = -79.9 mV"):
         eb.figures(raw, None, eb.SETTINGS, 1.8)
+
+
+def test_equaliser_just_inside_and_past_its_limit():
+    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw["vd_eq_v"] = 4.99e-6
+    eb.figures(raw, None, eb.SETTINGS, 1.8)
+    raw["vd_eq_v"] = 5.0e-6
+    with pytest.raises(eb.BenchError, match="EQ does not equalise"):
+        eb.figures(raw, None, eb.SETTINGS, 1.8)
+
+
+def test_slow_equaliser_is_printed_not_hidden(capsys):
+    """A residual still over the limit at the end of the long EQ pulse leaves eq_min_ns unmeasured
+    (no number stands in for it) and prints the residual, for the bench's own row to judge."""
+    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw["res_last_a_v"] = 33.9e-6
+    del raw["t_settle_a_s"]
+    out = eb.figures(raw, None, eb.SETTINGS, 1.8)
+    assert "eq_min_ns" not in out and abs(out["eq_long_residual_uv"] - 33.9) < 1e-9
+    assert "eq_min_ns is not measured" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("a, b", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_the_larger_residual_is_taken_in_both_orders(a, b):
+    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw["res_a_v"], raw["res_b_v"] = a, b
+    assert abs(eb.figures(raw, None, eb.SETTINGS, 1.8)["eq_residual_uv"] - 3.0) < 1e-9
 
 
 def test_wrong_forced_output_is_zero():

@@ -95,6 +95,9 @@ echo "raw: vout0_v = $&x_vout0"
 let m_vdw = v(v1)-v(v2)
 meas tran m_vd_out0 find m_vdw at=@t_out0_s@
 echo "raw: vd_out0_v = $&m_vd_out0"
+* the operating point with EQ high, from which every EQ-start decision begins
+meas tran m_vd_eq find m_vdw at=0
+echo "raw: vd_eq_v = $&m_vd_eq"
 destroy all
 
 * A large offset of each sign, EQ high then falling; Q read at t_decide.
@@ -114,7 +117,7 @@ destroy all
 * Trip offsets by bisection, n_bisect steps after the two bounds (no noise):
 * case 0 EQ start; 1 EQ start with ctest on V2; 2 held start (V1 = V2 = V_out0, let go when
 * EQ would reach 0 V, EQ low throughout); 3 held start with ctest. A decision is the sign of
-* V1 - V2 at t_decide; one nearer than vdd/2 to zero is counted as undecided.
+* V1 - V2 at t_decide; one nearer than decided_mv to zero is counted as undecided.
 let x_case = 0
 while x_case < 4
   let x_ct = 0
@@ -153,7 +156,7 @@ while x_case < 4
     let m_vdw = v(v1)-v(v2)
     meas tran m_vd find m_vdw at=@t_decide_s@
     let x_vd = m_vd
-    if abs(x_vd) < @vdd_half_v@
+    if abs(x_vd) < @decided_v@
       let x_undecided = x_undecided + 1
     end
     * the lower bound must leave V1 high (Q = 0), the upper bound V1 low (Q = 1)

@@ -74,6 +74,10 @@ SETTINGS = {
     "r_off_ohm": 1e15,
 }
 
+# eq. (2) and its second simulation, printed by the bench named for the model (--figures model)
+MODEL_FIGURES = ("voff_eq2_uv", "trip_test_uv", "voff_bal_uv", "voff_eq2_test_uv", "eq2_ratio",
+                 "voff_held_uv", "eq2_ratio_held")
+
 NODES = ("V1", "V2")
 GATES = ("G1", "G2")        # the gate nets the transform gives inverters 1 and 2
 # the cell's ports and the bench's nets for them
@@ -449,6 +453,8 @@ def run(deck, log):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cell", help="the .subckt to test, when the netlist holds more than one")
+    ap.add_argument("--figures", choices=("cell", "model"), default="cell",
+                    help="cell: the latch's own figures; model: eq. (2) against its second simulation")
     args = ap.parse_args(argv)
     try:
         env = environment()
@@ -476,9 +482,16 @@ def main(argv=None):
           f"{s['ctest_ff']:g} fF on V2, EQ fall {s['tf_ps']:g} ps, V_out0 {s['t_out0_ps']:g} ps "
           f"after EQ reaches 0 V, EQ high {s['eq_high_ns']:g} ns, residual limit "
           f"{s['res_max_uv']:g} uV, {s['n_bisect']} bisection steps")
-    for name, value in out.items():
+    # The model check is a bench of its own, so that the cell's bench, which stands in for logic
+    # and arcs, is judged by the cell's rows alone.
+    for name, value in printed(out, args.figures).items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
+
+
+def printed(out, which):
+    """The figures of one bench: the model's (eq. (2)) or the cell's (all the others)."""
+    return {name: value for name, value in out.items() if (name in MODEL_FIGURES) == (which == "model")}
 
 
 if __name__ == "__main__":

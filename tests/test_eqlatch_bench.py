@@ -202,3 +202,12 @@ def test_missing_environment_fails(monkeypatch):
         monkeypatch.delenv("SIGNOFF_" + key, raising=False)
     with pytest.raises(eb.BenchError, match="SIGNOFF_CORNER is not set"):
         eb.environment()
+
+
+def test_the_two_benches_split_the_figures():
+    raw = eb.parse_log((CASES / "complete.out").read_text())
+    out = eb.figures(raw, (0.62 * FF, 0.63 * FF), eb.SETTINGS, 1.8)
+    cell, model = eb.printed(out, "cell"), eb.printed(out, "model")
+    assert set(cell) | set(model) == set(out) and not set(cell) & set(model)
+    assert {"dc_pct", "pos_ok", "neg_ok", "eq_min_ns"} <= set(cell)
+    assert {"eq2_ratio", "voff_bal_uv", "voff_eq2_uv"} <= set(model)

@@ -5,12 +5,12 @@ this project that covers it, and its state. "open" means no test or run covers i
 
 | id | finding | test or run | state |
 |---|---|---|---|
-| R1 | an exact mirror of a cross-coupled latch is impossible | stick `crossover` statement parsed, and elements inside the window are left unpaired (docs/stick-format.md); the symmetry test on rng_eqlatch_1 is not built | open: comes with rng_eqlatch_1 |
-| R2 | a moved wire is absorbed or crashes the build | tests/test_compact.py `test_moved_mirror_wire_compacts_warns_and_stays_unpaired` (pairs bind by position; the moved wire compacts, warns, has no mirror); `test_mirror_pair_binds_by_position`; V1/V2 labels and the [[fault]] come with the latch | partly covered: unit test passes; fault open |
-| R3 | the eq. (2) offset is zero or wrong by construction | the eq. (2) bench and its second simulation | open: comes with rng_eqlatch_1 |
-| R4 | the 50 uV start of t_d is swamped | the t_d bench from the trip offset, both signs | open: latch study |
-| R5 | the template's hvtp band covers the lvt core | vt layers per device with lvtn and hvtp spacing to the cell side | open: the compactor refuses lvt devices until then (`lvtn per device is not built yet`) |
-| R6 | folding makes fingers narrower than the lvt models allow | `w_min`, `l_min` per model in rules/sky130.toml from the kit's model bins; tests/test_compact.py `test_fold_at_w_min` (two fingers of 0.42 um) and `test_fold_5nm_under_w_min` (0.415 um refused, nothing written) | covered for the logic devices; the lvt devices come with the latch |
+| R1 | an exact mirror of a cross-coupled latch is impossible | rng_eqlatch_1's stick declares `crossover 5..9`, where V1 and V2 cross the axis on met1 tracks of their own (tb, tc) with equal met1, vias and li1; the symmetry test (`make symmetry-a`, `make symmetry-b`, sarco/symmetry.py; unit tests in tests/test_symmetry.py) passes on both templates: exact mirror outside the window, equal area and perimeter per layer inside; `test_latch_compacts_mirrored_on_both_templates` | covered |
+| R2 | a moved wire is absorbed or crashes the build | pairs bind by stick position (tests/test_compact.py `test_mirror_pair_binds_by_position`, `test_moved_mirror_wire_compacts_warns_and_stays_unpaired`); V1 and V2 labelled in the top cell (`test_latch_compacts_mirrored_on_both_templates`); the [[fault]] eqlatch_moved_inner_wire of signoff/sarco_b.toml (tests/faults/eqlatch_moved_wire.patch moves V1's outer wire one track; its build compacts, writes the CDL and extracts; `make symmetry-b` fails on it) | covered: the fault is caught in `signoff run` |
+| R3 | the eq. (2) offset is zero or wrong by construction | bench eqlatch_1 (benches/eqlatch.py): C and Cc from an AC run at the operating point with the extracted wiring, V_out0 read when EQ reaches 0 V, V_S from inverter 1's DC transfer, dC signed; second simulation: 1 fF on V2 and the offset that balances it (`eq2_ratio`), own row eqlatch_1_eq2_second_simulation (0.5 to 2) | open: the row fails. The balancing offset has the opposite sign to eq. (2) and about half its size (eq2_ratio -0.40 to -0.53 on both templates and corners): EQ's falling edge puts equal charge on unequal capacitances, which eq. (2) leaves out. From a held start with no EQ edge the ratio is +1.39 to +1.59 (`eq2_ratio_held`) |
+| R4 | the 50 uV start of t_d is swamped | the latch bench finds the trip offset first (`trip_uv`, bisection with no noise); the t_d bench from 50 uV on each side of it is not built | partly: the layout's own trip is 41 to 55 uV (A) and 307 to 446 uV (B), so t_d must start from the trip; t_d bench open (latch study) |
+| R5 | the template's hvtp band covers the lvt core | lvtn over each lvt run and hvtp over hvt pfet runs, with lvtn.9, lvtn.3a/3b, hvtp.4 and the Magic FET-to-FET rules as x constraints, to the cell's sides too; hvtp edges inside a cell on site boundaries; tests/test_latch.py `test_vt_layers_keep_their_rules_and_the_sides`, `test_lvtn_at_its_limit_from_vpwr_passes`, `test_lvtn_5nm_past_its_limit_fails`; signoff drc, lvs and abutment (with three kit cells in A) on rng_eqlatch_1 in both templates | covered |
+| R6 | folding makes fingers narrower than the lvt models allow | `w_min`, `l_min` per model in rules/sky130.toml from the kit's model bins; tests/test_compact.py `test_fold_at_w_min`, `test_fold_5nm_under_w_min`; tests/test_latch.py `test_lvt_fold_at_w_min`, `test_lvt_fold_5nm_under_w_min` (an lvt finger of 0.415 um refused) | covered |
 | R7 | a build that writes the committed views makes `rebuilt` prove nothing | every build target writes under build/; .ci/run fails when `git status --porcelain` is not empty after `make test` | covered by .ci/run; [[rebuilt]] entries come with the first committed views |
 | R8 | fill and tap in template A are the kit's cells again | template A names the kit's tap; B has its own tap (sarco_b__tap); signoff `original` on every cell | running: `original` passes for sarco_b__inv_1; cells with no device are not compared by it |
 | R9 | the stage budgets overran | .ci/run prints each stage's time against its budget (tools/stage.sh, build/stages.txt) | covered by CI's stage table |
@@ -29,6 +29,6 @@ filed. None has been simulated yet, because none of the parts they concern is bu
 
 | case | what | state |
 |---|---|---|
-| 1 | EQ must erase the previous bit: from each resolved state, a pulse on EQ must leave a residual |V1 - V2| well below sigma at both corners; the minimum EQ high time goes into Liberty and the datasheet | not built yet; pending row brief:check:eqlatch_erases_previous_bit |
+| 1 | EQ must erase the previous bit: from each resolved state, a pulse on EQ must leave a residual the split V1 - V2 well below sigma at both corners; the minimum EQ high time goes into Liberty and the datasheet | held: the first drawn latch (0.42 um equaliser, core L 0.35 um) stayed split by 80 mV at ss_100C_1v60 with EQ high. Fixed at the cause: core L 0.5 um and a 0.5 um equaliser. Own row eqlatch_1_eq_erases_last_bit (eq_min_ns at most 8 ns): 1.7 to 1.9 ns at tt, 6.1 (A) and 6.6 ns (B) at ss. Liberty and datasheet wait for characterisation |
 | 2 | the EQ-to-Q arc must be characterised from a small stated difference about the trip offset (the worse sign), chosen from an allowed unresolved-bit probability, not from a forced large offset | not built yet; pending row brief:check:eqlatch_eq_to_q_small_offset |
 | 3 | rng_srnand_1 must be shown to be a latch: large offsets of each sign give opposite, predicted outputs after CLK rises, at both corners | not built yet; pending row brief:check:srnand_resolves |

@@ -23,8 +23,22 @@ On a fresh machine two commands do everything, the venvs included:
 sky130-hdl21, which need a protobuf of their own) on first use. `.ci/run` is what CI runs: it
 installs what the project uses and calls `make test`.
 
-Other targets: `make lib-b` (template B's cells), `make unit` (the unit tests alone),
-`make signoff-b`, `make pending`.
+Other targets: `make lib-a`, `make lib-b` (each template's cells: CDL, GDS, LEF, .mag, Verilog),
+`make symmetry-a`, `make symmetry-b` (the entropy latch's symmetry test), `make unit` (the unit
+tests alone), `make signoff-a`, `make signoff-b`, `make pending`.
+
+## Cells so far
+
+| cell | template A | template B | what |
+|---|---|---|---|
+| inv_1 | sarco_a__inv_1 | sarco_b__inv_1 | inverter, nfet_01v8 0.65 um and pfet_01v8_hvt 1.0 um |
+| tap | the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 | sarco_b__tap | well and substrate ties |
+| rng_eqlatch_1 | sarco_a__rng_eqlatch_1 | sarco_b__rng_eqlatch_1 | the TRNG entropy latch at alpha = 1: lvt core, equaliser on EQ, Q = !V1 |
+
+The latch's bench (benches/eqlatch.py, run by signoff on the extracted cell at each corner) prints
+the node mismatch, the resolution under large offsets of each sign, the latch's own trip offset,
+eq. (2) of the latch paper beside its second simulation, and the shortest EQ high time that erases
+the last bit (`eq_min_ns`: the datasheet's minimum EQ high time).
 
 ## Sign-off
 
@@ -41,11 +55,12 @@ equal copy of the locked specification, refreshed with `rsync` and compared by `
 
 | path | what |
 |---|---|
-| `cells/NAME/` | `netlist.py` (Hdl21) and `NAME.stk` (stick) |
+| `cells/NAME/` | `netlist.py` (Hdl21), `NAME.stk` (stick) and `cell.toml` (the logic, for Verilog and Liberty) |
 | `templates/templates.toml` | row templates A and B, each value with its rule or kit cell |
 | `rules/sky130.toml` | the rules the compactor uses, by the kit's rule names; `w_min`, `l_min` per device model |
-| `sarco/` | one module a stage: `stick`, `netlist`, `rules`, `template`, `compact`, `gds`, `mag`, `lef`, `cdl`, `cli` |
+| `sarco/` | one module a stage: `stick`, `netlist`, `rules`, `template`, `compact`, `gds`, `mag`, `lef`, `verilog`, `cdl`, `symmetry`, `cli` |
 | `signoff/` | configurations, the locked limits, `pending` |
+| `benches/` | ngspice benches that signoff runs (`[[bench]]`), plain decks filled by a small Python driver |
 | `tests/` | pytest; own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |
 | `docs/` | `stick-format.md`, `review.md` (the design review's findings and what covers them) |
 | `build/` | everything built; never committed |

@@ -645,6 +645,19 @@ class Compactor:
                             ys += [y0, y1]
                             lo, hi = ((-(lic_h + enc), 0) if side < 0 else (0, lic_h + enc))
                             self.diff_rects.append((row, ("col", x), lo, ("col", x), hi, y0, y1))
+                        if wl and wr and wl != wr:
+                            # The wider device's diffusion reaches poly.7 past its gate over its
+                            # whole width; the narrower gate's end cap keeps poly.4 from it.
+                            tall = x - 1 if wl > wr else x + 1
+                            L = self.nl.devices[toks[tall][1]].l
+                            ext = r("extension", "diff_gate") + L // 2
+                            y0, y1 = self.band_y(row, max(wl, wr), self.xflav[row][x])
+                            if tall > x:
+                                xa, xb = (("col", tall), -ext), (("col", x), 0)
+                            else:
+                                xa, xb = (("col", x), 0), (("col", tall), ext)
+                            S.append(Shape("diff", f"~run{row}{run_i}", xa, xb, y0, y1, (x, x), "diffusion step " + self.xflav[row][x], row))
+                            self.diff_rects.append((row, xa[0], xa[1], xb[0], xb[1], y0, y1))
                 S.append(Shape("diff", f"~run{row}{run_i}", (col(a), -(lic_h + enc)), (col(b), lic_h + enc),
                                min(ys), max(ys), (a, b), "diffusion " + self.xflav[row][a], row))
                 self.runs.append((row, a, b, self.xflav[row][a], (col(a), -(lic_h + enc)), (col(b), lic_h + enc)))

@@ -63,6 +63,8 @@ def _track(word, where):
     if re.fullmatch(r"\d+", word):
         return int(word)
     m = re.fullmatch(r"([a-z][a-z0-9_]*)([+-]\d+)?", word)
+    if m and re.fullmatch(r"t\d+", m.group(1)):
+        raise SarcoError(f"{where}: track name {m.group(1)!r} reads as a track number at a wire's end; choose another")
     if m and m.group(1) not in ENDS:
         return (m.group(1), int(m.group(2) or 0))
     raise SarcoError(f"{where}: track {word!r} is neither a number nor a track name (ta, ta+1)")

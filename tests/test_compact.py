@@ -146,3 +146,9 @@ def test_moved_mirror_wire_compacts_warns_and_stays_unpaired():
     axis2 = round(layout.report["axis_um"] / 0.0025)
     lonely = mirrored(layout, "O1", "O2", axis2)
     assert lonely and all(r.y0 < 200 for r in lonely)      # the moved stub, on track 2 (0.85 um)
+
+
+def test_track_name_that_reads_as_a_number_is_refused():
+    with pytest.raises(SarcoError) as e:
+        run(CASES / "stick/track_name_t1.stk", INV_CDL)
+    assert "track_name_t1.stk:5: track name 't1' reads as a track number" in str(e.value)

@@ -10,7 +10,7 @@ LIB_A := $(addprefix sarco_a__,$(CELLS_A))
 LIB_B := $(addprefix sarco_b__,$(CELLS_B))
 SARCO := $(wildcard sarco/*.py sarco/*.tcl) templates/templates.toml rules/sky130.toml
 
-.PHONY: all venv lib-a lib-b symmetry-a symmetry-b unit signoff-a signoff-b pending test clean
+.PHONY: all venv lib-a lib-b views symmetry-a symmetry-b unit signoff-a signoff-b pending test clean
 .SECONDEXPANSION:
 
 all: lib-a lib-b
@@ -60,6 +60,15 @@ symmetry-a: build/a/gds/sarco_a__rng_eqlatch_1.gds
 	$(PY) -m sarco.symmetry build/a/compact/sarco_a__rng_eqlatch_1.shapes.json V1 V2
 symmetry-b: build/b/gds/sarco_b__rng_eqlatch_1.gds
 	$(PY) -m sarco.symmetry build/b/compact/sarco_b__rng_eqlatch_1.shapes.json V1 V2
+
+# The committed views: only this target writes them; [[rebuilt]] holds them equal to build/ (R7).
+views: lib-a lib-b
+	mkdir -p cdl lef/a lef/b verilog/a verilog/b
+	cp build/cdl/*.cdl cdl/
+	cp $(LIB_A:%=build/a/lef/%.lef) lef/a/
+	cp $(LIB_B:%=build/b/lef/%.lef) build/b/lef/sarco12t.lef lef/b/
+	cp $(LIB_A:%=build/a/verilog/%.v) verilog/a/
+	cp $(LIB_B:%=build/b/verilog/%.v) verilog/b/
 
 unit: | .venv/.done .venv-hdl21/.done
 	$(PY) -m pytest -q tests

@@ -148,6 +148,7 @@ class Compactor:
             c1, c2, line = st.crossover
             if c2 >= st.ncols:
                 self.err(line, f"crossover window {c1}..{c2} lies outside the cell's columns 0..{st.ncols - 1}")
+        self.mixed = any(d.flavour == "lvt" for d in nl.devices.values())
         # a diffusion run is of one vt flavour: lvtn and hvtp are drawn per run
         for row, out in self.tokens.items():
             for a, b in self.runs_of(out):
@@ -267,9 +268,12 @@ class Compactor:
 
     # ---------------------------------------------------------------- y: bands, contacts, tracks
     def band_y(self, row, w, flavour="svt"):
-        """A finger's diffusion y: against the band's rail side, or for lvt 0.18 (lvtn.4b) inside lvtn's band."""
+        """A finger's diffusion y: against the band's rail side, or for lvt 0.18 (lvtn.4b) inside lvtn's band.
+
+        In a cell with lvt devices the hvt pfets sit as low as the lvt ones: their hvtp is an island
+        that ends where lvtn does, lvtn.9 short of the row edge (see vt_shapes)."""
         t = self.t
-        if flavour == "lvt":
+        if flavour == "lvt" or (flavour == "hvt" and row == "p" and self.mixed):
             enc = self.r("enclosure", "lvtn_gate")
             return (t.lvtn[0] + enc, t.lvtn[0] + enc + w) if row == "n" else (t.lvtn[1] - enc - w, t.lvtn[1] - enc)
         return (t.nband[0], t.nband[0] + w) if row == "n" else (t.pband[1] - w, t.pband[1])
@@ -338,10 +342,9 @@ class Compactor:
             prow = 0 if prow is None else prow
             if prow >= len(t.pc_rows):
                 self.err(line, f"template {t.name} has {len(t.pc_rows)} poly contact rows; row {prow} does not exist")
+            # one contact for a folded gate: the poly bar joins the other fingers, and no li1 pad
+            # stands beside the inner source/drain columns
             self.pcs[x] = (net, t.pc_rows[prow])
-            k = self.fingers.get(col, 1)
-            for i in range(1, k):
-                self.pcs[x + 2 * i] = (net, t.pc_rows[prow])
         # horizontal wires: given tracks, or chosen by the y stage
         off, tp = t.pin_grid_y
         ntr = (H - off) // tp + 1
@@ -777,21 +780,19 @@ class Compactor:
                 groups[-1].append(r)
             else:
                 groups.append([r])
-        # An hvtp edge inside the cell meets the facing row's hvtp at the row edge; on a site
-        # boundary it lies a whole number of sites from every hvtp edge of any neighbour, so no
-        # two of them come closer than hvtp.2 however the rows are placed and flipped.
+        # Beside lvt runs, hvtp is an island that ends where lvtn does, lvtn.9 short of the row edge:
+        # a hole in hvtp that reached the edge would meet a facing row's hvtp edge at a corner,
+        # closer than hvtp.2, wherever two such cells stack at some offset. Without lvt runs hvtp
+        # is the kit's band, full width and to the row edge.
         self.hv_edges = []
+        top = t.lvtn[1] if lvt else t.hvtp[1]
         for gi, g in enumerate(groups):
             first, last = g[0], g[-1]
             left = not any(lr[1] < first[1] for lr in lvt)
             right = not any(lr[2] > last[2] for lr in lvt)
-            xa = (("zero", 0), 0) if left else (("hvl", gi), 0)
-            xb = (("W", 0), 0) if right else (("hvr", gi), 0)
-            if not left:
-                self.hv_edges.append((("hvl", gi), first[4], "le"))
-            if not right:
-                self.hv_edges.append((("hvr", gi), last[5], "ge"))
-            S.append(Shape("hvtp", "~hvtp", xa, xb, t.hvtp[0], t.hvtp[1], (first[1], last[2]),
+            xa = (("zero", 0), 0) if left else first[4]
+            xb = (("W", 0), 0) if right else last[5]
+            S.append(Shape("hvtp", "~hvtp", xa, xb, t.hvtp[0], top, (first[1], last[2]),
                            "hvtp" + (" left" if left else "") + (" right" if right else "")))
 
     def copies(self, w):

@@ -97,7 +97,9 @@ def test_vt_layers_keep_their_rules_and_the_sides():
     hvtp = [x for x in layout.rects if x.layer == "hvtp"]
     assert len(lvtn) >= 1 and len(hvtp) == 1
     h = hvtp[0]
-    assert h.x0 == 0 and h.x1 % Template(TEMPLATES, "b").site_width == 0      # hvtp edge on a site boundary
+    t = Template(TEMPLATES, "b")
+    # beside lvt, hvtp is an island that stops lvtn.9 short of the row edge, as lvtn does
+    assert h.x0 == 0 and h.y1 == t.lvtn[1] and t.height - h.y1 == r("space", "lvtn_hvtp")
     assert min(gap(h, l) for l in lvtn) >= r("space", "lvtn_hvtp")
     assert layout.width - max(l.x1 for l in lvtn) >= r("space", "lvtn_hvtp")      # lvtn.9 to a neighbour's hvtp
     gates = [x for x in layout.rects if x.layer == "poly" and x.x1 - x.x0 in (30, 70)]

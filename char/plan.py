@@ -1,0 +1,110 @@
+"""What is characterised and how: corners and their models, grids, thresholds, stimulus.
+
+Everything the benches and the Liberty header must agree on is stated here once.
+"""
+import os
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBS = {"a": "sarco_a", "b": "sarco_b"}
+
+
+class CharError(Exception):
+    """A clear failure of characterisation; the driver prints it and writes no Liberty."""
+
+
+# Liberty thresholds (percent of the swing), used by every bench and written in the header.
+THRESHOLDS_PCT = {
+    "input_threshold_pct": 50.0,
+    "output_threshold_pct": 50.0,
+    "slew_lower_threshold_pct": 20.0,
+    "slew_upper_threshold_pct": 80.0,
+}
+SLEW_DERATE = 1.0
+# An input edge is a straight ramp (the header's driver waveform "ramp"): rail to rail in
+# transition * derate / (upper - lower), so that its 20-80 % time is the table's transition.
+RAMP_PER_SLEW = SLEW_DERATE / ((THRESHOLDS_PCT["slew_upper_threshold_pct"]
+                                - THRESHOLDS_PCT["slew_lower_threshold_pct"]) / 100)
+
+# NLDM grids: input transition (ns) x output load (pF). Geometric steps, as the kit's, from a
+# sharp edge and a bare pin to what a small block gives a cell of this drive.
+LOGIC_SLEWS_NS = (0.01, 0.03, 0.08, 0.2, 0.45, 0.9, 1.5)
+LOGIC_LOADS_PF = {
+    "inv_1": (0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15),
+    "buf_2": (0.0005, 0.0018, 0.006, 0.018, 0.05, 0.12, 0.3),
+}
+# The latch's EQ-to-Q table: EQ's fall (an EQ tree of buf_2 and inv_4) x Q's load (one flop
+# and its wire; Q's inverter is the smallest the logic models allow).
+LATCH_SLEWS_NS = (0.01, 0.05, 0.15, 0.5, 1.5)
+LATCH_LOADS_PF = (0.0005, 0.002, 0.006, 0.015, 0.04)
+
+# Pin capacitance is read, as signoff reads it, at a 50 ps edge and the grid's lightest load.
+CAP_SLEW_NS = 0.05
+# Leakage: the DC operating point at a gmin far under the off currents (1e-12 S, ngspice's
+# default, carries picoamps across every junction, the size of the off currents themselves).
+LEAK_GMIN = 1e-15
+
+# Time an edge is given to settle before the next: the ramp, then a floor, then the load's RC
+# (ps per fF), generous for the weakest drive at ss; the bench checks the output settled.
+SETTLE_FLOOR_NS = 1.0
+SETTLE_PS_PER_FF = {"inv_1": 60.0, "buf_2": 30.0}
+SETTLED_FRACTION = 0.01          # the output within 1 % of its rail at the end of a window
+T_START_NS = 0.05                # the first edge starts here, after the operating point
+
+# The latch: the trip offset is found by bisection as benches/eqlatch.py does (decision = sign of
+# V1 - V2 at t_decide, no noise); the arc is then taken from this far on each side of it.
+LATCH_DV_UV = 50.0
+TRIP_BRACKET_UV = 500.0          # first half-width about the last point's trip; widened x4
+TRIP_WIDEN_MAX = 5               # at most 5 widenings: 500 uV * 4**5 = 512 mV
+TRIP_RESOLUTION_UV = 0.5         # bisection stops at this bracket width (1 % of LATCH_DV_UV)
+LATCH_DECIDE_NS = 3.7            # after EQ reaches 0 V, as the bench's t_decide after EQ falls
+LATCH_RUN_NS = 8.0               # a delay run lasts this long after EQ reaches 0 V
+LATCH_CAP_OFFSET_MV = 50.0       # EQ's capacitance runs resolve under the bench's forced offset
+
+SIM_OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def corners(tname, root=ROOT):
+    """[(name, process, vdd_v, temp_c)] from the library's locked specification."""
+    path = root / "signoff" / f"{LIBS[tname]}.limits.toml"
+    try:
+        spec = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise CharError(f"{path}: {e}") from None
+    found = []
+    for entry in spec.get("corner", []):
+        try:
+            found.append((entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError):
+            raise CharError(f"{path}: a [[corner]] without name, process, vdd and temp") from None
+    if not found:
+        raise CharError(f"{path}: no [[corner]]")
+    return found
+
+
+def cells(tname, root=ROOT):
+    """The library's cells, full names, from [library] cells of its signoff configuration."""
+    path = root / "signoff" / f"{LIBS[tname]}.toml"
+    try:
+        names = tomllib.loads(path.read_text())["library"]["cells"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as e:
+        raise CharError(f"{path}: no [library] cells ({e})") from None
+    return list(names)
+
+
+def models(process, pdk_root=None):
+    """The .lib line that loads the kit's combined models for a process; a missing one fails."""
+    pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise CharError("PDK_ROOT is not set, so the kit's models can't be found")
+    path = Path(pdk_root) / MODELS
+    try:
+        text = path.read_text(errors="replace")
+    except OSError:
+        raise CharError(f"no model library {path}") from None
+    if not re.search(rf"^\.lib\s+{re.escape(process)}\s*$", text, re.M | re.I):
+        raise CharError(f"{path} has no section {process!r}: no models for this corner")
+    return f".lib {path} {process}"

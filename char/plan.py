@@ -30,10 +30,13 @@ RAMP_PER_SLEW = SLEW_DERATE / ((THRESHOLDS_PCT["slew_upper_threshold_pct"]
 
 # NLDM grids: input transition (ns) x output load (pF). Geometric steps, as the kit's, from a
 # sharp edge and a bare pin to what a small block gives a cell of this drive.
-LOGIC_SLEWS_NS = (0.01, 0.03, 0.08, 0.2, 0.45, 0.9, 1.5)
+# The longest transition stays short of where a slow edge and a bare output give a negative delay
+# (the output crosses 50 % before the input does); the heaviest load gives an output transition
+# about as long as the longest input transition, so the tables cover what the cells can drive.
+LOGIC_SLEWS_NS = (0.01, 0.03, 0.07, 0.15, 0.3, 0.55, 0.9)
 LOGIC_LOADS_PF = {
-    "inv_1": (0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15),
-    "buf_2": (0.0005, 0.0018, 0.006, 0.018, 0.05, 0.12, 0.3),
+    "inv_1": (0.0005, 0.0013, 0.0035, 0.009, 0.02, 0.045, 0.09),
+    "buf_2": (0.0005, 0.0015, 0.0045, 0.012, 0.03, 0.075, 0.18),
 }
 # The latch's EQ-to-Q table: EQ's fall (an EQ tree of buf_2 and inv_4) x Q's load (one flop
 # and its wire; Q's inverter is the smallest the logic models allow).
@@ -52,6 +55,7 @@ SETTLE_FLOOR_NS = 1.0
 SETTLE_PS_PER_FF = {"inv_1": 60.0, "buf_2": 30.0}
 SETTLED_FRACTION = 0.01          # the output within 1 % of its rail at the end of a window
 T_START_NS = 0.05                # the first edge starts here, after the operating point
+WINDOW_END_NS = 0.02             # a window ends this long before the next edge's first corner
 
 # The latch: the trip offset is found by bisection as benches/eqlatch.py does (decision = sign of
 # V1 - V2 at t_decide, no noise); the arc is then taken from this far on each side of it.

@@ -758,7 +758,8 @@ class Compactor:
                     break
             if not here:
                 self.err(line, f"pin {net} at column {c}: {net} has no li1 there")
-            gy = self.pin_y(here, line, net, x)
+            near = [s for s in S if s.layer == "li1" and s.net != net and s.span[0] <= x + 1 and s.span[1] >= x - 1]
+            gy = self.pin_y(here, line, net, x, near)
             S.append(Shape("li1", net, (("pin", i), -li_h), (("pin", i), li_h), gy - li_h, gy + li_h, (x, x), "pin pad"))
             self.pin_pads.append((i, net, x, gy, line))
         self.shapes = S
@@ -827,17 +828,21 @@ class Compactor:
             return hs[0]["y"]
         return self.track_y[self.track_value(e[1], w.line)]
 
-    def pin_y(self, here, line, net, x):
-        """The pin-grid y inside the net's li1 at the pin's column: farthest from our met1 across that
-        column (where the router lands its mcon and pad), then nearest the channel's middle."""
+    def pin_y(self, here, line, net, x, near=()):
+        """The pin-grid y inside the net's li1 at the pin's column: beside no other net's li1 in the
+        next columns (so the pad costs no width), farthest from our met1 across that column (where
+        the router lands its mcon and pad), then nearest the channel's middle."""
         half = self.r("width", "mcon") // 2
         mid = (self.t.nband[1] + self.t.pband[0]) // 2
         m1 = [h["y"] for h in self.hwires if h["layer"] == "met1" and h["net"] != net and h["x0"] <= x <= h["x1"]]
         clear = lambda y: min([abs(y - v) for v in m1] + [self.t.height])
+        sp = self.r("space", "li1")
+        beside = lambda y: sum(1 for s in near if y - half < s.y1 + sp and s.y0 < y + half + sp)
+        key = lambda y: (beside(y), -clear(y), abs(y - mid))
         best = None
         for y in self.t.pin_grid_ys():
             if any(s.y0 <= y - half and y + half <= s.y1 for s in here):
-                if best is None or (-clear(y), abs(y - mid)) < (-clear(best), abs(best - mid)):
+                if best is None or key(y) < key(best):
                     best = y
         if best is None:
             self.err(line, f"pin {net}: no pin-grid point (met1 track crossing) lies on {net}'s li1 at its column")

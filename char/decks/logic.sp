@@ -2,8 +2,9 @@
 * Each point moves one input up, then down, after a window in which everything settles; side inputs
 * hold their levels. Input edges are straight ramps, rail to rail in @ramp_per_slew@ x the transition,
 * timed from their 50 % point; outputs are read at 50 % and at 20 and 80 % of the swing.
-* Charges are what each source delivers from the start of an edge to the end of its window, less
-* the current that still flows at that end (leakage); the load's own comes through vload.
+* Charges are what each source delivers from the start of an edge to the end of its window (a little
+* before the next edge's first corner, where the currents jump), less the current that still flows
+* there (leakage); the load's own comes through vload.
 @models@
 .include "@netlist@"
 .temp @temp_c@
@@ -32,31 +33,31 @@ alterparam load_ff = @load_ff@
 alterparam window_ns = @window_ns@
 @alter_levels@
 reset
-tran @tstep_s@ @tend_s@ 0 @tmax_s@
+tran @tstep_s@ @tstop_s@ 0 @tmax_s@
 * edge 1: the moved input rises at t1
 meas tran x_d1 when v(@out@)=@v_mid@ @dir1@=1 td=@t1_s@
 meas tran x_lo1 when v(@out@)=@v_lo@ @dir1@=1 td=@t1_s@
 meas tran x_hi1 when v(@out@)=@v_hi@ @dir1@=1 td=@t1_s@
-meas tran x_end1 find v(@out@) at=@t2_s@
-meas tran x_qp1 integ i(vvpwr) from=@t1_s@ to=@t2_s@
-meas tran x_ip1 find i(vvpwr) at=@t2_s@
-meas tran x_qb1 integ i(vvpb) from=@t1_s@ to=@t2_s@
-meas tran x_ib1 find i(vvpb) at=@t2_s@
-meas tran x_ql1 integ i(vload) from=@t1_s@ to=@t2_s@
-meas tran x_qi1 integ i(@vin@) from=@t1_s@ to=@t2_s@
-meas tran x_ii1 find i(@vin@) at=@t2_s@
+meas tran x_end1 find v(@out@) at=@e1_s@
+meas tran x_qp1 integ i(vvpwr) from=@t1_s@ to=@e1_s@
+meas tran x_ip1 find i(vvpwr) at=@e1_s@
+meas tran x_qb1 integ i(vvpb) from=@t1_s@ to=@e1_s@
+meas tran x_ib1 find i(vvpb) at=@e1_s@
+meas tran x_ql1 integ i(vload) from=@t1_s@ to=@e1_s@
+meas tran x_qi1 integ i(@vin@) from=@t1_s@ to=@e1_s@
+meas tran x_ii1 find i(@vin@) at=@e1_s@
 * edge 2: it falls at t2
 meas tran x_d2 when v(@out@)=@v_mid@ @dir2@=1 td=@t2_s@
 meas tran x_lo2 when v(@out@)=@v_lo@ @dir2@=1 td=@t2_s@
 meas tran x_hi2 when v(@out@)=@v_hi@ @dir2@=1 td=@t2_s@
-meas tran x_end2 find v(@out@) at=@tend_s@
-meas tran x_qp2 integ i(vvpwr) from=@t2_s@ to=@tend_s@
-meas tran x_ip2 find i(vvpwr) at=@tend_s@
-meas tran x_qb2 integ i(vvpb) from=@t2_s@ to=@tend_s@
-meas tran x_ib2 find i(vvpb) at=@tend_s@
-meas tran x_ql2 integ i(vload) from=@t2_s@ to=@tend_s@
-meas tran x_qi2 integ i(@vin@) from=@t2_s@ to=@tend_s@
-meas tran x_ii2 find i(@vin@) at=@tend_s@
+meas tran x_end2 find v(@out@) at=@e2_s@
+meas tran x_qp2 integ i(vvpwr) from=@t2_s@ to=@e2_s@
+meas tran x_ip2 find i(vvpwr) at=@e2_s@
+meas tran x_qb2 integ i(vvpb) from=@t2_s@ to=@e2_s@
+meas tran x_ib2 find i(vvpb) at=@e2_s@
+meas tran x_ql2 integ i(vload) from=@t2_s@ to=@e2_s@
+meas tran x_qi2 integ i(@vin@) from=@t2_s@ to=@e2_s@
+meas tran x_ii2 find i(@vin@) at=@e2_s@
 echo "raw: @id@ d1 = $&x_d1"
 echo "raw: @id@ lo1 = $&x_lo1"
 echo "raw: @id@ hi1 = $&x_hi1"

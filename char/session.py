@@ -50,7 +50,7 @@ def parse(text, wanted, where, points):
     """{(point, name): float} from a log; wanted lists the (point, name) pairs that must be there.
 
     where names the cell and corner; points maps a point id to its description."""
-    current, found, failed = None, {}, {}
+    current, found = None, {}
     for line in text.splitlines():
         m = POINT.match(line)
         if m:
@@ -58,8 +58,9 @@ def parse(text, wanted, where, points):
             continue
         m = MEASURE_FAILED.search(line)
         if m:
-            failed.setdefault((current, m.group(1).lower()), line.strip())
-            continue
+            # a failed measure leaves the last value in place, which a deck's loop would go on with
+            at = points.get(current, "before the first point") if current else "before the first point"
+            raise CharError(f"{where}, {at}: measure {m.group(1)} failed: {line.strip()}")
         if FATAL.search(line):
             at = points.get(current, "before the first point") if current else "before the first point"
             raise CharError(f"{where}, {at}: ngspice: {line.strip()}")
@@ -72,9 +73,7 @@ def parse(text, wanted, where, points):
                 pass        # an empty or garbled value counts as missing below
     for point, name in wanted:
         if (point, name) not in found:
-            why = failed.get((point, name.lower()))
-            raise CharError(f"{where}, {points.get(point, point)}: no value for {name}"
-                            + (f" ({why})" if why else " in the ngspice log"))
+            raise CharError(f"{where}, {points.get(point, point)}: no value for {name} in the ngspice log")
     return found
 
 

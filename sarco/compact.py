@@ -723,15 +723,20 @@ class Compactor:
             self.vwire_cols[w.line] = xs
             for x in xs:
                 ys = [self.end_y(w, e, x) for e in w.ends]
+                y0, y1 = min(ys) - li_h, max(ys) + li_h
                 if w.layer == "poly":
                     # poly on a gate column lengthens that gate's line, at the gate's length
                     if x not in self.gate_l:
                         self.err(w.line, f"a vertical poly wire stands on a gate column; column {w.col} has no gate")
                     L = self.gate_l[x]
-                    S.append(Shape("poly", w.net, (col(x), -(L // 2)), (col(x), L - L // 2), min(ys) - li_h,
-                                   max(ys) + li_h, (x, x), "gate"))
+                    if w.centred:
+                        gate = next(s for s in S if s.what == "gate" and s.span == (x, x))
+                        y0, y1 = self.centre(min(y0, gate.y0), max(y1, gate.y1), w)
+                    S.append(Shape("poly", w.net, (col(x), -(L // 2)), (col(x), L - L // 2), y0, y1, (x, x), "gate"))
                     continue
-                S.append(Shape(w.layer, w.net, (col(x), -li_h), (col(x), li_h), min(ys) - li_h, max(ys) + li_h, (x, x), "wire"))
+                if w.centred:
+                    y0, y1 = self.centre(y0, y1, w)
+                S.append(Shape(w.layer, w.net, (col(x), -li_h), (col(x), li_h), y0, y1, (x, x), "wire"))
         # vias
         m1_enc = r("enclosure", "met1_mcon_end")
         m1_side = r("enclosure", "met1_mcon")
@@ -795,6 +800,15 @@ class Compactor:
             xb = (("W", 0), 0) if right else last[5]
             S.append(Shape("hvtp", "~hvtp", xa, xb, t.hvtp[0], top, (first[1], last[2]),
                            "hvtp" + (" left" if left else "") + (" right" if right else "")))
+
+    def centre(self, y0, y1, w):
+        """Extend a span to be symmetric about the row's middle, so that what lies below one of two
+        balanced tracks lies above the other as well; it must stay inside the row."""
+        H = self.t.height
+        lo, hi = min(y0, H - y1), max(y1, H - y0)
+        if lo < 0 or hi > H:
+            self.err(w.line, f"wire {w.net}, centred, would leave the row ({lo * 0.005:.3f} to {hi * 0.005:.3f} um)")
+        return lo, hi
 
     def copies(self, w):
         """Inner source/drain columns of folded devices next to the wire's column, on the wire's net."""

@@ -26,6 +26,7 @@ class Wire:
     ends: tuple = None          # (from, to), each in ENDS or ("t", K)
     cols: tuple = None          # horizontal wire (C1, C2)
     track: int = None           # horizontal wire's track, None: the y stage chooses
+    centred: bool = False       # vertical wire made symmetric about the row's middle
 
 
 @dataclass
@@ -118,8 +119,11 @@ def parse(path):
                     raise SarcoError(f"{where}: expected 'row R' after the column")
                 row = _int(w[6], where, "poly contact row")
             st.contacts.append((w[1], _int(w[4], where, "column"), row, n))
-        elif op == "wire" and len(w) >= 6 and w[2] in LAYERS and w[3] == "col" and len(w) == 7:
-            st.wires.append(Wire(w[1], w[2], n, col=_int(w[4], where, "column"), ends=(_end(w[5], where), _end(w[6], where))))
+        elif op == "wire" and w[2:3] and w[2] in LAYERS and w[3:4] == ["col"] and len(w) in (7, 8):
+            if len(w) == 8 and w[7] != "centred":
+                raise SarcoError(f"{where}: a vertical wire may end in 'centred', not {w[7]!r}")
+            st.wires.append(Wire(w[1], w[2], n, col=_int(w[4], where, "column"), ends=(_end(w[5], where), _end(w[6], where)),
+                                 centred=len(w) == 8))
         elif op == "wire" and len(w) in (6, 8) and w[2] in LAYERS and w[3] == "cols":
             c1, c2 = _int(w[4], where, "column"), _int(w[5], where, "column")
             if c2 <= c1:

@@ -152,3 +152,12 @@ def test_track_name_that_reads_as_a_number_is_refused():
     with pytest.raises(SarcoError) as e:
         run(CASES / "stick/track_name_t1.stk", INV_CDL)
     assert "track_name_t1.stk:5: track name 't1' reads as a track number" in str(e.value)
+
+
+def test_centred_wire_bad_input():
+    with pytest.raises(SarcoError) as e:
+        run(CASES / "stick/centred_bad_word.stk", INV_CDL)
+    assert "centred_bad_word.stk:5: a vertical wire may end in 'centred', not 'middle'" in str(e.value)
+    with pytest.raises(SarcoError) as e:
+        run(CASES / "stick/centred_leaves_row.stk", INV_CDL)
+    assert "centred_leaves_row.stk:8: wire VGND, centred, would leave the row" in str(e.value)

@@ -30,16 +30,21 @@ source/drain. Contacts on VGND in row n and on VPWR in row p are strapped to the
 | `row p TOKENS...` | the P diffusion row (pfets), in the template's P band |
 | `row n TOKENS...` | the N diffusion row (nfets), in the N band |
 | `contact NET poly col C [row R]` | a poly contact on the gate of column C, on the template's poly contact row R (default 0) |
-| `wire NET LAYER col C FROM TO` | a vertical wire in column C; FROM and TO are `n`, `p` (the contact of NET in that row), `pc` (the poly contact of NET), `vgnd`, `vpwr` (the rails), `h` (the horizontal wire of NET that crosses column C) or `tK` (track K) |
-| `wire NET LAYER cols C1 C2 [track K]` | a horizontal wire from column C1 to C2; without a track the y stage chooses one |
-| `via NET mcon col C track K` | an mcon from li1 to met1 with its pads |
+| `wire NET LAYER col C FROM TO [centred]` | a vertical wire in column C; FROM and TO are `n`, `p` (the contact of NET in that row), `pc` (the poly contact of NET), `vgnd`, `vpwr` (the rails), `h` (the horizontal wire of NET that crosses column C), `tK` (track K) or a track name; `centred` extends it to be symmetric about the row's middle (a poly wire on a gate column lengthens that gate's line, and `centred` counts the gate's own reach) |
+| `wire NET LAYER cols C1 C2 [track K]` | a horizontal wire from column C1 to C2; K is a track number, a track name (`ta`) or a name with a step (`ta+1`); without a track the y stage chooses one |
+| `via NET mcon col C track K` | an mcon from li1 to met1 with its pads; K as for wires |
+| `balance NAME1 NAME2` | the two named tracks lie symmetric about the row's middle |
 | `pin NET LAYER col C` | the pin of port NET: a pad on the template's pin grid touching NET's li1 at column C |
 | `tapcell` | the cell is the template's tap: the geometry comes from the template's `tapcell` table |
 | `mirror NET1 NET2 axis A` | the cell is matched about column A (or a half column, `4.5`) |
 | `crossover C1..C2` | the columns where the mirrored nets cross the axis |
 
 LAYER is `li1`, `met1` or `poly`. Tracks are the met1 y tracks of the template (0.17 + 0.34 K um
-from the cell's bottom edge), so a pin or wire on a track lies on the router's grid.
+from the cell's bottom edge), so a pin or wire on a track lies on the router's grid. A track name
+stands for one track wherever it is named; the y stage chooses it (CP-SAT: no two nets on one track
+where their columns overlap, vias two tracks from another net's wire where their pads need it, met1
+kept off a pin's access point where it can, least vertical wire), so that one stick lands on
+templates with different track counts. A name that reads as a track number (`t1`) is refused.
 
 ## Folding
 

@@ -10,7 +10,7 @@ LIB_A := $(addprefix sarco_a__,$(CELLS_A))
 LIB_B := $(addprefix sarco_b__,$(CELLS_B))
 SARCO := $(wildcard sarco/*.py sarco/*.tcl) templates/templates.toml rules/sky130.toml
 
-.PHONY: all venv lib-a lib-b views symmetry-a symmetry-b unit signoff-a signoff-b pending test clean
+.PHONY: all venv char lib-a lib-b views symmetry-a symmetry-b unit signoff-a signoff-b pending test clean
 .SECONDEXPANSION:
 
 all: lib-a lib-b
@@ -42,11 +42,30 @@ build/a/mag/sarco_a__%.mag: build/a/gds/sarco_a__%.gds sarco/gds2mag.tcl | .venv
 build/b/mag/sarco_b__%.mag: build/b/gds/sarco_b__%.gds sarco/gds2mag.tcl | .venv/.done
 	$(PY) -m sarco.mag $< sarco_b__$* $@
 
-# Verilog models from each cell's cell.toml, in the schematic's port order.
-build/a/verilog/sarco_a__%.v: cells/%/cell.toml build/cdl/sarco_a__%.cdl sarco/verilog.py | .venv/.done
-	$(PY) -m sarco.verilog -T a $*
-build/b/verilog/sarco_b__%.v: cells/%/cell.toml build/cdl/sarco_b__%.cdl sarco/verilog.py | .venv/.done
-	$(PY) -m sarco.verilog -T b $*
+# Extraction for characterisation: signoff's own netlist, the one its checks simulate again.
+build/extracted/sarco_a__%.spice: build/a/gds/sarco_a__%.gds build/cdl/sarco_a__%.cdl
+	signoff extract signoff/sarco_a.toml sarco_a__$*
+build/extracted/sarco_b__%.spice: build/b/gds/sarco_b__%.gds build/cdl/sarco_b__%.cdl
+	signoff extract signoff/sarco_b.toml sarco_b__$*
+
+# Liberty: one run of the characteriser writes both templates at both corners (one worker pool).
+CHAR_JOBS ?= 2
+CHAR := $(wildcard char/*.py char/decks/*.sp)
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LIBERTY := $(CORNERS:%=build/a/lib/sarco_a__%.lib) $(CORNERS:%=build/b/lib/sarco_b__%.lib)
+$(LIBERTY) &: $(LIB_A:%=build/extracted/%.spice) $(patsubst %,build/extracted/%.spice,$(filter-out sarco_b__tap,$(LIB_B))) \
+              $(LIB_A:%=build/a/lef/%.lef) $(LIB_B:%=build/b/lef/%.lef) $(CHAR) signoff/sarco_a.toml signoff/sarco_b.toml | .venv/.done
+	$(PY) -m char -T a -T b --jobs $(CHAR_JOBS)
+build/%/lib/checks.md: $(LIBERTY) char/checks.py char/decks/check.sp
+	$(PY) -m char.checks -T $*
+char: $(LIBERTY) build/a/lib/checks.md build/b/lib/checks.md
+
+# Verilog models from each cell's cell.toml, in the schematic's port order, with specify delays
+# from the typical corner's Liberty.
+build/a/verilog/sarco_a__%.v: cells/%/cell.toml build/cdl/sarco_a__%.cdl sarco/verilog.py build/a/lib/sarco_a__tt_025C_1v80.lib | .venv/.done
+	$(PY) -m sarco.verilog -T a --lib build/a/lib/sarco_a__tt_025C_1v80.lib $*
+build/b/verilog/sarco_b__%.v: cells/%/cell.toml build/cdl/sarco_b__%.cdl sarco/verilog.py build/b/lib/sarco_b__tt_025C_1v80.lib | .venv/.done
+	$(PY) -m sarco.verilog -T b --lib build/b/lib/sarco_b__tt_025C_1v80.lib $*
 
 lib-a: $(LIB_A:%=build/cdl/%.cdl) $(LIB_A:%=build/a/gds/%.gds) $(LIB_A:%=build/a/mag/%.mag) \
        $(LIB_A:%=build/a/verilog/%.v)
@@ -63,7 +82,9 @@ symmetry-b: build/b/gds/sarco_b__rng_eqlatch_1.gds
 
 # The committed views: only this target writes them; [[rebuilt]] holds them equal to build/ (R7).
 views: lib-a lib-b
-	mkdir -p cdl lef/a lef/b verilog/a verilog/b
+	mkdir -p cdl lef/a lef/b lib/a lib/b verilog/a verilog/b
+	cp $(CORNERS:%=build/a/lib/sarco_a__%.lib) lib/a/
+	cp $(CORNERS:%=build/b/lib/sarco_b__%.lib) lib/b/
 	cp build/cdl/*.cdl cdl/
 	cp $(LIB_A:%=build/a/lef/%.lef) lef/a/
 	cp $(LIB_B:%=build/b/lef/%.lef) build/b/lef/sarco12t.lef lef/b/
@@ -83,7 +104,9 @@ pending:
 
 test: | .venv/.done .venv-hdl21/.done
 	$(STAGE) unit 2 -- $(MAKE) --no-print-directory unit
-	$(STAGE) compaction 2 -- $(MAKE) --no-print-directory lib-a lib-b
+	$(STAGE) compaction 2 -- $(MAKE) --no-print-directory $(LIB_A:%=build/a/gds/%.gds) $(LIB_B:%=build/b/gds/%.gds)
+	$(STAGE) characterisation 15 -- $(MAKE) --no-print-directory char
+	$(STAGE) views 1 -- $(MAKE) --no-print-directory lib-a lib-b
 	$(STAGE) symmetry 1 -- $(MAKE) --no-print-directory symmetry-a symmetry-b
 	$(STAGE) signoff-a 5 -- signoff run signoff/sarco_a.toml
 	$(STAGE) signoff-b 5 -- signoff run signoff/sarco_b.toml

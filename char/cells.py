@@ -75,6 +75,11 @@ def load(full, tname, root=ROOT, need_netlist=True):
     if not path.is_file():
         raise CharError(f"{full}: no extracted netlist {path.relative_to(root) if path.is_relative_to(root) else path} "
                         f"(run signoff extract signoff/{lib}.toml {full})")
+    gds = root / "build" / tname / "gds" / f"{full}.gds"
+    if gds.is_file() and gds.stat().st_mtime > path.stat().st_mtime:
+        # signoff extracts the layout afresh, so a netlist older than its layout is not the one it simulates
+        raise CharError(f"{full}: the extracted netlist is older than {gds.relative_to(root) if gds.is_relative_to(root) else gds} "
+                        f"(run signoff extract signoff/{lib}.toml {full})")
     try:
         sub = bench.read_subckt(path, full)
     except bench.BenchError as e:

@@ -6,9 +6,13 @@ The arc (second review of the plan, case 2): at each table point the latch's own
 found by bisection, as benches/eqlatch.py finds it, and the arc is read from LATCH_DV_UV on each
 side of it: Q rises from trip + dv, falls from trip - dv. Q has no Boolean function; while EQ is
 high it stands mid-rail (it is Q's inverter's answer to V_S), on one side of 50 % or the other by
-corner, so one of its edges never crosses 50 %. The delay is therefore taken from EQ's 50 % point to
-the last time Q passes the slew threshold on its final side (80 % rising, 20 % falling), when Q is
-a settled level; the transition is the 20-80 % time of a ramp with Q's slope there.
+corner, so one of its edges never crosses 50 %, and EQ's falling edge alone pushes Q past a
+threshold (at ss Q rises past 80 % before EQ is half way down) long before the latch has decided.
+Q holds its bit once the latch has decided and Q stands on its final side, so the delay runs from
+EQ's 50 % point to the later of: the last time |V1 - V2| rises through vdd/3 (the bench's t_d), and
+the last time Q passes the slew threshold on its final side (80 % rising, 20 % falling). The
+transition is the 20-80 % time of a ramp with Q's steepest slope towards its final level after
+EQ's 50 % point.
 """
 import itertools
 
@@ -18,8 +22,8 @@ from .plan import CharError
 from .session import DECKS, block, fill, parse
 
 PORTS = {"EQ": "p_eq", "Q": "p_q", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-POINT_FIGURES = ("trip_v", "widened", "failed", "undecided", "t_rise", "slope_rise", "q_rise_end", "vd_rise",
-                 "t_fall", "slope_fall", "q_fall_end", "vd_fall", "runs")
+POINT_FIGURES = ("trip_v", "widened", "failed", "undecided", "t_rise", "td_rise", "slope_rise", "q_rise_end",
+                 "vd_rise", "t_fall", "td_fall", "slope_fall", "q_fall_end", "vd_fall", "runs")
 TAIL = {"cap": ("q_fall", "i_fall", "q_rise", "i_rise", "q_resolved"),
         "op": ("vs_v", "vd_eq_v", "gm_s", "gds_s", "eq_high_w"),
         "ac": ("ctot_f", "cc_f", "v1", "v2"),
@@ -30,7 +34,6 @@ T0_NS = 0.2              # EQ starts to fall
 CAP_RESOLVE_NS = 5.0     # the capacitance run's offset is dropped this long after EQ reached 0 V
 CAP_HIGH_NS = 8.0        # and EQ, risen, is read this long
 LEAK_SETTLE_NS = 20.0    # a resolved state's current is read this long after the offset is dropped
-SLOPE_BAND = 0.01        # Q's slope at a threshold: from its crossings 1 % of vdd either side
 
 
 def instance(sub):
@@ -94,18 +97,14 @@ def deck(cell, corner, models, folder_dut):
     eq_rise_end = s["t_rise_ns"] + s["tr_ps"] * 1e-3
     common = {
         "cell": cell.name, "corner": name, "models": models, "dut": str(folder_dut), "temp_c": temp, "vdd_v": vdd,
-        "ramp_per_slew": plan.RAMP_PER_SLEW, "instance": instance(sub), "options": plan.SIM_OPTIONS,
+        "ramp_per_slew": plan.RAMP_PER_SLEW, "instance": instance(sub), "options": plan.LATCH_OPTIONS,
         "r_on_ohm": s["r_on_ohm"], "r_off_ohm": s["r_off_ohm"],
-        "t0_ns": T0_NS, "t0_s": T0_NS * 1e-9, "tmax_s": s["tmax_ps"] * 1e-12, "tstep_s": s["tmax_ps"] * 1e-12,
+        "t0_ns": T0_NS, "t0_s": T0_NS * 1e-9, "tmax_s": plan.LATCH_TMAX_PS * 1e-12, "tstep_s": plan.LATCH_TMAX_PS * 1e-12,
         "v_hi": vdd * plan.THRESHOLDS_PCT["slew_upper_threshold_pct"] / 100,
         "v_lo": vdd * plan.THRESHOLDS_PCT["slew_lower_threshold_pct"] / 100,
-        "v_band": 2 * SLOPE_BAND * vdd,
-        "v_hi_below": vdd * (plan.THRESHOLDS_PCT["slew_upper_threshold_pct"] / 100 - SLOPE_BAND),
-        "v_hi_above": vdd * (plan.THRESHOLDS_PCT["slew_upper_threshold_pct"] / 100 + SLOPE_BAND),
-        "v_lo_above": vdd * (plan.THRESHOLDS_PCT["slew_lower_threshold_pct"] / 100 + SLOPE_BAND),
-        "v_lo_below": vdd * (plan.THRESHOLDS_PCT["slew_lower_threshold_pct"] / 100 - SLOPE_BAND),
+        "v_decided": vdd / 3,
         "bracket_v": plan.TRIP_BRACKET_UV * 1e-6, "widen_max": plan.TRIP_WIDEN_MAX,
-        "resolution_v": plan.TRIP_RESOLUTION_UV * 1e-6, "steps_max": 40, "decided_v": s["decided_mv"] * 1e-3,
+        "resolution_v": plan.TRIP_RESOLUTION_UV * 1e-6, "steps_max": plan.TRIP_STEPS_MAX, "decided_v": s["decided_mv"] * 1e-3,
         "dv_v": plan.LATCH_DV_UV * 1e-6,
         "cap_slew_ps": plan.CAP_SLEW_NS * 1e3, "cap_load_ff": plan.LATCH_LOADS_PF[0] * 1e3,
         "cap_offset_v": plan.LATCH_CAP_OFFSET_MV * 1e-3, "cap_drop_ns": cap_drop, "cap_rise_ns": cap_rise,
@@ -126,7 +125,8 @@ def deck(cell, corner, models, folder_dut):
         values = common | {
             "id": pid, "slew_ps": slew * 1e3, "load_ff": load * 1e3, "center": "x_row" if j == 0 else "x_trip",
             "row_keep": "let x_row = x_trip" if j == 0 else "* the row's first trip is kept",
-            "tdecide_s": t["decide"] * 1e-9, "tbisect_s": (t["decide"] + 0.01) * 1e-9, "tstop_s": t["stop"] * 1e-9, "tend_s": (t["stop"] - 0.01) * 1e-9}
+            "tdecide_s": t["decide"] * 1e-9, "tbisect_s": (t["decide"] + 0.01) * 1e-9,
+            "tmid_s": (T0_NS + t["ramp"] / 2) * 1e-9, "tstop_s": t["stop"] * 1e-9, "tend_s": (t["stop"] - 0.01) * 1e-9}
         text.append(fill(body, values, "latch.sp"))
         described[pid] = what
     text.append(fill(t_mid, common, "latch.sp"))
@@ -156,13 +156,13 @@ def results(cell, corner, raw):
     times = timing(corner)
     span = (plan.THRESHOLDS_PCT["slew_upper_threshold_pct"] - plan.THRESHOLDS_PCT["slew_lower_threshold_pct"]) / 100
     tables = {k: [[0.0] * len(loads) for _ in slews] for k in ("cell_rise", "cell_fall", "rise_transition",
-                                                                  "fall_transition", "trip_uv")}
+                                                                  "fall_transition", "trip_uv", "td_rise", "td_fall")}
     runs = TAIL_RUNS
     for pid, what, i, j in points():
         r = {f: raw[(pid, f)] for f in POINT_FIGURES}
         if r["failed"]:
             raise CharError(f"{where}, {what}: the trip search failed (bracket widened {r['widened']:g} times, "
-                            f"or {40} bisection steps were not enough)")
+                            f"or {plan.TRIP_STEPS_MAX} bisection steps were not enough)")
         if r["undecided"]:
             raise CharError(f"{where}, {what}: {r['undecided']:g} bisection runs left |V1 - V2| under "
                             f"{bench.SETTINGS['decided_mv']:g} mV at t_decide: the latch had not decided")
@@ -174,9 +174,10 @@ def results(cell, corner, raw):
                             f"(V1 - V2 = {r['vd_fall']:.3g} V at t_decide); Q must fall")
         t_mid = (T0_NS + times[slews[i]]["ramp"] / 2) * 1e-9
         for edge in ("rise", "fall"):
-            if r[f"slope_{edge}"] == 0:
-                raise CharError(f"{where}, {what}: Q's slope is 0 where it passes its threshold ({edge})")
-            tables[f"cell_{edge}"][i][j] = r[f"t_{edge}"] - t_mid
+            if r[f"slope_{edge}"] * (1 if edge == "rise" else -1) <= 0:
+                raise CharError(f"{where}, {what}: Q never moves towards its final level ({edge})")
+            tables[f"cell_{edge}"][i][j] = max(r[f"t_{edge}"], r[f"td_{edge}"]) - t_mid
+            tables[f"td_{edge}"][i][j] = r[f"td_{edge}"] - t_mid
             tables[f"{edge}_transition"][i][j] = span * vdd / abs(r[f"slope_{edge}"]) / plan.SLEW_DERATE
         tables["trip_uv"][i][j] = r["trip_v"] * 1e6
         runs += int(r["runs"])
@@ -211,8 +212,9 @@ def results(cell, corner, raw):
             raise CharError(f"{where}, leakage run {side}: Q at {raw[(f'leak_{side}', 'q_v')]:.3g} V, not {level}")
     leak = {"EQ": raw[("leak_eq", "w")], "!EQ": max(raw[("leak_a", "w")], raw[("leak_b", "w")])}
     table = {"pin": "Q", "related": "EQ", "slews_ns": list(slews), "loads_pf": list(loads)}
-    table |= {k: v for k, v in tables.items() if k != "trip_uv"}
+    table |= {k: v for k, v in tables.items() if k.startswith(("cell_", "rise_", "fall_"))}
     return {"arcs": [table], "pins": caps, "leakage_w": leak, "eq_min_ns": eq_min_ns, "trip_uv": tables["trip_uv"],
+            "td_s": {"rise": tables["td_rise"], "fall": tables["td_fall"]},
             "dv_uv": plan.LATCH_DV_UV,
             "hand": {"vs_v": op["vs_v"], "gm_s": op["gm_s"], "gds_s": op["gds_s"], "ctot_f": ac["ctot_f"],
                      "cc_f": ac["cc_f"], "eq_high_w": op["eq_high_w"]}}, runs

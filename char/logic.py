@@ -30,6 +30,8 @@ def window_ns(cell, slew_ns, load_pf):
 
 def points(cell):
     """[(id, description, arc index, side index, pin, side, slew_ns, load_pf, grid (i, j) or None)]."""
+    if cell.base not in plan.LOGIC_LOADS_PF or cell.base not in plan.SETTLE_PS_PER_FF:
+        raise CharError(f"{cell.name}: char/plan.py gives no load grid or settling time for {cell.base}")
     slews, loads = plan.LOGIC_SLEWS_NS, plan.LOGIC_LOADS_PF[cell.base]
     found, capped = [], set()
     for a, (out, pin, sense, sides) in enumerate(cells.arcs(cell)):

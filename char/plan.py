@@ -23,8 +23,9 @@ THRESHOLDS_PCT = {
     "slew_upper_threshold_pct": 80.0,
 }
 SLEW_DERATE = 1.0
-# An input edge is a straight ramp (the header's driver waveform "ramp"): rail to rail in
-# transition * derate / (upper - lower), so that its 20-80 % time is the table's transition.
+# An input edge is a straight ramp, which readers take when the header states no
+# normalized_driver_waveform: rail to rail in transition * derate / (upper - lower), so that its
+# 20-80 % time is the table's transition.
 RAMP_PER_SLEW = SLEW_DERATE / ((THRESHOLDS_PCT["slew_upper_threshold_pct"]
                                 - THRESHOLDS_PCT["slew_lower_threshold_pct"]) / 100)
 
@@ -63,11 +64,17 @@ LATCH_DV_UV = 50.0
 TRIP_BRACKET_UV = 500.0          # first half-width about the last point's trip; widened x4
 TRIP_WIDEN_MAX = 5               # at most 5 widenings: 500 uV * 4**5 = 512 mV
 TRIP_RESOLUTION_UV = 0.5         # bisection stops at this bracket width (1 % of LATCH_DV_UV)
+TRIP_STEPS_MAX = 40              # and fails past this many steps (the widest bracket takes 21)
 LATCH_DECIDE_NS = 3.7            # after EQ reaches 0 V, as the bench's t_decide after EQ falls
 LATCH_RUN_NS = 8.0               # a delay run lasts this long after EQ reaches 0 V
 LATCH_CAP_OFFSET_MV = 50.0       # EQ's capacitance runs resolve under the bench's forced offset
 
 SIM_OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
+# The latch's runs: signoff's own tolerances and a 2 ps step. The trip offset that they find moves
+# by a few hundred uV with the step's pattern (1 ps or 5 ps against 0.5 or 2 ps at ss), so it is
+# a figure of this numerical setup; the arc, read 50 uV from it in the same setup, moves by 1 %.
+LATCH_OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+LATCH_TMAX_PS = 2.0
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 

@@ -8,7 +8,6 @@ import os
 import re
 import shutil
 import subprocess
-import time
 from pathlib import Path
 
 from .plan import CharError
@@ -95,11 +94,9 @@ class Worker:
         deck, log = self.folder / f"{stem}.sp", self.folder / f"{stem}.log"
         deck.write_text(deck_text)
         env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(self.folder))
-        start = time.monotonic()
         with open(log, "w") as f:
             rc = subprocess.run([exe, "-b", deck.name], cwd=self.folder, stdout=f, stderr=subprocess.STDOUT,
                                 env=env).returncode
-        self.wall_s = time.monotonic() - start
         text = log.read_text(errors="replace")
         if rc != 0:
             raise CharError(f"{stem}: ngspice exited with {rc}; see {log}")

@@ -2,8 +2,9 @@
 * Offsets as benches/eqlatch.py: vos > 0 raises inverter 1's input (g1 = v2 + vos/2) and lowers
 * inverter 2's (g2 = v1 - vos/2), so V1 falls and Q = !V1 resolves to 1. The trip offset of a point
 * is found by bisection on the sign of V1 - V2 at t_decide (no noise); the arc is then read from
-* trip + dv (Q rises) and trip - dv (Q falls); Q's slope at its threshold from the crossings of a
-* band of v_band about it. EQ's edge is a straight ramp, rail to rail in
+* trip + dv (Q rises) and trip - dv (Q falls): the last time Q passes its final side's threshold,
+* and the last time |V1 - V2| rises through vdd/3 (the latch has decided); and Q's steepest slope
+* towards its final level after EQ's 50 % point. EQ's edge is a straight ramp, rail to rail in
 * @ramp_per_slew@ x the transition, timed from its 50 % point.
 @models@
 .include "@dut@"
@@ -136,13 +137,15 @@ reset
 tran @tstep_s@ @tstop_s@ 0 @tmax_s@
 let x_runs = x_runs + 1
 meas tran x_tq when v(p_q)=@v_hi@ rise=last td=@t0_s@
-meas tran x_ta when v(p_q)=@v_hi_below@ rise=last td=@t0_s@
-meas tran x_tb when v(p_q)=@v_hi_above@ rise=last td=@t0_s@
-let x_sq = @v_band@/(x_tb - x_ta)
+let m_dq = deriv(v(p_q))
+meas tran x_sq max m_dq from=@tmid_s@ to=@tend_s@
 meas tran x_qe find v(p_q) at=@tend_s@
 let m_vdw = v(v1)-v(v2)
 meas tran x_vdd find m_vdw at=@tdecide_s@
+let m_ad = abs(m_vdw)
+meas tran x_td when m_ad=@v_decided@ rise=last td=@t0_s@
 echo "raw: @id@ t_rise = $&x_tq"
+echo "raw: @id@ td_rise = $&x_td"
 echo "raw: @id@ slope_rise = $&x_sq"
 echo "raw: @id@ q_rise_end = $&x_qe"
 echo "raw: @id@ vd_rise = $&x_vdd"
@@ -153,13 +156,15 @@ reset
 tran @tstep_s@ @tstop_s@ 0 @tmax_s@
 let x_runs = x_runs + 1
 meas tran x_tq when v(p_q)=@v_lo@ fall=last td=@t0_s@
-meas tran x_ta when v(p_q)=@v_lo_above@ fall=last td=@t0_s@
-meas tran x_tb when v(p_q)=@v_lo_below@ fall=last td=@t0_s@
-let x_sq = -@v_band@/(x_tb - x_ta)
+let m_dq = deriv(v(p_q))
+meas tran x_sq min m_dq from=@tmid_s@ to=@tend_s@
 meas tran x_qe find v(p_q) at=@tend_s@
 let m_vdw = v(v1)-v(v2)
 meas tran x_vdd find m_vdw at=@tdecide_s@
+let m_ad = abs(m_vdw)
+meas tran x_td when m_ad=@v_decided@ rise=last td=@t0_s@
 echo "raw: @id@ t_fall = $&x_tq"
+echo "raw: @id@ td_fall = $&x_td"
 echo "raw: @id@ slope_fall = $&x_sq"
 echo "raw: @id@ q_fall_end = $&x_qe"
 echo "raw: @id@ vd_fall = $&x_vdd"
@@ -264,8 +269,8 @@ end
 destroy all
 * erase end
 * leakage: EQ high (the operating point above holds both nodes at V_S), and each resolved state
-* after EQ falls under the forced offset, which is then dropped, read once all has settled
-option gmin=@leak_gmin@
+* after EQ falls under the forced offset, which is then dropped, read once all has settled; gmin is
+* set after each reset, which restores the deck's options
 alterparam k0 = 0
 alterparam load_ff = @cap_load_ff@
 alterparam slew_ps = @cap_slew_ps@
@@ -276,6 +281,7 @@ alterparam e2 = 1
 alterparam vos_v = 0
 echo "point: leak_eq"
 reset
+option gmin=@leak_gmin@
 op
 let x_out = -i(vsup)*@vdd_v@
 echo "raw: leak_eq w = $&x_out"
@@ -288,6 +294,7 @@ alterparam t_drop_ns = @cap_drop_ns@
 echo "point: leak_@side@"
 alterparam vos_v = @offset_v@
 reset
+option gmin=@leak_gmin@
 tran @tstep_s@ @leak_stop_s@ 0 @leak_tmax_s@
 meas tran x_i find i(vsup) at=@leak_stop_s@
 meas tran x_q find v(p_q) at=@leak_stop_s@

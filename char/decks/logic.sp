@@ -82,12 +82,13 @@ echo "raw: @id@ qi2 = $&x_qi2"
 echo "raw: @id@ ii2 = $&x_ii2"
 destroy all
 * point end
-* leakage: the operating point of each input state, at a small gmin
-option gmin=@leak_gmin@
+* leakage: the operating point of each input state, at a small gmin (after reset, which restores
+* the deck's options)
 * state begin
 echo "point: @id@"
 @alter_levels@
 reset
+option gmin=@leak_gmin@
 op
 let x_pw = -@vdd_v@*(i(vvpwr)+i(vvpb))
 let x_out = v(@out@)

@@ -8,4 +8,8 @@ module sarco_a__buf_2 (A, VGND, VNB, VPB, VPWR, X);
   inout VPWR;
   output X;
   assign X = A;
+  specify
+    // cell_rise and cell_fall of sarco_a__tt_025C_1v80.lib at input transition 0.07 ns, load 0.0045 pF
+    (A +=> X) = (0.1095, 0.1473);
+  endspecify
 endmodule

@@ -11,4 +11,8 @@ module sarco_a__rng_eqlatch_1 (EQ, VGND, VNB, VPB, VPWR, Q);
   // unknown while EQ is high; a random bit once EQ falls
   always @(EQ) if (EQ !== 1'b0) q_bit = 1'bx; else q_bit = $random;
   assign Q = q_bit;
+  specify
+    // cell_rise and cell_fall of sarco_a__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
+    (EQ => Q) = (0.9557, 0.9043);
+  endspecify
 endmodule

@@ -8,4 +8,8 @@ module sarco_b__inv_1 (A, VGND, VNB, VPB, VPWR, Y);
   inout VPWR;
   output Y;
   assign Y = ~A;
+  specify
+    // cell_rise and cell_fall of sarco_b__tt_025C_1v80.lib at input transition 0.07 ns, load 0.0035 pF
+    (A -=> Y) = (0.0761, 0.0451);
+  endspecify
 endmodule

@@ -11,4 +11,8 @@ module sarco_b__rng_eqlatch_1 (EQ, VGND, VNB, VPB, VPWR, Q);
   // unknown while EQ is high; a random bit once EQ falls
   always @(EQ) if (EQ !== 1'b0) q_bit = 1'bx; else q_bit = $random;
   assign Q = q_bit;
+  specify
+    // cell_rise and cell_fall of sarco_b__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
+    (EQ => Q) = (1.0334, 0.9800);
+  endspecify
 endmodule

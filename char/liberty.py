@@ -1,0 +1,270 @@
+"""Liberty text of one library at one corner, from the cells' characterisation results.
+
+The header and the pin, timing and power groups follow the layout of the kit's own Liberty
+(sky130_fd_sc_hd); every number is the project's. A table or figure that is missing, not a number,
+zero or negative is refused, with the cell and table named: no Liberty is written with a hole in it.
+"""
+import math
+
+from . import plan
+from .plan import CharError
+
+NS, PF, NW, PJ = 1e-9, 1e-12, 1e-9, 1e-12
+PG_PINS = (
+    ("VGND", {"pg_type": "primary_ground", "related_bias_pin": "VNB", "voltage_name": "VGND"}),
+    ("VNB", {"pg_type": "pwell", "physical_connection": "device_layer", "voltage_name": "VNB"}),
+    ("VPB", {"pg_type": "nwell", "physical_connection": "device_layer", "voltage_name": "VPB"}),
+    ("VPWR", {"pg_type": "primary_power", "related_bias_pin": "VPB", "voltage_name": "VPWR"}),
+)
+
+
+def number(value, what):
+    """A positive, finite figure as Liberty text; anything else is refused, naming it."""
+    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CharError(f"{what}: no value ({value!r})")
+    if math.isnan(value) or math.isinf(value):
+        raise CharError(f"{what}: {value} is not a number")
+    if value <= 0:
+        raise CharError(f"{what}: {value:g} is {'zero' if value == 0 else 'negative'}")
+    return f"{value:.7g}"
+
+
+def index(values, scale):
+    return ", ".join(f"{v / scale:.7g}" if scale != 1 else f"{v:.7g}" for v in values)
+
+
+def table(kind, template, rows, slews_ns, loads_pf, scale, what, indent):
+    """One NLDM table group: index_1 (transition, ns), index_2 (load, pF), values."""
+    if len(rows) != len(slews_ns) or any(len(r) != len(loads_pf) for r in rows):
+        raise CharError(f"{what}: {len(rows)} rows for {len(slews_ns)} transitions and {len(loads_pf)} loads")
+    pad = " " * indent
+    body = [f'{pad}{kind} ("{template}") {{',
+            f'{pad}    index_1 ("{index(slews_ns, 1)}");',
+            f'{pad}    index_2 ("{index(loads_pf, 1)}");']
+    lines = []
+    for i, row in enumerate(rows):
+        cells = ", ".join(number(v / scale if isinstance(v, (int, float)) else v,
+                                 f"{what} at index_1 {slews_ns[i]:g}, index_2 {loads_pf[j]:g}")
+                          for j, v in enumerate(row))
+        lines.append(f'"{cells}"')
+    joint = ", \\\n" + pad + "            "
+    body.append(f"{pad}    values ({joint.join(lines)});")
+    body.append(f"{pad}}}")
+    return body
+
+
+def header(lib, corner, templates):
+    name, process, vdd, temp = corner
+    th = plan.THRESHOLDS_PCT
+    out = [f'library ("{lib}__{name}") {{',
+           '    technology ("cmos");',
+           '    delay_model : "table_lookup";',
+           '    bus_naming_style : "%s[%d]";',
+           '    time_unit : "1ns";',
+           '    voltage_unit : "1V";',
+           '    leakage_power_unit : "1nW";',
+           '    current_unit : "1mA";',
+           '    pulling_resistance_unit : "1kohm";',
+           '    capacitive_load_unit (1.0, "pf");',
+           '    revision : 1.0;',
+           f'    default_operating_conditions : "{name}";',
+           f'    operating_conditions ("{name}") {{',
+           '        process : 1.0;',
+           f'        temperature : {temp:g};',
+           f'        voltage : {vdd:g};',
+           '        tree_type : "balanced_tree";',
+           '    }',
+           f'    nom_process : 1.0;',
+           f'    nom_temperature : {temp:g};',
+           f'    nom_voltage : {vdd:g};',
+           f'    voltage_map ("VPWR", {vdd:g});',
+           '    voltage_map ("VGND", 0.0);',
+           f'    voltage_map ("VPB", {vdd:g});',
+           '    voltage_map ("VNB", 0.0);']
+    for key in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
+        for edge in ("rise", "fall"):
+            out.append(f"    {key}_{edge} : {th[key]:g};")
+    out.append(f"    slew_derate_from_library : {plan.SLEW_DERATE:g};")
+    for tname, (kind, var1, var2, n1, n2) in templates.items():
+        out += [f'    {kind} ("{tname}") {{',
+                f'        variable_1 : "{var1}";',
+                f'        variable_2 : "{var2}";',
+                f'        index_1 ("{", ".join(str(k) for k in range(1, n1 + 1))}");',
+                f'        index_2 ("{", ".join(str(k) for k in range(1, n2 + 1))}");',
+                '    }']
+    return out
+
+
+def pg_pins(pad="        "):
+    out = []
+    for pin, attrs in PG_PINS:
+        out.append(f'{pad}pg_pin ("{pin}") {{')
+        out += [f'{pad}    {k} : "{v}";' for k, v in attrs.items()]
+        out.append(f"{pad}}}")
+    return out
+
+
+def leakage(res, what):
+    out = []
+    for state, watts in sorted(res["leakage_w"].items()):
+        out += ["        leakage_power () {",
+                f"            value : {number(watts / NW, f'{what} leakage_power when {state}')};",
+                f'            when : "{state}";',
+                "        }"]
+    return out
+
+
+def mean_leakage(res):
+    values = list(res["leakage_w"].values())
+    return sum(values) / len(values) if values else None
+
+
+def input_pin(pin, caps, max_slew_ns, what, extra=()):
+    rise, fall = caps.get("rise_capacitance_f"), caps.get("fall_capacitance_f")
+    both = None if rise is None or fall is None else (rise + fall) / 2
+    return [f'        pin ("{pin}") {{',
+            f"            capacitance : {number(both and both / PF, f'{what} pin {pin} capacitance')};",
+            *extra,
+            '            direction : "input";',
+            f"            fall_capacitance : {number(fall and fall / PF, f'{what} pin {pin} fall_capacitance')};",
+            f"            max_transition : {number(max_slew_ns, f'{what} pin {pin} max_transition')};",
+            '            related_ground_pin : "VGND";',
+            '            related_power_pin : "VPWR";',
+            f"            rise_capacitance : {number(rise and rise / PF, f'{what} pin {pin} rise_capacitance')};",
+            "        }"]
+
+
+def timing_group(arc, template, what, attrs):
+    out = ["            timing () {"]
+    for edge in ("rise", "fall"):
+        for kind in (f"cell_{edge}", f"{edge}_transition"):
+            out += table(kind, template, arc.get(kind) or [], arc["slews_ns"], arc["loads_pf"], NS,
+                         f"{what} {arc['related']} to {arc['pin']} {kind}", 16)
+    out.insert(1, f'                related_pin : "{arc["related"]}";')
+    out += [f'                {k} : "{v}";' for k, v in attrs]
+    out.append("            }")
+    return out
+
+
+def logic_cell(res, cell, what):
+    arcs = res["arcs"]
+    out = [f'    cell ("{cell.name}") {{'] + leakage(res, what)
+    out += [f"        area : {number(cell.area_um2, f'{what} area')};",
+            f'        cell_footprint : "{cell.name.split("__")[0]}__{cell.base.rsplit("_", 1)[0]}";',
+            f"        cell_leakage_power : {number(mean_leakage(res) and mean_leakage(res) / NW, f'{what} cell_leakage_power')};"]
+    out += pg_pins()
+    max_slew = max(plan.LOGIC_SLEWS_NS)
+    for pin in cell.inputs:
+        out += input_pin(pin, res["pins"].get(pin, {}), max_slew, what, ['            clock : "false";'])
+    for pin in cell.outputs:
+        mine = [a for a in arcs if a["pin"] == pin]
+        out += [f'        pin ("{pin}") {{',
+                '            direction : "output";',
+                f'            function : "{cell.pins[pin]["function"]}";']
+        for arc in mine:
+            out += ["            internal_power () {",
+                    f'                related_pin : "{arc["related"]}";']
+            for edge in ("rise", "fall"):
+                out += table(f"{edge}_power", "energy_7x7", arc.get(f"{edge}_power") or [], arc["slews_ns"],
+                             arc["loads_pf"], PJ, f"{what} {arc['related']} to {pin} {edge}_power", 16)
+            out.append("            }")
+        loads = mine[0]["loads_pf"]
+        timing = [line for arc in mine for line in timing_group(
+            arc, "delay_7x7", what, (("timing_sense", arc["sense"]), ("timing_type", "combinational")))]
+        worst = max(max(max(r) for r in a[f"{e}_transition"]) for a in mine for e in ("rise", "fall"))
+        out += [f"            max_capacitance : {number(max(loads), f'{what} pin {pin} max_capacitance')};",
+                f"            max_transition : {number(worst / NS, f'{what} pin {pin} max_transition')};",
+                '            power_down_function : "(!VPWR + VGND)";',
+                '            related_ground_pin : "VGND";',
+                '            related_power_pin : "VPWR";']
+        out += timing
+        out.append("        }")
+    out.append("    }")
+    return out
+
+
+def latch_cell(res, cell, corner, what):
+    arc = res["arcs"][0]
+    trips = [t for row in res["trip_uv"] for t in row]
+    rise, fall = arc["cell_rise"][0][0], arc["cell_fall"][0][0]
+    control = cell.pins["Q"]["random_after_fall_of"]
+    out = [f'    cell ("{cell.name}") {{',
+           f"        /* Q is a random bit once {control} falls, with no Boolean function: the arc is falling_edge",
+           f"           from {control}, non_unate. Each table point is read {res['dv_uv']:g} uV either side of the latch's",
+           f"           own trip offset there, found by bisection without noise ({min(trips):.0f} to {max(trips):.0f} uV",
+           "           over the table, as the load on Q unbalances the nodes): Q rises from trip + dv, falls from",
+           "           trip - dv. While EQ is high Q stands mid-rail, and EQ's edge alone can push it past a",
+           "           threshold before the latch decides; so the delay runs from EQ's 50 % point to the later of",
+           "           the last time |V1 - V2| rises through vdd/3 (decided) and the last time Q passes the slew",
+           "           threshold on its final side (80 % rising, 20 % falling); the transition is the 20-80 % time",
+           "           of a ramp with Q's steepest slope towards its final level after EQ's 50 % point. These",
+           "           definitions differ from the header's thresholds, which no edge of Q here can meet.",
+           f"           At the first entry Q rises in {rise / NS:.4g} ns and falls in {fall / NS:.4g} ns; the slower",
+           f"           sign is the {'positive' if rise > fall else 'negative'} one (Q {'rising' if rise > fall else 'falling'}).",
+           f"           min_pulse_width_high on {control}: the EQ high time after which |V1 - V2| stays under",
+           "           5 uV from either resolved state (benches/eqlatch.py's eq_min_ns, run again here). */"]
+    out += leakage(res, what)
+    out += [f"        area : {number(cell.area_um2, f'{what} area')};",
+            f"        cell_leakage_power : {number(mean_leakage(res) and mean_leakage(res) / NW, f'{what} cell_leakage_power')};"]
+    out += pg_pins()
+    out += input_pin(control, res["pins"].get(control, {}), max(plan.LATCH_SLEWS_NS), what,
+                     ['            clock : "true";',
+                      f"            min_pulse_width_high : {number(res.get('eq_min_ns'), f'{what} pin {control} min_pulse_width_high')};"])
+    timing = timing_group(arc, "delay_5x5", what, (("timing_sense", "non_unate"), ("timing_type", "falling_edge")))
+    worst = max(max(max(r) for r in arc[f"{e}_transition"]) for e in ("rise", "fall"))
+    out += ['        pin ("Q") {',
+            '            direction : "output";',
+            f"            max_capacitance : {number(max(arc['loads_pf']), f'{what} pin Q max_capacitance')};",
+            f"            max_transition : {number(worst / NS, f'{what} pin Q max_transition')};",
+            '            power_down_function : "(!VPWR + VGND)";',
+            '            related_ground_pin : "VGND";',
+            '            related_power_pin : "VPWR";']
+    out += timing + ["        }", "    }"]
+    return out
+
+
+def physical_cell(cell, what):
+    """A cell with no signal pin (the tap): area and supplies, never chosen by synthesis."""
+    return [f'    cell ("{cell.name}") {{',
+            f"        area : {number(cell.area_um2, f'{what} area')};",
+            "        dont_touch : true;",
+            "        dont_use : true;",
+            *pg_pins(),
+            "    }"]
+
+
+def text(tname, corner, entries, sources):
+    """The whole Liberty: entries is [(Cell, results or None)], in the library's order."""
+    lib = plan.LIBS[tname]
+    name, process, vdd, temp = corner
+    templates = {"delay_7x7": ("lu_table_template", "input_net_transition", "total_output_net_capacitance", 7, 7),
+                 "delay_5x5": ("lu_table_template", "input_net_transition", "total_output_net_capacitance", 5, 5),
+                 "energy_7x7": ("power_lut_template", "input_transition_time", "total_output_net_capacitance", 7, 7)}
+    th = plan.THRESHOLDS_PCT
+    out = [f"/* Generated by python -m char (char/liberty.py); do not edit. Library {lib}, corner {name}:",
+           f"   the kit's combined models, section {process}, {vdd:g} V, {temp:g} C, on the extracted netlists",
+           f"   {sources}.",
+           f"   Thresholds: delays from {th['input_threshold_pct']:g} % of an input edge to {th['output_threshold_pct']:g} % of",
+           f"   the output's; transitions {th['slew_lower_threshold_pct']:g}-{th['slew_upper_threshold_pct']:g} %, derate {plan.SLEW_DERATE:g}.",
+           "   Driver waveform: a straight ramp, rail to rail in transition / 0.6 (no normalized_driver_waveform",
+           "   is stated, so readers take a ramp). A delay of an arc is its slowest side state's.",
+           "   Internal energy: a cycle's is what VPWR and VPB deliver over an output rise and the next fall,",
+           "   less leakage and less vdd times the charge that went into the load (C_L vdd^2, the net's own);",
+           "   rise_power and fall_power each hold half of it, since the input's gate coupling hands charge",
+           "   back to VPWR while the input rises and takes it again while it falls.",
+           f"   Leakage: the power VPWR and VPB deliver at each input state's DC operating point (gmin",
+           f"   {plan.LEAK_GMIN:g} S); cell_leakage_power is the states' mean. Pin capacitance: the charge an input",
+           f"   edge of {plan.CAP_SLEW_NS:g} ns takes, over the swing, at the lightest load. */"]
+    out += header(lib, corner, templates)
+    for cell, res in entries:
+        what = f"{cell.name} at {name}:"
+        if cell.kind == "physical":
+            out += physical_cell(cell, what)
+        elif res is None:
+            raise CharError(f"{what} no characterisation result")
+        elif cell.kind == "latch":
+            out += latch_cell(res, cell, corner, what)
+        else:
+            out += logic_cell(res, cell, what)
+    out.append("}")
+    return "\n".join(out) + "\n"

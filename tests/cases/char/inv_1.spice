@@ -1,0 +1,6 @@
+* an extracted inverter's shape, for the characterisation tests
+.subckt sarco_b__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Cw0 A Y 6e-17
+.ends sarco_b__inv_1

@@ -1,0 +1,263 @@
+"""Characterisation (char/) on small cases: log reading, the slowest side state, the Liberty writer's
+refusals, missing inputs, and the second calculations on stored cases. No ngspice here."""
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from char import cells, checks, driver, liberty, logic, plan, session
+from char.plan import CharError
+
+CASES = Path(__file__).resolve().parent / "cases" / "char"
+TT = ("tt_025C_1v80", "tt", 1.8, 25.0)
+
+
+@pytest.fixture
+def root(tmp_path):
+    """A project root with inv_1's cell.toml and LEF, and library b's configuration, no netlist."""
+    (tmp_path / "cells" / "inv_1").mkdir(parents=True)
+    shutil.copy(CASES / "cell.toml", tmp_path / "cells" / "inv_1" / "cell.toml")
+    (tmp_path / "build" / "b" / "lef").mkdir(parents=True)
+    shutil.copy(CASES / "inv_1.lef", tmp_path / "build" / "b" / "lef" / "sarco_b__inv_1.lef")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "sarco_b.toml").write_text('[library]\ncells = ["sarco_b__inv_1"]\n')
+    (tmp_path / "signoff" / "sarco_b.limits.toml").write_text(
+        '[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n')
+    kit = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
+    kit.mkdir(parents=True)
+    shutil.copy(CASES / "sky130.lib.spice", kit / "sky130.lib.spice")
+    return tmp_path
+
+
+def with_netlist(root):
+    (root / "build" / "extracted").mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / "inv_1.spice", root / "build" / "extracted" / "sarco_b__inv_1.spice")
+    return cells.load("sarco_b__inv_1", "b", root)
+
+
+# Reading ngspice's log
+
+def test_failed_measure_names_cell_corner_and_point(root):
+    cell = with_netlist(root)
+    described = {pid: what for pid, what, *_ in logic.points(cell)}
+    text = (CASES / "meas_failed.log").read_text()
+    with pytest.raises(CharError, match=r"sarco_b__inv_1 at tt_025C_1v80, A to Y \(no side input\) at "
+                                        r"transition 0\.07 ns, load 0\.009 pF: measure d1 failed"):
+        session.parse(text, logic.wanted(cell), "sarco_b__inv_1 at tt_025C_1v80", described)
+
+
+def test_empty_value_names_the_point_and_figure(root):
+    cell = with_netlist(root)
+    described = {pid: what for pid, what, *_ in logic.points(cell)}
+    with pytest.raises(CharError, match=r"sarco_b__inv_1 at tt_025C_1v80, A to Y \(no side input\) at "
+                                        r"transition 0\.03 ns, load 0\.02 pF: no value for d1"):
+        session.parse((CASES / "empty_value.log").read_text(), [("a0s0i1j4", "d1")],
+                      "sarco_b__inv_1 at tt_025C_1v80", described)
+
+
+def test_voided_run_names_the_point(root):
+    cell = with_netlist(root)
+    described = {pid: what for pid, what, *_ in logic.points(cell)}
+    with pytest.raises(CharError, match=r"transition 0\.9 ns, load 0\.09 pF: ngspice: .*Timestep too small"):
+        session.parse((CASES / "voided.log").read_text(), [], "sarco_b__inv_1 at tt_025C_1v80", described)
+
+
+def test_log_values_are_read_by_point():
+    text = "point: p1\nraw: p1 d1 = 1.5E-11\nraw: p1 lo1 = 2e-12\n"
+    assert session.parse(text, [("p1", "d1"), ("p1", "lo1")], "x", {}) == {("p1", "d1"): 1.5e-11,
+                                                                          ("p1", "lo1"): 2e-12}
+
+
+def test_template_placeholder_left_over_fails():
+    with pytest.raises(CharError, match="no value for @load_ff@"):
+        session.fill("alterparam load_ff = @load_ff@\n", {}, "logic.sp")
+
+
+# The slowest side state
+
+def test_slowest_side_state_either_order():
+    assert cells.slowest({"!B": 1e-10, "B": 2e-10}, "x") == ("B", 2e-10)
+    assert cells.slowest({"B": 2e-10, "!B": 1e-10}, "x") == ("B", 2e-10)
+    assert cells.slowest({"B": 1e-10, "!B": 2e-10}, "x") == ("!B", 2e-10)
+
+
+def test_slowest_side_state_refuses_a_missing_value():
+    with pytest.raises(CharError, match="no value for side state B"):
+        cells.slowest({"!B": 1e-10, "B": math.nan}, "inv: cell_rise")
+    with pytest.raises(CharError, match="no value for side state !B"):
+        cells.slowest({"!B": None, "B": 1e-10}, "inv: cell_rise")
+
+
+def xor_cell(monkeypatch):
+    monkeypatch.setattr(plan, "LOGIC_SLEWS_NS", (0.01, 0.1))
+    monkeypatch.setitem(plan.LOGIC_LOADS_PF, "xor2_1", (0.001, 0.01))
+    monkeypatch.setitem(plan.SETTLE_PS_PER_FF, "xor2_1", 30.0)
+    import tomllib
+    pins = tomllib.loads((CASES / "xor2.toml").read_text())["pins"]
+    return cells.Cell("sarco_b__xor2_1", "xor2_1", "logic", pins,
+                      ports=["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"], area_um2=7.5)
+
+
+def fake_raw(cell, delays):
+    """Raw figures as the logic deck prints them; delays[(side index, edge)] in seconds."""
+    raw, vdd = {}, TT[2]
+    for pid, _, a, s, pin, side, slew, load, _ in logic.points(cell):
+        fn = cell.pins["X"]["function"]
+        up = cells.evaluate(fn, side | {pin: 1}) > cells.evaluate(fn, side | {pin: 0})
+        ramp = slew * plan.RAMP_PER_SLEW * 1e-9
+        t1 = plan.T_START_NS * 1e-9
+        t2 = t1 + ramp + logic.window_ns(cell, slew, load) * 1e-9
+        for k, start in ((1, t1), (2, t2)):
+            rising = up if k == 1 else not up
+            d = start + ramp / 2 + delays[(s, "rise" if rising else "fall")]
+            raw |= {(pid, f"d{k}"): d, (pid, f"lo{k}"): d - 1e-11, (pid, f"hi{k}"): d + 1e-11,
+                    (pid, f"end{k}"): vdd if rising else 0.0, (pid, f"qp{k}"): -2e-15, (pid, f"ip{k}"): 0.0,
+                    (pid, f"qb{k}"): 0.0, (pid, f"ib{k}"): 0.0, (pid, f"ql{k}"): 1e-15 if rising else -1e-15,
+                    (pid, f"qi{k}"): -2e-15 if k == 1 else 2e-15, (pid, f"ii{k}"): 0.0}
+    for sid, levels in logic.states(cell):
+        raw[(sid, "out_v")] = cells.evaluate(cell.pins["X"]["function"], levels) * vdd
+        raw[(sid, "leak_w")] = 1e-12
+    return raw
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_table_takes_the_slowest_side_state_in_both_orders(monkeypatch, slow):
+    cell = xor_cell(monkeypatch)
+    arcs = cells.arcs(cell)
+    assert [(out, pin, sense, len(sides)) for out, pin, sense, sides in arcs] == [
+        ("X", "A", "non_unate", 2), ("X", "B", "non_unate", 2)]
+    delays = {(s, e): (150e-12 if s == slow else 100e-12) for s in (0, 1) for e in ("rise", "fall")}
+    res = logic.results(cell, TT, fake_raw(cell, delays))
+    for table in res["arcs"]:
+        for kind in ("cell_rise", "cell_fall"):
+            assert all(v == pytest.approx(150e-12) for r in table[kind] for v in r)
+
+
+# The Liberty writer
+
+def xor_results(monkeypatch):
+    cell = xor_cell(monkeypatch)
+    delays = {(s, e): 1e-10 for s in (0, 1) for e in ("rise", "fall")}
+    return cell, logic.results(cell, TT, fake_raw(cell, delays))
+
+
+def test_writer_writes_a_whole_cell(monkeypatch):
+    cell, res = xor_results(monkeypatch)
+    text = liberty.text("b", TT, [(cell, res)], "test")
+    assert 'cell ("sarco_b__xor2_1")' in text and 'timing_sense : "non_unate"' in text
+    assert "area : 7.5;" in text
+    assert text.count("cell_rise (") == 2 and text.count("rise_power (") == 2
+
+
+@pytest.mark.parametrize("bad, says", [(-1e-12, "is negative"), (0.0, "is zero"), (None, "no value"),
+                                       (math.nan, "is not a number")])
+def test_writer_refuses_a_hole_naming_cell_and_table(monkeypatch, bad, says):
+    cell, res = xor_results(monkeypatch)
+    res["arcs"][1]["fall_transition"][1][0] = bad
+    with pytest.raises(CharError, match=rf"sarco_b__xor2_1 at tt_025C_1v80: B to X fall_transition at "
+                                        rf"index_1 0\.1, index_2 0\.001: .*{says}"):
+        liberty.text("b", TT, [(cell, res)], "test")
+
+
+def test_writer_refuses_a_missing_capacitance(monkeypatch):
+    cell, res = xor_results(monkeypatch)
+    del res["pins"]["B"]["rise_capacitance_f"]
+    with pytest.raises(CharError, match="sarco_b__xor2_1 at tt_025C_1v80: pin B capacitance: no value"):
+        liberty.text("b", TT, [(cell, res)], "test")
+
+
+def test_writer_refuses_a_zero_leakage(monkeypatch):
+    cell, res = xor_results(monkeypatch)
+    res["leakage_w"]["A&B"] = 0.0
+    with pytest.raises(CharError, match="sarco_b__xor2_1 at tt_025C_1v80: leakage_power when A&B: 0 is zero"):
+        liberty.text("b", TT, [(cell, res)], "test")
+
+
+# Missing inputs
+
+def test_missing_netlist_fails_clearly(root):
+    with pytest.raises(CharError, match=r"sarco_b__inv_1: no extracted netlist build/extracted/sarco_b__inv_1\.spice "
+                                        r"\(run signoff extract signoff/sarco_b\.toml sarco_b__inv_1\)"):
+        cells.load("sarco_b__inv_1", "b", root)
+
+
+def test_corner_without_models_fails_clearly(root):
+    assert plan.models("tt", pdk_root=root / "pdk").endswith("sky130.lib.spice tt")
+    with pytest.raises(CharError, match=r"has no section 'ss': no models for this corner"):
+        plan.models("ss", pdk_root=root / "pdk")
+    with pytest.raises(CharError, match=r"no model library .*nokit"):
+        plan.models("tt", pdk_root=root / "nokit")
+    with pytest.raises(CharError, match="PDK_ROOT is not set"):
+        plan.models("tt", pdk_root="")
+
+
+def test_driver_writes_no_liberty_on_a_missing_netlist(root, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(root / "pdk"))
+    stale = root / "build" / "b" / "lib" / "sarco_b__tt_025C_1v80.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("library (old) { }\n")
+    assert driver.main(["-T", "b", "--root", str(root)]) == 1
+    err = capsys.readouterr().err
+    assert "no extracted netlist" in err and "no Liberty written" in err
+    assert not list((root / "build" / "b" / "lib").glob("*.lib*"))
+
+
+def test_driver_fails_on_a_corner_without_models(root, monkeypatch, capsys):
+    with_netlist(root)
+    monkeypatch.setenv("PDK_ROOT", str(root / "pdk"))
+    (root / "signoff" / "sarco_b.limits.toml").write_text(
+        '[[corner]]\nname = "ss_100C_1v60"\nprocess = "ss"\nvdd = 1.6\ntemp = 100\n')
+    assert driver.main(["-T", "b", "--root", str(root)]) == 1
+    assert "has no section 'ss'" in capsys.readouterr().err
+    assert not (root / "build" / "b" / "lib").exists()
+
+
+def test_netlist_ports_must_match_the_cell(root):
+    with_netlist(root)
+    (root / "cells" / "inv_1" / "cell.toml").write_text('[pins]\nA = { direction = "input" }\n'
+                                                        'Z = { direction = "output", function = "!A" }\n')
+    with pytest.raises(CharError, match="netlist ports A VGND VNB VPB VPWR Y against cell.toml pins A Z"):
+        cells.load("sarco_b__inv_1", "b", root)
+
+
+def test_area_is_the_lefs_size(root):
+    assert with_netlist(root).area_um2 == pytest.approx(1.38 * 4.08)
+
+
+# Second calculations on stored cases
+
+def test_energy_by_hand_on_a_stored_waveform():
+    w = checks.waves(CASES / "check_waves.txt")
+    energy, rise_q, fall_q = checks.energy_by_hand(w, 1.8, 9e-15, 4.9e-9)
+    assert rise_q == pytest.approx(19.2e-15, rel=1e-6)     # the output rose in the second half
+    assert fall_q == pytest.approx(1e-15, rel=1e-6)
+    assert energy == pytest.approx(1.8 * 20.2e-15 - 9e-15 * 1.8 ** 2, rel=1e-6)
+
+
+def test_leakage_device_sum_on_a_stored_log():
+    device = "m.xdut.x0.msky130_fd_pr__pfet_01v8_hvt"
+    total = checks.device_sum((CASES / "op.log").read_text(), [device])
+    assert total == pytest.approx(4e-15 + 1.5e-12 + 2e-15, rel=1e-9)
+    with pytest.raises(CharError, match="printed no id of m.xdut.x9"):
+        checks.device_sum((CASES / "op.log").read_text(), ["m.xdut.x9"])
+
+
+def test_latch_hand_check_catches_a_factor_of_two(tmp_path):
+    (tmp_path / "build" / "b" / "char").mkdir(parents=True)
+    (tmp_path / "build" / "b" / "lib").mkdir(parents=True)
+    shutil.copy(CASES / "latch.json", tmp_path / "build" / "b" / "char" / "sarco_b__rng_eqlatch_1.tt_025C_1v80.json")
+    shutil.copy(CASES / "latch.lib", tmp_path / "build" / "b" / "lib" / "sarco_b__tt_025C_1v80.lib")
+    rows = checks.latch_check("b", TT, tmp_path)
+    # tau = (4.8 + 2 * 1.6) fF / (80 - 2) uS; dV_i = 50 uV * 80 / 78; dV_f = 0.6 V
+    tau = 8.0e-15 / 78e-6
+    hand = tau * math.log(0.6 / (50e-6 * 80 / 78) + 1)
+    assert rows[0]["second"] == pytest.approx(hand * 1e12)
+    assert [r["ok"] for r in rows] == [True, False]        # rise 1.05 ns passes; fall 2.1 ns is twice
+    text = checks.markdown("b", rows)
+    assert "| pass |" in text and "| FAIL |" in text and text.startswith("<!-- Generated by python -m char.checks")
+
+
+def test_hand_check_without_results_fails(tmp_path):
+    with pytest.raises(CharError, match="no characterisation result"):
+        checks.latch_check("b", TT, tmp_path)

@@ -9,7 +9,8 @@ It exits 1, printing no figure, when an input can't be read, a simulation fails 
 missing.
 
 Offset sign: a positive offset vos raises inverter 1's input (inverter 1 drives V1 from V2) by
-vos/2 and lowers inverter 2's by vos/2, so V1 falls and Q = !V1 resolves to 1.
+vos/2 and lowers inverter 2's by vos/2, so V1 falls and Q, which follows V1 through the output
+buffer's two stages, resolves to 0; a negative offset resolves Q to 1.
 
 Figures ("Design Space Exploration of TRNG Latches for Improved Entropy and Efficiency", III-IV):
   c1_ff, c2_ff    every capacitor of the netlist with a terminal on V1 (V2); V1-V2 counts in both
@@ -18,7 +19,7 @@ Figures ("Design Space Exploration of TRNG Latches for Improved Entropy and Effi
   cnode_ff, cc_ff C and Cc of eq. (2): AC at 1 MHz, V1 and V2 held at V_S, EQ low
   vout0_v         (V1 + V2)/2 when EQ, falling from vdd in 20 ps, reaches 0 V
   voff_eq2_uv     eq. (2): 1/2 * dC / (C + Cc) * (V_out0 - V_S), dC = C2 - C1
-  pos_ok, neg_ok  1 when an offset of +-50 mV gives Q within 10 % of vdd (resp. of 0), EQ falling
+  pos_ok, neg_ok  1 when an offset of +50 mV gives Q within 10 % of 0 (-50 mV: of vdd), EQ falling
   trip_uv         the offset at which the decision flips (bisection, no noise)
   voff_bal_uv     the offset that ctest (1 fF, V2 to ground) puts on the latch: trip without it
                   minus trip with it, so a static offset of -voff_bal balances it
@@ -383,8 +384,9 @@ def figures(raw, caps, s, vdd):
     out.update(vs_v=vs, cnode_ff=c * 1e15, cc_ff=cc * 1e15, vout0_v=vout0)
     if caps is not None:
         out["voff_eq2_uv"] = eq2(dc, c, cc, vout0, vs) * 1e6
-    out["pos_ok"] = int(raw["q_pos_v"] > 0.9 * vdd)
-    out["neg_ok"] = int(raw["q_neg_v"] < 0.1 * vdd)
+    # Q follows V1: a positive offset brings V1, and so Q, down
+    out["pos_ok"] = int(raw["q_pos_v"] < 0.1 * vdd)
+    out["neg_ok"] = int(raw["q_neg_v"] > 0.9 * vdd)
     out["trip_uv"] = raw["trip_v"] * 1e6
     out["trip_test_uv"] = raw["trip_test_v"] * 1e6
     test = eq2(s["ctest_ff"] * 1e-15, c, cc, vout0, vs) * 1e6

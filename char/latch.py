@@ -4,7 +4,7 @@ capacitances that the hand check of the arc needs.
 
 The arc (second review of the plan, case 2): at each table point the latch's own trip offset is
 found by bisection, as benches/eqlatch.py finds it, and the arc is read from LATCH_DV_UV on each
-side of it: Q rises from trip + dv, falls from trip - dv. Q has no Boolean function; while EQ is
+side of it: Q rises from trip - dv, falls from trip + dv (Q follows V1, which a positive offset brings down). Q has no Boolean function; while EQ is
 high it stands mid-rail (it is Q's inverter's answer to V_S), on one side of 50 % or the other by
 corner, so one of its edges never crosses 50 %, and EQ's falling edge alone pushes Q past a
 threshold (at ss Q rises past 80 % before EQ is half way down) long before the latch has decided.
@@ -167,10 +167,10 @@ def results(cell, corner, raw):
             raise CharError(f"{where}, {what}: {r['undecided']:g} bisection runs left |V1 - V2| under "
                             f"{bench.SETTINGS['decided_mv']:g} mV at t_decide: the latch had not decided")
         if not (r["q_rise_end"] > 0.9 * vdd and r["vd_rise"] < 0):
-            raise CharError(f"{where}, {what}: trip + {plan.LATCH_DV_UV:g} uV left Q at {r['q_rise_end']:.3g} V "
+            raise CharError(f"{where}, {what}: trip - {plan.LATCH_DV_UV:g} uV left Q at {r['q_rise_end']:.3g} V "
                             f"(V1 - V2 = {r['vd_rise']:.3g} V at t_decide); Q must rise")
         if not (r["q_fall_end"] < 0.1 * vdd and r["vd_fall"] > 0):
-            raise CharError(f"{where}, {what}: trip - {plan.LATCH_DV_UV:g} uV left Q at {r['q_fall_end']:.3g} V "
+            raise CharError(f"{where}, {what}: trip + {plan.LATCH_DV_UV:g} uV left Q at {r['q_fall_end']:.3g} V "
                             f"(V1 - V2 = {r['vd_fall']:.3g} V at t_decide); Q must fall")
         t_mid = (T0_NS + times[slews[i]]["ramp"] / 2) * 1e-9
         for edge in ("rise", "fall"):
@@ -184,7 +184,7 @@ def results(cell, corner, raw):
     cap = {k: raw[("cap", k)] for k in TAIL["cap"]}
     if cap["q_resolved"] < 0.9 * vdd:
         raise CharError(f"{where}, EQ's capacitance run: Q at {cap['q_resolved']:.3g} V under a "
-                        f"+{plan.LATCH_CAP_OFFSET_MV:g} mV offset; it must resolve to 1")
+                        f"-{plan.LATCH_CAP_OFFSET_MV:g} mV offset; it must resolve to 1 (Q follows V1)")
     cap_ramp_s = plan.CAP_SLEW_NS * plan.RAMP_PER_SLEW * 1e-9
     fall_span = CAP_RESOLVE_NS * 1e-9 + cap_ramp_s - plan.WINDOW_END_NS * 1e-9
     rise_span = cap_ramp_s + CAP_HIGH_NS * 1e-9

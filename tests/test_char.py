@@ -41,7 +41,7 @@ def with_netlist(root):
 def test_failed_measure_names_cell_corner_and_point(root):
     cell = with_netlist(root)
     described = {pid: what for pid, what, *_ in logic.points(cell)}
-    text = (CASES / "meas_failed.log").read_text()
+    text = (CASES / "meas_failed.out").read_text()
     with pytest.raises(CharError, match=r"sarco_b__inv_1 at tt_025C_1v80, A to Y \(no side input\) at "
                                         r"transition 0\.07 ns, load 0\.009 pF: measure d1 failed"):
         session.parse(text, logic.wanted(cell), "sarco_b__inv_1 at tt_025C_1v80", described)
@@ -52,7 +52,7 @@ def test_empty_value_names_the_point_and_figure(root):
     described = {pid: what for pid, what, *_ in logic.points(cell)}
     with pytest.raises(CharError, match=r"sarco_b__inv_1 at tt_025C_1v80, A to Y \(no side input\) at "
                                         r"transition 0\.03 ns, load 0\.02 pF: no value for d1"):
-        session.parse((CASES / "empty_value.log").read_text(), [("a0s0i1j4", "d1")],
+        session.parse((CASES / "empty_value.out").read_text(), [("a0s0i1j4", "d1")],
                       "sarco_b__inv_1 at tt_025C_1v80", described)
 
 
@@ -60,7 +60,7 @@ def test_voided_run_names_the_point(root):
     cell = with_netlist(root)
     described = {pid: what for pid, what, *_ in logic.points(cell)}
     with pytest.raises(CharError, match=r"transition 0\.9 ns, load 0\.09 pF: ngspice: .*Timestep too small"):
-        session.parse((CASES / "voided.log").read_text(), [], "sarco_b__inv_1 at tt_025C_1v80", described)
+        session.parse((CASES / "voided.out").read_text(), [], "sarco_b__inv_1 at tt_025C_1v80", described)
 
 
 def test_log_values_are_read_by_point():
@@ -237,10 +237,10 @@ def test_energy_by_hand_on_a_stored_waveform():
 
 def test_leakage_device_sum_on_a_stored_log():
     device = "m.xdut.x0.msky130_fd_pr__pfet_01v8_hvt"
-    total = checks.device_sum((CASES / "op.log").read_text(), [device])
+    total = checks.device_sum((CASES / "op.out").read_text(), [device])
     assert total == pytest.approx(4e-15 + 1.5e-12 + 2e-15, rel=1e-9)
     with pytest.raises(CharError, match="printed no id of m.xdut.x9"):
-        checks.device_sum((CASES / "op.log").read_text(), ["m.xdut.x9"])
+        checks.device_sum((CASES / "op.out").read_text(), ["m.xdut.x9"])
 
 
 def test_latch_hand_check_catches_a_factor_of_two(tmp_path):

@@ -106,7 +106,7 @@ def test_offset_transform_fails_on_another_count(name, count):
 def test_complete_log_parses():
     raw = eb.parse_log((CASES / "complete.out").read_text())
     assert raw["vs_v"] == pytest.approx(0.807287)
-    assert raw["t_settle_a_s"] == pytest.approx(1.21318e-9)
+    assert raw["t_settle_a_s"] == pytest.approx(3.62265e-9)
 
 
 def test_failed_measure_fails():
@@ -130,16 +130,18 @@ def test_eq2_at_a_hand_computed_point():
 def test_figures_signs_and_units():
     raw = eb.parse_log((CASES / "complete.out").read_text())
     out = eb.figures(raw, (0.62 * FF, 0.63 * FF), eb.SETTINGS, 1.8)
-    c = (6.90921e-15 - 9.88537e-16)
+    c = (6.90911e-15 - 9.88537e-16)
     assert out["cnode_ff"] == pytest.approx(c / FF)
     assert out["dc_ff"] == pytest.approx(0.01)
     assert out["voff_eq2_uv"] == pytest.approx(
-        0.5 * 0.01 * FF / 6.90921e-15 * (0.741901 - 0.807287) * 1e6)
-    # ctest on V2 moved the trip to -2269 uV: it acts on the latch as +2269 uV would
-    assert out["voff_bal_uv"] == pytest.approx(2268.86 + 0.00476837, rel=1e-6)
+        0.5 * 0.01 * FF / 6.90911e-15 * (0.736363 - 0.807287) * 1e6)
+    # ctest on V2 moved the trip to -3519 uV: it acts on the latch as +3519 uV would
+    assert out["voff_bal_uv"] == pytest.approx(3519.01 + 0.00476837, rel=1e-6)
     assert out["eq2_ratio"] == pytest.approx(out["voff_bal_uv"] / out["voff_eq2_test_uv"])
+    # Q follows V1: +50 mV left Q at 0, -50 mV at vdd
+    assert raw["q_pos_v"] < 0.1 and raw["q_neg_v"] > 1.7
     assert out["pos_ok"] == 1 and out["neg_ok"] == 1
-    assert out["eq_min_ns"] == pytest.approx(1.21318 - 0.52)
+    assert out["eq_min_ns"] == pytest.approx(3.62265 - 0.52)
 
 
 def test_no_equalisation_fails_plainly():
@@ -182,6 +184,9 @@ def test_wrong_forced_output_is_zero():
     raw["q_pos_v"] = 0.9
     out = eb.figures(raw, None, eb.SETTINGS, 1.8)
     assert out["pos_ok"] == 0 and out["neg_ok"] == 1
+    raw["q_pos_v"], raw["q_neg_v"] = 0.0, 0.9
+    out = eb.figures(raw, None, eb.SETTINGS, 1.8)
+    assert out["pos_ok"] == 1 and out["neg_ok"] == 0
     assert "dc_pct" not in out and "voff_eq2_uv" not in out
 
 

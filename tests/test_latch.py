@@ -48,8 +48,8 @@ def test_latch_compacts_mirrored_on_both_templates(latch_cdl, tname):
 
 
 @pytest.mark.parametrize("case, says", [
-    ("latch/mirror_unknown_net.stk", "mirror_unknown_net.stk:9: mirror names V9, which is not a net"),
-    ("latch/crossover_outside.stk", "crossover_outside.stk:10: crossover window 5..20 lies outside the cell's columns 0..14"),
+    ("latch/mirror_unknown_net.stk", "mirror_unknown_net.stk:10: mirror names V9, which is not a net"),
+    ("latch/crossover_outside.stk", "crossover_outside.stk:11: crossover window 7..20 lies outside the cell's columns 0..18"),
 ])
 def test_bad_mirror_and_crossover(latch_cdl, case, says):
     with pytest.raises(SarcoError) as e:

@@ -1,6 +1,6 @@
 * eqlatch: the entropy latch bench at corner @corner@, one ngspice session (benches/eqlatch.py)
 * Offsets: vos > 0 raises inverter 1's input (g1 = v2 + vos/2) and lowers inverter 2's
-* (g2 = v1 - vos/2), so V1 falls and Q = !V1 resolves to 1.
+* (g2 = v1 - vos/2), so V1 falls and Q, which follows V1, resolves to 0.
 .include "@header@"
 .include "@dut@"
 .param vdd_v=@vdd_v@ vos_big_mv=@vos_big_mv@ ctest_ff=@ctest_ff@ tf_ps=@tf_ps@ tr_ps=@tr_ps@

@@ -2,8 +2,10 @@
 
 Two cross-coupled inverters on the low-vt devices hold nodes V1 and V2; while EQ is high the
 equalising nfet shorts them, so both sit near the inverters' switching voltage V_S; when EQ
-falls, noise decides which way they resolve. An inverter on V1 drives Q (so Q = !V1); an
-identical inverter on V2 drives nothing but loads V2 as Q's inverter loads V1.
+falls, noise decides which way they resolve. Two inverters buffer V1 to Q (so Q = V1), and two
+identical ones load V2 as they load V1; their second stages keep Q's load off the latch node: with
+one inverter, Q's load moved the latch's trip by about 1 mV a fF (characterisation of the first
+drawn cell), so a flop on Q would have biased the bits.
 
 Sizes ("Design Space Exploration of TRNG Latches for Improved Entropy and Efficiency",
 sections III and IV, on which the study is built): the core at the lvt models' least width,
@@ -14,8 +16,9 @@ its inner source and drain wired across the axis). At L = 0.35 um the core's loo
 that equaliser at ss_100C_1v60: a resolved latch stays split by 14.6 mV after 1 ns with EQ high
 (schematic with 2 fF on each node); at L = 0.5 um the split is 40 uV after 1 ns. The latch
 bench's eq_residual_uv and eq_min_ns give the drawn cell's. The output inverter is as small as
-the logic models allow (0.42 um; a 0.64 um pfet as the kit's buf_2 input stage), since its input
-loads the latch node.
+the logic models allow (0.42 um; a 0.64 um pfet as the kit's buf_2 input stage), both stages,
+since the first loads the latch node and the second fits the lower P band of a cell with lvt devices
+without folding its nfet below w_min.
 """
 
 import sys
@@ -44,7 +47,7 @@ def rng_eqlatch_1(alpha=ALPHA) -> h.Module:
         EQ = h.Input()
         Q = h.Output()
         VPWR, VGND, VPB, VNB = h.Inputs(4)
-        V1, V2, QD = h.Signals(3)
+        V1, V2, N1, N2, QD = h.Signals(5)
 
         # inverter 1: V2 -> V1; inverter 2: V1 -> V2
         mn1 = n_lvt(d=V1, g=V2, s=VGND, b=VNB)
@@ -52,11 +55,15 @@ def rng_eqlatch_1(alpha=ALPHA) -> h.Module:
         mn2 = n_lvt(d=V2, g=V1, s=VGND, b=VNB)
         mp2 = p_lvt(d=V2, g=V1, s=VPWR, b=VPB)
         meq = eq(d=V1, g=EQ, s=V2, b=VNB)
-        # Q = !V1, and the same load on V2
-        mnb = n_buf(d=Q, g=V1, s=VGND, b=VNB)
-        mpb = p_buf(d=Q, g=V1, s=VPWR, b=VPB)
-        mnd = n_buf(d=QD, g=V2, s=VGND, b=VNB)
-        mpd = p_buf(d=QD, g=V2, s=VPWR, b=VPB)
+        # Q = V1 through two inverters, and the same two on V2
+        mnb = n_buf(d=N1, g=V1, s=VGND, b=VNB)
+        mpb = p_buf(d=N1, g=V1, s=VPWR, b=VPB)
+        mnb2 = n_buf(d=Q, g=N1, s=VGND, b=VNB)
+        mpb2 = p_buf(d=Q, g=N1, s=VPWR, b=VPB)
+        mnd = n_buf(d=N2, g=V2, s=VGND, b=VNB)
+        mpd = p_buf(d=N2, g=V2, s=VPWR, b=VPB)
+        mnd2 = n_buf(d=QD, g=N2, s=VGND, b=VNB)
+        mpd2 = p_buf(d=QD, g=N2, s=VPWR, b=VPB)
 
     return rng_eqlatch_1
 

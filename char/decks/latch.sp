@@ -1,8 +1,8 @@
 * latch: @cell@ at @corner@: the EQ-to-Q arc from a small difference about the trip offset, EQ's charge, leakage, the EQ high time that erases the last bit, and the operating point of the hand check (char/latch.py)
 * Offsets as benches/eqlatch.py: vos > 0 raises inverter 1's input (g1 = v2 + vos/2) and lowers
-* inverter 2's (g2 = v1 - vos/2), so V1 falls and Q = !V1 resolves to 1. The trip offset of a point
+* inverter 2's (g2 = v1 - vos/2), so V1 falls and Q, which follows V1, resolves to 0. The trip offset of a point
 * is found by bisection on the sign of V1 - V2 at t_decide (no noise); the arc is then read from
-* trip + dv (Q rises) and trip - dv (Q falls): the last time Q passes its final side's threshold,
+* trip - dv (Q rises) and trip + dv (Q falls): the last time Q passes its final side's threshold,
 * and the last time |V1 - V2| rises through vdd/3 (the latch has decided); and Q's steepest slope
 * towards its final level after EQ's 50 % point. EQ's edge is a straight ramp, rail to rail in
 * @ramp_per_slew@ x the transition, timed from its 50 % point.
@@ -130,8 +130,8 @@ echo "raw: @id@ trip_v = $&x_trip"
 echo "raw: @id@ widened = $&x_w"
 echo "raw: @id@ failed = $&x_fail"
 echo "raw: @id@ undecided = $&x_undecided"
-* the arc: Q rises from trip + dv, falls from trip - dv
-let x_try = x_trip + @dv_v@
+* the arc: Q rises from trip - dv, falls from trip + dv
+let x_try = x_trip - @dv_v@
 alterparam vos_v = $&x_try
 reset
 tran @tstep_s@ @tstop_s@ 0 @tmax_s@
@@ -150,7 +150,7 @@ echo "raw: @id@ slope_rise = $&x_sq"
 echo "raw: @id@ q_rise_end = $&x_qe"
 echo "raw: @id@ vd_rise = $&x_vdd"
 destroy all
-let x_try = x_trip - @dv_v@
+let x_try = x_trip + @dv_v@
 alterparam vos_v = $&x_try
 reset
 tran @tstep_s@ @tstop_s@ 0 @tmax_s@
@@ -177,7 +177,7 @@ echo "point: cap"
 alterparam slew_ps = @cap_slew_ps@
 alterparam load_ff = @cap_load_ff@
 alterparam t0_ns = @t0_ns@
-alterparam vos_v = @cap_offset_v@
+alterparam vos_v = -@cap_offset_v@
 alterparam vos_end = 0
 alterparam t_drop_ns = @cap_drop_ns@
 alterparam t_rise_ns = @cap_rise_ns@

@@ -10,7 +10,9 @@ corner, so one of its edges never crosses 50 %, and EQ's falling edge alone push
 threshold (at ss Q rises past 80 % before EQ is half way down) long before the latch has decided.
 Q holds its bit once the latch has decided and Q stands on its final side, so the delay runs from
 EQ's 50 % point to the later of: the last time |V1 - V2| rises through vdd/3 (the bench's t_d), and
-the last time Q passes the slew threshold on its final side (80 % rising, 20 % falling). The
+the last time Q passes the slew threshold on its final side (80 % rising, 20 % falling); where Q
+already stands past that threshold when EQ falls (at ss, Q's second stage answers V_S low), the
+delay is the decision time alone. The
 transition is the 20-80 % time of a ramp with Q's steepest slope towards its final level after
 EQ's 50 % point.
 """
@@ -133,7 +135,8 @@ def deck(cell, corner, models, folder_dut):
     for side, (v1, v2) in (("a", (vdd, 0.0)), ("b", (0.0, vdd))):
         text.append(fill(erase, common | {"side": side, "vh1_v": v1, "vh2_v": v2}, "latch.sp"))
     text.append(fill(t_mid2, common, "latch.sp"))
-    for side, sign in (("a", 1), ("b", -1)):
+    # Q follows V1: a negative offset resolves Q to 1 (side a), a positive one to 0 (side b)
+    for side, sign in (("a", -1), ("b", 1)):
         text.append(fill(leak, common | {"side": side, "offset_v": sign * plan.LATCH_CAP_OFFSET_MV * 1e-3}, "latch.sp"))
     text.append(fill(t_end2, common, "latch.sp"))
     described |= {"cap": "EQ's capacitance run", "op": "the operating point with EQ high", "ac": "the AC run",
@@ -166,10 +169,11 @@ def results(cell, corner, raw):
         if r["undecided"]:
             raise CharError(f"{where}, {what}: {r['undecided']:g} bisection runs left |V1 - V2| under "
                             f"{bench.SETTINGS['decided_mv']:g} mV at t_decide: the latch had not decided")
-        if not (r["q_rise_end"] > 0.9 * vdd and r["vd_rise"] < 0):
+        # Q follows V1: it rises where V1 wins
+        if not (r["q_rise_end"] > 0.9 * vdd and r["vd_rise"] > 0):
             raise CharError(f"{where}, {what}: trip - {plan.LATCH_DV_UV:g} uV left Q at {r['q_rise_end']:.3g} V "
                             f"(V1 - V2 = {r['vd_rise']:.3g} V at t_decide); Q must rise")
-        if not (r["q_fall_end"] < 0.1 * vdd and r["vd_fall"] > 0):
+        if not (r["q_fall_end"] < 0.1 * vdd and r["vd_fall"] < 0):
             raise CharError(f"{where}, {what}: trip + {plan.LATCH_DV_UV:g} uV left Q at {r['q_fall_end']:.3g} V "
                             f"(V1 - V2 = {r['vd_fall']:.3g} V at t_decide); Q must fall")
         t_mid = (T0_NS + times[slews[i]]["ramp"] / 2) * 1e-9

@@ -197,9 +197,6 @@ class Compactor:
                     self.err(line, f"device {d.name} (w = {d.w * 0.005:.3f} um) cannot fold into the "
                                    f"{band(d) * 0.005:.3f} um band of template {t.name}: {k} fingers of "
                                    f"{d.w // k * 0.005:.3f} um are under {d.model}'s w_min {w_min * 0.005:.3f} um")
-            lens = {d.l for d in devs}
-            if len(lens) > 1:
-                self.err(self.st.row_lines["n"], f"column {c} gates devices of different lengths")
             gates = {d.g for d in devs}
             if len(gates) > 1:
                 self.err(self.st.row_lines["n"], f"column {c} gates {' and '.join(sorted(gates))} with one poly line")
@@ -475,6 +472,11 @@ class Compactor:
                 need = -(-(2 * half + (li_sp if a["layer"] == "li1" else m1_sp)) // pitch)
                 if not apart(hw_e[i], hw_e[j], need):
                     self.err(b["line"], f"{b['net']} and {a['net']} share a track where their columns overlap")
+        # two vias in one column: their mcons keep ct.2 and their met1 pads m1.2, so two tracks apart
+        for i, (na, xa, ea, la) in enumerate(via_e):
+            for nb, xb, eb, lb in via_e[i + 1:]:
+                if xa == xb and not apart(ea, eb, 2):
+                    self.err(lb, f"the vias of {na} and {nb} at column {self.cols[xa]} stand closer than two tracks")
         for net, x, e, line in via_e:
             for h, he in zip(self.hwires, hw_e):
                 if he is None or h["net"] == net or not h["x0"] <= x <= h["x1"] or h["layer"] not in ("li1", "met1"):
@@ -679,12 +681,16 @@ class Compactor:
             devs = [(row, self.nl.devices[self.xtok[row][x][1]]) for row in ("n", "p") if self.xtok[row][x][0] == "dev"]
             if not devs:
                 continue
-            L = devs[0][1].l
+            # One poly line may gate devices of two lengths: its rules take the longer, and the
+            # drawing narrows it to each device's length over that device (see draw)
+            L = max(d.l for _, d in devs)
             self.gate_l[x] = L
             ys = []
+            self.gate_pieces = getattr(self, "gate_pieces", {})
             for row, d in devs:
                 y0, y1 = self.band_y(row, self.xwidth[row][x], d.flavour)
                 ys += [y0 - endcap, y1 + endcap]
+                self.gate_pieces.setdefault(x, []).append((d.l, y0 - endcap, y1 + endcap))
                 # the device's channel, for the FET-to-FET rules of the vt layers
                 S.append(Shape("fet", d.flavour + ("_p" if row == "p" else "_n"), (col(x), -(d.l // 2)),
                                (col(x), d.l - d.l // 2), y0, y1, (x, x), "fet", row))
@@ -1075,6 +1081,19 @@ class Compactor:
         add = lambda layer, x0, y0, x1, y1, net="": L.rects.append(Rect(layer, x0, y0, x1, y1, net))
         for s in self.shapes:
             if s.layer in ("diff", "fet"):
+                continue
+            pieces = getattr(self, "gate_pieces", {}).get(s.span[0]) if s.what == "gate" else None
+            if pieces and len({p[0] for p in pieces}) > 1:
+                # a line of two lengths: each device's gate at its own length, the rest at the longer
+                x = self.X[("col", s.span[0])]
+                for l, y0, y1 in pieces:
+                    add("poly", x - l // 2, y0, x + l - l // 2, y1, s.net)
+                cuts = sorted((y0, y1) for _, y0, y1 in pieces)
+                lo = s.y0
+                for y0, y1 in cuts + [(s.y1, s.y1)]:
+                    if y0 > lo:
+                        add("poly", X(s.xa), lo, X(s.xb), y0, s.net)
+                    lo = max(lo, y1)
                 continue
             layer = {"licon": "licon", "pcon": "licon"}.get(s.layer, s.layer)
             if s.layer == "licon":

@@ -161,3 +161,17 @@ def test_centred_wire_bad_input():
     with pytest.raises(SarcoError) as e:
         run(CASES / "stick/centred_leaves_row.stk", INV_CDL)
     assert "centred_leaves_row.stk:8: wire VGND, centred, would leave the row" in str(e.value)
+
+
+def test_one_gate_line_of_two_lengths():
+    """Each device's gate is drawn at its own length; the line's rules take the longer."""
+    layout = run(INV, CASES / "stick/two_lengths.cdl")
+    poly = [r for r in layout.rects if r.layer == "poly" and r.net == "A"]
+    n_gate = [r for r in poly if r.x1 - r.x0 == 30 and r.y0 < 300]
+    p_gate = [r for r in poly if r.x1 - r.x0 == 100 and r.y1 > 500]
+    assert n_gate and p_gate
+    diff = [r for r in layout.rects if r.layer == "diff"]
+    # over each diffusion only its own device's length of poly
+    for g, want in ((n_gate[0], 30), (p_gate[0], 100)):
+        assert all(not (d.x0 < g.x1 and g.x0 < d.x1 and d.y0 < g.y1 and g.y0 < d.y1) or g.x1 - g.x0 == want
+                   for d in diff)

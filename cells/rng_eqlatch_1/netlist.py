@@ -16,9 +16,8 @@ its inner source and drain wired across the axis). At L = 0.35 um the core's loo
 that equaliser at ss_100C_1v60: a resolved latch stays split by 14.6 mV after 1 ns with EQ high
 (schematic with 2 fF on each node); at L = 0.5 um the split is 40 uV after 1 ns. The latch
 bench's eq_residual_uv and eq_min_ns give the drawn cell's. The output inverter is as small as
-the logic models allow (0.42 um; a 0.64 um pfet as the kit's buf_2 input stage), both stages,
-since the first loads the latch node and the second fits the lower P band of a cell with lvt devices
-without folding its nfet below w_min.
+the logic models allow in the second stages (0.42 um; a 0.64 um pfet as the kit's buf_2 input
+stage), which fit the lower P band of a cell with lvt devices without folding an nfet below w_min.
 """
 
 import sys
@@ -31,7 +30,13 @@ W_CORE_UM = 0.42            # lvt w_min
 L_CORE_UM = 0.5             # pfet_01v8_lvt l_min is 0.35; 0.5 lets the equaliser win at ss (docstring)
 ALPHA = 1.0
 W_EQ_UM, L_EQ_UM = 0.5, 0.15
-W_BUF_N_UM, W_BUF_P_UM, L_BUF_UM = 0.42, 0.64, 0.15
+W_BUF_N_UM, W_BUF_P_UM, L_BUF_UM = 0.42, 0.64, 0.15        # the second stages
+# The first stages are skewed: a 0.64 um nfet against a weak 0.55 x 0.5 um hvt pfet switches at
+# 0.68 V (tt) and 0.62 V (ss), well under the latch's V_S (0.81, 0.74 V), so that with EQ high
+# their output stands near VGND with a gain of about -0.09: Miller's multiplication of their
+# gate-drain capacitance onto V1 and V2 vanishes (at V_S an unskewed stage has a gain of -19,
+# which made V1's capacitance 17 fF and EQ's erasing slow).
+W_SKEW_N_UM, W_SKEW_P_UM, L_SKEW_P_UM = 0.64, 0.55, 0.5
 
 
 def rng_eqlatch_1(alpha=ALPHA) -> h.Module:
@@ -41,6 +46,8 @@ def rng_eqlatch_1(alpha=ALPHA) -> h.Module:
     eq = sky.primitives.NMOS_1p8V_LOW(sky.MosParams(w=W_EQ_UM, l=L_EQ_UM))
     n_buf = sky.primitives.NMOS_1p8V_STD(sky.MosParams(w=W_BUF_N_UM, l=L_BUF_UM))
     p_buf = sky.primitives.PMOS_1p8V_HIGH(sky.MosParams(w=W_BUF_P_UM, l=L_BUF_UM))
+    n_skew = sky.primitives.NMOS_1p8V_STD(sky.MosParams(w=W_SKEW_N_UM, l=L_BUF_UM))
+    p_skew = sky.primitives.PMOS_1p8V_HIGH(sky.MosParams(w=W_SKEW_P_UM, l=L_SKEW_P_UM))
 
     @h.module
     class rng_eqlatch_1:
@@ -56,12 +63,12 @@ def rng_eqlatch_1(alpha=ALPHA) -> h.Module:
         mp2 = p_lvt(d=V2, g=V1, s=VPWR, b=VPB)
         meq = eq(d=V1, g=EQ, s=V2, b=VNB)
         # Q = V1 through two inverters, and the same two on V2
-        mnb = n_buf(d=N1, g=V1, s=VGND, b=VNB)
-        mpb = p_buf(d=N1, g=V1, s=VPWR, b=VPB)
+        mnb = n_skew(d=N1, g=V1, s=VGND, b=VNB)
+        mpb = p_skew(d=N1, g=V1, s=VPWR, b=VPB)
         mnb2 = n_buf(d=Q, g=N1, s=VGND, b=VNB)
         mpb2 = p_buf(d=Q, g=N1, s=VPWR, b=VPB)
-        mnd = n_buf(d=N2, g=V2, s=VGND, b=VNB)
-        mpd = p_buf(d=N2, g=V2, s=VPWR, b=VPB)
+        mnd = n_skew(d=N2, g=V2, s=VGND, b=VNB)
+        mpd = p_skew(d=N2, g=V2, s=VPWR, b=VPB)
         mnd2 = n_buf(d=QD, g=N2, s=VGND, b=VNB)
         mpd2 = p_buf(d=QD, g=N2, s=VPWR, b=VPB)
 

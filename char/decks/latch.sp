@@ -136,7 +136,13 @@ alterparam vos_v = $&x_try
 reset
 tran @tstep_s@ @tstop_s@ 0 @tmax_s@
 let x_runs = x_runs + 1
-meas tran x_tq when v(p_q)=@v_hi@ rise=last td=@t0_s@
+* Q may stand past the threshold on its final side before EQ falls (the buffer's answer to V_S):
+* then it never crosses it, and the delay is the latch's decision time alone
+meas tran x_q0 find v(p_q) at=@t0_s@
+let x_tq = 0
+if x_q0 < @v_hi@
+  meas tran x_tq when v(p_q)=@v_hi@ rise=last td=@t0_s@
+end
 let m_dq = deriv(v(p_q))
 meas tran x_sq max m_dq from=@tmid_s@ to=@tend_s@
 meas tran x_qe find v(p_q) at=@tend_s@
@@ -155,7 +161,11 @@ alterparam vos_v = $&x_try
 reset
 tran @tstep_s@ @tstop_s@ 0 @tmax_s@
 let x_runs = x_runs + 1
-meas tran x_tq when v(p_q)=@v_lo@ fall=last td=@t0_s@
+meas tran x_q0 find v(p_q) at=@t0_s@
+let x_tq = 0
+if x_q0 > @v_lo@
+  meas tran x_tq when v(p_q)=@v_lo@ fall=last td=@t0_s@
+end
 let m_dq = deriv(v(p_q))
 meas tran x_sq min m_dq from=@tmid_s@ to=@tend_s@
 meas tran x_qe find v(p_q) at=@tend_s@

@@ -13,6 +13,6 @@ module sarco_a__rng_eqlatch_1 (EQ, VGND, VNB, VPB, VPWR, Q);
   assign Q = q_bit;
   specify
     // cell_rise and cell_fall of sarco_a__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (EQ => Q) = (0.9557, 0.9043);
+    (EQ => Q) = (0.9508, 1.3134);
   endspecify
 endmodule

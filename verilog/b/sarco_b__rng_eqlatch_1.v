@@ -13,6 +13,6 @@ module sarco_b__rng_eqlatch_1 (EQ, VGND, VNB, VPB, VPWR, Q);
   assign Q = q_bit;
   specify
     // cell_rise and cell_fall of sarco_b__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (EQ => Q) = (1.0334, 0.9800);
+    (EQ => Q) = (1.0544, 1.4491);
   endspecify
 endmodule

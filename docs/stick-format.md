@@ -18,8 +18,9 @@ row is its column. A column holds, in each row, one of:
 | `DEV` | the gate of device DEV; the tokens left and right of it are its source and drain |
 | `.` | no diffusion in this row: a diffusion break |
 
-A device in both rows in one column shares one poly line, so both must have the same gate net and
-length. A diffusion run (a stretch of tokens without `.`) must begin and end in a contacted
+A device in both rows in one column shares one poly line, so both must have the same gate net; their
+lengths may differ (the line is drawn at each device's length over its diffusion, and the spacing
+rules take the longer). A diffusion run (a stretch of tokens without `.`) must begin and end in a contacted
 source/drain. Contacts on VGND in row n and on VPWR in row p are strapped to their rail by li1.
 
 ## Statements

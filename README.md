@@ -24,8 +24,10 @@ sky130-hdl21, which need a protobuf of their own) on first use. `.ci/run` is wha
 installs what the project uses and calls `make test`.
 
 Other targets: `make lib-a`, `make lib-b` (each template's cells: CDL, GDS, LEF, .mag, Verilog),
-`make symmetry-a`, `make symmetry-b` (the entropy latch's symmetry test), `make unit` (the unit
-tests alone), `make signoff-a`, `make signoff-b`, `make pending`.
+`make symmetry-a`, `make symmetry-b` (the entropy latch's symmetry test), `make char` (Liberty of
+both templates at both corners from the extracted cells, char/), `make views` (copies build/ into
+the committed cdl/, lef/, lib/, verilog/), `make unit` (the unit tests alone), `make signoff-a`,
+`make signoff-b`, `make pending`.
 
 ## Cells so far
 
@@ -33,7 +35,8 @@ tests alone), `make signoff-a`, `make signoff-b`, `make pending`.
 |---|---|---|---|
 | inv_1 | sarco_a__inv_1 | sarco_b__inv_1 | inverter, nfet_01v8 0.65 um and pfet_01v8_hvt 1.0 um |
 | tap | the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 | sarco_b__tap | well and substrate ties |
-| rng_eqlatch_1 | sarco_a__rng_eqlatch_1 | sarco_b__rng_eqlatch_1 | the TRNG entropy latch at alpha = 1: lvt core, equaliser on EQ, Q = !V1 |
+| buf_2 | sarco_a__buf_2 | sarco_b__buf_2 | buffer, two stages, the output stage folded in two fingers a side |
+| rng_eqlatch_1 | sarco_a__rng_eqlatch_1 | sarco_b__rng_eqlatch_1 | the TRNG entropy latch at alpha = 1: lvt core, equaliser on EQ, Q = V1 through a two-stage buffer with the same on V2 |
 
 The latch's bench (benches/eqlatch.py, run by signoff on the extracted cell at each corner) prints
 the node mismatch, the resolution under large offsets of each sign, the latch's own trip offset,
@@ -61,6 +64,8 @@ equal copy of the locked specification, refreshed with `rsync` and compared by `
 | `sarco/` | one module a stage: `stick`, `netlist`, `rules`, `template`, `compact`, `gds`, `mag`, `lef`, `verilog`, `cdl`, `symmetry`, `cli` |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `benches/` | ngspice benches that signoff runs (`[[bench]]`), plain decks filled by a small Python driver |
+| `char/` | characterisation: one ngspice session a cell and corner, NLDM tables, Liberty, second calculations |
+| `cdl/`, `lef/`, `lib/`, `verilog/` | the committed views, written only by `make views` |
 | `tests/` | pytest; own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |
 | `docs/` | `stick-format.md`, `review.md` (the design review's findings and what covers them) |
 | `build/` | everything built; never committed |

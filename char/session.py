@@ -25,14 +25,13 @@ POINT = re.compile(r"^point: (\S+)\s*$")
 
 
 def fill(template, values, name):
-    """Replace each @key@ of a template; a placeholder left over is an error."""
-    def put(m):
-        key = m.group(1)
-        if key not in values:
-            raise CharError(f"{name}: no value for @{key}@")
-        v = values[key]
-        return v if isinstance(v, str) else f"{v:.12g}"
-    return re.sub(r"@(\w+)@", put, template)
+    """Replace each @key@ of a template, as the latch bench fills its deck; a placeholder left
+    over is an error."""
+    from .cells import bench
+    try:
+        return bench.fill(template, values)
+    except bench.BenchError as e:
+        raise CharError(f"{name}: {str(e).split(': ', 1)[-1]}") from None
 
 
 def block(template, begin="* point begin", end="* point end"):

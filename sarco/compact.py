@@ -205,12 +205,6 @@ class Compactor:
                     kind = self.tokens[row][c][0]
                     if kind not in ("dev", "empty"):
                         self.err(self.st.row_lines[row], f"column {c} folds into {k} fingers, so row {row} must hold a device or '.' there")
-                    if kind == "dev":
-                        right = self.tokens[row][c + 1]
-                        nxt = self.tokens[row][c + 2] if c + 2 < ncols else ("empty", "")
-                        if k % 2 == 0 and nxt[0] == "dev":
-                            self.err(self.st.row_lines[row], f"device {self.tokens[row][c][1]} folds into {k} fingers, "
-                                     f"which turns its right terminal; its right source/drain must end the run")
             self.fingers[c] = k
         # expanded columns: (stick column, finger index) and tokens per row
         self.cols = []                  # expanded column -> stick column
@@ -284,7 +278,6 @@ class Compactor:
         t, r = self.t, self.r
         H = t.height
         lic = r("width", "licon")
-        half = lic // 2 if lic % 2 == 0 else lic / 2
         self.lic_half = lic // 2            # 17 (0.085 um) for the 0.17 contact
         li_space, li_w = r("space", "li1"), r("width", "li1")
         rail_li_half = t.rail_li1_width // 2
@@ -796,7 +789,6 @@ class Compactor:
         # a hole in hvtp that reached the edge would meet a facing row's hvtp edge at a corner,
         # closer than hvtp.2, wherever two such cells stack at some offset. Without lvt runs hvtp
         # is the kit's band, full width and to the row edge.
-        self.hv_edges = []
         top = t.lvtn[1] if lvt else t.hvtp[1]
         for gi, g in enumerate(groups):
             first, last = g[0], g[-1]
@@ -925,7 +917,7 @@ class Compactor:
         if layer == "lvtn":
             return r("space", "lvtn_hvtp")
         if layer == "hvtp":
-            return 0 if ("left" in shape.what or "right" in shape.what) else half_up(r("space", "hvtp"))
+            return half_up(r("space", "hvtp"))       # a side that the group reaches is handled in build_x
         return {"diff": half_up(r("space", "difftap")), "poly": half_up(r("space", "poly")),
                 "licon": half_up(r("space", "licon")), "pcon": half_up(r("space", "licon")),
                 "li1": half_up(r("space", "li1")), "mcon": half_up(r("space", "mcon")),
@@ -978,20 +970,14 @@ class Compactor:
         m.Add(W == site * sites)
         V[("W", 0)] = W
         V[("zero", 0)] = m.NewIntVar(0, 0, "zero")
-        for key, bound, sense in self.hv_edges:
-            k = m.NewIntVar(0, maxw // site, "")
-            V[key] = m.NewIntVar(0, maxw, str(key))
-            m.Add(V[key] == site * k)
-            edge = V[bound[0]] + bound[1]
-            m.Add(V[key] <= edge) if sense == "le" else m.Add(V[key] >= edge)
         ex = lambda e: V[e[0]] + e[1]
         S = self.shapes
         npairs = 0
         for i, a in enumerate(S):
-            ml, mr = self.margin(a), self.margin(a)
-            if a.layer == "hvtp":
-                ml = 0 if "left" in a.what else half_up(self.r("space", "hvtp"))
-                mr = 0 if "right" in a.what else half_up(self.r("space", "hvtp"))
+            ml = mr = self.margin(a)
+            if a.layer == "hvtp":       # a group that reaches the cell's side meets its neighbour's hvtp
+                ml = 0 if "left" in a.what else ml
+                mr = 0 if "right" in a.what else mr
             m.Add(ex(a.xa) >= ml)
             m.Add(ex(a.xb) <= W - mr)
             for b in S[i + 1:]:

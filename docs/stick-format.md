@@ -53,8 +53,9 @@ Device sizes are the netlist's and the same in every template. Where a device is
 template's band, its gate column is split into the fewest fingers that fit; every device on that
 column folds alike. No finger may be narrower than its model's `w_min` (rules/sky130.toml); a device
 that cannot fold legally is an error. With an even finger count the device's two outer columns carry
-the same net, so a folded device's right-hand source/drain must end its run; vertical wires at a
-folded device's side column are drawn at each inner source/drain of that net too.
+the same net, so where the right-hand source/drain is shared with the next device the compactor takes
+one finger more; vertical wires at a folded device's side column are drawn at each inner
+source/drain of that net too, and one poly contact and a poly bar serve all the fingers.
 
 ## Mirror and crossover
 

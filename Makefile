@@ -31,9 +31,11 @@ build/cdl/sarco_%.cdl: cells/$$(word 2,$$(subst __, ,$$*))/netlist.py sarco/cdl.
 
 # Layout: the compactor writes GDS, LEF, its report and the net-labelled shapes per cell.
 cell = $(word 2,$(subst __, ,$*))
-build/a/gds/sarco_a__%.gds: cells/%/$$*.stk build/cdl/sarco_a__%.cdl $(SARCO) | .venv/.done
+build/a/gds/sarco_a__%.gds build/a/lef/sarco_a__%.lef build/a/compact/sarco_a__%.shapes.json build/a/compact/sarco_a__%.json &: \
+        cells/%/$$*.stk build/cdl/sarco_a__%.cdl $(SARCO) | .venv/.done
 	$(PY) -m sarco compact -T a $*
-build/b/gds/sarco_b__%.gds: cells/%/$$*.stk $$(if $$(filter tap,$$*),,build/cdl/sarco_b__%.cdl) $(SARCO) | .venv/.done
+build/b/gds/sarco_b__%.gds build/b/lef/sarco_b__%.lef build/b/compact/sarco_b__%.shapes.json build/b/compact/sarco_b__%.json &: \
+        cells/%/$$*.stk $$(if $$(filter tap,$$*),,build/cdl/sarco_b__%.cdl) $(SARCO) | .venv/.done
 	$(PY) -m sarco compact -T b $*
 build/b/lef/sarco12t.lef: templates/templates.toml sarco/lef.py | .venv/.done
 	$(PY) -m sarco site -T b
@@ -49,7 +51,7 @@ build/extracted/sarco_b__%.spice: build/b/gds/sarco_b__%.gds build/cdl/sarco_b__
 	signoff extract signoff/sarco_b.toml sarco_b__$*
 
 # Liberty: one run of the characteriser writes both templates at both corners (one worker pool).
-CHAR_JOBS ?= 2
+CHAR_JOBS ?= $(shell nproc)
 CHAR := $(wildcard char/*.py char/decks/*.sp)
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LIBERTY := $(CORNERS:%=build/a/lib/sarco_a__%.lib) $(CORNERS:%=build/b/lib/sarco_b__%.lib)

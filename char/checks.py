@@ -1,18 +1,7 @@
-"""Second calculations of the figures that signoff does not re-simulate, one point each, written to
-build/T/lib/checks.md (the project's rule: tight enough to catch a factor of 2 or a swapped edge).
-
-    python -m char.checks -T b
-
-- latch EQ-to-Q delay: the Liberty's first entry against tau * ln(dV_f / dV_i + 1), tau = (C + 2 Cc)
-  / (G_m - g_o) of the core at the operating point with EQ high (C, Cc from the AC run), dV_f = vdd/3
-  (the bench's t_d), dV_i = dv * G_m / (G_m - g_o); the regeneration is most of the delay;
-- internal energy of inv_1: a second simulation (a PULSE input, decks/check.sp), its supply current
-  integrated here, less leakage and C_L vdd^2 (C_L as stated, not measured), against rise_power plus
-  fall_power; each edge's supply charge is printed, which tells the edges apart;
-- leakage of inv_1 with A high: the off pull-up's own currents at the operating point (channel, GIDL,
-  junctions, gate), summed here, against the Liberty's leakage_power when "A".
-A check that can't run fails.
-"""
+# ==============================================================================
+# checks.py
+# Second calculations of Liberty figures signoff does not simulate
+# ==============================================================================
 import argparse
 import json
 import math
@@ -22,18 +11,28 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, plan
+from . import cells, latch, plan
 from .plan import ROOT, CharError
 from .session import DECKS, Worker, fill
 
 sys.path.insert(0, str(ROOT))
-from sarco import libread  # noqa: E402  (the project's Liberty reader)
+from sarco import libread  # noqa: E402
 from sarco.errors import SarcoError  # noqa: E402
 
-LATCH_BOUND = 1.5            # the hand formula leaves out EQ's edge and Q's inverter: within 1.5x
+# ------------------------------------------------------------------------------
+# Bounds and points
+# ------------------------------------------------------------------------------
+# The hand formula leaves out EQ's edge and Q's two buffer stages, so it is held to 1.5x. The
+# second simulation repeats the characterisation's own stimulus and reads it another way, so
+# its bounds are tight; pin capacitance is read over a shorter window than the Liberty's.
+LATCH_HAND_BOUND = 1.5
+SECOND_BOUND = 1.10
+CAPACITANCE_BOUND = 1.20
 ENERGY_BOUND = 1.10
 LEAK_BOUND = 1.10
-ENERGY_POINT = (2, 3)        # inv_1's energy entry: 0.07 ns, 9 fF (C_L vdd^2 about 4x the internal)
+ENERGY_POINT = (2, 3)        # inv_1: 0.07 ns, 9 fF (C_L vdd^2 about 4x the internal energy)
+LATCH_POINT = (1, 2)         # latch: 0.05 ns (the pin capacitance edge), 6 fF
+EQ_WINDOW_NS = 2.0           # EQ's charge is read over its ramp and this long after
 COMPONENTS = ("id", "igidl", "igisl", "ibd", "ibs", "igs", "igd", "igb")
 
 
@@ -48,13 +47,20 @@ def liberty_cell(path, name):
     return found[0]
 
 
-def liberty_table(cell, pin, group, kind, path):
-    """(index_1, index_2, rows) of the first table `kind` under pin's `group` (timing, internal_power)."""
+def liberty_group(cell, pin, group, kind, path):
+    """The one `group` under `pin` that holds a table `kind`; none or two is an error."""
     pins = cell.find("pin", pin)
-    if not pins or not pins[0].find(group) or not pins[0].find(group)[0].find(kind):
-        raise CharError(f"{path}: {cell.args[0]} has no {group} {kind} on {pin}")
+    holders = [g for g in (pins[0].find(group) if pins else []) if g.find(kind)]
+    if len(holders) != 1:
+        raise CharError(f"{path}: {cell.args[0]} has {len(holders)} {group} groups with {kind} on {pin}")
+    return holders[0]
+
+
+def liberty_table(cell, pin, group, kind, path):
+    """(index_1, index_2, rows) of the table `kind` under pin's `group` (timing, internal_power)."""
+    holder = liberty_group(cell, pin, group, kind, path)
     try:
-        return libread.table(pins[0].find(group)[0].find(kind)[0], path, f"{cell.args[0]} {pin} {kind}")
+        return libread.table(holder.find(kind)[0], path, f"{cell.args[0]} {pin} {kind}")
     except SarcoError as e:
         raise CharError(str(e)) from None
 
@@ -66,38 +72,9 @@ def row(figure, cell, corner, point, stated, second, unit, bound):
             "second": second, "unit": unit, "ratio": ratio, "bound": bound, "ok": ok}
 
 
-def latch_hand(figures, vdd, dv_v):
-    """The regeneration time (s) from the operating point's figures (see module docstring)."""
-    c = figures["ctot_f"] - figures["cc_f"]
-    gm, go = figures["gm_s"], figures["gds_s"]
-    if gm <= go or c <= 0:
-        raise CharError(f"the latch's operating point gives no regeneration (G_m {gm:g} S, g_o {go:g} S, C {c:g} F)")
-    tau = (c + 2 * figures["cc_f"]) / (gm - go)
-    dvi = dv_v * gm / (gm - go)
-    return tau, tau * math.log((vdd / 3) / dvi + 1)
-
-
-def latch_check(tname, corner, root):
-    lib = plan.LIBS[tname]
-    name = f"{lib}__rng_eqlatch_1"
-    stored = root / "build" / tname / "char" / f"{name}.{corner[0]}.json"
-    path = root / "build" / tname / "lib" / f"{lib}__{corner[0]}.lib"
-    try:
-        res = json.loads(stored.read_text())
-    except (OSError, json.JSONDecodeError):
-        raise CharError(f"no characterisation result {stored}") from None
-    cell = liberty_cell(path, name)
-    tau, t_hand = latch_hand(res["hand"], corner[2], res["dv_uv"] * 1e-6)
-    rows = []
-    for edge in ("rise", "fall"):
-        i1, i2, values = liberty_table(cell, "Q", "timing", f"cell_{edge}", path)
-        stated = values[0][0] * 1e-9
-        rows.append(row(f"EQ-to-Q cell_{edge} against tau ln(dV_f/dV_i + 1), tau {tau * 1e12:.4g} ps", name, corner[0],
-                        f"{i1[0]:g} ns, {i2[0]:g} pF, {res['dv_uv']:g} uV", stated * 1e12, t_hand * 1e12, "ps",
-                        LATCH_BOUND))
-    return rows
-
-
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
 def waves(path):
     """{vector: array} from ngspice's wrdata with one time column and names."""
     try:
@@ -114,11 +91,37 @@ def waves(path):
     return {n.lower(): data[:, k] for k, n in enumerate(names)}
 
 
+def vector(w, name, path):
+    if name not in w:
+        raise CharError(f"{path}: no vector {name}")
+    return w[name]
+
+
+def crossing(t, v, level, edge, after, what):
+    """The last time v crosses level in the direction edge ("rise" or "fall") after `after`."""
+    sign = 1 if edge == "rise" else -1
+    d = sign * (v - level)
+    k = np.nonzero((d[:-1] < 0) & (d[1:] >= 0) & (t[1:] > after))[0]
+    if len(k) == 0:
+        raise CharError(f"{what}: never {'rises' if edge == 'rise' else 'falls'} through {level:.4g} V")
+    i = k[-1]
+    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+def integral(t, y, lo, hi):
+    mask = (t >= lo) & (t <= hi)
+    tt, yy = t[mask], y[mask]
+    return float(np.sum((yy[1:] + yy[:-1]) / 2 * np.diff(tt)))
+
+
+def before(t, y, at):
+    return float(y[max(np.searchsorted(t, at) - 1, 0)])
+
+
 def energy_by_hand(w, vdd, load_f, t_split, out="v(p_y)"):
     """(a cycle's internal energy (J), supply charge of the output's rise and of its fall (C)).
 
-    The two halves are split at t_split (the input's second edge); each half's leakage is its
-    last current; which half holds the output's rise is read from the output's own waveform."""
+    Each half's leakage is its last current; which half holds the rise is read from the output."""
     t = w["time"]
     current = -(w["i(vvpwr)"] + w["i(vvpb)"])
     halves = []
@@ -133,8 +136,40 @@ def energy_by_hand(w, vdd, load_f, t_split, out="v(p_y)"):
     return vdd * sum(halves) - load_f * vdd ** 2, rise_q, fall_q
 
 
+def latch_edges(fall_w, rise_w, vdd, load_f, times, where):
+    """The latch's figures read from the two written runs (s, J, F).
+
+    times (s) gives t0 and stop of the decision run, rise and rstop of the reset run. The standing
+    power of each state is read from the run itself: just before the edge and at its end."""
+    th = plan.THRESHOLDS_PCT
+    hi, lo = vdd * th["slew_upper_threshold_pct"] / 100, vdd * th["slew_lower_threshold_pct"] / 100
+    mid_in, mid_out = vdd * th["input_threshold_pct"] / 100, vdd * th["output_threshold_pct"] / 100
+    out = {}
+    for edge, w, start, stop in (("fall", fall_w, times["t0"], times["stop"]),
+                                 ("rise", rise_w, times["rise"], times["rstop"])):
+        what = f"{where}, {'decision' if edge == 'fall' else 'reset'} run"
+        t = vector(w, "time", what)
+        eq, q = vector(w, "v(p_eq)", what), vector(w, "v(p_q)", what)
+        supply, eq_current = -vector(w, "i(vsup)", what), vector(w, "i(veq)", what)
+        if not (t[0] <= start < stop <= t[-1] * (1 + 1e-9)):
+            raise CharError(f"{what}: the waveform runs {t[0]:g} to {t[-1]:g} s, not over {start:g} to {stop:g} s")
+        eq_mid = crossing(t, eq, mid_in, "fall" if edge == "fall" else "rise", start, f"{what}: EQ")
+        q_mid = crossing(t, q, mid_out, edge, start, f"{what}: Q")
+        q_hi, q_lo = crossing(t, q, hi, edge, start, f"{what}: Q"), crossing(t, q, lo, edge, start, f"{what}: Q")
+        out[f"cell_{edge}"] = q_mid - eq_mid
+        out[f"{edge}_transition"] = abs(q_lo - q_hi) / plan.SLEW_DERATE
+        standing_before, standing_after = vdd * before(t, supply, start), vdd * supply[-1]
+        energy = (vdd * integral(t, supply, start, stop) - standing_before * (eq_mid - start)
+                  - standing_after * (stop - eq_mid))
+        out[f"{edge}_power"] = energy - (load_f * vdd ** 2 if edge == "rise" else 0.0)
+        window = 2 * (eq_mid - start) + EQ_WINDOW_NS * 1e-9
+        charge = integral(t, eq_current, start, start + window) - eq_current[-1] * window
+        out[f"{edge}_capacitance"] = abs(charge) / vdd
+    return out
+
+
 def device_sum(log, devices):
-    """The pull-up's leakage current (A) from the printed components of each device named."""
+    """The summed magnitudes of every printed current component of each device named (A)."""
     found = {}
     for m in re.finditer(r"^@(\S+)\[(\w+)\]\s*=\s*(\S+)\s*$", log, re.M):
         found[(m.group(1).lower(), m.group(2).lower())] = float(m.group(3))
@@ -147,6 +182,169 @@ def device_sum(log, devices):
     return total
 
 
+def printed(log, name, where):
+    m = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
+    if not m:
+        raise CharError(f"{where}: the operating point printed no {name}")
+    try:
+        return float(m.group(1))
+    except ValueError:
+        raise CharError(f"{where}: {name} = {m.group(1)!r} is not a number") from None
+
+
+# ------------------------------------------------------------------------------
+# Entropy latch
+# ------------------------------------------------------------------------------
+def latch_hand(figures, vdd, dv_v):
+    """(tau, regeneration time to vdd/3) in s from the operating point's G_m, g_o, C and Cc."""
+    c = figures["ctot_f"] - figures["cc_f"]
+    gm, go = figures["gm_s"], figures["gds_s"]
+    if gm <= go or c <= 0:
+        raise CharError(f"the latch's operating point gives no regeneration (G_m {gm:g} S, g_o {go:g} S, C {c:g} F)")
+    tau = (c + 2 * figures["cc_f"]) / (gm - go)
+    dvi = dv_v * gm / (gm - go)
+    return tau, tau * math.log((vdd / 3) / dvi + 1)
+
+
+def latch_stored(tname, corner, root):
+    lib = plan.LIBS[tname]
+    name = f"{lib}__rng_eqlatch_1"
+    stored = root / "build" / tname / "char" / f"{name}.{corner[0]}.json"
+    path = root / "build" / tname / "lib" / f"{lib}__{corner[0]}.lib"
+    try:
+        res = json.loads(stored.read_text())
+    except (OSError, json.JSONDecodeError):
+        raise CharError(f"no characterisation result {stored}") from None
+    return name, res, path, liberty_cell(path, name)
+
+
+def latch_liberty(cell, path, point):
+    """The Liberty's latch figures at one table point (s, J, F, W), each edge from its own group."""
+    i, j = point
+    stated = {}
+    for edge, timing_type in (("fall", "falling_edge"), ("rise", "rising_edge")):
+        group = liberty_group(cell, "Q", "timing", f"cell_{edge}", path)
+        if group.attrs.get("timing_type") != timing_type:
+            raise CharError(f"{path}: {cell.args[0]} cell_{edge} stands under timing_type "
+                            f"{group.attrs.get('timing_type')!r}, not {timing_type}")
+        for kind in (f"cell_{edge}", f"{edge}_transition"):
+            found = group.find(kind)
+            if len(found) != 1:
+                raise CharError(f"{path}: {cell.args[0]} has {len(found)} {kind} tables in its {timing_type} group")
+            try:
+                stated[kind] = libread.table(found[0], path, f"{cell.args[0]} Q {kind}")[2][i][j] * 1e-9
+            except SarcoError as e:
+                raise CharError(str(e)) from None
+        stated[f"{edge}_power"] = liberty_table(cell, "Q", "internal_power", f"{edge}_power", path)[2][i][j] * 1e-12
+    i1, i2, _ = liberty_table(cell, "Q", "timing", "cell_fall", path)
+    pins = cell.find("pin", "EQ")
+    leak = {g.attrs.get("when"): g.attrs.get("value") for g in cell.find("leakage_power")}
+    try:
+        for edge in ("rise", "fall"):
+            stated[f"{edge}_capacitance"] = float(pins[0].attrs[f"{edge}_capacitance"]) * 1e-12
+        stated["leak_EQ"], stated["leak_!EQ"] = float(leak["EQ"]) * 1e-9, float(leak["!EQ"]) * 1e-9
+    except (IndexError, KeyError, TypeError, ValueError):
+        raise CharError(f"{path}: {cell.args[0]} lacks EQ's rise and fall capacitance or leakage "
+                        "when EQ and when !EQ") from None
+    return stated, i1[i], i2[j]
+
+
+def latch_rows(name, corner, point, stated, second, leak_second):
+    """Rows comparing the Liberty's latch figures with the second simulation's."""
+    units = {"cell": (1e-12, "ps", SECOND_BOUND), "transition": (1e-12, "ps", SECOND_BOUND),
+             "power": (1e-15, "fJ", ENERGY_BOUND), "capacitance": (1e-15, "fF", CAPACITANCE_BOUND)}
+    names = {"cell_fall": "EQ fall to Q fall delay", "fall_transition": "Q fall transition",
+             "cell_rise": "EQ rise to Q rise delay", "rise_transition": "Q rise transition",
+             "fall_power": "internal energy, EQ falling, Q falling", "rise_power": "internal energy, EQ rising, Q rising",
+             "fall_capacitance": "EQ fall_capacitance", "rise_capacitance": "EQ rise_capacitance"}
+    rows = []
+    for key, label in names.items():
+        scale, unit, bound = next(v for k, v in units.items() if k in key)
+        rows.append(row(f"{label}, against a second simulation read from its waveform", name, corner, point,
+                        stated[key] / scale, second[key] / scale, unit, bound))
+    for state, label in (("EQ", "EQ high"), ("!EQ", "EQ low, the larger of Q = 1 and Q = 0")):
+        rows.append(row(f"leakage when {state} ({label}), against the pull-ups' currents summed", name, corner,
+                        "operating point", stated[f"leak_{state}"] * 1e9, leak_second[state] * 1e9, "nW", LEAK_BOUND))
+    return rows
+
+
+def latch_check(tname, corner, root):
+    """The hand check of the decision delay: cell_fall at the first entry against tau ln(dV_f/dV_i + 1)."""
+    name, res, path, cell = latch_stored(tname, corner, root)
+    tau, t_hand = latch_hand(res["hand"], corner[2], res["dv_uv"] * 1e-6)
+    i1, i2, values = liberty_table(cell, "Q", "timing", "cell_fall", path)
+    return [row(f"EQ fall to Q fall delay against tau ln(dV_f/dV_i + 1), tau {tau * 1e12:.4g} ps", name, corner[0],
+                f"{i1[0]:g} ns, {i2[0]:g} pF, {res['dv_uv']:g} uV", values[0][0] * 1e3, t_hand * 1e12, "ps",
+                LATCH_HAND_BOUND)]
+
+
+def latch_second(tname, corner, root, worker):
+    """The second simulation of the latch at LATCH_POINT, and the leakage of each state."""
+    name, res, path, cell = latch_stored(tname, corner, root)
+    lcell = cells.load(name, tname, root)
+    stated, slew_ns, load_pf = latch_liberty(cell, path, LATCH_POINT)
+    i, j = LATCH_POINT
+    if (slew_ns, load_pf) != (plan.LATCH_SLEWS_NS[i], plan.LATCH_LOADS_PF[j]):
+        raise CharError(f"{path}: {name}'s table point {LATCH_POINT} is {slew_ns:g} ns, {load_pf:g} pF, not the plan's")
+    corner_name, process, vdd, temp = corner
+    models = plan.models(process)
+    dut = worker.folder / f"{name}.dut.spice"
+    t = {k: v * 1e-9 for k, v in latch.timing(slew_ns).items()}
+    trip_v = res["trip_uv"][i][j] * 1e-6
+    values = {"slew_ps": slew_ns * 1e3, "load_ff": load_pf * 1e3, "vos_v": trip_v + res["dv_uv"] * 1e-6,
+              "tstep_s": plan.LATCH_TMAX_PS * 1e-12, "tmax_s": plan.LATCH_TMAX_PS * 1e-12, "tstop_s": t["stop"],
+              "reset_offset_v": plan.LATCH_CAP_OFFSET_MV * 1e-3, "reset_drop_ns": t["drop"] * 1e9,
+              "reset_rise_ns": t["rise"] * 1e9, "rstop_s": t["rstop"],
+              "fall_waves": f"{name}.{corner_name}.fall.txt", "rise_waves": f"{name}.{corner_name}.rise.txt"}
+    deck = latch_head(lcell, corner, models, dut) + fill((DECKS / "latch_check.sp").read_text(), values,
+                                                           "latch_check.sp")
+    worker.run(f"{name}.{corner_name}.second", deck)
+    second = latch_edges(waves(worker.folder / values["fall_waves"]), waves(worker.folder / values["rise_waves"]),
+                         vdd, load_pf * 1e-12, {"t0": latch.T0_NS * 1e-9, "stop": t["stop"], "rise": t["rise"],
+                                                "rstop": t["rstop"]}, f"{name} at {corner_name}")
+    leak = latch_leakage(lcell, corner, models, dut, worker)
+    point = f"{slew_ns:g} ns, {load_pf:g} pF, trip {trip_v * 1e6:.0f} uV + {res['dv_uv']:g} uV"
+    return latch_rows(name, corner_name, point, stated, second, leak)
+
+
+def latch_head(lcell, corner, models, dut):
+    """The characterisation deck's head (netlist, sources, options) for the same cell and corner."""
+    text, _ = latch.deck(lcell, corner, models, dut)
+    return text[:text.index('echo "point: ')]
+
+
+def latch_leakage(lcell, corner, models, dut, worker):
+    """Summed pull-up currents times vdd (W) with EQ high, and the larger of the two held states."""
+    corner_name, process, vdd, temp = corner
+    sub = cells.bench.read_subckt(lcell.netlist, lcell.name)
+    pfets = []
+    for _, words in sub[2]:
+        model = [w for w in words[1:] if "=" not in w][-1:]
+        if words[0][0].lower() == "x" and model and "pfet" in model[0].lower():
+            pfets.append(f"m.xdut.{words[0].lower()}.m{model[0].lower()}")
+    if not pfets:
+        raise CharError(f"{lcell.name}: no pfet in the netlist for the leakage sum")
+    prints = "\n".join(f"print @{d}[{p}]" for d in pfets for p in COMPONENTS)
+    watts = {}
+    for state, eq_v, nodeset in (("EQ", vdd, "* no nodeset: EQ high has one operating point"),
+                                 ("Q1", 0.0, f".nodeset v(v1)={vdd} v(v2)=0"),
+                                 ("Q0", 0.0, f".nodeset v(v1)=0 v(v2)={vdd}")):
+        values = {"cell": lcell.name, "corner": corner_name, "state": state, "models": models, "dut": str(dut),
+                  "temp_c": temp, "vdd_v": vdd, "eq_v": eq_v, "instance": latch.instance(sub), "nodeset": nodeset,
+                  "options": plan.LATCH_OPTIONS, "leak_gmin": plan.LEAK_GMIN, "device_prints": prints}
+        where = f"{lcell.name} at {corner_name}, state {state}"
+        log = worker.run(f"{lcell.name}.{corner_name}.leak_{state}", fill((DECKS / "latch_leak.sp").read_text(),
+                                                                           values, "latch_leak.sp"))
+        v1, v2 = printed(log, "v(v1)", where), printed(log, "v(v2)", where)
+        if state != "EQ" and (v1 - v2) * (1 if state == "Q1" else -1) < 0.9 * vdd:
+            raise CharError(f"{where}: the operating point left V1 - V2 at {v1 - v2:.3g} V, not the held state")
+        watts[state] = vdd * device_sum(log, pfets)
+    return {"EQ": watts["EQ"], "!EQ": max(watts["Q1"], watts["Q0"])}
+
+
+# ------------------------------------------------------------------------------
+# Logic cells
+# ------------------------------------------------------------------------------
 def logic_checks(tname, corner, root, worker):
     """The energy and leakage rows of inv_1 at a corner: one ngspice session."""
     lib = plan.LIBS[tname]
@@ -192,8 +390,11 @@ def logic_checks(tname, corner, root, worker):
     return rows
 
 
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
 def markdown(tname, rows):
-    out = [f"<!-- Generated by python -m char.checks (char/checks.py); do not edit. -->",
+    out = ["<!-- Generated by python -m char.checks (char/checks.py); do not edit. -->",
            f"# Second calculations, library {plan.LIBS[tname]}", "",
            "| figure | cell | corner | point | Liberty | second | unit | ratio | bound | verdict |",
            "|---|---|---|---|---|---|---|---|---|---|"]
@@ -205,16 +406,17 @@ def markdown(tname, rows):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m char.checks", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python -m char.checks")
     ap.add_argument("-T", "--template", required=True, choices=sorted(plan.LIBS))
     ap.add_argument("--root", default=str(ROOT))
     a = ap.parse_args(argv)
     root = Path(a.root).resolve()
     try:
-        worker = Worker(root / "build" / "char" / "checks")
+        worker = Worker(root / "build" / "char" / f"checks_{a.template}")
         rows = []
         for corner in plan.corners(a.template, root):
             rows += latch_check(a.template, corner, root)
+            rows += latch_second(a.template, corner, root, worker)
             rows += logic_checks(a.template, corner, root, worker)
     except CharError as e:
         print(f"char.checks: {e}", file=sys.stderr)

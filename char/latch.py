@@ -1,21 +1,7 @@
-"""The entropy latch at one corner (decks/latch.sp, one ngspice session): the EQ-to-Q arc, EQ's
-capacitance, leakage, the EQ high time that erases the last bit, and the operating point and
-capacitances that the hand check of the arc needs.
-
-The arc (second review of the plan, case 2): at each table point the latch's own trip offset is
-found by bisection, as benches/eqlatch.py finds it, and the arc is read from LATCH_DV_UV on each
-side of it: Q rises from trip - dv, falls from trip + dv (Q follows V1, which a positive offset brings down). Q has no Boolean function; while EQ is
-high it stands mid-rail (it is Q's inverter's answer to V_S), on one side of 50 % or the other by
-corner, so one of its edges never crosses 50 %, and EQ's falling edge alone pushes Q past a
-threshold (at ss Q rises past 80 % before EQ is half way down) long before the latch has decided.
-Q holds its bit once the latch has decided and Q stands on its final side, so the delay runs from
-EQ's 50 % point to the later of: the last time |V1 - V2| rises through vdd/3 (the bench's t_d), and
-the last time Q passes the slew threshold on its final side (80 % rising, 20 % falling); where Q
-already stands past that threshold when EQ falls (at ss, Q's second stage answers V_S low), the
-delay is the decision time alone. The
-transition is the 20-80 % time of a ramp with Q's steepest slope towards its final level after
-EQ's 50 % point.
-"""
+# ==============================================================================
+# latch.py
+# Entropy latch characterisation at one corner
+# ==============================================================================
 import itertools
 
 from . import plan
@@ -24,22 +10,32 @@ from .plan import CharError
 from .session import DECKS, block, fill, parse
 
 PORTS = {"EQ": "p_eq", "Q": "p_q", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-POINT_FIGURES = ("trip_v", "widened", "failed", "undecided", "t_rise", "td_rise", "slope_rise", "q_rise_end",
-                 "vd_rise", "t_fall", "td_fall", "slope_fall", "q_fall_end", "vd_fall", "runs")
+POINT_FIGURES = ("trip_v", "widened", "failed", "undecided",
+                 "fall_q0", "fall_end", "fall_t50", "fall_t80", "fall_t20", "fall_charge", "fall_vd", "fall_td",
+                 "rise_q0", "rise_end", "rise_t50", "rise_t80", "rise_t20", "rise_charge", "runs")
 TAIL = {"cap": ("q_fall", "i_fall", "q_rise", "i_rise", "q_resolved"),
         "op": ("vs_v", "vd_eq_v", "gm_s", "gds_s", "eq_high_w"),
         "ac": ("ctot_f", "cc_f", "v1", "v2"),
         "erase_a": ("held_v", "last_v"), "erase_b": ("held_v", "last_v"),
         "leak_eq": ("w",), "leak_a": ("w", "q_v"), "leak_b": ("w", "q_v")}
-TAIL_RUNS = 8            # cap, op, ac, two erase runs, the leakage op and two leakage runs
-T0_NS = 0.2              # EQ starts to fall
-CAP_RESOLVE_NS = 5.0     # the capacitance run's offset is dropped this long after EQ reached 0 V
-CAP_HIGH_NS = 8.0        # and EQ, risen, is read this long
-LEAK_SETTLE_NS = 20.0    # a resolved state's current is read this long after the offset is dropped
+TAIL_RUNS = 8
+
+# ------------------------------------------------------------------------------
+# Stimulus times
+# ------------------------------------------------------------------------------
+T0_NS = 0.2                # EQ starts to fall
+CAP_RESOLVE_NS = 5.0       # capacitance run: offset dropped this long after EQ reached 0 V
+CAP_HIGH_NS = 8.0          # and EQ, risen, is read this long
+LEAK_SETTLE_NS = 20.0      # resolved leakage read this long after the offset is dropped
+# The reset run forces a 0 with the capacitance offset, drops the offset, and lets the latch hold
+# the 0 alone for a while before EQ rises, so that Q's rise starts from the state a real 0 leaves.
+RESET_HOLD_NS = 3.0        # offset dropped this long after EQ reached 0 V
+RESET_ALONE_NS = 1.0       # the latch holds the 0 alone this long
+RESET_RUN_NS = 6.0         # the run lasts this long after EQ reached VPWR again
 
 
 def instance(sub):
-    """The deck's instance of the transformed cell: the ports, then V1 V2 G1 G2."""
+    """The deck's instance line of the transformed cell (ports, then V1 V2 G1 G2)."""
     nets = []
     for port in sub[1]:
         if port.upper() not in PORTS:
@@ -64,12 +60,14 @@ def core_sums(sub):
     return "+".join(gm), "+".join(gds)
 
 
-def timing(corner):
-    """The stimulus times of the grid points (ns), by EQ's transition."""
-    return {slew: {"ramp": slew * plan.RAMP_PER_SLEW,
-                   "decide": T0_NS + slew * plan.RAMP_PER_SLEW + plan.LATCH_DECIDE_NS,
-                   "stop": T0_NS + slew * plan.RAMP_PER_SLEW + plan.LATCH_RUN_NS}
-            for slew in plan.LATCH_SLEWS_NS}
+def timing(slew_ns):
+    """Stimulus times (ns) of one EQ transition: both runs of a table point."""
+    ramp = slew_ns * plan.RAMP_PER_SLEW
+    low = T0_NS + ramp
+    drop = low + RESET_HOLD_NS
+    rise = drop + RESET_ALONE_NS
+    return {"ramp": ramp, "mid": T0_NS + ramp / 2, "decide": low + plan.LATCH_DECIDE_NS, "stop": low + plan.LATCH_RUN_NS,
+            "drop": drop, "rise": rise, "rise_mid": rise + ramp / 2, "rstop": rise + ramp + RESET_RUN_NS}
 
 
 def points():
@@ -92,7 +90,6 @@ def deck(cell, corner, models, folder_dut):
     head, body, tail = block((DECKS / "latch.sp").read_text())
     t_mid, erase, t_end = block(tail, "* erase begin", "* erase end")
     t_mid2, leak, t_end2 = block(t_end, "* leak begin", "* leak end")
-    times = timing(corner)
     cap_ramp = plan.CAP_SLEW_NS * plan.RAMP_PER_SLEW
     cap_drop = T0_NS + cap_ramp + CAP_RESOLVE_NS
     cap_rise = cap_drop + 1.0
@@ -104,10 +101,11 @@ def deck(cell, corner, models, folder_dut):
         "t0_ns": T0_NS, "t0_s": T0_NS * 1e-9, "tmax_s": plan.LATCH_TMAX_PS * 1e-12, "tstep_s": plan.LATCH_TMAX_PS * 1e-12,
         "v_hi": vdd * plan.THRESHOLDS_PCT["slew_upper_threshold_pct"] / 100,
         "v_lo": vdd * plan.THRESHOLDS_PCT["slew_lower_threshold_pct"] / 100,
+        "v_mid": vdd * plan.THRESHOLDS_PCT["output_threshold_pct"] / 100,
         "v_decided": vdd / 3,
         "bracket_v": plan.TRIP_BRACKET_UV * 1e-6, "widen_max": plan.TRIP_WIDEN_MAX,
         "resolution_v": plan.TRIP_RESOLUTION_UV * 1e-6, "steps_max": plan.TRIP_STEPS_MAX, "decided_v": s["decided_mv"] * 1e-3,
-        "dv_v": plan.LATCH_DV_UV * 1e-6,
+        "dv_v": plan.LATCH_DV_UV * 1e-6, "reset_offset_v": plan.LATCH_CAP_OFFSET_MV * 1e-3,
         "cap_slew_ps": plan.CAP_SLEW_NS * 1e3, "cap_load_ff": plan.LATCH_LOADS_PF[0] * 1e3,
         "cap_offset_v": plan.LATCH_CAP_OFFSET_MV * 1e-3, "cap_drop_ns": cap_drop, "cap_rise_ns": cap_rise,
         "cap_fall_end_s": (cap_drop - plan.WINDOW_END_NS) * 1e-9, "cap_rise_s": cap_rise * 1e-9,
@@ -123,19 +121,21 @@ def deck(cell, corner, models, folder_dut):
     text, described = [fill(head, common, "latch.sp")], {}
     for pid, what, i, j in points():
         slew, load = plan.LATCH_SLEWS_NS[i], plan.LATCH_LOADS_PF[j]
-        t = times[slew]
+        t = timing(slew)
         values = common | {
             "id": pid, "slew_ps": slew * 1e3, "load_ff": load * 1e3, "center": "x_row" if j == 0 else "x_trip",
             "row_keep": "let x_row = x_trip" if j == 0 else "* the row's first trip is kept",
             "tdecide_s": t["decide"] * 1e-9, "tbisect_s": (t["decide"] + 0.01) * 1e-9,
-            "tmid_s": (T0_NS + t["ramp"] / 2) * 1e-9, "tstop_s": t["stop"] * 1e-9, "tend_s": (t["stop"] - 0.01) * 1e-9}
+            "tstop_s": t["stop"] * 1e-9, "tend_s": (t["stop"] - 0.01) * 1e-9,
+            "reset_drop_ns": t["drop"], "reset_rise_ns": t["rise"], "rise_s": t["rise"] * 1e-9,
+            "rstop_s": t["rstop"] * 1e-9, "rend_s": (t["rstop"] - 0.01) * 1e-9}
         text.append(fill(body, values, "latch.sp"))
         described[pid] = what
     text.append(fill(t_mid, common, "latch.sp"))
     for side, (v1, v2) in (("a", (vdd, 0.0)), ("b", (0.0, vdd))):
         text.append(fill(erase, common | {"side": side, "vh1_v": v1, "vh2_v": v2}, "latch.sp"))
     text.append(fill(t_mid2, common, "latch.sp"))
-    # Q follows V1: a negative offset resolves Q to 1 (side a), a positive one to 0 (side b)
+    # side a: a negative offset leaves Q = 1; side b: a positive one, Q = 0
     for side, sign in (("a", -1), ("b", 1)):
         text.append(fill(leak, common | {"side": side, "offset_v": sign * plan.LATCH_CAP_OFFSET_MV * 1e-3}, "latch.sp"))
     text.append(fill(t_end2, common, "latch.sp"))
@@ -151,15 +151,46 @@ def wanted():
             + [(key, f) for key, names in TAIL.items() for f in names])
 
 
+def edges(r, slew_ns, load_pf, vdd, static_w, where):
+    """Delay, transition (s) and internal energy (J) of Q's fall and rise at one table point.
+
+    static_w holds the standing power with EQ high ("EQ") and resolved to 0 ("0")."""
+    t = {k: v * 1e-9 for k, v in timing(slew_ns).items()}
+    if not r["fall_q0"] > 0.9 * vdd:
+        raise CharError(f"{where}: Q at {r['fall_q0']:.3g} V with EQ high; it must stand at VPWR")
+    if not (r["fall_end"] < 0.1 * vdd and r["fall_vd"] < 0):
+        raise CharError(f"{where}: trip + {plan.LATCH_DV_UV:g} uV left Q at {r['fall_end']:.3g} V "
+                        f"(V1 - V2 = {r['fall_vd']:.3g} V at t_decide); Q must fall")
+    if not r["rise_q0"] < 0.1 * vdd:
+        raise CharError(f"{where}: Q at {r['rise_q0']:.3g} V before EQ rises; the reset run must start from 0")
+    if not r["rise_end"] > 0.9 * vdd:
+        raise CharError(f"{where}: Q at {r['rise_end']:.3g} V after EQ rose; it must return to VPWR")
+    load_f = load_pf * 1e-12
+    t0 = T0_NS * 1e-9
+    fall_energy = (-vdd * r["fall_charge"] - static_w["EQ"] * (t["mid"] - t0)
+                   - static_w["0"] * (t["stop"] - t["mid"]))
+    rise_energy = (-vdd * r["rise_charge"] - static_w["0"] * (t["rise_mid"] - t["rise"])
+                   - static_w["EQ"] * (t["rstop"] - t["rise_mid"]) - load_f * vdd ** 2)
+    return {"cell_fall": r["fall_t50"] - t["mid"],
+            "fall_transition": (r["fall_t20"] - r["fall_t80"]) / plan.SLEW_DERATE,
+            "cell_rise": r["rise_t50"] - t["rise_mid"],
+            "rise_transition": (r["rise_t80"] - r["rise_t20"]) / plan.SLEW_DERATE,
+            "fall_power": fall_energy, "rise_power": rise_energy,
+            "td": r["fall_td"] - t["mid"]}
+
+
 def results(cell, corner, raw):
-    """The latch's figures at a corner from the session's raw values (see module docstring)."""
+    """The latch's figures at a corner from the session's raw values."""
     name, _, vdd, _ = corner
     where = f"{cell.name} at {name}"
     slews, loads = plan.LATCH_SLEWS_NS, plan.LATCH_LOADS_PF
-    times = timing(corner)
-    span = (plan.THRESHOLDS_PCT["slew_upper_threshold_pct"] - plan.THRESHOLDS_PCT["slew_lower_threshold_pct"]) / 100
-    tables = {k: [[0.0] * len(loads) for _ in slews] for k in ("cell_rise", "cell_fall", "rise_transition",
-                                                                  "fall_transition", "trip_uv", "td_rise", "td_fall")}
+    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "td",
+             "trip_uv")
+    tables = {k: [[0.0] * len(loads) for _ in slews] for k in kinds}
+    for side, level in (("a", 1), ("b", 0)):
+        if abs(raw[(f"leak_{side}", "q_v")] - level * vdd) > 0.1 * vdd:
+            raise CharError(f"{where}, leakage run {side}: Q at {raw[(f'leak_{side}', 'q_v')]:.3g} V, not {level}")
+    static_w = {"EQ": raw[("leak_eq", "w")], "0": raw[("leak_b", "w")]}
     runs = TAIL_RUNS
     for pid, what, i, j in points():
         r = {f: raw[(pid, f)] for f in POINT_FIGURES}
@@ -169,20 +200,8 @@ def results(cell, corner, raw):
         if r["undecided"]:
             raise CharError(f"{where}, {what}: {r['undecided']:g} bisection runs left |V1 - V2| under "
                             f"{bench.SETTINGS['decided_mv']:g} mV at t_decide: the latch had not decided")
-        # Q follows V1: it rises where V1 wins
-        if not (r["q_rise_end"] > 0.9 * vdd and r["vd_rise"] > 0):
-            raise CharError(f"{where}, {what}: trip - {plan.LATCH_DV_UV:g} uV left Q at {r['q_rise_end']:.3g} V "
-                            f"(V1 - V2 = {r['vd_rise']:.3g} V at t_decide); Q must rise")
-        if not (r["q_fall_end"] < 0.1 * vdd and r["vd_fall"] < 0):
-            raise CharError(f"{where}, {what}: trip + {plan.LATCH_DV_UV:g} uV left Q at {r['q_fall_end']:.3g} V "
-                            f"(V1 - V2 = {r['vd_fall']:.3g} V at t_decide); Q must fall")
-        t_mid = (T0_NS + times[slews[i]]["ramp"] / 2) * 1e-9
-        for edge in ("rise", "fall"):
-            if r[f"slope_{edge}"] * (1 if edge == "rise" else -1) <= 0:
-                raise CharError(f"{where}, {what}: Q never moves towards its final level ({edge})")
-            tables[f"cell_{edge}"][i][j] = max(r[f"t_{edge}"], r[f"td_{edge}"]) - t_mid
-            tables[f"td_{edge}"][i][j] = r[f"td_{edge}"] - t_mid
-            tables[f"{edge}_transition"][i][j] = span * vdd / abs(r[f"slope_{edge}"]) / plan.SLEW_DERATE
+        for kind, value in edges(r, slews[i], loads[j], vdd, static_w, f"{where}, {what}").items():
+            tables[kind][i][j] = value
         tables["trip_uv"][i][j] = r["trip_v"] * 1e6
         runs += int(r["runs"])
     cap = {k: raw[("cap", k)] for k in TAIL["cap"]}
@@ -211,15 +230,13 @@ def results(cell, corner, raw):
                             f"EQ pulse from side {side}: no minimum EQ high time")
         settle.append(raw[(f"erase_{side}", "settle_s")])
     eq_min_ns = max(settle) * 1e9 - (s["t_rise_ns"] + s["tr_ps"] * 1e-3)
-    for side, level in (("a", 1), ("b", 0)):
-        if abs(raw[(f"leak_{side}", "q_v")] - level * vdd) > 0.1 * vdd:
-            raise CharError(f"{where}, leakage run {side}: Q at {raw[(f'leak_{side}', 'q_v')]:.3g} V, not {level}")
     leak = {"EQ": raw[("leak_eq", "w")], "!EQ": max(raw[("leak_a", "w")], raw[("leak_b", "w")])}
     table = {"pin": "Q", "related": "EQ", "slews_ns": list(slews), "loads_pf": list(loads)}
-    table |= {k: v for k, v in tables.items() if k.startswith(("cell_", "rise_", "fall_"))}
+    table |= {k: tables[k] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                     "rise_power", "fall_power")}
     return {"arcs": [table], "pins": caps, "leakage_w": leak, "eq_min_ns": eq_min_ns, "trip_uv": tables["trip_uv"],
-            "td_s": {"rise": tables["td_rise"], "fall": tables["td_fall"]},
-            "dv_uv": plan.LATCH_DV_UV,
+            "td_s": {"fall": tables["td"]}, "dv_uv": plan.LATCH_DV_UV,
+            "leakage_states_w": {"EQ": raw[("leak_eq", "w")], "Q1": raw[("leak_a", "w")], "Q0": raw[("leak_b", "w")]},
             "hand": {"vs_v": op["vs_v"], "gm_s": op["gm_s"], "gds_s": op["gds_s"], "ctot_f": ac["ctot_f"],
                      "cc_f": ac["cc_f"], "eq_high_w": op["eq_high_w"]}}, runs
 
@@ -229,7 +246,7 @@ def run(cell, corner, worker):
     text, described = deck(cell, corner, plan.models(corner[1]), worker.folder / f"{cell.name}.dut.spice")
     log = worker.run(f"{cell.name}.{corner[0]}", text)
     raw = parse(log, wanted(), f"{cell.name} at {corner[0]}", described)
-    # the settling times are printed only where the residual got under its limit; results() asks
+    # settling times are printed only where the residual got under its limit; results() asks
     for side in "ab":
         for line in log.splitlines():
             if line.startswith(f"raw: erase_{side} settle_s = "):
@@ -237,5 +254,4 @@ def run(cell, corner, worker):
                     raw[(f"erase_{side}", "settle_s")] = float(line.split("=", 1)[1])
                 except ValueError:
                     pass
-    res, runs = results(cell, corner, raw)
-    return res, runs
+    return results(cell, corner, raw)

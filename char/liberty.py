@@ -134,14 +134,24 @@ def input_pin(pin, caps, max_slew_ns, what, extra=()):
             "        }"]
 
 
-def timing_group(arc, template, what, attrs):
+def timing_group(arc, template, what, attrs, edges=("rise", "fall")):
     out = ["            timing () {"]
-    for edge in ("rise", "fall"):
+    for edge in edges:
         for kind in (f"cell_{edge}", f"{edge}_transition"):
             out += table(kind, template, arc.get(kind) or [], arc["slews_ns"], arc["loads_pf"], NS,
                          f"{what} {arc['related']} to {arc['pin']} {kind}", 16)
     out.insert(1, f'                related_pin : "{arc["related"]}";')
     out += [f'                {k} : "{v}";' for k, v in attrs]
+    out.append("            }")
+    return out
+
+
+def internal_power(arc, template, what):
+    out = ["            internal_power () {",
+           f'                related_pin : "{arc["related"]}";']
+    for edge in ("rise", "fall"):
+        out += table(f"{edge}_power", template, arc.get(f"{edge}_power") or [], arc["slews_ns"],
+                     arc["loads_pf"], PJ, f"{what} {arc['related']} to {arc['pin']} {edge}_power", 16)
     out.append("            }")
     return out
 
@@ -162,12 +172,7 @@ def logic_cell(res, cell, what):
                 '            direction : "output";',
                 f'            function : "{cell.pins[pin]["function"]}";']
         for arc in mine:
-            out += ["            internal_power () {",
-                    f'                related_pin : "{arc["related"]}";']
-            for edge in ("rise", "fall"):
-                out += table(f"{edge}_power", "energy_7x7", arc.get(f"{edge}_power") or [], arc["slews_ns"],
-                             arc["loads_pf"], PJ, f"{what} {arc['related']} to {pin} {edge}_power", 16)
-            out.append("            }")
+            out += internal_power(arc, "energy_7x7", what)
         loads = mine[0]["loads_pf"]
         timing = [line for arc in mine for line in timing_group(
             arc, "delay_7x7", what, (("timing_sense", arc["sense"]), ("timing_type", "combinational")))]
@@ -186,23 +191,20 @@ def logic_cell(res, cell, what):
 def latch_cell(res, cell, corner, what):
     arc = res["arcs"][0]
     trips = [t for row in res["trip_uv"] for t in row]
-    rise, fall = arc["cell_rise"][0][0], arc["cell_fall"][0][0]
     control = cell.pins["Q"]["random_after_fall_of"]
     out = [f'    cell ("{cell.name}") {{',
-           f"        /* Q is a random bit once {control} falls, with no Boolean function: the arc is falling_edge",
-           f"           from {control}, non_unate. Each table point is read {res['dv_uv']:g} uV either side of the latch's",
-           f"           own trip offset there, found by bisection without noise ({min(trips):.0f} to {max(trips):.0f} uV",
-           "           over the table, as the load on Q unbalances the nodes): Q rises from trip - dv, falls from",
-           "           trip + dv. While EQ is high Q stands mid-rail, and EQ's edge alone can push it past a",
-           "           threshold before the latch decides; so the delay runs from EQ's 50 % point to the later of",
-           "           the last time |V1 - V2| rises through vdd/3 (decided) and the last time Q passes the slew",
-           "           threshold on its final side (80 % rising, 20 % falling); the transition is the 20-80 % time",
-           "           of a ramp with Q's steepest slope towards its final level after EQ's 50 % point. These",
-           "           definitions differ from the header's thresholds, which no edge of Q here can meet.",
-           f"           At the first entry Q rises in {rise / NS:.4g} ns and falls in {fall / NS:.4g} ns; the slower",
-           f"           sign is the {'positive' if rise > fall else 'negative'} one (Q {'rising' if rise > fall else 'falling'}).",
-           f"           min_pulse_width_high on {control}: the EQ high time after which |V1 - V2| stays under",
-           "           5 uV from either resolved state (benches/eqlatch.py's eq_min_ns, run again here). */"]
+           f"        /* While {control} is high the core sits at its switching voltage, the skewed first stage of",
+           f"           Q's buffer answers it low, and Q stands at VPWR. When {control} falls the latch decides: a 1",
+           "           leaves Q at VPWR and a 0 brings it down (the falling_edge arc). When EQ rises after a 0, the",
+           "           equaliser pulls V1 back towards the switching voltage and Q returns to VPWR (the rising_edge",
+           f"           arc). Each point of the falling arc is read {res['dv_uv']:g} uV past the latch's own trip offset",
+           f"           there ({min(trips):.0f} to {max(trips):.0f} uV over the table, found by bisection without noise),",
+           "           on the side that brings Q down; the rising arc starts from a 0 that the latch holds alone.",
+           f"           Internal energy: what VPWR delivers over the edge, less the standing power of the state",
+           f"           before {control}'s 50 % point and of the state after it (leakage_power when \"{control}\" and",
+           "           that of a held 0), and less C_L vdd^2 on Q's rise.",
+           f"           min_pulse_width_high on {control}: the high time after which |V1 - V2| stays under 5 uV from",
+           "           either resolved state. */"]
     out += leakage(res, what)
     out += [f"        area : {number(cell.area_um2, f'{what} area')};",
             f"        cell_leakage_power : {number(mean_leakage(res) and mean_leakage(res) / NW, f'{what} cell_leakage_power')};"]
@@ -210,16 +212,18 @@ def latch_cell(res, cell, corner, what):
     out += input_pin(control, res["pins"].get(control, {}), max(plan.LATCH_SLEWS_NS), what,
                      ['            clock : "true";',
                       f"            min_pulse_width_high : {number(res.get('eq_min_ns'), f'{what} pin {control} min_pulse_width_high')};"])
-    timing = timing_group(arc, "delay_5x5", what, (("timing_sense", "non_unate"), ("timing_type", "falling_edge")))
     worst = max(max(max(r) for r in arc[f"{e}_transition"]) for e in ("rise", "fall"))
     out += ['        pin ("Q") {',
-            '            direction : "output";',
-            f"            max_capacitance : {number(max(arc['loads_pf']), f'{what} pin Q max_capacitance')};",
+            '            direction : "output";']
+    out += internal_power(arc, "energy_5x5", what)
+    out += [f"            max_capacitance : {number(max(arc['loads_pf']), f'{what} pin Q max_capacitance')};",
             f"            max_transition : {number(worst / NS, f'{what} pin Q max_transition')};",
             '            power_down_function : "(!VPWR + VGND)";',
             '            related_ground_pin : "VGND";',
             '            related_power_pin : "VPWR";']
-    out += timing + ["        }", "    }"]
+    out += timing_group(arc, "delay_5x5", what, (("timing_type", "falling_edge"),), edges=("fall",))
+    out += timing_group(arc, "delay_5x5", what, (("timing_type", "rising_edge"),), edges=("rise",))
+    out += ["        }", "    }"]
     return out
 
 
@@ -239,7 +243,8 @@ def text(tname, corner, entries, sources):
     name, process, vdd, temp = corner
     templates = {"delay_7x7": ("lu_table_template", "input_net_transition", "total_output_net_capacitance", 7, 7),
                  "delay_5x5": ("lu_table_template", "input_net_transition", "total_output_net_capacitance", 5, 5),
-                 "energy_7x7": ("power_lut_template", "input_transition_time", "total_output_net_capacitance", 7, 7)}
+                 "energy_7x7": ("power_lut_template", "input_transition_time", "total_output_net_capacitance", 7, 7),
+                 "energy_5x5": ("power_lut_template", "input_transition_time", "total_output_net_capacitance", 5, 5)}
     th = plan.THRESHOLDS_PCT
     out = [f"/* Generated by python -m char (char/liberty.py); do not edit. Library {lib}, corner {name}:",
            f"   the kit's combined models, section {process}, {vdd:g} V, {temp:g} C, on the extracted netlists",

@@ -1,11 +1,10 @@
-* latch: @cell@ at @corner@: the EQ-to-Q arc from a small difference about the trip offset, EQ's charge, leakage, the EQ high time that erases the last bit, and the operating point of the hand check (char/latch.py)
-* Offsets as benches/eqlatch.py: vos > 0 raises inverter 1's input (g1 = v2 + vos/2) and lowers
-* inverter 2's (g2 = v1 - vos/2), so V1 falls and Q, which follows V1, resolves to 0. The trip offset of a point
-* is found by bisection on the sign of V1 - V2 at t_decide (no noise); the arc is then read from
-* trip - dv (Q rises) and trip + dv (Q falls): the last time Q passes its final side's threshold,
-* and the last time |V1 - V2| rises through vdd/3 (the latch has decided); and Q's steepest slope
-* towards its final level after EQ's 50 % point. EQ's edge is a straight ramp, rail to rail in
-* @ramp_per_slew@ x the transition, timed from its 50 % point.
+* latch characterisation: @cell@ at @corner@
+* ==============================================================================
+* latch.sp
+* Entropy latch arcs, EQ charge, leakage and erase time
+* ==============================================================================
+* A positive vos raises inverter 1's input (g1 = v2 + vos/2) and lowers inverter 2's
+* (g2 = v1 - vos/2), so V1 falls and Q, which follows V1, resolves to 0.
 @models@
 .include "@dut@"
 .temp @temp_c@
@@ -130,55 +129,57 @@ echo "raw: @id@ trip_v = $&x_trip"
 echo "raw: @id@ widened = $&x_w"
 echo "raw: @id@ failed = $&x_fail"
 echo "raw: @id@ undecided = $&x_undecided"
-* the arc: Q rises from trip - dv, falls from trip + dv
-let x_try = x_trip - @dv_v@
-alterparam vos_v = $&x_try
-reset
-tran @tstep_s@ @tstop_s@ 0 @tmax_s@
-let x_runs = x_runs + 1
-* Q may stand past the threshold on its final side before EQ falls (the buffer's answer to V_S):
-* then it never crosses it, and the delay is the latch's decision time alone
-meas tran x_q0 find v(p_q) at=@t0_s@
-let x_tq = 0
-if x_q0 < @v_hi@
-  meas tran x_tq when v(p_q)=@v_hi@ rise=last td=@t0_s@
-end
-let m_dq = deriv(v(p_q))
-meas tran x_sq max m_dq from=@tmid_s@ to=@tend_s@
-meas tran x_qe find v(p_q) at=@tend_s@
-let m_vdw = v(v1)-v(v2)
-meas tran x_vdd find m_vdw at=@tdecide_s@
-let m_ad = abs(m_vdw)
-meas tran x_td when m_ad=@v_decided@ rise=last td=@t0_s@
-echo "raw: @id@ t_rise = $&x_tq"
-echo "raw: @id@ td_rise = $&x_td"
-echo "raw: @id@ slope_rise = $&x_sq"
-echo "raw: @id@ q_rise_end = $&x_qe"
-echo "raw: @id@ vd_rise = $&x_vdd"
-destroy all
+* decision to 0: Q falls from VPWR, trip + dv
 let x_try = x_trip + @dv_v@
 alterparam vos_v = $&x_try
 reset
 tran @tstep_s@ @tstop_s@ 0 @tmax_s@
 let x_runs = x_runs + 1
 meas tran x_q0 find v(p_q) at=@t0_s@
-let x_tq = 0
-if x_q0 > @v_lo@
-  meas tran x_tq when v(p_q)=@v_lo@ fall=last td=@t0_s@
-end
-let m_dq = deriv(v(p_q))
-meas tran x_sq min m_dq from=@tmid_s@ to=@tend_s@
 meas tran x_qe find v(p_q) at=@tend_s@
+meas tran x_t50 when v(p_q)=@v_mid@ fall=last td=@t0_s@
+meas tran x_t80 when v(p_q)=@v_hi@ fall=last td=@t0_s@
+meas tran x_t20 when v(p_q)=@v_lo@ fall=last td=@t0_s@
+meas tran x_qs integ i(vsup) from=@t0_s@ to=@tstop_s@
 let m_vdw = v(v1)-v(v2)
 meas tran x_vdd find m_vdw at=@tdecide_s@
 let m_ad = abs(m_vdw)
 meas tran x_td when m_ad=@v_decided@ rise=last td=@t0_s@
-echo "raw: @id@ t_fall = $&x_tq"
-echo "raw: @id@ td_fall = $&x_td"
-echo "raw: @id@ slope_fall = $&x_sq"
-echo "raw: @id@ q_fall_end = $&x_qe"
-echo "raw: @id@ vd_fall = $&x_vdd"
+echo "raw: @id@ fall_q0 = $&x_q0"
+echo "raw: @id@ fall_end = $&x_qe"
+echo "raw: @id@ fall_t50 = $&x_t50"
+echo "raw: @id@ fall_t80 = $&x_t80"
+echo "raw: @id@ fall_t20 = $&x_t20"
+echo "raw: @id@ fall_charge = $&x_qs"
+echo "raw: @id@ fall_vd = $&x_vdd"
+echo "raw: @id@ fall_td = $&x_td"
 destroy all
+* reset from 0: the offset forces a 0 and is dropped, then EQ rises and Q returns to VPWR
+alterparam vos_v = @reset_offset_v@
+alterparam vos_end = 0
+alterparam t_drop_ns = @reset_drop_ns@
+alterparam t_rise_ns = @reset_rise_ns@
+alterparam e2 = 1
+reset
+tran @tstep_s@ @rstop_s@ 0 @tmax_s@
+let x_runs = x_runs + 1
+meas tran x_q0 find v(p_q) at=@rise_s@
+meas tran x_qe find v(p_q) at=@rend_s@
+meas tran x_t50 when v(p_q)=@v_mid@ rise=last td=@rise_s@
+meas tran x_t80 when v(p_q)=@v_hi@ rise=last td=@rise_s@
+meas tran x_t20 when v(p_q)=@v_lo@ rise=last td=@rise_s@
+meas tran x_qs integ i(vsup) from=@rise_s@ to=@rstop_s@
+echo "raw: @id@ rise_q0 = $&x_q0"
+echo "raw: @id@ rise_end = $&x_qe"
+echo "raw: @id@ rise_t50 = $&x_t50"
+echo "raw: @id@ rise_t80 = $&x_t80"
+echo "raw: @id@ rise_t20 = $&x_t20"
+echo "raw: @id@ rise_charge = $&x_qs"
+destroy all
+alterparam vos_end = 1
+alterparam t_drop_ns = 100
+alterparam t_rise_ns = 100
+alterparam e2 = 0
 echo "raw: @id@ runs = $&x_runs"
 * point end
 * EQ's charge: one run at the capacitance edge, EQ falling under the forced offset, the offset

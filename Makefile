@@ -76,11 +76,11 @@ lib-b: $(LIB_B:%=build/cdl/%.cdl) $(LIB_B:%=build/b/gds/%.gds) \
        $(LIB_B:%=build/b/mag/%.mag) $(LIB_B:%=build/b/verilog/%.v) build/b/lef/sarco12t.lef
 	@$(PY) -m sarco report -T b $(CELLS_B)
 
-# The latch's symmetry test (a): V1 mirrors V2 outside the crossover, equal area and perimeter inside.
-symmetry-a: build/a/gds/sarco_a__rng_eqlatch_1.gds
-	$(PY) -m sarco.symmetry build/a/compact/sarco_a__rng_eqlatch_1.shapes.json V1 V2
-symmetry-b: build/b/gds/sarco_b__rng_eqlatch_1.gds
-	$(PY) -m sarco.symmetry build/b/compact/sarco_b__rng_eqlatch_1.shapes.json V1 V2
+# Latch symmetry: every drawn layer and device pair mirrored, V1 and V2 alike inside the crossover
+symmetry-a: build/cdl/sarco_a__rng_eqlatch_1.cdl build/a/gds/sarco_a__rng_eqlatch_1.gds
+	$(PY) -m sarco.symmetry -T a rng_eqlatch_1 V1 V2
+symmetry-b: build/cdl/sarco_b__rng_eqlatch_1.cdl build/b/gds/sarco_b__rng_eqlatch_1.gds
+	$(PY) -m sarco.symmetry -T b rng_eqlatch_1 V1 V2
 
 # The committed views: only this target writes them; [[rebuilt]] holds them equal to build/ (R7).
 views: lib-a lib-b

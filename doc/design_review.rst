@@ -1,0 +1,250 @@
+=================================
+Sarco design review: findings
+=================================
+
+This table keeps the result of each review of the Sarco plan and of the landed library. Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. Severity is high where the case gives a wrong product or a check that passes when it
+must fail, medium where it costs a budget or hides a figure, and low otherwise.
+
+1. Findings of the plan review
+==============================
+
+The first review ("Design review of the Sarco plan") read the specification and the plan side by
+side. Its findings and what covers each in this project are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - An exact mirror of a cross-coupled latch is impossible, since V1 crosses the axis.
+     - high
+     - Exact mirror outside a declared crossover window, where V1 and V2 cross on met1 tracks of
+       their own with equal met1, vias and li1. Inside the window the device layers still mirror
+       and V1 and V2 have equal area and perimeter on each layer.
+     - ``make symmetry-a``, ``make symmetry-b`` (``sarco/symmetry.py``, ``tests/test_symmetry.py``),
+       ``test_latch_compacts_mirrored_on_both_templates``.
+   * - R2
+     - A moved wire is absorbed by pairing or crashes the build.
+     - high
+     - Pairs bind by stick position; V1 and V2 are labelled in the top cell.
+     - ``test_mirror_pair_binds_by_position``, ``test_moved_mirror_wire_compacts_warns_and_stays_unpaired``;
+       the ``eqlatch_moved_inner_wire`` fault of library B, caught in ``signoff run``.
+   * - R3
+     - The eq. (2) offset is zero or wrong by construction.
+     - medium
+     - C and Cc from an AC run at the operating point with extracted wiring, V_out0 after EQ falls,
+       dC signed. The second simulation (1 fF on V2) still disagrees with eq. (2) in sign and size,
+       because EQ's falling edge puts equal charge on unequal capacitances.
+     - Bench ``eqlatch_1_model``, own row ``eqlatch_1_eq2_second_simulation``, which fails and stands
+       in ``signoff/pending``.
+   * - R4
+     - The 50 uV start of t_d is swamped by the latch's own offset.
+     - medium
+     - The trip offset is found first, and the EQ-to-Q arc is read 50 uV past it at each table point.
+     - ``python -m char.checks``: the decision delay against tau ln(dV_f/dV_i + 1). The study's t_d
+       bench of both signs is not built yet.
+   * - R5
+     - The template's hvtp band covers the lvt core.
+     - high
+     - lvtn and hvtp drawn per device run, with their spacing rules to the cell's sides.
+     - ``test_vt_layers_keep_their_rules_and_the_sides``, ``test_lvtn_at_its_limit_from_vpwr_passes``,
+       ``test_lvtn_5nm_past_its_limit_fails``; signoff drc, lvs and abutment on rng_eqlatch_1.
+   * - R6
+     - Folding makes fingers narrower than the lvt models allow.
+     - high
+     - ``w_min`` and ``l_min`` per model in ``rules/sky130.toml``.
+     - ``test_fold_at_w_min``, ``test_fold_5nm_under_w_min``, ``test_lvt_fold_at_w_min``,
+       ``test_lvt_fold_5nm_under_w_min``.
+   * - R7
+     - A build that writes the committed views makes ``rebuilt`` prove nothing.
+     - high
+     - Every build target writes under ``build/``; ``make views`` alone writes the views.
+     - ``.ci/run`` fails on a changed work tree; [[rebuilt]] names every view folder.
+   * - R8
+     - Fill and tap in template A would be the kit's cells again.
+     - high
+     - Template A uses the kit's tap and fill; template B has its own.
+     - signoff ``original`` on every cell (cells with no device are not compared by it).
+   * - R9
+     - The stage budgets overran.
+     - medium
+     - Budgets restated for 2 cores; CI prints each stage's time against its budget.
+     - CI's stage table (``tools/stage.sh``).
+   * - R10
+     - Characterisation pays the model load on every point.
+     - medium
+     - One ngspice session per cell and corner, points stepped with ``alterparam`` and ``reset``.
+     - The characterisation's run table: 1,948 simulations for both libraries and corners in 177 s
+       on 8 workers (``make char`` of this change).
+   * - R11
+     - ``make sweep`` is one serial session of about 6 h.
+     - medium
+     - 100 latch copies in one transient.
+     - Not built yet (latch study).
+   * - R12
+     - The D/CLK fault's build cascades and crashes.
+     - medium
+     - The fault's build remakes only the flop.
+     - Not built yet (rng_dfrtp_1).
+   * - R13
+     - A CP-SAT count limit either errors or runs unbounded.
+     - low
+     - Sites stage: a limit hit is an error; wire stage: the gap is reported.
+     - ``test_sites_stage_limit_is_an_error``, ``test_wire_stage_limit_reports_the_gap``.
+   * - R14
+     - trnoise transients abort at tstop.
+     - medium
+     - A voided run fails the stage.
+     - Not built yet (latch study).
+   * - R15
+     - The Gaussian fit has no answer at edge data.
+     - medium
+     - The fit fails with a clear message where no point lies between.
+     - Not built yet (latch study).
+   * - R16
+     - 3.33 um rows are not whole 0.34 um tracks.
+     - low
+     - Each template states its own track pitch and count.
+     - Pending until template C.
+
+2. Review of the plan's changes
+===============================
+
+The review of the plan's changes ("Design review of the Sarco plan", review of the plan's
+changes) reported the cases below, all for parts not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - S1
+     - The block's period skips EQ's minimum high time.
+     - high
+     - The block's clock meets EQ's min_pulse_width_high at each corner.
+     - Not built yet (entropy block).
+   * - S2
+     - Capturing at the 50 uV delay biases bits toward 1.
+     - high
+     - The study gives the late fraction and the block takes its capture time from it.
+     - Not built yet (latch study, entropy block).
+   * - S3
+     - Copies in one transient do not cut the sweep's work.
+     - high
+     - Offsets placed by bisection, transients ended at the decision time.
+     - Not built yet (latch study).
+   * - S4
+     - The CI budget counts two cores twice.
+     - medium
+     - One worker pool, budgets read in core-minutes.
+     - Not built yet (latch study).
+   * - S5
+     - A charge-injection remedy tuned on one variant makes the offset worse.
+     - medium
+     - The study measures the offset per fF with both effects.
+     - Not built yet (latch study).
+   * - S6
+     - The study may describe cells no longer drawn.
+     - low
+     - The study is regenerated when the latches' drawing changes.
+     - Not built yet (latch study).
+
+3. Cases from the second review of the plan
+===========================================
+
+These cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - 1
+     - EQ must erase the previous bit at both corners. The first drawn latch stayed split by
+       80 mV at ss_100C_1v60 with EQ high.
+     - high
+     - Core L 0.5 um, a 0.5 um equaliser, and a skewed first buffer stage that keeps Miller
+       capacitance off the nodes.
+     - Own row ``eqlatch_1_eq_erases_last_bit`` (at most 8 ns); EQ's min_pulse_width_high in the
+       Liberty.
+   * - 2
+     - The EQ-to-Q arc must come from a small stated difference about the trip offset.
+     - high
+     - The falling arc is read 50 uV past the trip found at each table point. The unresolved-bit
+       probability that 50 uV stands for needs the study's sigma.
+     - ``make char``; the Liberty comment states the definition.
+   * - 3
+     - rng_srnand_1 must resolve to opposite outputs by the offset's sign at both corners.
+     - medium
+     - None yet, the cell is not drawn.
+     - Pending row ``brief:check:srnand_resolves``.
+
+4. Findings on the landed library
+=================================
+
+The landed library was tried as a new user would and probed by independent runs. These findings
+and their fixes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - L1
+     - ``make`` on a fresh clone stops with no rule for a cell's LEF, which only the compactor's
+       run makes. CI called ``make test`` alone, whose first stage compacts every cell.
+     - high
+     - The compactor's GDS, LEF and shape files are one grouped target. ``.ci/run`` runs ``make``
+       and then ``make test``.
+     - ``tests/test_make.py`` (``make -n`` on an empty build for the default goal, ``lib-a lib-b``,
+       ``char`` and ``views``, and a missing stick that must stop it); ``.ci/run`` on a clean clone.
+   * - L2
+     - The latch's Liberty gave a rise of Q after EQ falls, which Q never makes (Q stands at
+       VPWR while EQ is high), with transitions up to 2,092 ns.
+     - high
+     - Two arcs that Q makes: Q's fall after EQ falls (a 0, read 50 uV past the trip) and Q's rise
+       after EQ rises (the reset from a 0), each with its real transition. Internal energy of both
+       edges, leakage with EQ high and low. Q's largest transition is now 1.1 ns at ss.
+     - ``python -m char.checks`` compares each kind of figure at one point with a second
+       simulation read from its waveform (delays, transitions, energies, EQ's capacitance) and the
+       summed device currents (leakage), and the decision delay with tau ln(dV_f/dV_i + 1).
+       ``test_latch_rows_catch_a_2092_ns_transition``,
+       ``test_latch_rows_catch_swapped_rise_and_fall_tables``,
+       ``test_liberty_latch_figures_refuse_a_bad_library``.
+   * - L3
+     - The symmetry test passed a latch with mp2 at 0.47 um and mp1 at 0.42 um in template A.
+     - high
+     - The test compares every drawn layer of the cell about the axis and the W, L, model and
+       fingers of each mirrored device pair in the CDL.
+     - ``tests/test_symmetry.py``; the fault ``eqlatch_device_mismatch`` in both libraries, caught
+       by ``make symmetry-a`` and ``make symmetry-b``.
+   * - L4
+     - The review table stood in another folder, without severities.
+     - low
+     - This file.
+     - None needed.
+   * - L5
+     - No file followed the project's style.
+     - low
+     - Every source file carries one ruled banner; comments are short labels; the README and
+       ``doc/`` are written as datasheets.
+     - None: style is not checked in CI.

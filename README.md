@@ -1,71 +1,90 @@
 # Sarco
 
-Sarco makes standard cells for SKY130 (the sky130A kit under `$PDK_ROOT`) from one symbolic source
-per cell, an Hdl21 netlist and a stick file, and lands each cell on a row template:
+Sarco is a standard-cell library for SKY130 (the sky130A PDK under `$PDK_ROOT`). Each cell has one
+symbolic source, an Hdl21 netlist and a stick file, which a stick-diagram compactor lands on a row
+template. The first products are the TRNG entropy latch, the template-B set, an 8-bit entropy block
+and an area report. What is not built or not met yet is listed in `signoff/pending`.
 
-- **template A**: the 2.72 um row, site `unithd`, which abuts `sky130_fd_sc_hd`;
-- **template B**: a 12-track 4.08 um row with its own site `sarco12t`, tap and fill.
+## 1. Row templates
 
-A stick-diagram compactor (`sarco/`, Python 3.11, OR-Tools CP-SAT) places the sticks against the
-kit's rules (`rules/sky130.toml`) and the template (`templates/templates.toml`) and writes GDS
-(gdstk), a Magic `.mag` (Magic reads the GDS) and a LEF. Each cell's schematic is the CDL that its
-Hdl21 netlist writes. The first products are the TRNG entropy latch, the template-B set, an 8-bit
-entropy block and an area report; what exists so far and what does not is in `signoff/pending`.
+Both templates are stated in `templates/templates.toml`, each value with its rule or kit cell.
 
-## Set-up and use
+| template | row height | site | abuts | tap and fill |
+|---|---|---|---|---|
+| A | 2.72 um | `unithd` (0.46 um) | `sky130_fd_sc_hd` | the kit's |
+| B | 4.08 um, 12 tracks of 0.34 um | `sarco12t` (0.46 um) | its own cells | `sarco_b__tap` |
 
-On a fresh machine two commands do everything, the venvs included:
+## 2. Cells
 
-    make          # builds the library: CDL, GDS, LEF and .mag under build/
-    make test     # unit tests, the build, `signoff run` of every configuration, then signoff/pending
+Every cell is built in both templates as `sarco_a__NAME` and `sarco_b__NAME` unless the table
+below says otherwise.
 
-`make` makes `.venv` (gdstk, numpy, scipy, ortools, pytest) and `.venv-hdl21` (hdl21 and
-sky130-hdl21, which need a protobuf of their own) on first use. `.ci/run` is what CI runs: it
-installs what the project uses and calls `make test`.
+| cell | function | devices |
+|---|---|---|
+| inv_1 | inverter | nfet_01v8 0.65 um, pfet_01v8_hvt 1.0 um |
+| buf_2 | buffer, two stages, output stage folded in two fingers a side | nfet_01v8, pfet_01v8_hvt |
+| tap | well and substrate ties (template B only) | none |
+| rng_eqlatch_1 | TRNG entropy latch at alpha = 1 (Q = V1 through two stages, the same on V2) | lvt core, L 0.5 um |
 
-Other targets: `make lib-a`, `make lib-b` (each template's cells: CDL, GDS, LEF, .mag, Verilog),
-`make symmetry-a`, `make symmetry-b` (the entropy latch's symmetry test), `make char` (Liberty of
-both templates at both corners from the extracted cells, char/), `make views` (copies build/ into
-the committed cdl/, lef/, lib/, verilog/), `make unit` (the unit tests alone), `make signoff-a`,
-`make signoff-b`, `make pending`.
+The entropy latch holds Q at VPWR while EQ is high. When EQ falls the latch resolves to a random
+bit, and a 0 brings Q down. When EQ rises again after a 0, Q returns to VPWR. Its Liberty carries
+both edges (`falling_edge` for Q's fall, `rising_edge` for Q's rise), its pin capacitance, internal
+energy, leakage with EQ high and low, and EQ's minimum high time.
 
-## Cells so far
+## 3. Building
 
-| cell | template A | template B | what |
-|---|---|---|---|
-| inv_1 | sarco_a__inv_1 | sarco_b__inv_1 | inverter, nfet_01v8 0.65 um and pfet_01v8_hvt 1.0 um |
-| tap | the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 | sarco_b__tap | well and substrate ties |
-| buf_2 | sarco_a__buf_2 | sarco_b__buf_2 | buffer, two stages, the output stage folded in two fingers a side |
-| rng_eqlatch_1 | sarco_a__rng_eqlatch_1 | sarco_b__rng_eqlatch_1 | the TRNG entropy latch at alpha = 1: lvt core, equaliser on EQ, Q = V1 through a two-stage buffer with the same on V2 |
+On a fresh clone two commands do everything, the Python environments included.
 
-The latch's bench (benches/eqlatch.py, run by signoff on the extracted cell at each corner) prints
-the node mismatch, the resolution under large offsets of each sign, the latch's own trip offset,
-eq. (2) of the latch paper beside its second simulation, and the shortest EQ high time that erases
-the last bit (`eq_min_ns`: the datasheet's minimum EQ high time).
+    make          # every view of both libraries under build/, Liberty included
+    make test     # unit tests, the build, the latch's symmetry test and `signoff run` of both libraries
 
-## Sign-off
+`make` creates `.venv` (gdstk, numpy, scipy, ortools, pytest) and `.venv-hdl21` (hdl21 and
+sky130-hdl21, which need their own protobuf) on first use. The other targets are listed below.
 
-The project needs the `signoff` command of this machine; it is the project's sign-off, and the
-project does not write the checks it makes (DRC, LVS, extraction, LEF, abutment, originality,
-logic, Liberty, arcs). `signoff run signoff/sarco_b.toml` judges library B. Only a last line of
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending` with its reason; no release while that list holds a row.
-
-The specification's part of each configuration, `signoff/sarco_T.limits.toml`, is locked: it is an
-equal copy of the locked specification, refreshed with `rsync` and compared by `signoff lock`.
-
-## Layout of the tree
-
-| path | what |
+| target | product |
 |---|---|
-| `cells/NAME/` | `netlist.py` (Hdl21), `NAME.stk` (stick) and `cell.toml` (the logic, for Verilog and Liberty) |
-| `templates/templates.toml` | row templates A and B, each value with its rule or kit cell |
-| `rules/sky130.toml` | the rules the compactor uses, by the kit's rule names; `w_min`, `l_min` per device model |
-| `sarco/` | one module a stage: `stick`, `netlist`, `rules`, `template`, `compact`, `gds`, `mag`, `lef`, `verilog`, `cdl`, `symmetry`, `cli` |
+| `lib-a`, `lib-b` | one template's CDL, GDS, LEF, .mag and Verilog |
+| `char` | Liberty of both templates at both corners, from the extracted cells, and the second calculations (`build/T/lib/checks.md`) |
+| `symmetry-a`, `symmetry-b` | the entropy latch's symmetry test |
+| `views` | copies build/ into the committed `cdl/`, `lef/`, `lib/` and `verilog/` |
+| `unit` | the unit tests alone |
+| `signoff-a`, `signoff-b` | `signoff run` of one library |
+| `pending` | prints `signoff/pending` |
+
+Characterisation runs one ngspice session per cell and corner on a pool of workers (`CHAR_JOBS`,
+the number of cores by default). `.ci/run` is what CI runs: it installs what the project uses,
+then runs `make` and `make test` on the clean clone.
+
+## 4. Sign-off
+
+The project needs the machine's `signoff` command, which is its sign-off. The project does not
+write the checks that it makes (DRC, LVS, extraction, LEF, abutment, originality, logic, Liberty
+and arcs). `signoff run signoff/sarco_b.toml` judges library B. Only a last line of
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending` with its reason, and no release is made while that list holds a row.
+
+The specification's part of each configuration, `signoff/sarco_T.limits.toml`, is locked. It is
+kept as an equal copy of the locked specification and compared by `signoff lock`.
+
+The figures that signoff does not simulate again are compared at one point with a hand calculation
+or a second simulation by `python -m char.checks` (part of `make char`). The entropy latch's bench
+(`benches/eqlatch.py`, run by signoff on the extracted cell at each corner) reports the node
+mismatch, the resolution under large offsets of each sign, the latch's own trip offset, eq. (2) of
+the latch paper beside its second simulation, and EQ's minimum high time.
+
+## 5. Source tree
+
+The tree is laid out as follows.
+
+| path | contents |
+|---|---|
+| `cells/NAME/` | `netlist.py` (Hdl21), `NAME.stk` (stick) and `cell.toml` (pins and logic) |
+| `templates/`, `rules/` | row templates, and the kit's rules that the compactor uses, by rule name |
+| `sarco/` | the compactor and the writers of GDS, .mag, LEF, CDL and Verilog; the symmetry test |
+| `char/` | characterisation: decks, Liberty writer, second calculations |
+| `benches/` | ngspice benches that signoff runs |
 | `signoff/` | configurations, the locked limits, `pending` |
-| `benches/` | ngspice benches that signoff runs (`[[bench]]`), plain decks filled by a small Python driver |
-| `char/` | characterisation: one ngspice session a cell and corner, NLDM tables, Liberty, second calculations |
-| `cdl/`, `lef/`, `lib/`, `verilog/` | the committed views, written only by `make views` |
+| `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, written only by `make views` |
 | `tests/` | pytest; own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |
-| `docs/` | `stick-format.md`, `review.md` (the design review's findings and what covers them) |
-| `build/` | everything built; never committed |
+| `doc/` | `stick-format.md` and `design_review.rst` |
+| `build/` | everything built, never committed |

@@ -1,38 +1,10 @@
-"""Bench eqlatch: the entropy latch (rng_eqlatch_*) at one corner, on signoff's netlist.
+# ==============================================================================
+# eqlatch.py
+# Bench of the entropy latch at one corner
+# ==============================================================================
 
-signoff runs it once a corner (a `command` bench) from the project's root, with SIGNOFF_CORNER,
-SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set. It reads the
-latch nodes' capacitors from the netlist, renames the core inverters' gate nets so that an
-offset can stand in series with them, writes one deck from benches/eqlatch/eqlatch.sp into
-SIGNOFF_DIR and runs it in one ngspice session (one thread), and prints `name = number` lines.
-It exits 1, printing no figure, when an input can't be read, a simulation fails or a measure is
-missing.
-
-Offset sign: a positive offset vos raises inverter 1's input (inverter 1 drives V1 from V2) by
-vos/2 and lowers inverter 2's by vos/2, so V1 falls and Q, which follows V1 through the output
-buffer's two stages, resolves to 0; a negative offset resolves Q to 1.
-
-Figures ("Design Space Exploration of TRNG Latches for Improved Entropy and Efficiency", III-IV):
-  c1_ff, c2_ff    every capacitor of the netlist with a terminal on V1 (V2); V1-V2 counts in both
-  dc_ff, dc_pct   C2 - C1, and |C2 - C1| / C1 * 100
-  vs_v            V_S: input = output on inverter 1's DC transfer, EQ low
-  cnode_ff, cc_ff C and Cc of eq. (2): AC at 1 MHz, V1 and V2 held at V_S, EQ low
-  vout0_v         (V1 + V2)/2 when EQ, falling from vdd in 20 ps, reaches 0 V
-  voff_eq2_uv     eq. (2): 1/2 * dC / (C + Cc) * (V_out0 - V_S), dC = C2 - C1
-  pos_ok, neg_ok  1 when an offset of +50 mV gives Q within 10 % of 0 (-50 mV: of vdd), EQ falling
-  trip_uv         the offset at which the decision flips (bisection, no noise)
-  voff_bal_uv     the offset that ctest (1 fF, V2 to ground) puts on the latch: trip without it
-                  minus trip with it, so a static offset of -voff_bal balances it
-  voff_eq2_test_uv, eq2_ratio   eq. (2) with dC = ctest, and voff_bal / voff_eq2_test
-  voff_held_uv, eq2_ratio_held  the same from a held start: V1 = V2 = V_out0, let go, no EQ edge
-  eq_residual_uv  the larger |V1 - V2| after EQ has been high 1 ns, from V1 high and from V1 low
-  eq_min_ns       the shortest EQ high time after which that residual stays under 5 uV
-
-eq2_ratio is +1 when eq. (2) and the simulation agree: in eq. (2)'s own model (each inverter
-I = -G_m (V_in - V_S), both nodes starting at V_out0) dC > 0 with V_out0 > V_S lets V1 fall
-faster than V2, as a positive offset does, so eq. (2) is the offset the mismatch puts on the
-latch in this sign convention.
-"""
+# main() takes its --help text from the first line of the docstring below.
+"""Bench eqlatch: the entropy latch (rng_eqlatch_*) at one corner, on signoff's netlist."""
 
 import argparse
 import os
@@ -45,7 +17,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 TEMPLATE = HERE / "eqlatch" / "eqlatch.sp"
 
-# Stated once; the deck's .param line and control block are filled from these.
+# Bench settings, filled into the deck
 SETTINGS = {
     "vos_big_mv": 50.0,     # the forced offsets: large against the latch's own (mV vs uV)
     "ctest_ff": 1.0,        # gives about 2 mV, far above the bisection's 0.1 uV
@@ -58,9 +30,9 @@ SETTINGS = {
     "bis_lo_mv": -50.0,     # bounds not symmetric, so no step tries exactly 0 V
     "bis_hi_mv": 60.0,
     "n_bisect": 20,         # 110 mV / 2**20 = 0.1 uV
-    "decided_mv": 1.0,      # a bisection run has decided once |V1 - V2| passes this at t_decide: with no
-                            # noise the sign is set by then, and near the trip at ss the latch needs
-                            # longer than t_decide to reach a rail from 0.1 uV
+    "decided_mv": 1.0,      # |V1 - V2| at t_decide that counts as decided. Without noise the sign
+                            # is set by then, but near the trip at ss the latch needs longer than
+                            # t_decide to reach a rail from 0.1 uV.
     "f_ac_hz": 1e6,
     "t_rel_ns": 0.1,        # a held state is let go
     "t_rise_ns": 0.5,       # EQ starts to rise
@@ -75,13 +47,15 @@ SETTINGS = {
     "r_off_ohm": 1e15,
 }
 
-# eq. (2) and its second simulation, printed by the bench named for the model (--figures model)
+# Figures of the model bench (--figures model)
 MODEL_FIGURES = ("voff_eq2_uv", "trip_test_uv", "voff_bal_uv", "voff_eq2_test_uv", "eq2_ratio",
                  "voff_held_uv", "eq2_ratio_held")
 
 NODES = ("V1", "V2")
+# A positive offset raises inverter 1's input (G1 = V2 + vos/2) and lowers inverter 2's
+# (G2 = V1 - vos/2), so that V1 falls and Q, which follows V1, resolves to 0.
 GATES = ("G1", "G2")        # the gate nets the transform gives inverters 1 and 2
-# the cell's ports and the bench's nets for them
+# Bench nets of the cell's ports
 PORT_NETS = {"EQ": "eq", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", "Q": "q"}
 RAW = (
     "vs_v", "ctot_f", "cc_f", "ac_v1", "ac_v2", "vout0_v", "vd_out0_v", "vd_eq_v", "q_pos_v", "q_neg_v",
@@ -94,6 +68,10 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(f?)", re.I)
 
+
+# ------------------------------------------------------------------------------
+# Netlist and node capacitance
+# ------------------------------------------------------------------------------
 
 class BenchError(Exception):
     """An input that can't be read, a failed simulation or a missing measure."""
@@ -170,7 +148,10 @@ def all_nets(sub):
 
 
 def node_caps(sub, path="netlist"):
-    """C(V1) and C(V2) in farads, or None when the netlist holds no capacitor (a schematic)."""
+    """C(V1) and C(V2) in farads, or None for a netlist without capacitors (a schematic).
+
+    Every capacitor with a terminal on a node counts, and one from V1 to V2 counts on both.
+    """
     nets = all_nets(sub)
     for node in NODES:
         if node.lower() not in nets:
@@ -221,11 +202,19 @@ def mismatch(c1, c2):
 
 
 def eq2(dc, c, cc, vout0, vs):
-    """Eq. (2) of the latch paper: V_off = 1/2 * dC / (C + Cc) * (V_out0 - V_S)."""
+    """V_off = 1/2 * dC / (C + Cc) * (V_out0 - V_S), eq. (2) of the latch paper.
+
+    The paper is "Design Space Exploration of TRNG Latches for Improved Entropy and Efficiency",
+    sections III and IV.
+    """
     if c + cc <= 0:
         raise BenchError(f"C + Cc = {c + cc} F")
     return 0.5 * dc / (c + cc) * (vout0 - vs)
 
+
+# ------------------------------------------------------------------------------
+# Offset transform
+# ------------------------------------------------------------------------------
 
 def core_devices(sub):
     """The four core fets: gate on V1 or V2, drain or source on the other; by net, not name."""
@@ -249,11 +238,7 @@ def core_devices(sub):
 
 
 def offset_subckt(sub, name="eqlatch_dut"):
-    """The cell with its core gates on new nets G1 (inverter 1, was V2) and G2 (was V1).
-
-    The new subckt has the cell's ports and then V1 V2 G1 G2, so the deck can put the offset
-    sources between V2 and G1 and between V1 and G2, hold V1 and V2, and probe them.
-    """
+    """The cell with its core gates on new nets G1 (inverter 1, was V2) and G2 (was V1)."""
     nets = all_nets(sub)
     ports = {p.lower() for p in sub[1]}
     for net in NODES:
@@ -264,6 +249,8 @@ def offset_subckt(sub, name="eqlatch_dut"):
         if net.lower() in nets:
             raise BenchError(f".subckt {sub[0]}: already has a net {net}")
     core = dict(core_devices(sub))
+    # V1 V2 G1 G2 follow the ports, so that the deck can put the offsets between V2 and G1 and
+    # between V1 and G2, hold V1 and V2, and probe them.
     lines = [f".subckt {name} {' '.join(sub[1])} {nets['v1']} {nets['v2']} G1 G2"]
     for i, (_, words) in enumerate(sub[2]):
         words = list(words)
@@ -284,6 +271,10 @@ def instance(sub, name="eqlatch_dut"):
         nets.append(PORT_NETS[port.upper()])
     return f"xdut {' '.join(nets)} v1 v2 g1 g2 {name}"
 
+
+# ------------------------------------------------------------------------------
+# Deck and log
+# ------------------------------------------------------------------------------
 
 def derived(s, vdd):
     """The template's fill: the settings and the SI values the control block needs."""
@@ -325,7 +316,7 @@ def fill(template, values):
 def parse_log(text, names=RAW):
     """The 'raw: name = number' lines of an ngspice log; a failure line or a missing name fails.
 
-    Names printed only in some runs (t_settle_*) are returned when present; figures() asks.
+    Names printed only in some runs (t_settle_*) are returned when present, for figures() to ask.
     """
     for line in text.splitlines():
         if FAILURE.search(line):
@@ -344,6 +335,10 @@ def parse_log(text, names=RAW):
         raise BenchError(f"ngspice log: no value for {', '.join(missing)}")
     return found
 
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
 
 def check(raw, s, vdd):
     """Fail on a run that can't give the figures; the equaliser first, since it explains most."""
@@ -373,6 +368,8 @@ def check(raw, s, vdd):
 def figures(raw, caps, s, vdd):
     """The bench's figures, in print order, from the raw values and the node capacitances."""
     check(raw, s, vdd)
+
+    # C and Cc of eq. (2), from the AC run at V_S with EQ low
     c = raw["ctot_f"] - raw["cc_f"]
     cc = raw["cc_f"]
     vs, vout0 = raw["vs_v"], raw["vout0_v"]
@@ -387,27 +384,40 @@ def figures(raw, caps, s, vdd):
     # Q follows V1: a positive offset brings V1, and so Q, down
     out["pos_ok"] = int(raw["q_pos_v"] < 0.1 * vdd)
     out["neg_ok"] = int(raw["q_neg_v"] > 0.9 * vdd)
+
+    # Trip offsets by bisection, without noise
     out["trip_uv"] = raw["trip_v"] * 1e6
     out["trip_test_uv"] = raw["trip_test_v"] * 1e6
     test = eq2(s["ctest_ff"] * 1e-15, c, cc, vout0, vs) * 1e6
     if test == 0:
         raise BenchError("eq. (2) is 0 with dC = ctest (V_out0 = V_S): no ratio")
+    # ctest on V2 moves the trip, and a static offset of -voff_bal balances it. eq2_ratio is +1
+    # when eq. (2) agrees. In eq. (2)'s own model (I = -G_m (V_in - V_S) for each inverter, both
+    # nodes starting at V_out0) dC > 0 with V_out0 > V_S lets V1 fall faster than V2, as a
+    # positive offset does, so eq. (2) is the offset that the mismatch puts on the latch.
     out["voff_bal_uv"] = (raw["trip_v"] - raw["trip_test_v"]) * 1e6
     out["voff_eq2_test_uv"] = test
     out["eq2_ratio"] = out["voff_bal_uv"] / test
+    # The same from a held start (V1 = V2 = V_out0, let go, no EQ edge)
     out["voff_held_uv"] = (raw["trip_held_v"] - raw["trip_held_test_v"]) * 1e6
     out["eq2_ratio_held"] = out["voff_held_uv"] / test
+
+    # Equalisation from V1 high and from V1 low
     out["eq_residual_uv"] = max(raw["res_a_v"], raw["res_b_v"]) * 1e6
     out["eq_long_residual_uv"] = max(raw["res_last_a_v"], raw["res_last_b_v"]) * 1e6
     t_rise_end = s["t_rise_ns"] + s["tr_ps"] * 1e-3
     if "t_settle_a_s" in raw and "t_settle_b_s" in raw:
         out["eq_min_ns"] = max(raw["t_settle_a_s"], raw["t_settle_b_s"]) * 1e9 - t_rise_end
     else:
-        # not measured: printing a number here would claim a time that was not reached
+        # No number is printed, because it would claim a time that was not reached.
         print(f"eqlatch: the residual stays over {s['res_max_uv']:g} uV through the "
               f"{s['eq_long_ns']:g} ns EQ pulse, so eq_min_ns is not measured", file=sys.stderr)
     return out
 
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
 
 def environment():
     """The SIGNOFF_* inputs; a missing or unreadable one fails."""

@@ -1,1 +1,4 @@
-"""Sarco: SKY130 standard cells from stick sources, compacted onto row templates."""
+# ==============================================================================
+# __init__.py
+# SKY130 standard cells compacted from stick sources
+# ==============================================================================

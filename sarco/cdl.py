@@ -1,16 +1,9 @@
-"""Write a cell's Hdl21 module as its CDL schematic, build/cdl/LIB__NAME.cdl.
+# ==============================================================================
+# cdl.py
+# CDL schematic of a cell from its Hdl21 netlist
+# ==============================================================================
 
-Runs in .venv-hdl21, so it imports only hdl21, sky130_hdl21 and the standard library.
-A cell's netlist.py builds its module in a function and ends with
-
-    if __name__ == "__main__":
-        sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-        from sarco import cdl
-        cdl.main(inv_1, __file__)
-
-and is run as `python cells/NAME/netlist.py --lib sarco_b --out build/cdl/sarco_b__NAME.cdl`.
-"""
-
+# Runs in .venv-hdl21, so import nothing but hdl21, sky130_hdl21 and the standard library.
 import argparse
 import io
 import os
@@ -27,14 +20,14 @@ import sky130_hdl21
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The kit's order of supply ports, after the inputs and before the outputs: 433 of the 437
-# subcircuits of sky130_fd_sc_hd's CDL follow it; the four that don't are lpflow cells with a
-# second supply (KAPWR, VPWRIN), which this library has none of.
+# The kit's supply order, after the inputs and before the outputs. 433 of the 437 subcircuits of
+# sky130_fd_sc_hd's CDL follow it, and the other four are lpflow cells with a second supply
+# (KAPWR, VPWRIN), which this library does not have.
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
-# signoff's LVS compares w and l and multiplies by m only: it reads nf=2 and mult=2 as one
-# device of the stated w, and the kit's models use mult for mismatch alone. So a fet carries
-# w, l and, when it isn't 1, m; folding into fingers is the compactor's.
+# A fet keeps only w, l and an m other than 1. signoff's LVS compares w and l and multiplies by m
+# alone, so it would read nf=2 or mult=2 as one device of the stated w (the kit's models use mult
+# for mismatch only). Folding into fingers is left to the compactor.
 FET = re.compile(r"sky130_fd_pr__[np]fet_")
 
 
@@ -71,7 +64,7 @@ def _number(value):
 
 
 def _set_number(value, number):
-    """Write `number` back as a plain decimal in the kit's unit (um), as the kit's CDL does."""
+    """Write `number` back as a plain decimal in um, as the kit's CDL does."""
     text = format(number.normalize(), "f")
     value.Clear()
     pre = value.prefixed
@@ -163,7 +156,7 @@ def netlist(module: h.Module, lib: str, cell: str) -> str:
 
 
 def write(text: str, out: Path) -> None:
-    """Write `text` to `out` through a temporary name in the same folder, so no half file is left."""
+    """Write through a temporary name in the same folder, so that no half file is left."""
     out.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.", suffix=".tmp")
     try:
@@ -194,10 +187,7 @@ def _line_in(exc: BaseException, source: Path) -> str:
 
 
 def main(build, source, argv=None) -> None:
-    """Parse --lib and --out, build the cell's module with `build()` and write its CDL.
-
-    Any failure prints one line naming the netlist file, writes nothing and exits 1.
-    """
+    """Write the CDL of `build()`; a failure prints one line, writes nothing and exits 1."""
     source = Path(source).resolve()
     shown = _shown(source)
     parser = argparse.ArgumentParser(prog=shown, description=f"Write the CDL of {shown}.")

@@ -1,4 +1,8 @@
-"""Command line: `python -m sarco compact -T b CELL ...` writes GDS, LEF and a report line per cell."""
+# ==============================================================================
+# cli.py
+# Command line of the compactor
+# ==============================================================================
+
 import argparse
 import json
 import sys
@@ -12,10 +16,7 @@ from .template import Template
 
 def compact_cell(stick_path, cdl_dir, templates, rules_path, tname, out, conflicts=compact.CONFLICTS,
                  wire_conflicts=compact.WIRE_CONFLICTS):
-    """Compact one cell onto template `tname`; write OUT/T/gds, lef and compact/; return the report.
-
-    Every input is read and the layout made before the first file is written, so an error
-    leaves nothing of the cell behind."""
+    """Compact one cell, write OUT/T/gds, lef and compact/, and return its report."""
     t = Template(templates, tname)
     rules = Rules(rules_path)
     st = stick.parse(stick_path)
@@ -23,16 +24,21 @@ def compact_cell(stick_path, cdl_dir, templates, rules_path, tname, out, conflic
     nl = None
     if not st.tapcell:
         nl = netlist.read(Path(cdl_dir) / f"{name}.cdl", name)
+    # The layout is made before the first file is written, so a bad input leaves nothing behind.
     layout = compact.compact(st, nl, t, rules, conflicts, wire_conflicts)
     out = Path(out)
     gds.write(layout, name, out / tname / "gds" / f"{name}.gds")
     lef.write(layout, name, t, nl, out / tname / "lef" / f"{name}.lef")
     rep = dict(layout.report, cell=name, warnings=layout.warnings)
+
+    # Net-labelled shapes for the symmetry test
     shapes = {"cell": name, "unit_um": 0.005, "mirror": layout.mirror,
               "rects": [[r.layer, r.net, r.x0, r.y0, r.x1, r.y1] for r in layout.rects if r.net and not r.net.startswith("~")]}
     spath = out / tname / "compact" / f"{name}.shapes.json"
     spath.parent.mkdir(parents=True, exist_ok=True)
     spath.write_text(json.dumps(shapes) + "\n")
+
+    # Compactor report
     path = out / tname / "compact" / f"{name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(rep, indent=1) + "\n")
@@ -48,7 +54,7 @@ def row(r):
 
 
 def report(out, tname, cells):
-    """The compactor's table of built cells, printed and written to build/T/compact.md; a missing report fails."""
+    """Print the table of built cells and write it to OUT/T/compact.md; a missing report fails."""
     lib = {"a": "sarco_a", "b": "sarco_b"}[tname]
     lines = [HEAD]
     for cell in cells:

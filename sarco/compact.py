@@ -1,10 +1,8 @@
-"""Compacts a stick onto a row template: y from the template and the tracks, x by CP-SAT.
+# ==============================================================================
+# compact.py
+# Stick compaction onto a row template by CP-SAT
+# ==============================================================================
 
-All coordinates are whole 5 nm steps. The x problem is solved twice with one worker, a fixed
-seed and a limit in conflicts (never in seconds): first the fewest sites, then the least wire
-at that width. A limit hit in the sites stage is an error; in the wire stage the best layout
-found is kept and its gap to the bound is reported.
-"""
 import math
 import time
 from dataclasses import dataclass, field
@@ -15,11 +13,13 @@ from .errors import SarcoError
 
 RAILS = {"n": "VGND", "p": "VPWR"}
 SEED = 1
-CONFLICTS = 200_000          # sites stage; a count, so a run is the same on every machine
+# Limits are conflict counts, never seconds, so that a run is the same on every machine.
+CONFLICTS = 200_000          # sites stage
 WIRE_CONFLICTS = 200_000     # wire stage
-TRACK_CONFLICTS = 200_000    # the y stage's track choice: the best found is kept, none found is an error
+TRACK_CONFLICTS = 200_000    # track choice of the y stage
 
 
+# All coordinates are whole 5 nm grid steps.
 @dataclass
 class Rect:
     layer: str
@@ -45,15 +45,15 @@ class Layout:
 
 @dataclass
 class Shape:
-    """A rectangle whose x edges are a variable plus an offset; y is fixed before the x stage."""
+    """A rectangle whose x edges are a variable plus an offset, with y fixed before the x stage."""
     layer: str
     net: str
     xa: tuple           # (var key, offset)
     xb: tuple
     y0: int
     y1: int
-    span: tuple         # stick columns it covers, for the order of the constraints
-    what: str           # for messages and for the relations that may overlap
+    span: tuple         # expanded columns it covers, which order the constraints
+    what: str           # its kind, for messages and for the shapes that may overlap
     row: str = ""
 
 
@@ -62,14 +62,14 @@ def half_up(v):
 
 
 class Compactor:
-    """One cell on one template."""
-
     def __init__(self, stick, netlist, template, rules, conflicts=CONFLICTS, wire_conflicts=WIRE_CONFLICTS):
         self.st, self.nl, self.t, self.r = stick, netlist, template, rules
         self.conflicts, self.wire_conflicts = conflicts, wire_conflicts
         self.warnings = []
 
-    # ---------------------------------------------------------------- checks and folding
+    # --------------------------------------------------------------------------
+    # Checks and folding
+    # --------------------------------------------------------------------------
     def err(self, line, msg):
         raise SarcoError(f"{self.st.where(line)}: {msg}")
 
@@ -110,7 +110,7 @@ class Compactor:
                     self.err(line, f"device {name} needs a source/drain on each side")
                 if {left[1], right[1]} != {dev.s, dev.d}:
                     self.err(line, f"device {name} joins {dev.s} and {dev.d}, the stick gives {left[1]} and {right[1]}")
-            # a diffusion run must begin and end in a contact
+            # Runs end in contacts
             runs = self.runs_of(out)
             for a, b in runs:
                 for end in (a, b):
@@ -149,7 +149,7 @@ class Compactor:
             if c2 >= st.ncols:
                 self.err(line, f"crossover window {c1}..{c2} lies outside the cell's columns 0..{st.ncols - 1}")
         self.mixed = any(d.flavour == "lvt" for d in nl.devices.values())
-        # a diffusion run is of one vt flavour: lvtn and hvtp are drawn per run
+        # A run holds one vt flavour, since lvtn and hvtp are drawn per run.
         for row, out in self.tokens.items():
             for a, b in self.runs_of(out):
                 flav = {nl.devices[n].flavour == "lvt" for k, n in out[a:b + 1] if k == "dev"}
@@ -169,7 +169,7 @@ class Compactor:
         return runs
 
     def fold(self):
-        """Split each gate column into the fewest fingers that fit its band; none below w_min."""
+        """Split each gate column into the fewest fingers that fit its band, none under w_min."""
         t, r = self.t, self.r
         band = lambda d: self.band_height(d.kind, d.flavour)
         ncols = max(len(v) for v in self.tokens.values())
@@ -182,8 +182,8 @@ class Compactor:
             if not devs:
                 continue
             k = max(math.ceil(d.w / band(d)) for d in devs)
-            # An even count brings the left net out on the right; where that terminal is shared
-            # with the next device, take one finger more so that each side keeps its net.
+            # Take one finger more where an even count would bring the left net out on a terminal
+            # that the next device shares, so that each side keeps its net.
             if k % 2 == 0 and any(self.tokens[row][c][0] == "dev" and c + 2 < ncols and self.tokens[row][c + 2][0] == "dev"
                                   for row in ("n", "p")):
                 k += 1
@@ -206,7 +206,7 @@ class Compactor:
                     if kind not in ("dev", "empty"):
                         self.err(self.st.row_lines[row], f"column {c} folds into {k} fingers, so row {row} must hold a device or '.' there")
             self.fingers[c] = k
-        # expanded columns: (stick column, finger index) and tokens per row
+        # Expanded columns and their tokens
         self.cols = []                  # expanded column -> stick column
         self.xtok = {"n": [], "p": []}
         self.xwidth = {"n": [], "p": []}   # finger width per expanded gate column
@@ -245,7 +245,7 @@ class Compactor:
                     if self.tokens[row][c][0] == "dev":
                         left = self.tokens[row][c - 1][1]
                         self.tokens[row][c + 1] = ("sd", left)
-        # the right terminal of an even fold: rewrite the following column's token
+        # Even folds end on their left net
         for row in ("n", "p"):
             for x, c in enumerate(self.cols):
                 if self.xtok[row][x][0] == "sd" and x == self.first[c] and self.tokens[row][c][0] == "sd":
@@ -257,13 +257,14 @@ class Compactor:
                 for x in range(a, b + 1):
                     self.xflav[row][x] = fl[0] if fl else "svt"
 
-    # ---------------------------------------------------------------- y: bands, contacts, tracks
+    # --------------------------------------------------------------------------
+    # Y placement of bands, contacts and tracks
+    # --------------------------------------------------------------------------
     def band_y(self, row, w, flavour="svt"):
-        """A finger's diffusion y: against the band's rail side, or for lvt 0.18 (lvtn.4b) inside lvtn's band.
-
-        In a cell with lvt devices the hvt pfets sit as low as the lvt ones: their hvtp is an island
-        that ends where lvtn does, lvtn.9 short of the row edge (see vt_shapes)."""
+        """Diffusion y of a finger, at its band's rail side, or for lvt 0.18 (lvtn.4b) inside lvtn."""
         t = self.t
+        # In a cell with lvt devices the hvt pfets sit as low as the lvt ones, because their hvtp
+        # is an island that ends where lvtn does, lvtn.9 short of the row edge (see vt_shapes).
         if flavour == "lvt" or (flavour == "hvt" and row == "p" and self.mixed):
             enc = self.r("enclosure", "lvtn_gate")
             return (t.lvtn[0] + enc, t.lvtn[0] + enc + w) if row == "n" else (t.lvtn[1] - enc - w, t.lvtn[1] - enc)
@@ -274,7 +275,6 @@ class Compactor:
         return (self.t.nband[1] - lo) if row == "n" else (hi - self.t.pband[0])
 
     def build_y(self):
-        """Fix every y: diffusion per finger, contacts, poly contacts, wires; tracks by CP-SAT."""
         t, r = self.t, self.r
         H = t.height
         lic = r("width", "licon")
@@ -295,8 +295,8 @@ class Compactor:
                 ws = [self.xwidth[row][j] for j in (x - 1, x + 1) if 0 <= j < self.n and toks[j][0] == "dev"]
                 if not ws:
                     self.err(self.st.row_lines[row], f"source/drain {net} at column {self.cols[x]} touches no device")
-                # contacts within the narrower neighbour, so that each half of the column's
-                # diffusion can follow its own device and no poly end cap meets a taller one (poly.4)
+                # Contacts stay within the narrower neighbour, so that each half of the column's
+                # diffusion follows its own device and no poly end cap meets a taller one (poly.4).
                 y0, y1 = self.band_y(row, min(ws), self.xflav[row][x])
                 self.sd_y[(row, x)] = (y0, y1)
                 if kind == "sd~":
@@ -305,7 +305,7 @@ class Compactor:
                 if net != RAILS[row]:
                     lo, hi = max(lo, clear), min(hi, H - clear)
                 if net == RAILS[row] and row == "n":
-                    lo = max(lo, rail_li_half + 1)     # nothing to keep off; the strap joins the rail
+                    lo = max(lo, rail_li_half + 1)     # the strap joins its own rail, nothing to keep off
                 count = (hi - lo - lic) // pitch + 1
                 if count < 1:
                     self.err(self.st.row_lines[row], f"no room for a contact on {net} at column {self.cols[x]}")
@@ -320,7 +320,7 @@ class Compactor:
                 if net == "VPWR" and row == "p":
                     s1 = H
                 self.strap[(row, x)] = (s0, s1)
-        # poly contacts: at the first finger of their gate column, on the given or first pc row
+        # Poly contacts, at the first finger
         self.pcs = {}           # x -> (net, y)
         for net, col, prow, line in self.st.contacts:
             x = self.first.get(col)
@@ -332,10 +332,10 @@ class Compactor:
             prow = 0 if prow is None else prow
             if prow >= len(t.pc_rows):
                 self.err(line, f"template {t.name} has {len(t.pc_rows)} poly contact rows; row {prow} does not exist")
-            # one contact for a folded gate: the poly bar joins the other fingers, and no li1 pad
-            # stands beside the inner source/drain columns
+            # A folded gate has one contact and a poly bar to its other fingers, so that no li1 pad
+            # stands beside its inner source/drain columns.
             self.pcs[x] = (net, t.pc_rows[prow])
-        # horizontal wires: given tracks, or chosen by the y stage
+        # Horizontal wires
         off, tp = t.pin_grid_y
         ntr = (H - off) // tp + 1
         self.track_y = [off + tp * k for k in range(ntr) if off + tp * k < H]
@@ -349,7 +349,7 @@ class Compactor:
             x0, x1 = self.first[w.cols[0]], self.first[w.cols[1]]
             ref = ("free", w.line) if w.track is None else w.track
             self.hwires.append({"net": w.net, "layer": w.layer, "x0": x0, "x1": x1, "y": None, "line": w.line, "ref": ref})
-        # folded gates: join the fingers with a poly bar at the contact row
+        # Poly bars of folded gates
         for c, k in self.fingers.items():
             if k > 1:
                 x = self.first[c]
@@ -370,10 +370,7 @@ class Compactor:
         return out
 
     def resolve_tracks(self):
-        """CP-SAT: a track for every named or free track of the stick; no clash; least vertical wire.
-
-        A track name (ta) stands for one track wherever it is named, so mirrored wires that name
-        it stay on one track and a stick lands on templates with different track counts."""
+        """Choose by CP-SAT a track for every track name and free wire of the stick."""
         t, r = self.t, self.r
         m = cp_model.CpModel()
         ntr = len(self.track_y)
@@ -465,7 +462,8 @@ class Compactor:
                 need = -(-(2 * half + (li_sp if a["layer"] == "li1" else m1_sp)) // pitch)
                 if not apart(hw_e[i], hw_e[j], need):
                     self.err(b["line"], f"{b['net']} and {a['net']} share a track where their columns overlap")
-        # two vias in one column: their mcons keep ct.2 and their met1 pads m1.2, so two tracks apart
+        # Two vias in one column stand two tracks apart, for ct.2 between the mcons and m1.2
+        # between the pads.
         for i, (na, xa, ea, la) in enumerate(via_e):
             for nb, xb, eb, lb in via_e[i + 1:]:
                 if xa == xb and not apart(ea, eb, 2):
@@ -478,7 +476,7 @@ class Compactor:
                 need = -(-(half + pad + sp) // pitch)
                 if not apart(e, he, need):
                     self.err(line, f"the via of {net} lies on {h['net']}'s wire at column {self.cols[x]}")
-        # balanced tracks lie symmetric about the row's middle, so each sees the rails alike
+        # Balanced tracks, symmetric about the middle
         for a, b, line in self.st.balance:
             span = H - 2 * t.pin_grid_y[0]
             if span % pitch:
@@ -490,7 +488,7 @@ class Compactor:
         for la, lb in getattr(self, "track_pairs", []):
             if la in by_line and lb in by_line and not (isinstance(by_line[la], int) and isinstance(by_line[lb], int)):
                 m.Add(by_line[la] == by_line[lb])
-        # least vertical wire: the ends of vertical wires that name a track, and free wires near their net
+        # Least vertical wire
         cost = []
 
         def dist(e, target):
@@ -516,8 +514,8 @@ class Compactor:
                 continue
             ys = [(f0 + f1) // 2 for net, a, b, f0, f1 in fixed if net == h["net"] and h["x0"] <= a <= h["x1"]]
             dist(e, (sum(ys) // len(ys)) if ys else H // 2)
-        # Keep met1 off a pin's access point where it can: the router lands an mcon and a met1 pad
-        # there, so our met1 crossing that column should stand two tracks away.
+        # Keep other nets' met1 two tracks from a pin's access point where possible, because the
+        # router lands an mcon and a met1 pad there.
         for net, layer, c, line in self.st.pins:
             x = self.first.get(c)
             if x not in self.pcs:
@@ -553,12 +551,13 @@ class Compactor:
         self.track_value = lambda ref, line: val(expr(ref, line))
         self.track_names = {name: solver.Value(v) for name, v in syms.items()} if solver else {}
 
-    # ---------------------------------------------------------------- mirror pairs, by stick position
+    # --------------------------------------------------------------------------
+    # Mirror pairs
+    # --------------------------------------------------------------------------
     def mirror_pairs(self):
-        """Columns and elements whose stick positions mirror about the axis; the rest is warned of.
-
-        Pairing is by position and kind, never by net name, so a moved wire loses its partner
-        and is placed as written (finding R2 of the design review)."""
+        """Bind columns and elements whose stick positions mirror about the axis, and warn of the rest."""
+        # Pair by position and kind, never by net name, so that a moved wire loses its partner and
+        # is placed as written (review finding R2).
         self.col_pairs, self.track_pairs = [], []
         if not self.st.mirror:
             return
@@ -596,7 +595,7 @@ class Compactor:
             if not all(mirrored(c) for c in cs) or inside(*cs):
                 continue
             if (w.cols is None and axis2 == 2 * w.col) or (w.cols is not None and w.cols[0] + w.cols[1] == axis2):
-                continue        # on the axis: its own mirror
+                continue        # on the axis, its own mirror
             partner = key_of(w, True)
             if partner not in keys:
                 self.warnings.append(f"{self.st.where(w.line)}: wire {w.net} on {w.layer} has no partner at the mirrored "
@@ -615,7 +614,9 @@ class Compactor:
                 self.warnings.append(f"{self.st.where(ln)}: via {net} has no partner at the mirrored position; "
                                      "placed as written")
 
-    # ---------------------------------------------------------------- x: shapes and constraints
+    # --------------------------------------------------------------------------
+    # Shapes and the x stage
+    # --------------------------------------------------------------------------
     def build_shapes(self):
         t, r = self.t, self.r
         S = []
@@ -623,7 +624,7 @@ class Compactor:
         lic_h = self.lic_half
         li_h = r("width", "li1") // 2
         enc = r("enclosure", "diff_licon")
-        # diffusion: one shape per run for the constraints, rects per finger and contact for the drawing
+        # Diffusion is one shape a run for the constraints, but drawn a finger and a contact at a time.
         self.diff_rects = []
         self.runs = []
         for row in ("n", "p"):
@@ -645,7 +646,7 @@ class Compactor:
                             self.diff_rects.append((row, ("col", x), lo, ("col", x), hi, y0, y1))
                         if wl and wr and wl != wr:
                             # The wider device's diffusion reaches poly.7 past its gate over its
-                            # whole width; the narrower gate's end cap keeps poly.4 from it.
+                            # whole width, and the narrower gate's end cap keeps poly.4 from it.
                             tall = x - 1 if wl > wr else x + 1
                             L = self.nl.devices[toks[tall][1]].l
                             ext = r("extension", "diff_gate") + L // 2
@@ -659,14 +660,14 @@ class Compactor:
                 S.append(Shape("diff", f"~run{row}{run_i}", (col(a), -(lic_h + enc)), (col(b), lic_h + enc),
                                min(ys), max(ys), (a, b), "diffusion " + self.xflav[row][a], row))
                 self.runs.append((row, a, b, self.xflav[row][a], (col(a), -(lic_h + enc)), (col(b), lic_h + enc)))
-        # contacts and straps on diffusion
+        # Diffusion contacts and straps
         for (row, x), centres in self.licons.items():
             net = self.xtok[row][x][1]
             S.append(Shape("licon", net, (col(x), -lic_h), (col(x), lic_h), centres[0] - lic_h, centres[-1] + lic_h,
                            (x, x), "diffusion contact", row))
             s0, s1 = self.strap[(row, x)]
             S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), s0, s1, (x, x), "strap", row))
-        # gate poly, per expanded gate column
+        # Gate poly
         endcap = r("extension", "poly_endcap")
         pe, pe_end = r("enclosure", "poly_licon"), r("enclosure", "poly_licon_end")
         self.gate_l = {}
@@ -674,8 +675,8 @@ class Compactor:
             devs = [(row, self.nl.devices[self.xtok[row][x][1]]) for row in ("n", "p") if self.xtok[row][x][0] == "dev"]
             if not devs:
                 continue
-            # One poly line may gate devices of two lengths: its rules take the longer, and the
-            # drawing narrows it to each device's length over that device (see draw)
+            # A line that gates two lengths is spaced at the longer, and drawn at each device's own
+            # length over that device (see draw).
             L = max(d.l for _, d in devs)
             self.gate_l[x] = L
             ys = []
@@ -684,7 +685,7 @@ class Compactor:
                 y0, y1 = self.band_y(row, self.xwidth[row][x], d.flavour)
                 ys += [y0 - endcap, y1 + endcap]
                 self.gate_pieces.setdefault(x, []).append((d.l, y0 - endcap, y1 + endcap))
-                # the device's channel, for the FET-to-FET rules of the vt layers
+                # Channel, for the vt layers' FET rules
                 S.append(Shape("fet", d.flavour + ("_p" if row == "p" else "_n"), (col(x), -(d.l // 2)),
                                (col(x), d.l - d.l // 2), y0, y1, (x, x), "fet", row))
             if x in self.pcs:
@@ -697,7 +698,7 @@ class Compactor:
             S.append(Shape("pcon", net, (col(x), -lic_h), (col(x), lic_h), y - lic_h, y + lic_h, (x, x), "poly contact"))
             ext = r("enclosure", "li1_licon_end") + 2
             S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y - lic_h - ext, y + lic_h + ext, (x, x), "poly contact pad"))
-        # horizontal wires
+        # Horizontal wires
         for h in self.hwires:
             if h["layer"] == "poly":
                 hw = lic_h + pe
@@ -707,7 +708,7 @@ class Compactor:
                 w = r("width", h["layer"]) if h["layer"] == "met1" else 2 * li_h
                 S.append(Shape(h["layer"], h["net"], (col(h["x0"]), -li_h), (col(h["x1"]), li_h), h["y"] - w // 2,
                                h["y"] + w - w // 2, (h["x0"], h["x1"]), "wire"))
-        # vertical wires: at their column, and at each inner source/drain of a folded neighbour on their net
+        # Vertical wires, repeated at the inner source/drains of their net in a folded neighbour
         self.vwire_cols = {}
         for w in self.st.wires:
             if w.cols is not None:
@@ -724,7 +725,7 @@ class Compactor:
                 ys = [self.end_y(w, e, x) for e in w.ends]
                 y0, y1 = min(ys) - li_h, max(ys) + li_h
                 if w.layer == "poly":
-                    # poly on a gate column lengthens that gate's line, at the gate's length
+                    # Poly on a gate column lengthens that gate's line, at the gate's length.
                     if x not in self.gate_l:
                         self.err(w.line, f"a vertical poly wire stands on a gate column; column {w.col} has no gate")
                     L = self.gate_l[x]
@@ -736,20 +737,21 @@ class Compactor:
                 if w.centred:
                     y0, y1 = self.centre(y0, y1, w)
                 S.append(Shape(w.layer, w.net, (col(x), -li_h), (col(x), li_h), y0, y1, (x, x), "wire"))
-        # vias
+        # Vias
         m1_enc = r("enclosure", "met1_mcon_end")
         m1_side = r("enclosure", "met1_mcon")
         for net, x, y, line in self.via_pos:
             S.append(Shape("mcon", net, (col(x), -lic_h), (col(x), lic_h), y - lic_h, y + lic_h, (x, x), "mcon"))
-            # li1 needs only cover the mcon (ct.4); a via lands on an li1 wire of its net, whose area
-            # meets li.6, and a pad no larger than the mcon never sticks out of it unevenly
+            # The li1 pad only covers the mcon (ct.4). A via lands on an li1 wire of its net, whose
+            # area meets li.6, and a pad no larger than the mcon never sticks out of it unevenly.
             li_enc = r("enclosure", "li1_mcon")
             S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y - lic_h - li_enc, y + lic_h + li_enc, (x, x), "mcon pad"))
-            # m1.5's 0.06 along x, m1.4's 0.03 along y: a pad that fits a track pitch above a wire
+            # m1.5 (0.06) along x and m1.4 (0.03) along y, so that the pad fits a track pitch above
+            # a wire
             S.append(Shape("met1", net, (col(x), -(lic_h + m1_enc)), (col(x), lic_h + m1_enc), y - lic_h - m1_side,
                            y + lic_h + m1_side, (x, x), "mcon pad"))
         self.vt_shapes(S)
-        # pins: a pad on the pin grid, touching the net's li1 at its column
+        # Pin pads on the pin grid
         self.pin_pads = []
         for i, (net, layer, c, line) in enumerate(self.st.pins):
             if c not in self.first:
@@ -769,11 +771,7 @@ class Compactor:
         self.shapes = S
 
     def vt_shapes(self, S):
-        """lvtn over each lvt run; hvtp over groups of hvt pfet runs that no lvt run divides.
-
-        The vt layers follow the device, not the row (finding R5 of the design review): an hvtp
-        group reaches the cell's side unless an lvt run lies between, so that the kit's cells,
-        whose hvtp spans their row, abut; lvtn keeps lvtn.9 from the side for the same reason."""
+        """lvtn over each lvt run, and hvtp over each group of hvt pfet runs that no lvt run divides."""
         t = self.t
         lvt = [r for r in self.runs if r[3] == "lvt"]
         for row, a, b, fl, xa, xb in lvt:
@@ -785,10 +783,12 @@ class Compactor:
                 groups[-1].append(r)
             else:
                 groups.append([r])
-        # Beside lvt runs, hvtp is an island that ends where lvtn does, lvtn.9 short of the row edge:
-        # a hole in hvtp that reached the edge would meet a facing row's hvtp edge at a corner,
-        # closer than hvtp.2, wherever two such cells stack at some offset. Without lvt runs hvtp
-        # is the kit's band, full width and to the row edge.
+        # The vt layers follow the device, not the row (review finding R5). A group reaches the
+        # cell's side unless an lvt run lies between, so that the kit's cells, whose hvtp spans the
+        # row, abut. Beside lvt runs hvtp is an island that ends where lvtn does, lvtn.9 short of
+        # the row edge, because a hole reaching the edge would meet a facing row's hvtp at a corner
+        # closer than hvtp.2 wherever two such cells stack at an offset. Without lvt runs hvtp is
+        # the kit's band, full width and to the row edge.
         top = t.lvtn[1] if lvt else t.hvtp[1]
         for gi, g in enumerate(groups):
             first, last = g[0], g[-1]
@@ -800,8 +800,7 @@ class Compactor:
                            "hvtp" + (" left" if left else "") + (" right" if right else "")))
 
     def centre(self, y0, y1, w):
-        """Extend a span to be symmetric about the row's middle, so that what lies below one of two
-        balanced tracks lies above the other as well; it must stay inside the row."""
+        """Widen (y0, y1) to be symmetric about the row's middle; a span that leaves the row raises."""
         H = self.t.height
         lo, hi = min(y0, H - y1), max(y1, H - y0)
         if lo < 0 or hi > H:
@@ -809,7 +808,7 @@ class Compactor:
         return lo, hi
 
     def copies(self, w):
-        """Inner source/drain columns of folded devices next to the wire's column, on the wire's net."""
+        """Inner source/drain columns on the wire's net of folded devices beside the wire's column."""
         out = []
         for c, k in self.fingers.items():
             if k > 1 and w.col in (c - 1, c + 1):
@@ -841,15 +840,15 @@ class Compactor:
         return self.track_y[self.track_value(e[1], w.line)]
 
     def pin_y(self, here, line, net, x, near=()):
-        """The pin-grid y inside the net's li1 at the pin's column: beside no other net's li1 in the
-        next columns (so the pad costs no width), farthest from our met1 across that column (where
-        the router lands its mcon and pad), then nearest the channel's middle."""
+        """The pin-grid y inside the net's li1 at the pin's column."""
         half = self.r("width", "mcon") // 2
         mid = (self.t.nband[1] + self.t.pband[0]) // 2
         m1 = [h["y"] for h in self.hwires if h["layer"] == "met1" and h["net"] != net and h["x0"] <= x <= h["x1"]]
         clear = lambda y: min([abs(y - v) for v in m1] + [self.t.height])
         sp = self.r("space", "li1")
         beside = lambda y: sum(1 for s in near if y - half < s.y1 + sp and s.y0 < y + half + sp)
+        # Prefer no other net's li1 beside the pad (it then costs no width), then the most room from
+        # other nets' met1 (the router lands its mcon and pad there), then the channel's middle.
         key = lambda y: (beside(y), -clear(y), abs(y - mid))
         best = None
         for y in self.t.pin_grid_ys():
@@ -860,8 +859,8 @@ class Compactor:
             self.err(line, f"pin {net}: no pin-grid point (met1 track crossing) lies on {net}'s li1 at its column")
         return best
 
-    # rules between layers: (layer a, layer b) -> spacing; same-layer spacing from the rules table
     def spacing(self, a, b):
+        """The spacing rule between two shapes, or None where none applies."""
         r = self.r
         same = {"diff": r("space", "difftap"), "poly": r("space", "poly"), "licon": r("space", "licon"),
                 "pcon": r("space", "licon"), "li1": r("space", "li1"), "mcon": r("space", "mcon"),
@@ -907,11 +906,10 @@ class Compactor:
         return False
 
     def margin(self, shape):
-        """Least distance from the cell's side: half the spacing rule, so that any two cells abut.
-
-        lvt devices and lvtn keep the whole rule from the side, since the neighbour may be a kit
-        cell whose hvtp and hvt pfets reach its own side."""
+        """Least distance from the cell's side, half the spacing rule so that any two cells abut."""
         r, layer = self.r, shape.layer
+        # lvt devices and lvtn keep the whole rule, since a kit cell beside may have hvtp and hvt
+        # pfets at its own side.
         if layer == "fet":
             return r("space", "lvt_hvt_fet") if shape.net.startswith("lvt") else 0
         if layer == "lvtn":
@@ -924,6 +922,7 @@ class Compactor:
                 "met1": half_up(r("space", "met1"))}[layer]
 
     def solve(self, model, limit=None):
+        # One worker and a fixed seed, so that a run is repeatable
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = SEED
@@ -932,7 +931,7 @@ class Compactor:
         return status, solver
 
     def build_x(self):
-        """Two CP-SAT stages on the x edges: fewest sites, then least wire."""
+        """Solve the x edges in two CP-SAT stages, the fewest sites and then the least wire."""
         t = self.t
         site = t.site_width
         maxw = site * (4 * self.n + 8)
@@ -956,8 +955,8 @@ class Compactor:
             ax2 = m.NewIntVar(0, 2 * maxw, "axis2")
             for a, b in self.col_pairs:
                 m.Add(V[("col", a)] + V[("col", b)] == ax2)
-            # pin pads at mirrored columns mirror too; pairing is by position, as for every element;
-            # a pin on the axis sits on it, so that its net couples to both matched nodes alike
+            # Pin pads at mirrored columns mirror too. A pin on the axis sits on it, so that its net
+            # couples to both matched nodes alike.
             at = {x: i for i, net, x, gy, line in self.pin_pads}
             for a, b in self.col_pairs:
                 if a < b and a in at and b in at:
@@ -991,14 +990,14 @@ class Compactor:
                 elif b.span[1] < a.span[0] or (b.span[1] == a.span[0] and a.span != b.span and b.span[0] < a.span[0]):
                     m.Add(ex(b.xb) + s <= ex(a.xa))
                 elif a.span == b.span and a.span[0] == a.span[1] and "pin pad" in (a.what, b.what):
-                    # a pin pad and another net's shape in one column: the pad goes to the free side
+                    # A pin pad may take either side of another net's shape in its column.
                     side = m.NewBoolVar("")
                     m.Add(ex(a.xb) + s <= ex(b.xa)).OnlyEnforceIf(side)
                     m.Add(ex(b.xb) + s <= ex(a.xa)).OnlyEnforceIf(side.Not())
                 else:
                     self.conflict(a, b)
                 npairs += 1
-        # stage 1: sites
+        # Fewest sites
         m.Minimize(sites)
         t0 = time.perf_counter()
         status, solver = self.solve(m)
@@ -1010,7 +1009,7 @@ class Compactor:
                              f"before proving the fewest sites")
         nsites = solver.Value(sites)
         first = {k: solver.Value(v) for k, v in V.items()}
-        # stage 2: least wire at that width
+        # Least wire at that width
         m.Add(sites == nsites)
         wire = []
         for h in self.hwires:
@@ -1039,7 +1038,8 @@ class Compactor:
             bound = solver2.BestObjectiveBound()
             gap = (wl - bound) / wl if wl else 0.0
         else:
-            # no better layout within the limit: keep the sites stage's, and say how far it may be from the bound
+            # Keep the sites stage's layout when the limit leaves none better, and report its gap
+            # to the bound.
             values = first
             wl = sum(first[("col", h["x1"])] - first[("col", h["x0"])] for h in self.hwires)
             bound = solver2.BestObjectiveBound()
@@ -1058,7 +1058,9 @@ class Compactor:
         raise SarcoError(f"{self.st.path}: {a.net} ({a.what}, {a.layer}, column {cols(a)}) and {b.net} ({b.what}, "
                          f"{b.layer}, column {cols(b)}) overlap in y and share columns: give one another track or column")
 
-    # ---------------------------------------------------------------- drawing
+    # --------------------------------------------------------------------------
+    # Drawing
+    # --------------------------------------------------------------------------
     def draw(self):
         t, r = self.t, self.r
         W, H = self.W, t.height
@@ -1070,7 +1072,7 @@ class Compactor:
                 continue
             pieces = getattr(self, "gate_pieces", {}).get(s.span[0]) if s.what == "gate" else None
             if pieces and len({p[0] for p in pieces}) > 1:
-                # a line of two lengths: each device's gate at its own length, the rest at the longer
+                # A line of two lengths, each gate at its own length and the rest at the longer
                 x = self.X[("col", s.span[0])]
                 for l, y0, y1 in pieces:
                     add("poly", x - l // 2, y0, x + l - l // 2, y1, s.net)
@@ -1097,7 +1099,7 @@ class Compactor:
             add("npc", 0, t.npc[0], W, t.npc[1])
         if self.st.mirror and self.axis2 is not None:
             L.mirror = self.mirror_frame()
-            # the matched nodes keep their names in an extraction of a faulted copy (R2)
+            # Label the matched nodes, so that an extraction of a faulted copy keeps their names (R2).
             for net in self.st.mirror[:2]:
                 li = [s for s in L.rects if s.layer == "li1" and s.net == net]
                 if li:
@@ -1112,8 +1114,7 @@ class Compactor:
         return L
 
     def mirror_frame(self):
-        """The axis and the crossover window for the symmetry test, in half grid steps (so that
-        an axis between two grid points stays a whole number): x mirrors to 2 * axis2 - x there."""
+        """Axis and crossover window in half grid steps, where x mirrors to 2 * axis2 - x."""
         X = lambda x: self.X[("col", x)]
         frame = {"nets": list(self.st.mirror[:2]), "axis2": self.axis2, "window2": None}
         if self.st.crossover:
@@ -1126,7 +1127,7 @@ class Compactor:
         return frame
 
     def draw_row(self, L):
-        """Rails, wells, implants, vt band, cell boundary: the template's, full width."""
+        """Rails, nwell, implants and boundary, full width as the template gives them."""
         t, r = self.t, self.r
         W, H = L.width, L.height
         add = lambda layer, x0, y0, x1, y1, net="": L.rects.append(Rect(layer, x0, y0, x1, y1, net))
@@ -1152,9 +1153,11 @@ class Compactor:
         add("areaid_sc", 0, 0, W, H)
         add("boundary", 0, 0, W, H)
 
-    # ---------------------------------------------------------------- the tap cell
+    # --------------------------------------------------------------------------
+    # Tap cell
+    # --------------------------------------------------------------------------
     def tapcell(self):
-        """The template's tap: a p+ tap to VGND, an n+ tap in the nwell to VPWR."""
+        """A p+ tap to VGND and an n+ tap in the nwell to VPWR, from the template's tapcell table."""
         t, r = self.t, self.r
         tc = t.tapcell
         if tc is None:
@@ -1212,5 +1215,5 @@ class Compactor:
 
 
 def compact(stick, netlist, template, rules, conflicts=CONFLICTS, wire_conflicts=WIRE_CONFLICTS):
-    """Compact one cell; returns its Layout or raises SarcoError."""
+    """Return the cell's Layout or raise SarcoError."""
     return Compactor(stick, netlist, template, rules, conflicts, wire_conflicts).run()

@@ -1,5 +1,8 @@
-"""The one error type of the compactor: a message that names the file and line, or the key."""
+# ==============================================================================
+# errors.py
+# The compactor's one error type
+# ==============================================================================
 
 
 class SarcoError(Exception):
-    """A clear, user-facing error; the CLI prints it and writes nothing for the cell."""
+    """A message naming the file and line, or the key; the CLI prints it and writes nothing."""

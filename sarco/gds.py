@@ -1,4 +1,8 @@
-"""Writes a Layout as GDS with gdstk, on the kit's layer numbers."""
+# ==============================================================================
+# gds.py
+# GDS writer on the kit's layer numbers
+# ==============================================================================
+
 import datetime
 import os
 from pathlib import Path
@@ -6,17 +10,16 @@ from pathlib import Path
 import gdstk
 
 UNIT_UM = 0.005        # one grid step
-# layer -> (GDS layer, datatype): the kit's drawing layers (sky130A.lyp)
+# Drawing layers as (GDS layer, datatype), from sky130A.lyp
 DRAWING = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
            "mcon": (67, 44), "met1": (68, 20), "nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20),
            "hvtp": (78, 44), "lvtn": (125, 44), "npc": (95, 20), "areaid_sc": (81, 4), "boundary": (236, 0)}
-# label and pin purposes, as the kit's cells carry them
+# Label and pin purposes of the kit's cells
 LABEL = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
 PIN = {"li1": (67, 16), "met1": (68, 16), "nwell": (64, 16), "pwell": (122, 16)}
 
 
 def write(layout, name, path):
-    """Write `layout` as top cell `name` to `path`, through a temporary name."""
     lib = gdstk.Library(unit=1e-6, precision=5e-9)
     cell = lib.new_cell(name)
     um = lambda v: v * UNIT_UM
@@ -33,6 +36,6 @@ def write(layout, name, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".tmp")
-    # a fixed time stamp, so the same layout gives the same bytes
+    # A fixed time stamp, so that an equal layout gives equal bytes
     lib.write_gds(str(tmp), timestamp=datetime.datetime(2026, 1, 1))
     os.replace(tmp, path)

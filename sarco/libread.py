@@ -1,4 +1,8 @@
-"""Reads a Liberty file into nested groups, for the views that take numbers from it (Verilog)."""
+# ==============================================================================
+# libread.py
+# Liberty reader for the Verilog specify delays
+# ==============================================================================
+
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -38,7 +42,7 @@ def _tokens(text, path):
 
 
 def read(path):
-    """The top group (library) of a Liberty file; an unbalanced or garbled file is an error."""
+    """The library group of a Liberty file; an unbalanced or garbled file raises."""
     path = Path(path)
     if not path.exists():
         raise SarcoError(f"{path}: Liberty missing")
@@ -105,7 +109,7 @@ def read(path):
 
 
 def table(group, path, what):
-    """(index_1, index_2, values) of a table group, as floats; a malformed table is an error."""
+    """(index_1, index_2, values) of a table group as floats; a malformed table raises."""
     def floats(entry):
         return [float(v) for part in entry for v in part.split(",") if v.strip()]
     try:

@@ -1,4 +1,8 @@
-"""Writes a cell's .mag by having Magic read its GDS (sarco/gds2mag.tcl)."""
+# ==============================================================================
+# mag.py
+# Magic view of a cell, read from its GDS
+# ==============================================================================
+
 import os
 import shutil
 import subprocess
@@ -12,7 +16,7 @@ SCRIPT = Path(__file__).with_name("gds2mag.tcl")
 
 
 def write(gds, cell, out):
-    """Run Magic on `gds` and move CELL.mag to `out`; a failed run is an error, never a skip."""
+    """Have Magic read the GDS and save CELL.mag as out; a failed run raises, never skips."""
     rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
     if not rc.exists():
         raise SarcoError(f"{rc}: Magic's start-up file for sky130A missing")

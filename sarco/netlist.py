@@ -1,4 +1,8 @@
-"""Reads the cell's CDL (written from its Hdl21 netlist): ports and MOS devices."""
+# ==============================================================================
+# netlist.py
+# CDL reader for a cell's ports and MOS devices
+# ==============================================================================
+
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -51,12 +55,12 @@ def _value_um(text, where):
     if not m:
         raise SarcoError(f"{where}: cannot read the value {text!r}")
     value = float(m.group(1)) * SCALE[m.group(2)]
-    # A bare number in CDL is um; one with a unit prefix is metres.
+    # A bare CDL number is in um, but one with a unit prefix is in metres.
     return value / 1e-6 if m.group(2) else value
 
 
 def read(path, cell):
-    """Return the Netlist of subcircuit `cell` in `path`; a missing file or subcircuit is an error."""
+    """The Netlist of subcircuit `cell` in `path`; a missing file or subcircuit raises."""
     path = Path(path)
     if not path.exists():
         raise SarcoError(f"{path}: netlist missing (make the CDL first)")
@@ -98,8 +102,8 @@ def read(path, cell):
             for key in ("w", "l"):
                 if key not in params:
                     raise SarcoError(f"{where}: device {words[0]} has no {key}")
-            # m multiplies, as in LVS; nf splits a total w into fingers; mult only scales mismatch
-            # in the kit's models, so a device that uses it is refused rather than read two ways
+            # m multiplies w as LVS does, and w is already the total over nf. mult only scales
+            # mismatch in the kit's models, so a device with mult is refused rather than read two ways.
             if "mult" in params and float(params["mult"].strip("'")) != 1:
                 raise SarcoError(f"{where}: device {words[0]} has mult = {params['mult']}; give m instead")
             mult = int(float(params.get("m", "1").strip("'")))
@@ -116,5 +120,5 @@ def read(path, cell):
 
 
 def read_ports(path, cell):
-    """The port order of subcircuit `cell`, for views that follow the schematic (a tap has no devices)."""
+    """Port order of subcircuit `cell`, for views that follow the schematic (a tap has no devices)."""
     return read(path, cell).ports

@@ -1,4 +1,8 @@
-"""Reads rules/sky130.toml into integer 5 nm grid units."""
+# ==============================================================================
+# rules.py
+# Layout rules in whole 5 nm grid steps
+# ==============================================================================
+
 import tomllib
 from pathlib import Path
 
@@ -16,7 +20,7 @@ def to_grid(value_um, where):
 
 
 class Rules:
-    """Rule values by section and name, in grid units; a missing rule names its key."""
+    """Rule values by section and name in grid units; a missing rule raises with its key."""
 
     def __init__(self, path):
         self.path = Path(path)

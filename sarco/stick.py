@@ -1,4 +1,8 @@
-"""Parses a stick file (docs/stick-format.md) into statements that keep their file:line."""
+# ==============================================================================
+# stick.py
+# Stick file parser (doc/stick-format.md)
+# ==============================================================================
+
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,7 +17,7 @@ NAME = r"[A-Za-z_][A-Za-z0-9_]*"
 @dataclass
 class Token:
     col: int
-    kind: str           # "sd" (contacted), "sd~" (not contacted), "dev", "empty"
+    kind: str           # "name" (net or device), "sd~" (uncontacted net) or "empty"
     name: str           # net or device name; "" for empty
 
 
@@ -25,7 +29,7 @@ class Wire:
     col: int = None             # vertical wire
     ends: tuple = None          # (from, to), each in ENDS or ("t", K)
     cols: tuple = None          # horizontal wire (C1, C2)
-    track: int = None           # horizontal wire's track, None: the y stage chooses
+    track: int = None           # horizontal wire's track, or None for the y stage to choose
     centred: bool = False       # vertical wire made symmetric about the row's middle
 
 
@@ -40,7 +44,7 @@ class Stick:
     vias: list = field(default_factory=list)        # (net, col, track, line)
     pins: list = field(default_factory=list)        # (net, layer, col, line)
     tapcell: bool = False
-    mirror: tuple = None                            # (net1, net2, axis_x2, line): axis in half columns
+    mirror: tuple = None                            # (net1, net2, axis in half columns, line)
     crossover: tuple = None                         # (c1, c2, line)
     balance: list = field(default_factory=list)     # (track name, track name, line)
 
@@ -59,8 +63,7 @@ def _int(word, where, what):
 
 
 def _track(word, where):
-    """A track: a number (the template's met1 y track K), or a name with an optional step (ta, ta+1)
-    that the y stage turns into one track for every statement that names it."""
+    """Track K as an int, or a track name and its step as (name, step), such as ta+1."""
     if re.fullmatch(r"\d+", word):
         return int(word)
     m = re.fullmatch(r"([a-z][a-z0-9_]*)([+-]\d+)?", word)

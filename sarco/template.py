@@ -1,4 +1,8 @@
-"""Reads one row template of templates/templates.toml into grid units."""
+# ==============================================================================
+# template.py
+# Row template reader and its rule checks
+# ==============================================================================
+
 import tomllib
 from pathlib import Path
 
@@ -15,7 +19,7 @@ TAPCELL_PAIRS = ["tap_x_um", "ptap_y_um", "ntap_y_um", "nsdm_low_um", "psdm_ptap
 
 
 class Template:
-    """One row template: heights, bands and layer edges in 5 nm units (names keep the _um key)."""
+    """Heights, bands and layer edges in 5 nm steps, as attributes named without the _um suffix."""
 
     def __init__(self, path, name):
         path = Path(path)
@@ -56,7 +60,7 @@ class Template:
             self.tapcell["width_sites"] = tc.get("width_sites", 1)
 
     def check(self, rules):
-        """The y structure is fixed by the template, so its edges are held to the rules here."""
+        """Hold the template's fixed y edges to the rules; every failure is listed in one error."""
         r, name = rules, f"{self.path}: [{self.name}]"
         half = lambda v: (v + 1) // 2
         lic_h = r("width", "licon") // 2
@@ -90,7 +94,7 @@ class Template:
         need(self.pband[0] - self.hvtp[0] >= r("enclosure", "hvtp_pgate") and
              self.hvtp[1] - self.pband[1] >= r("enclosure", "hvtp_pgate"), "hvtp_um",
              f"hvtp encloses the P band by less than hvtp.3 ({r.raw('enclosure', 'hvtp_pgate')} um)")
-        # lvt devices sit 0.18 (lvtn.4b) inside the lvtn band, which keeps clear of facing rows
+        # lvt devices sit 0.18 (lvtn.4b) inside the lvtn band, which keeps clear of facing rows.
         need(self.lvtn[0] >= half(r("space", "lvtn")), "lvtn_um",
              f"lvtn starts closer to VGND than half of lvtn.2 ({r.raw('space', 'lvtn')} um), so facing rows' lvtn would clash")
         need(self.height - self.lvtn[1] >= r("space", "lvtn_hvtp"), "lvtn_um",

@@ -1,4 +1,8 @@
-"""Shared paths and a one-call compaction for the unit tests."""
+# ==============================================================================
+# conftest.py
+# Shared paths and a compaction helper for the tests
+# ==============================================================================
+
 from pathlib import Path
 
 import pytest
@@ -14,7 +18,6 @@ RULES = ROOT / "rules" / "sky130.toml"
 
 
 def run(stk, cdl=None, templates=TEMPLATES, rules=RULES, tname="b", **kw):
-    """Compact a case: parse the stick, read the CDL, return the Layout."""
     st = stick.parse(stk)
     t = Template(templates, tname)
     nl = None if st.tapcell else netlist.read(cdl, f"{t.library}__{st.cell}")

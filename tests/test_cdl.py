@@ -1,4 +1,7 @@
-"""CDL schematics from the cells' Hdl21 netlists (sarco/cdl.py), run in .venv-hdl21."""
+# ==============================================================================
+# test_cdl.py
+# Tests of the CDL writer, run in .venv-hdl21
+# ==============================================================================
 
 import subprocess
 from pathlib import Path
@@ -11,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def run_netlist(netlist, out, lib="sarco_b"):
-    """Run one netlist.py as the Makefile does; a missing venv is a failure, never a skip."""
+    """Run one netlist.py as the Makefile does; a missing venv fails, never skips."""
     if not HDL21_PYTHON.exists():
         pytest.fail(f"{HDL21_PYTHON.relative_to(ROOT)} is missing: make it with `make venv` or .ci/run")
     return subprocess.run(

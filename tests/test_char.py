@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from char import cells, checks, driver, liberty, logic, plan, session
+from char import cells, checks, driver, latch, liberty, logic, plan, session
 from char.plan import CharError
 
 CASES = Path(__file__).resolve().parent / "cases" / "char"
@@ -396,3 +396,17 @@ def test_garbled_waveform_fails():
         checks.waves(CASES / "garbled_waves.txt")
     with pytest.raises(CharError, match="no waveform file"):
         checks.waves(CASES / "no_such_waves.txt")
+
+
+@pytest.mark.parametrize("one, zero", [(1.3e-10, 1.2e-10), (1.2e-10, 1.3e-10)])
+def test_leakage_when_eq_low_is_the_larger_held_state_in_either_order(one, zero):
+    assert latch.worst_held(one, zero) == 1.3e-10
+
+
+def test_latch_capacitance_just_past_its_bound_fails():
+    fall, rise = synthetic_runs()
+    second = checks.latch_edges(fall, rise, VDD, 6e-15, TIMES, "case")
+    stated = stated_from(second) | {"fall_capacitance": second["fall_capacitance"] * 1.21,
+                                    "rise_capacitance": second["rise_capacitance"] / 1.21}
+    rows = checks.latch_rows("cell", "tt", "point", stated, second, LEAK_SECOND)
+    assert [r["ok"] for r in rows] == [True] * 6 + [False, False] + [True, True]

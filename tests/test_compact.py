@@ -1,4 +1,8 @@
-"""The compactor: bad input names file:line or key and writes nothing; folds, limits, mirrors."""
+# ==============================================================================
+# test_compact.py
+# Tests of the compactor
+# ==============================================================================
+
 import pytest
 
 from conftest import CASES, RULES, TEMPLATES, run

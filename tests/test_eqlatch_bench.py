@@ -1,4 +1,8 @@
-"""The latch bench's own logic (benches/eqlatch.py), on small cases; no ngspice here."""
+# ==============================================================================
+# test_eqlatch_bench.py
+# Tests of the latch bench's logic, without ngspice
+# ==============================================================================
+
 from pathlib import Path
 
 import pytest

@@ -1,4 +1,8 @@
-"""The entropy latch on both templates, its bad input, and the vt layers of R5 and R6."""
+# ==============================================================================
+# test_latch.py
+# Tests of the entropy latch and the vt layers
+# ==============================================================================
+
 import subprocess
 import sys
 

@@ -1,4 +1,8 @@
-"""Verilog views: the model from cell.toml, specify delays from the Liberty, and bad input."""
+# ==============================================================================
+# test_verilog.py
+# Tests of the Verilog writer
+# ==============================================================================
+
 import pytest
 
 from conftest import CASES
@@ -48,3 +52,20 @@ def test_model_refuses_unknown_port_and_function_characters():
         verilog.model("x", PORTS, {"A": {"direction": "input"}}, "t")
     with pytest.raises(SarcoError, match="a character the writer does not know"):
         verilog.model("x", PORTS, {"A": {"direction": "input"}, "Y": {"direction": "output", "function": "A+1"}}, "t")
+
+
+LATCH_PINS = {"EQ": {"direction": "input"}, "Q": {"direction": "output", "random_after_fall_of": "EQ"}}
+
+
+def test_latch_edges_become_edge_paths():
+    lib = LIB / "latch.lib"
+    text = "\n".join(verilog.specify_block(libread.read(lib), lib, "sarco_b__rng_eqlatch_1", LATCH_PINS))
+    # nearest 0.1 ns is 0.05 (row 2), nearest 0.005 pF is 0.006 (column 3)
+    assert "(negedge EQ => Q) = (1.5000, 1.5000);" in text
+    assert "(posedge EQ => Q) = (0.9000, 0.9000);" in text
+
+
+def test_unknown_timing_type_fails():
+    lib = LIB / "latch_bad_type.lib"
+    with pytest.raises(SarcoError, match="known timing_sense and timing_type"):
+        verilog.specify_block(libread.read(lib), lib, "sarco_b__rng_eqlatch_1", LATCH_PINS)

@@ -1,6 +1,8 @@
 * eqlatch: the entropy latch bench at corner @corner@, one ngspice session (benches/eqlatch.py)
-* Offsets: vos > 0 raises inverter 1's input (g1 = v2 + vos/2) and lowers inverter 2's
-* (g2 = v1 - vos/2), so V1 falls and Q, which follows V1, resolves to 0.
+* ==============================================================================
+* eqlatch.sp
+* Deck of the entropy latch bench, filled per corner
+* ==============================================================================
 .include "@header@"
 .include "@dut@"
 .param vdd_v=@vdd_v@ vos_big_mv=@vos_big_mv@ ctest_ff=@ctest_ff@ tf_ps=@tf_ps@ tr_ps=@tr_ps@
@@ -11,14 +13,17 @@
 
 vsup vpwr 0 {vdd_v}
 veq eq 0 dc 0 pulse(0 0 0 1p 1p 1 2)
-* the offset, in series with the core inverters' gates (the bench renamed their gate nets g1, g2)
+* Offsets in series with the core gates (g1, g2)
+* vos > 0 raises inverter 1's input (g1 = v2 + vos/2) and lowers inverter 2's (g2 = v1 - vos/2),
+* so that V1 falls and Q, which follows V1, resolves to 0.
 vos1 g1 v2 dc 0
 vos2 g2 v1 dc 0
 ctest v2 0 0
 
-* Holding branches. rh1, rh2 (1e-3 ohm when on) hold V1 and V2 for the DC transfer and the AC
-* run, where ngspice's switch reads off; sh1, sh2 hold a start in a transient and let go at a
-* stated time. 1e15 ohm when off: a leak of a femtoamp, far under the latch's currents.
+* Holding branches
+* rh1 and rh2 (1e-3 ohm when on) hold V1 and V2 for the DC transfer and the AC run, where
+* ngspice's switch reads off. sh1 and sh2 hold a start in a transient and let go at a stated
+* time. Off is 1e15 ohm, a leak of a femtoamp, far under the latch's currents.
 vh1 h1 0 dc 0 ac 1
 vh2 h2 0 dc 0 ac 0
 rh1 v1 h1 {r_off_ohm}
@@ -29,12 +34,12 @@ vk k 0 dc 0 pulse(0 0 0 1p 1p 1 2)
 .param r_on_ohm=@r_on_ohm@ r_off_ohm=@r_off_ohm@
 .model shold sw vt=0.5 vh=0 ron={r_on_ohm} roff={r_off_ohm}
 
-* Q has no load, as QD has none: a load on Q alone would be an offset of the bench's own.
+* Q is left unloaded like QD, because a load on Q alone would add an offset of the bench's own.
 @instance@
 
 .control
 set num_threads=1
-* results live in the const plot, which outlasts every analysis and every destroy
+* Results are kept in the const plot, which outlasts every analysis and destroy.
 let x_vs = 0
 let x_vout0 = 0
 let x_lo = 0
@@ -49,8 +54,9 @@ let x_bad_bracket = 0
 let x_out = 0
 let x_trip = vector(4)
 
-* V_S of inverter 1 from its DC transfer: its input V2 held through rh2, its output V1 free,
-* EQ low (meq carries no current where V1 = V2, so it does not move the crossing).
+* V_S of inverter 1 from its DC transfer
+* V2 is held through rh2, V1 is free and EQ is low. meq carries no current where V1 = V2, so it
+* does not move the crossing.
 alter rh2 resistance = @r_on_ohm@
 dc vh2 0 @vdd_v@ @dc_coarse_v@
 meas dc m_vs find v(v2) when v(v1)=v(v2)
@@ -63,8 +69,9 @@ let x_vs = m_vs
 echo "raw: vs_v = $&x_vs"
 destroy all
 
-* C and Cc at the operating point: V1 and V2 held at V_S, EQ low, AC 1 on V1 alone.
-* -Im(i(vh1))/w is all of V1's capacitance; Im(i(vh2))/w is the part that couples to V2.
+* C and Cc at the operating point
+* V1 and V2 are held at V_S with EQ low and AC 1 on V1 alone. -Im(i(vh1))/w is all of V1's
+* capacitance, and Im(i(vh2))/w is the part that couples to V2.
 alter rh1 resistance = @r_on_ohm@
 alter vh1 dc = x_vs
 alter vh2 dc = x_vs
@@ -74,7 +81,7 @@ let x_out = -imag(i(vh1))/m_w
 echo "raw: ctot_f = $&x_out"
 let x_out = imag(i(vh2))/m_w
 echo "raw: cc_f = $&x_out"
-* the holding branches must hold: V1 moves by 1, V2 not at all
+* Holding check, V1 moves by 1 and V2 not at all
 let x_out = mag(v(v1))
 echo "raw: ac_v1 = $&x_out"
 let x_out = mag(v(v2))
@@ -85,7 +92,7 @@ alter rh2 resistance = @r_off_ohm@
 alter vh1 dc = 0
 alter vh2 dc = 0
 
-* V_out0: EQ high, then falling in tf; the common mode read t_out0 after EQ reaches 0 V.
+* V_out0, the common mode t_out0 after the falling EQ reaches 0 V
 alter @veq[pulse] = [ @vdd_v@ 0 @t_fall_s@ @tf_s@ @tf_s@ 1 2 ]
 tran @tmax_s@ @tstop_s@ 0 @tmax_s@
 let m_cm = (v(v1)+v(v2))/2
@@ -95,12 +102,12 @@ echo "raw: vout0_v = $&x_vout0"
 let m_vdw = v(v1)-v(v2)
 meas tran m_vd_out0 find m_vdw at=@t_out0_s@
 echo "raw: vd_out0_v = $&m_vd_out0"
-* the operating point with EQ high, from which every EQ-start decision begins
+* Operating point with EQ high, where every EQ-start decision begins
 meas tran m_vd_eq find m_vdw at=0
 echo "raw: vd_eq_v = $&m_vd_eq"
 destroy all
 
-* A large offset of each sign, EQ high then falling; Q read at t_decide.
+* Large offset of each sign, Q read at t_decide
 alter vos1 dc = @vos_big_half_v@
 alter vos2 dc = -@vos_big_half_v@
 tran @tmax_s@ @tstop_s@ 0 @tmax_s@
@@ -114,10 +121,14 @@ meas tran m_q find v(q) at=@t_decide_s@
 echo "raw: q_neg_v = $&m_q"
 destroy all
 
-* Trip offsets by bisection, n_bisect steps after the two bounds (no noise):
-* case 0 EQ start; 1 EQ start with ctest on V2; 2 held start (V1 = V2 = V_out0, let go when
-* EQ would reach 0 V, EQ low throughout); 3 held start with ctest. A decision is the sign of
-* V1 - V2 at t_decide; one nearer than decided_mv to zero is counted as undecided.
+* Trip offsets by bisection without noise, n_bisect steps after the two bounds
+* The four cases are:
+*   0  EQ start
+*   1  EQ start with ctest on V2
+*   2  held start (V1 = V2 = V_out0, let go when EQ would reach 0 V, EQ low throughout)
+*   3  held start with ctest
+* A decision is the sign of V1 - V2 at t_decide, and one nearer zero than decided_mv counts
+* as undecided.
 let x_case = 0
 while x_case < 4
   let x_ct = 0
@@ -159,7 +170,7 @@ while x_case < 4
     if abs(x_vd) < @decided_v@
       let x_undecided = x_undecided + 1
     end
-    * the lower bound must leave V1 high (Q = 0), the upper bound V1 low (Q = 1)
+    * The lower bound must leave V1 high (Q = 0) and the upper bound V1 low (Q = 1).
     if x_k = 0
       if x_vd < 0
         let x_bad_bracket = x_bad_bracket + 1
@@ -194,10 +205,10 @@ echo "raw: trip_held_test_v = $&x_out"
 echo "raw: undecided = $&x_undecided"
 echo "raw: bad_bracket = $&x_bad_bracket"
 
-* Equalisation from each resolved state: V1, V2 held at (vdd, 0), then (0, vdd), let go at
-* t_rel; EQ rises at t_rise in tr and stays high for eq_long. The residual at the end of an EQ
-* pulse of length T is |V1 - V2| at t_rise + tr + T of this one long pulse, since nothing
-* before EQ falls depends on when it falls.
+* Equalisation from each resolved state
+* V1 and V2 are held at (vdd, 0), then at (0, vdd), and let go at t_rel. EQ rises at t_rise in
+* tr and stays high for eq_long. One long pulse serves every EQ length T, since nothing before
+* EQ falls depends on when it falls. The residual for T is |V1 - V2| at t_rise + tr + T.
 alter vos1 dc = 0
 alter vos2 dc = 0
 alter ctest c = 0
@@ -214,7 +225,7 @@ meas tran m_res_last find m_res at=@t_res_last_s@
 echo "raw: held_a_v = $&m_held"
 echo "raw: res_a_v = $&m_res_end"
 echo "raw: res_last_a_v = $&m_res_last"
-* a residual that never gets under res_max has no settling time; the bench says so
+* No settling time for a residual that stays over res_max (the bench reports it)
 if m_res_last < @res_max_v@
   meas tran m_t_settle when m_res=@res_max_v@ fall=last
   echo "raw: t_settle_a_s = $&m_t_settle"
@@ -231,7 +242,7 @@ meas tran m_res_last find m_res at=@t_res_last_s@
 echo "raw: held_b_v = $&m_held"
 echo "raw: res_b_v = $&m_res_end"
 echo "raw: res_last_b_v = $&m_res_last"
-* a residual that never gets under res_max has no settling time; the bench says so
+* No settling time for a residual that stays over res_max (the bench reports it)
 if m_res_last < @res_max_v@
   meas tran m_t_settle when m_res=@res_max_v@ fall=last
   echo "raw: t_settle_b_s = $&m_t_settle"

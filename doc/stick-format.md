@@ -1,79 +1,161 @@
-# The stick format
+# Stick format
 
-A stick file (`cells/NAME/NAME.stk`) is the symbolic layout of one cell: which device stands where,
-which contacts and wires join them, and where the pins are. The compactor (`python -m sarco compact`)
-lands it on a row template; nothing in it is in um. One statement a line; `#` starts a comment.
-Devices and nets are named as the cell's netlist names them (the CDL written from
-`cells/NAME/netlist.py`); a name the netlist lacks is an error that names file:line.
+A stick file (`cells/NAME/NAME.stk`) is the symbolic layout of one cell. It states which device
+stands in which column, which contacts and wires join them, and where the pins are. The compactor
+(`python -m sarco compact`) lands the stick on a row template, so the file holds no dimension in
+um and one stick serves every template.
 
-## Columns
+The file holds one statement a line, and `#` starts a comment that runs to the end of the line.
+Devices and nets are named as the cell's netlist names them, that is, as in the CDL written from
+`cells/NAME/netlist.py`. A name that the netlist lacks is an error that names the file and line.
 
-Both diffusion rows share one set of columns, numbered from 0 at the left. A token's place in its
-row is its column. A column holds, in each row, one of:
+## 1. Columns
 
-| token | meaning |
+The two diffusion rows share one set of columns, numbered from 0 at the left. A token's place in
+its row is its column, and a row shorter than the other is filled with breaks on the right. Each
+column holds one of the following tokens in each row.
+
+| Token | Meaning |
 |---|---|
-| `NET` | a contacted source/drain on NET (licons, an li1 strap) |
-| `~NET` | a source/drain on NET with no contact, between two gates of one diffusion run |
-| `DEV` | the gate of device DEV; the tokens left and right of it are its source and drain |
-| `.` | no diffusion in this row: a diffusion break |
+| `NET` | A contacted source/drain on NET, with licons and an li1 strap |
+| `~NET` | A source/drain on NET without a contact, inside a diffusion run (between two gates) |
+| `DEV` | The gate of device DEV, whose source and drain are the tokens on either side |
+| `.` | No diffusion in this row (a diffusion break) |
 
-A device in both rows in one column shares one poly line, so both must have the same gate net; their
-lengths may differ (the line is drawn at each device's length over its diffusion, and the spacing
-rules take the longer). A diffusion run (a stretch of tokens without `.`) must begin and end in a contacted
-source/drain. Contacts on VGND in row n and on VPWR in row p are strapped to their rail by li1.
+A diffusion run is a stretch of tokens without a break. It must begin and end in a contacted
+source/drain. A run may not mix lvt devices with others, because lvtn and hvtp are drawn per run.
 
-## Statements
+Devices in both rows of one column share one poly line, so they must have the same gate net.
+Their lengths may differ. The line is then drawn at each device's own length over its diffusion,
+and the spacing rules take the longer length. Contacts on VGND in row n and on VPWR in row p are
+strapped to their rail in li1.
 
-| statement | meaning |
+## 2. Statements
+
+The statements are listed below, those that every cell uses first.
+
+| Statement | Meaning |
 |---|---|
-| `cell NAME` | the cell's name without the library prefix (`inv_1`) |
-| `row p TOKENS...` | the P diffusion row (pfets), in the template's P band |
-| `row n TOKENS...` | the N diffusion row (nfets), in the N band |
-| `contact NET poly col C [row R]` | a poly contact on the gate of column C, on the template's poly contact row R (default 0) |
-| `wire NET LAYER col C FROM TO [centred]` | a vertical wire in column C; FROM and TO are `n`, `p` (the contact of NET in that row), `pc` (the poly contact of NET), `vgnd`, `vpwr` (the rails), `h` (the horizontal wire of NET that crosses column C), `tK` (track K) or a track name; `centred` extends it to be symmetric about the row's middle (a poly wire on a gate column lengthens that gate's line, and `centred` counts the gate's own reach) |
-| `wire NET LAYER cols C1 C2 [track K]` | a horizontal wire from column C1 to C2; K is a track number, a track name (`ta`) or a name with a step (`ta+1`); without a track the y stage chooses one |
-| `via NET mcon col C track K` | an mcon from li1 to met1 with its pads; K as for wires |
-| `balance NAME1 NAME2` | the two named tracks lie symmetric about the row's middle |
-| `pin NET LAYER col C` | the pin of port NET: a pad on the template's pin grid touching NET's li1 at column C |
-| `tapcell` | the cell is the template's tap: the geometry comes from the template's `tapcell` table |
-| `mirror NET1 NET2 axis A` | the cell is matched about column A (or a half column, `4.5`) |
-| `crossover C1..C2` | the columns where the mirrored nets cross the axis |
+| `cell NAME` | The cell's name without the library prefix (`inv_1`) |
+| `row p TOKENS...` | The P diffusion row, which holds the pfets in the template's P band |
+| `row n TOKENS...` | The N diffusion row, which holds the nfets in the template's N band |
+| `contact NET poly col C [row R]` | A poly contact on the gate of column C, on the template's poly contact row R (0 when omitted) |
+| `wire NET LAYER col C FROM TO [centred]` | A vertical wire in column C between the ends FROM and TO (section 4) |
+| `wire NET LAYER cols C1 C2 [track K]` | A horizontal wire from column C1 to a higher column C2, on track K or on a track that the compactor chooses (section 5) |
+| `via NET mcon col C track K` | An mcon from li1 to met1 with its pads, in column C on track K |
+| `pin NET LAYER col C` | The pin of port NET, a pad on the template's pin grid that touches NET's li1 at column C |
+| `balance NAME1 NAME2` | The two named tracks lie symmetric about the row's middle |
+| `mirror NET1 NET2 axis A` | The cell is matched about column A, or about a half column such as `4.5` (section 7) |
+| `crossover C1..C2` | The columns where the mirrored nets cross the axis (section 7) |
+| `tapcell` | The cell is the template's tap, drawn from the template's `tapcell` table |
 
-LAYER is `li1`, `met1` or `poly`. Tracks are the met1 y tracks of the template (0.17 + 0.34 K um
-from the cell's bottom edge), so a pin or wire on a track lies on the router's grid. A track name
-stands for one track wherever it is named; the y stage chooses it (CP-SAT: no two nets on one track
-where their columns overlap, vias two tracks from another net's wire where their pads need it, met1
-kept off a pin's access point where it can, least vertical wire), so that one stick lands on
-templates with different track counts. A name that reads as a track number (`t1`) is refused.
+LAYER is `li1`, `met1` or `poly`. A pin's pad is drawn on li1 whatever LAYER it names. Every
+signal port of the netlist must have a pin, while the supplies (VPWR, VGND, VPB, VNB) need none.
+Template A has one poly contact row and template B has two.
 
-## Folding
+A tap cell needs only `cell` and `tapcell`, and no netlist is read for it. A template without a
+`tapcell` table has no tap cell of its own, and compacting a tap stick on it is an error.
 
-Device sizes are the netlist's and the same in every template. Where a device is wider than the
-template's band, its gate column is split into the fewest fingers that fit; every device on that
-column folds alike. No finger may be narrower than its model's `w_min` (rules/sky130.toml); a device
-that cannot fold legally is an error. With an even finger count the device's two outer columns carry
-the same net, so where the right-hand source/drain is shared with the next device the compactor takes
-one finger more; vertical wires at a folded device's side column are drawn at each inner
-source/drain of that net too, and one poly contact and a poly bar serve all the fingers.
+## 3. Example
 
-## Mirror and crossover
+The inverter places one pfet over one nfet on a shared gate and joins the drains with an li1
+column.
 
-`mirror` binds columns whose positions mirror about the axis and whose tokens are of the same kinds:
-x(c) + x(c') = 2 x(axis). Wires, poly contacts, vias and pins pair by position too (a horizontal wire
-pairs with one at the mirrored columns on the same track), never by net name. An element whose
-mirrored position holds no partner is placed as written and listed as a warning, so a moved wire
-shows in the symmetry test and does not stop the build. Elements inside the crossover window are not
-paired: there the two nets cross the axis in a structure of their own. A `mirror` that names a net
-the netlist lacks, or a crossover window outside the cell's columns, is an error.
-
-## Example
-
-    # inv_1: one pfet over one nfet on a shared gate; the drains joined by an li1 column.
+    # ==============================================================================
+    # inv_1.stk
+    # Stick of inv_1, a pfet over an nfet
+    # ==============================================================================
     cell inv_1
     row p  VPWR mp Y
     row n  VGND mn Y
     contact A poly col 1
+    # Drains joined on li1
     wire Y li1 col 2 n p
+
+    # Pins
     pin A li1 col 1
     pin Y li1 col 2
+
+## 4. Wire ends
+
+The ends of a vertical wire are given by the following words.
+
+| End | Meaning |
+|---|---|
+| `n`, `p` | The contact of NET in that row at the wire's column |
+| `pc` | The poly contact of NET at the wire's column |
+| `vgnd`, `vpwr` | The VGND or VPWR rail |
+| `h` | The one horizontal wire of NET on the same layer that crosses the wire's column |
+| `tK` | Track K (`t3`) |
+| `NAME`, `NAME+N`, `NAME-N` | A named track, or a track a step away from it (`ta`, `ta+1`) |
+
+A wire that ends in `centred` is extended to be symmetric about the row's middle, and it must stay
+inside the row. A vertical poly wire must stand on a gate column, where it lengthens that gate's
+line at the gate's length. With `centred`, the gate's own reach is counted as part of the wire.
+
+## 5. Tracks
+
+Tracks are the met1 y tracks of the template, 0.17 + 0.34 K um from the cell's bottom edge, so a
+pin or wire on a track lies on the router's grid. Template A has 8 tracks and template B has 12.
+The K of `track K` is a track number (`2`), a track name (`ta`) or a name with a step (`ta+1`).
+A track number outside the template is an error.
+
+A track name stands for one track wherever it is named, and the compactor's y stage chooses that
+track, so that one stick lands on templates with different track counts. The y stage also places
+the horizontal wires that name no track. It solves with CP-SAT and keeps these rules:
+
+- Two li1 or met1 wires of different nets stand their spacing rule apart where their columns
+  overlap.
+- Two vias in one column stand at least two tracks apart (ct.2 between the mcons, m1.2 between
+  the pads).
+- A via keeps its spacing rule from another net's li1 or met1 wire that crosses its column.
+- An li1 wire keeps clear of the li1 rails, and a met1 wire or a via keeps clear of the met1 rails.
+- An li1 wire or a via keeps clear of other nets' straps and poly contact pads in its columns.
+- A horizontal poly wire lies on a track that is also one of the template's poly contact rows.
+
+Among the choices that keep the rules, the y stage first keeps other nets' met1 two tracks from a
+pin that stands at a poly contact, where possible, because the router lands an mcon and a met1
+pad there. It then takes the least vertical wire.
+
+Track names are lower case letters, digits and underscores, beginning with a letter. A name that
+reads as a track number (`t1`) or as a wire end (`n`, `p`, `pc`, `vgnd`, `vpwr`, `h`) is refused
+as a track name. A `balance` statement names two track names without a step, and each must be
+used by a horizontal wire or a via. The template must have a pair of tracks symmetric about its
+middle.
+
+## 6. Folding
+
+Device sizes are the netlist's and the same in every template. Where a device is wider than the
+template's band, its gate column is split into the fewest fingers that fit, and every device in
+that column folds alike. The width is shared among the fingers as evenly as the 5 nm grid allows.
+No finger may be narrower than its model's `w_min` (`rules/sky130.toml`), and a device that can't
+fold legally is an error. A device shorter than its model's `l_min` is an error too. Where a
+column folds, the other row must hold a device or a break in that column.
+
+With an even finger count both outer columns of the device carry its left-hand net, and the inner
+source/drains alternate, beginning with the right-hand net. Where the right-hand source/drain is
+shared with the next device, the compactor takes one finger more, so that each side keeps its net.
+A vertical wire at a folded device's side column is drawn at each inner source/drain of that
+device on the wire's net as well. One poly contact serves all the fingers, which a poly bar on the
+contact's row joins.
+
+## 7. Mirror and crossover
+
+A matched cell, such as the entropy latch, names its two matched nets and its axis with `mirror`.
+The compactor then binds each pair of columns whose positions mirror about the axis and whose
+tokens are of the same kinds, so that x(c) + x(c') = 2 x(axis). A column on the axis mirrors
+itself finger by finger. Two mirrored columns that hold different elements are not bound, and
+they are listed as a warning.
+
+Wires, poly contacts, vias and pins pair by position too, never by net name. A horizontal wire
+pairs with one at the mirrored columns on the same track, and a vertical wire pairs with one of the
+same layer and ends at the mirrored column. Pin pads at mirrored columns mirror each other, and a
+pin on the axis sits on it. A wire, poly contact or via whose mirrored position holds no partner
+is placed as written and listed as a warning. A moved wire therefore shows in the symmetry test
+and does not stop the build.
+
+Wires, poly contacts and vias that lie wholly inside the crossover window are not paired, because
+the two nets cross the axis there in a structure of their own. The columns inside the window are
+still mirrored. The compactor labels both nets in the layout and writes the axis and the window
+into `build/T/compact/CELL.shapes.json`, which the symmetry test reads. A `mirror` that names a net
+the netlist lacks, or a crossover window outside the cell's columns, is an error.

@@ -1,5 +1,7 @@
-"""A cell as characterisation sees it: its pins and logic (cell.toml), its extracted netlist and
-LEF size, the side states that sensitise each arc, and the slowest of them."""
+# ==============================================================================
+# cells.py
+# A cell as characterisation sees it
+# ==============================================================================
 import hashlib
 import itertools
 import math

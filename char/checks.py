@@ -339,7 +339,7 @@ def latch_leakage(lcell, corner, models, dut, worker):
         if state != "EQ" and (v1 - v2) * (1 if state == "Q1" else -1) < 0.9 * vdd:
             raise CharError(f"{where}: the operating point left V1 - V2 at {v1 - v2:.3g} V, not the held state")
         watts[state] = vdd * device_sum(log, pfets)
-    return {"EQ": watts["EQ"], "!EQ": max(watts["Q1"], watts["Q0"])}
+    return {"EQ": watts["EQ"], "!EQ": latch.worst_held(watts["Q1"], watts["Q0"])}
 
 
 # ------------------------------------------------------------------------------

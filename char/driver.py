@@ -1,9 +1,7 @@
-"""The characterisation driver: every (cell, corner) job of the chosen templates on a pool of worker
-processes, one run folder and one ngspice session at a time each, then one Liberty per template
-and corner, written to a temporary name and renamed. Any failure writes no Liberty at all.
-
-    python -m char -T b [-T a] [--jobs N] [CELL ...]
-"""
+# ==============================================================================
+# driver.py
+# Worker pool and Liberty files of both templates
+# ==============================================================================
 import argparse
 import hashlib
 import json
@@ -77,7 +75,7 @@ def choose(tname, names, root):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m char", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python -m char")
     ap.add_argument("-T", "--template", action="append", required=True, choices=sorted(plan.LIBS))
     ap.add_argument("--jobs", type=int, default=2, help="worker processes (default 2)")
     ap.add_argument("--root", default=str(ROOT))

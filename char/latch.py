@@ -179,6 +179,11 @@ def edges(r, slew_ns, load_pf, vdd, static_w, where):
             "td": r["fall_td"] - t["mid"]}
 
 
+def worst_held(one_w, zero_w):
+    """Liberty's leakage when !EQ: the larger of the two held states."""
+    return max(one_w, zero_w)
+
+
 def results(cell, corner, raw):
     """The latch's figures at a corner from the session's raw values."""
     name, _, vdd, _ = corner
@@ -230,7 +235,7 @@ def results(cell, corner, raw):
                             f"EQ pulse from side {side}: no minimum EQ high time")
         settle.append(raw[(f"erase_{side}", "settle_s")])
     eq_min_ns = max(settle) * 1e9 - (s["t_rise_ns"] + s["tr_ps"] * 1e-3)
-    leak = {"EQ": raw[("leak_eq", "w")], "!EQ": max(raw[("leak_a", "w")], raw[("leak_b", "w")])}
+    leak = {"EQ": raw[("leak_eq", "w")], "!EQ": worst_held(raw[("leak_a", "w")], raw[("leak_b", "w")])}
     table = {"pin": "Q", "related": "EQ", "slews_ns": list(slews), "loads_pf": list(loads)}
     table |= {k: tables[k] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                      "rise_power", "fall_power")}

@@ -1,9 +1,7 @@
-"""Liberty text of one library at one corner, from the cells' characterisation results.
-
-The header and the pin, timing and power groups follow the layout of the kit's own Liberty
-(sky130_fd_sc_hd); every number is the project's. A table or figure that is missing, not a number,
-zero or negative is refused, with the cell and table named: no Liberty is written with a hole in it.
-"""
+# ==============================================================================
+# liberty.py
+# Liberty writer of one library and corner
+# ==============================================================================
 import math
 
 from . import plan

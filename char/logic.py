@@ -1,13 +1,7 @@
-"""Logic cells at one corner: NLDM delay and transition, internal energy, pin capacitance and
-leakage, from one ngspice session (decks/logic.sp) that steps every point with alterparam and reset.
-
-Energy (the project's definition, stated in the Liberty): a cycle's internal energy is what the
-supplies VPWR and VPB deliver over an output rise and the following fall, less leakage and less
-vdd times the charge that went into the load (C_L vdd^2, which Liberty's tools count as the net's
-own). rise_power and fall_power each hold half of it: a single edge's share is not stated, since
-the input's gate coupling hands charge back to VPWR while the input rises and takes it again while
-it falls, so that the supplies' energy over the output's fall alone is often below zero.
-"""
+# ==============================================================================
+# logic.py
+# Logic cell characterisation at one corner
+# ==============================================================================
 import itertools
 
 from . import cells, plan
@@ -169,7 +163,8 @@ def results(cell, corner, raw):
                 s, d = cells.slowest({s: measured[(a, s, (i, j))][edge]["delay_s"] for s in range(len(sides))}, what)
                 delay[i][j] = d
                 trans[i][j] = measured[(a, s, (i, j))][edge]["transition_s"]
-                # half a cycle's internal energy, of the side state that takes the most
+                # Half a cycle's energy each way, of the side state that takes the most: the input's
+                # gate coupling hands charge back to VPWR on its rise, so one edge alone can read below zero.
                 energy[i][j] = max(sum(measured[(a, k, (i, j))][e]["energy_j"] for e in ("rise", "fall")) / 2
                                    for k in range(len(sides)))
             t[f"cell_{edge}"], t[f"{edge}_transition"], t[f"{edge}_power"] = delay, trans, energy

@@ -1,7 +1,7 @@
-"""What is characterised and how: corners and their models, grids, thresholds, stimulus.
-
-Everything the benches and the Liberty header must agree on is stated here once.
-"""
+# ==============================================================================
+# plan.py
+# Corners, grids, thresholds and stimulus settings
+# ==============================================================================
 import os
 import re
 import tomllib

@@ -1,9 +1,7 @@
-"""One ngspice batch session: fill a deck template, run it in the worker's folder, read its log.
-
-A deck echoes `point: ID` before each point and `raw: ID NAME = VALUE` for each figure. A line
-that voids the run, or a figure that is missing or not a number, fails with the cell, corner and
-point named.
-"""
+# ==============================================================================
+# session.py
+# One ngspice batch session and its log
+# ==============================================================================
 import os
 import re
 import shutil
@@ -20,6 +18,7 @@ FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|interrupted due 
                    r"^error on line|undefined parameter|too (few|many) parameters|not converge|"
                    r"gmin stepping failed|source stepping failed|unknown subckt|unknown model", re.I)
 MEASURE_FAILED = re.compile(r"error: measure\s+(?:x_)?(\w+)", re.I)   # the decks name a measure x_ + its figure
+# deck protocol: "point: ID" before each point, "raw: ID NAME = VALUE" for each figure
 RAW = re.compile(r"^raw: (\S+) (\w+) = (\S*)\s*$")
 POINT = re.compile(r"^point: (\S+)\s*$")
 

@@ -1,6 +1,8 @@
-* check: @cell@ at @corner@, second simulation of internal energy and a leakage operating point (char/checks.py)
-* Set up apart from decks/logic.sp: a PULSE input (one rise, one fall), the whole waveform written
-* out and integrated in Python; then the operating point of one input state, device by device.
+* inv_1 second simulation: @cell@ at @corner@
+* ==============================================================================
+* check.sp
+* Second simulation of energy and leakage
+* ==============================================================================
 @models@
 .include "@netlist@"
 .temp @temp_c@

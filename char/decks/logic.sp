@@ -1,10 +1,10 @@
-* logic: @cell@ at @corner@, NLDM delay, transition, energy and pin charge, then leakage (char/logic.py)
-* Each point moves one input up, then down, after a window in which everything settles; side inputs
-* hold their levels. Input edges are straight ramps, rail to rail in @ramp_per_slew@ x the transition,
-* timed from their 50 % point; outputs are read at 50 % and at 20 and 80 % of the swing.
-* Charges are what each source delivers from the start of an edge to the end of its window (a little
-* before the next edge's first corner, where the currents jump), less the current that still flows
-* there (leakage); the load's own comes through vload.
+* logic characterisation: @cell@ at @corner@
+* ==============================================================================
+* logic.sp
+* NLDM delay, transition, energy, pin charge and leakage
+* ==============================================================================
+* Each charge runs from an edge's start to the end of its window, just before the next edge's
+* first corner where the currents jump, less the current still flowing there (leakage).
 @models@
 .include "@netlist@"
 .temp @temp_c@

@@ -1,5 +1,8 @@
-# Sarco: `make` builds the libraries; `make test` runs the unit tests, the build and signoff.
-# Every build target writes only under build/; `make views` alone writes the committed views.
+# ==============================================================================
+# Makefile
+# Sarco libraries, views and checks
+# ==============================================================================
+# Build targets write only under build/, so that [[rebuilt]] compares two different files.
 SHELL := /bin/bash
 PY := .venv/bin/python
 HPY := .venv-hdl21/bin/python
@@ -25,11 +28,11 @@ venv: .venv/.done .venv-hdl21/.done
 	.venv-hdl21/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 
-# Schematics: CDL from each cell's Hdl21 netlist, in its own venv; one netlist, both libraries.
+# Schematics
 build/cdl/sarco_%.cdl: cells/$$(word 2,$$(subst __, ,$$*))/netlist.py sarco/cdl.py | .venv-hdl21/.done
 	$(HPY) $< --lib sarco_$(word 1,$(subst __, ,$*)) --out $@
 
-# Layout: the compactor writes GDS, LEF, its report and the net-labelled shapes per cell.
+# Layout
 cell = $(word 2,$(subst __, ,$*))
 build/a/gds/sarco_a__%.gds build/a/lef/sarco_a__%.lef build/a/compact/sarco_a__%.shapes.json build/a/compact/sarco_a__%.json &: \
         cells/%/$$*.stk build/cdl/sarco_a__%.cdl $(SARCO) | .venv/.done
@@ -44,13 +47,13 @@ build/a/mag/sarco_a__%.mag: build/a/gds/sarco_a__%.gds sarco/gds2mag.tcl | .venv
 build/b/mag/sarco_b__%.mag: build/b/gds/sarco_b__%.gds sarco/gds2mag.tcl | .venv/.done
 	$(PY) -m sarco.mag $< sarco_b__$* $@
 
-# Extraction for characterisation: signoff's own netlist, the one its checks simulate again.
+# Extraction: signoff's own netlist, the one its checks simulate again
 build/extracted/sarco_a__%.spice: build/a/gds/sarco_a__%.gds build/cdl/sarco_a__%.cdl
 	signoff extract signoff/sarco_a.toml sarco_a__$*
 build/extracted/sarco_b__%.spice: build/b/gds/sarco_b__%.gds build/cdl/sarco_b__%.cdl
 	signoff extract signoff/sarco_b.toml sarco_b__$*
 
-# Liberty: one run of the characteriser writes both templates at both corners (one worker pool).
+# Liberty, both templates in one worker pool
 CHAR_JOBS ?= $(shell nproc)
 CHAR := $(wildcard char/*.py char/decks/*.sp)
 CORNERS := tt_025C_1v80 ss_100C_1v60
@@ -62,8 +65,7 @@ build/%/lib/checks.md: $(LIBERTY) char/checks.py char/decks/check.sp
 	$(PY) -m char.checks -T $*
 char: $(LIBERTY) build/a/lib/checks.md build/b/lib/checks.md
 
-# Verilog models from each cell's cell.toml, in the schematic's port order, with specify delays
-# from the typical corner's Liberty.
+# Verilog, specify delays from the typical corner
 build/a/verilog/sarco_a__%.v: cells/%/cell.toml build/cdl/sarco_a__%.cdl sarco/verilog.py build/a/lib/sarco_a__tt_025C_1v80.lib | .venv/.done
 	$(PY) -m sarco.verilog -T a --lib build/a/lib/sarco_a__tt_025C_1v80.lib $*
 build/b/verilog/sarco_b__%.v: cells/%/cell.toml build/cdl/sarco_b__%.cdl sarco/verilog.py build/b/lib/sarco_b__tt_025C_1v80.lib | .venv/.done
@@ -82,7 +84,7 @@ symmetry-a: build/cdl/sarco_a__rng_eqlatch_1.cdl build/a/gds/sarco_a__rng_eqlatc
 symmetry-b: build/cdl/sarco_b__rng_eqlatch_1.cdl build/b/gds/sarco_b__rng_eqlatch_1.gds
 	$(PY) -m sarco.symmetry -T b rng_eqlatch_1 V1 V2
 
-# The committed views: only this target writes them; [[rebuilt]] holds them equal to build/ (R7).
+# Committed views
 views: lib-a lib-b
 	mkdir -p cdl lef/a lef/b lib/a lib/b verilog/a verilog/b
 	cp $(CORNERS:%=build/a/lib/sarco_a__%.lib) lib/a/

@@ -93,6 +93,8 @@ def main(argv=None):
     if a.cmd == "site":
         try:
             t = Template(root / "templates/templates.toml", a.template)
+            if not t.site_lef:
+                raise SarcoError(f"template {a.template} uses the kit's site {t.site}, which this command does not write")
             lef.write_site(t, root / t.site_lef)
         except SarcoError as e:
             print(f"sarco: {e}", file=sys.stderr)

@@ -179,3 +179,8 @@ def test_one_gate_line_of_two_lengths():
     for g, want in ((n_gate[0], 30), (p_gate[0], 100)):
         assert all(not (d.x0 < g.x1 and g.x0 < d.x1 and d.y0 < g.y1 and g.y0 < d.y1) or g.x1 - g.x0 == want
                    for d in diff)
+
+
+def test_site_of_a_template_without_its_own_site_is_refused(capsys):
+    assert cli.main(["site", "-T", "a"]) == 1
+    assert "uses the kit's site unithd" in capsys.readouterr().err

@@ -248,3 +248,37 @@ and their fixes are listed below.
      - Every source file carries one ruled banner; comments are short labels; the README and
        ``doc/`` are written as datasheets.
      - None: style is not checked in CI.
+   * - L6
+     - ``python -m sarco site -T a`` stopped with an uncaught error, because template A takes the
+       kit's site.
+     - low
+     - The command refuses the template with a message naming the kit's site.
+     - ``test_site_of_a_template_without_its_own_site_is_refused``.
+   * - L7
+     - The layer word of ``pin NET LAYER col C`` is read and then ignored; the pad is always li1.
+     - low
+     - None yet: every pin of the library is on li1. The stick format document says so.
+     - None.
+   * - L8
+     - The y stage spaces horizontal poly wires by the met1 rules, so two may land on adjacent
+       tracks and the x stage then stops with an overlap error. Template A has no track on its
+       poly contact row, so it can place no horizontal poly wire.
+     - medium
+     - None yet: no cell uses horizontal poly. Part of the compactor's split-gate work.
+     - None.
+   * - L9
+     - ``balance`` sees only track names used by horizontal wires or vias; a name used only at a
+       vertical wire's end is refused as unused.
+     - low
+     - None yet.
+     - None.
+   * - L10
+     - A ``~NET`` token need only touch one device, not stand between two gates as the format says.
+     - low
+     - None yet.
+     - None.
+   * - L11
+     - A mirrored pin without a partner gets no warning, where wires, poly contacts and vias do.
+     - low
+     - None yet. The symmetry test names Q's pad as the one shape left out of its comparison.
+     - ``make symmetry-a``, ``make symmetry-b`` print it as its own row.

@@ -157,5 +157,11 @@ and does not stop the build.
 Wires, poly contacts and vias that lie wholly inside the crossover window are not paired, because
 the two nets cross the axis there in a structure of their own. The columns inside the window are
 still mirrored. The compactor labels both nets in the layout and writes the axis and the window
-into `build/T/compact/CELL.shapes.json`, which the symmetry test reads. A `mirror` that names a net
-the netlist lacks, or a crossover window outside the cell's columns, is an error.
+into `build/T/compact/CELL.shapes.json`. A `mirror` that names a net the netlist lacks, or a
+crossover window outside the cell's columns, is an error.
+
+The symmetry test (`make symmetry-a`, `make symmetry-b`) reads that file with the cell's GDS, CDL
+and stick. Outside the window every drawn layer must mirror about the axis. Inside it the device
+layers must mirror, and the two matched nets must have equal area and perimeter on each layer.
+Each device must equal the device at its mirrored column in W, L, model and fingers, with its
+terminals on the mirrored nets.

@@ -106,7 +106,8 @@ def specify_block(lib, lib_path, name, pins):
             out.append(f"    // {' and '.join(kinds)} of {lib_path.name} at input transition {s1:g} ns, load {l1:g} pF")
             if edge:
                 # one edge of the output per edge of the control: the same delay to either value
-                out.append(f"    ({edge} {related} => {port}) = ({delays[0][0]:.4f}, {delays[0][0]:.4f});")
+                level = "1'b1" if edge == "posedge" else "1'b0"
+                out.append(f"    ({edge} {related} => ({port} : {level})) = ({delays[0][0]:.4f}, {delays[0][0]:.4f});")
             else:
                 out.append(f"    ({related} {sense} {port}) = ({delays[0][0]:.4f}, {delays[1][0]:.4f});")
     out.append("  endspecify")

@@ -61,11 +61,26 @@ def test_latch_edges_become_edge_paths():
     lib = LIB / "latch.lib"
     text = "\n".join(verilog.specify_block(libread.read(lib), lib, "sarco_b__rng_eqlatch_1", LATCH_PINS))
     # nearest 0.1 ns is 0.05 (row 2), nearest 0.005 pF is 0.006 (column 3)
-    assert "(negedge EQ => Q) = (1.5000, 1.5000);" in text
-    assert "(posedge EQ => Q) = (0.9000, 0.9000);" in text
+    assert "(negedge EQ => (Q : 1'b0)) = (1.5000, 1.5000);" in text
+    assert "(posedge EQ => (Q : 1'b1)) = (0.9000, 0.9000);" in text
 
 
 def test_unknown_timing_type_fails():
     lib = LIB / "latch_bad_type.lib"
     with pytest.raises(SarcoError, match="known timing_sense and timing_type"):
         verilog.specify_block(libread.read(lib), lib, "sarco_b__rng_eqlatch_1", LATCH_PINS)
+
+
+def test_committed_models_compile_with_their_specify_blocks(tmp_path):
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not on PATH"
+    views = sorted((Path(__file__).resolve().parents[1] / "verilog").glob("*/*.v"))
+    assert views
+    for view in views:
+        run = subprocess.run([iverilog, "-gspecify", "-o", str(tmp_path / "model"), str(view)],
+                             capture_output=True, text=True)
+        assert run.returncode == 0, f"{view.name}: {run.stderr}"

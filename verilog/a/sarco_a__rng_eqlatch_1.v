@@ -12,7 +12,9 @@ module sarco_a__rng_eqlatch_1 (EQ, VGND, VNB, VPB, VPWR, Q);
   always @(EQ) if (EQ !== 1'b0) q_bit = 1'bx; else q_bit = $random;
   assign Q = q_bit;
   specify
-    // cell_rise and cell_fall of sarco_a__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (EQ => Q) = (0.9508, 1.3134);
+    // cell_fall of sarco_a__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
+    (negedge EQ => (Q : 1'b0)) = (1.2759, 1.2759);
+    // cell_rise of sarco_a__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
+    (posedge EQ => (Q : 1'b1)) = (0.8447, 0.8447);
   endspecify
 endmodule

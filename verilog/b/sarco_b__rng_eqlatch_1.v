@@ -12,7 +12,9 @@ module sarco_b__rng_eqlatch_1 (EQ, VGND, VNB, VPB, VPWR, Q);
   always @(EQ) if (EQ !== 1'b0) q_bit = 1'bx; else q_bit = $random;
   assign Q = q_bit;
   specify
-    // cell_rise and cell_fall of sarco_b__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (EQ => Q) = (1.0544, 1.4491);
+    // cell_fall of sarco_b__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
+    (negedge EQ => (Q : 1'b0)) = (1.4097, 1.4097);
+    // cell_rise of sarco_b__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
+    (posedge EQ => (Q : 1'b1)) = (0.9220, 0.9220);
   endspecify
 endmodule

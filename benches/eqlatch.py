@@ -3,9 +3,6 @@
 # Bench of the entropy latch at one corner
 # ==============================================================================
 
-# main() takes its --help text from the first line of the docstring below.
-"""Bench eqlatch: the entropy latch (rng_eqlatch_*) at one corner, on signoff's netlist."""
-
 import argparse
 import os
 import re
@@ -463,7 +460,7 @@ def run(deck, log):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Bench eqlatch: the entropy latch (rng_eqlatch_*) at one corner, on signoff's netlist.")
     ap.add_argument("--cell", help="the .subckt to test, when the netlist holds more than one")
     ap.add_argument("--figures", choices=("cell", "model"), default="cell",
                     help="cell: the latch's own figures; model: eq. (2) against its second simulation")

@@ -182,6 +182,18 @@ def device_sum(log, devices):
     return total
 
 
+def pull_ups(sub, name):
+    """The pfets of a subcircuit as ngspice device paths, and the print lines of their currents."""
+    pfets = []
+    for _, words in sub[2]:
+        model = [w for w in words[1:] if "=" not in w][-1:]
+        if words[0][0].lower() == "x" and model and "pfet" in model[0].lower():
+            pfets.append(f"m.xdut.{words[0].lower()}.m{model[0].lower()}")
+    if not pfets:
+        raise CharError(f"{name}: no pfet in the netlist for the leakage sum")
+    return pfets, "\n".join(f"print @{d}[{p}]" for d in pfets for p in COMPONENTS)
+
+
 def printed(log, name, where):
     m = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
     if not m:
@@ -317,14 +329,7 @@ def latch_leakage(lcell, corner, models, dut, worker):
     """Summed pull-up currents times vdd (W) with EQ high, and the larger of the two held states."""
     corner_name, process, vdd, temp = corner
     sub = cells.bench.read_subckt(lcell.netlist, lcell.name)
-    pfets = []
-    for _, words in sub[2]:
-        model = [w for w in words[1:] if "=" not in w][-1:]
-        if words[0][0].lower() == "x" and model and "pfet" in model[0].lower():
-            pfets.append(f"m.xdut.{words[0].lower()}.m{model[0].lower()}")
-    if not pfets:
-        raise CharError(f"{lcell.name}: no pfet in the netlist for the leakage sum")
-    prints = "\n".join(f"print @{d}[{p}]" for d in pfets for p in COMPONENTS)
+    pfets, prints = pull_ups(sub, lcell.name)
     watts = {}
     for state, eq_v, nodeset in (("EQ", vdd, "* no nodeset: EQ high has one operating point"),
                                  ("Q1", 0.0, f".nodeset v(v1)={vdd} v(v2)=0"),
@@ -362,14 +367,7 @@ def logic_checks(tname, corner, root, worker):
     name, process, vdd, temp = corner
     ramp = slew_ns * plan.RAMP_PER_SLEW * 1e-9
     width = 6e-9
-    pfets = []
-    for _, words in cells.bench.read_subckt(cell.netlist, cell.name)[2]:
-        model = [w for w in words[1:] if "=" not in w][-1:]
-        if words[0][0].lower() == "x" and model and "pfet" in model[0].lower():
-            pfets.append(f"m.xdut.{words[0].lower()}.m{model[0].lower()}")
-    if not pfets:
-        raise CharError(f"{cell.name}: no pfet in the netlist for the leakage sum")
-    prints = "\n".join(f"print @{d}[{p}]" for d in pfets for p in COMPONENTS)
+    pfets, prints = pull_ups(cells.bench.read_subckt(cell.netlist, cell.name), cell.name)
     supply = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb", "A": "p_a", "Y": "p_y"}
     values = {"cell": cell.name, "corner": name, "models": plan.models(process), "netlist": str(cell.netlist),
               "temp_c": temp, "vdd_v": vdd, "ramp_s": ramp, "load_f": load_pf * 1e-12, "width_s": width,

@@ -1,5 +1,7 @@
-"""Characterisation (char/) on small cases: log reading, the slowest side state, the Liberty writer's
-refusals, missing inputs, and the second calculations on stored cases. No ngspice here."""
+# ==============================================================================
+# test_char.py
+# Characterisation on small cases, no ngspice
+# ==============================================================================
 import math
 import shutil
 from pathlib import Path

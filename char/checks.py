@@ -308,27 +308,20 @@ def latch_second(tname, corner, root, worker):
               "reset_offset_v": plan.LATCH_CAP_OFFSET_MV * 1e-3, "reset_drop_ns": t["drop"] * 1e9,
               "reset_rise_ns": t["rise"] * 1e9, "rstop_s": t["rstop"],
               "fall_waves": f"{name}.{corner_name}.fall.txt", "rise_waves": f"{name}.{corner_name}.rise.txt"}
-    deck = latch_head(lcell, corner, models, dut) + fill((DECKS / "latch_check.sp").read_text(), values,
-                                                           "latch_check.sp")
-    worker.run(f"{name}.{corner_name}.second", deck)
+    sub, deck_head = latch.head(lcell, corner, models, dut)
+    worker.run(f"{name}.{corner_name}.second", deck_head + fill((DECKS / "latch_check.sp").read_text(), values,
+                                                                 "latch_check.sp"))
     second = latch_edges(waves(worker.folder / values["fall_waves"]), waves(worker.folder / values["rise_waves"]),
                          vdd, load_pf * 1e-12, {"t0": latch.T0_NS * 1e-9, "stop": t["stop"], "rise": t["rise"],
                                                 "rstop": t["rstop"]}, f"{name} at {corner_name}")
-    leak = latch_leakage(lcell, corner, models, dut, worker)
+    leak = latch_leakage(lcell, sub, corner, models, dut, worker)
     point = f"{slew_ns:g} ns, {load_pf:g} pF, trip {trip_v * 1e6:.0f} uV + {res['dv_uv']:g} uV"
     return latch_rows(name, corner_name, point, stated, second, leak)
 
 
-def latch_head(lcell, corner, models, dut):
-    """The characterisation deck's head (netlist, sources, options) for the same cell and corner."""
-    text, _ = latch.deck(lcell, corner, models, dut)
-    return text[:text.index('echo "point: ')]
-
-
-def latch_leakage(lcell, corner, models, dut, worker):
+def latch_leakage(lcell, sub, corner, models, dut, worker):
     """Summed pull-up currents times vdd (W) with EQ high, and the larger of the two held states."""
     corner_name, process, vdd, temp = corner
-    sub = cells.bench.read_subckt(lcell.netlist, lcell.name)
     pfets, prints = pull_ups(sub, lcell.name)
     watts = {}
     for state, eq_v, nodeset in (("EQ", vdd, "* no nodeset: EQ high has one operating point"),

@@ -76,8 +76,8 @@ def points():
             for (i, s), (j, c) in itertools.product(enumerate(plan.LATCH_SLEWS_NS), enumerate(plan.LATCH_LOADS_PF))]
 
 
-def deck(cell, corner, models, folder_dut):
-    """The filled deck and its point descriptions; folder_dut is where the transformed cell goes."""
+def common_values(cell, corner, models, folder_dut):
+    """(subckt, the deck's values shared by every run); the transformed cell is written to folder_dut."""
     name, process, vdd, temp = corner
     try:
         sub = bench.read_subckt(cell.netlist, cell.name)
@@ -87,9 +87,6 @@ def deck(cell, corner, models, folder_dut):
         raise CharError(f"{cell.name}: {e}") from None
     gm, gds = core_sums(sub)
     s = bench.SETTINGS
-    head, body, tail = block((DECKS / "latch.sp").read_text())
-    t_mid, erase, t_end = block(tail, "* erase begin", "* erase end")
-    t_mid2, leak, t_end2 = block(t_end, "* leak begin", "* leak end")
     cap_ramp = plan.CAP_SLEW_NS * plan.RAMP_PER_SLEW
     cap_drop = T0_NS + cap_ramp + CAP_RESOLVE_NS
     cap_rise = cap_drop + 1.0
@@ -118,7 +115,23 @@ def deck(cell, corner, models, folder_dut):
         "eq_last_s": (eq_rise_end + s["eq_long_ns"]) * 1e-9 - 1e-11, "res_max_v": s["res_max_uv"] * 1e-6,
         "leak_gmin": plan.LEAK_GMIN, "leak_stop_s": (cap_drop + LEAK_SETTLE_NS) * 1e-9, "leak_tmax_s": 2e-11,
     }
-    text, described = [fill(head, common, "latch.sp")], {}
+    return sub, common
+
+
+def head(cell, corner, models, folder_dut):
+    """(subckt, the deck's filled head): netlist, sources and options, before the first point."""
+    sub, common = common_values(cell, corner, models, folder_dut)
+    return sub, fill(block((DECKS / "latch.sp").read_text())[0], common, "latch.sp")
+
+
+def deck(cell, corner, models, folder_dut):
+    """The filled deck and its point descriptions; folder_dut is where the transformed cell goes."""
+    name, process, vdd, temp = corner
+    sub, common = common_values(cell, corner, models, folder_dut)
+    head_text, body, tail = block((DECKS / "latch.sp").read_text())
+    t_mid, erase, t_end = block(tail, "* erase begin", "* erase end")
+    t_mid2, leak, t_end2 = block(t_end, "* leak begin", "* leak end")
+    text, described = [fill(head_text, common, "latch.sp")], {}
     for pid, what, i, j in points():
         slew, load = plan.LATCH_SLEWS_NS[i], plan.LATCH_LOADS_PF[j]
         t = timing(slew)

@@ -193,7 +193,7 @@ def latch_cell(res, cell, corner, what):
     out = [f'    cell ("{cell.name}") {{',
            f"        /* While {control} is high the core sits at its switching voltage, the skewed first stage of",
            f"           Q's buffer answers it low, and Q stands at VPWR. When {control} falls the latch decides: a 1",
-           "           leaves Q at VPWR and a 0 brings it down (the falling_edge arc). When EQ rises after a 0, the",
+           f"           leaves Q at VPWR and a 0 brings it down (the falling_edge arc). When {control} rises after a 0, the",
            "           equaliser pulls V1 back towards the switching voltage and Q returns to VPWR (the rising_edge",
            f"           arc). Each point of the falling arc is read {res['dv_uv']:g} uV past the latch's own trip offset",
            f"           there ({min(trips):.0f} to {max(trips):.0f} uV over the table, found by bisection without noise),",

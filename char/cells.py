@@ -30,6 +30,7 @@ class Cell:
     netlist_sha256: str = ""
     area_um2: float = 0.0
     time_scale: float = 1.0      # cell.toml [latch] time_scale: a slower latch's windows, against rng_eqlatch_1's
+    q_eq: int = 1                # cell.toml [latch] q_with_eq_high: Q's level while EQ is high
 
     @property
     def inputs(self):
@@ -66,6 +67,9 @@ def load(full, tname, root=ROOT, need_netlist=True):
     time_scale = data.get("latch", {}).get("time_scale", 1.0)
     if not isinstance(time_scale, (int, float)) or not 1.0 <= time_scale <= 10.0:
         raise CharError(f"{spec}: [latch] time_scale {time_scale!r} is not a number from 1 to 10")
+    q_eq = data.get("latch", {}).get("q_with_eq_high", 1)
+    if q_eq not in (0, 1) or isinstance(q_eq, bool):
+        raise CharError(f"{spec}: [latch] q_with_eq_high {q_eq!r} is not 0 or 1")
     outs = [p for p, v in pins.items() if v.get("direction") == "output"]
     if not pins:
         kind = "physical"
@@ -76,7 +80,7 @@ def load(full, tname, root=ROOT, need_netlist=True):
     else:
         raise CharError(f"{spec}: outputs need a function or random_after_fall_of")
     cell = Cell(full, base, kind, pins, area_um2=lef_area(root / "build" / tname / "lef" / f"{full}.lef"),
-                time_scale=float(time_scale))
+                time_scale=float(time_scale), q_eq=q_eq)
     if kind == "physical" or not need_netlist:
         return cell
     path = root / "build" / "extracted" / f"{full}.spice"

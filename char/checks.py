@@ -136,35 +136,38 @@ def energy_by_hand(w, vdd, load_f, t_split, out="v(p_y)"):
     return vdd * sum(halves) - load_f * vdd ** 2, rise_q, fall_q
 
 
-def latch_edges(fall_w, rise_w, vdd, load_f, times, where):
+def latch_edges(dec_w, rst_w, vdd, load_f, times, where, q_eq=1):
     """The latch's figures read from the two written runs (s, J, F).
 
-    times (s) gives t0 and stop of the decision run, rise and rstop of the reset run. The standing
-    power of each state is read from the run itself: just before the edge and at its end."""
+    times (s) gives t0 and stop of the decision run, rise and rstop of the reset run. EQ falls in the
+    decision run and rises in the reset run; Q, at q_eq while EQ is high, leaves that level in the
+    first and returns in the second. The standing power of each state is read from the run itself:
+    just before the edge and at its end."""
     th = plan.THRESHOLDS_PCT
     hi, lo = vdd * th["slew_upper_threshold_pct"] / 100, vdd * th["slew_lower_threshold_pct"] / 100
     mid_in, mid_out = vdd * th["input_threshold_pct"] / 100, vdd * th["output_threshold_pct"] / 100
+    q_dec, q_rst = ("fall", "rise") if q_eq else ("rise", "fall")
     out = {}
-    for edge, w, start, stop in (("fall", fall_w, times["t0"], times["stop"]),
-                                 ("rise", rise_w, times["rise"], times["rstop"])):
-        what = f"{where}, {'decision' if edge == 'fall' else 'reset'} run"
+    for run, eq_edge, q_edge, w, start, stop in (("decision", "fall", q_dec, dec_w, times["t0"], times["stop"]),
+                                                 ("reset", "rise", q_rst, rst_w, times["rise"], times["rstop"])):
+        what = f"{where}, {run} run"
         t = vector(w, "time", what)
         eq, q = vector(w, "v(p_eq)", what), vector(w, "v(p_q)", what)
         supply, eq_current = -vector(w, "i(vsup)", what), vector(w, "i(veq)", what)
         if not (t[0] <= start < stop <= t[-1] * (1 + 1e-9)):
             raise CharError(f"{what}: the waveform runs {t[0]:g} to {t[-1]:g} s, not over {start:g} to {stop:g} s")
-        eq_mid = crossing(t, eq, mid_in, "fall" if edge == "fall" else "rise", start, f"{what}: EQ")
-        q_mid = crossing(t, q, mid_out, edge, start, f"{what}: Q")
-        q_hi, q_lo = crossing(t, q, hi, edge, start, f"{what}: Q"), crossing(t, q, lo, edge, start, f"{what}: Q")
-        out[f"cell_{edge}"] = q_mid - eq_mid
-        out[f"{edge}_transition"] = abs(q_lo - q_hi) / plan.SLEW_DERATE
+        eq_mid = crossing(t, eq, mid_in, eq_edge, start, f"{what}: EQ")
+        q_mid = crossing(t, q, mid_out, q_edge, start, f"{what}: Q")
+        q_hi, q_lo = crossing(t, q, hi, q_edge, start, f"{what}: Q"), crossing(t, q, lo, q_edge, start, f"{what}: Q")
+        out[f"cell_{q_edge}"] = q_mid - eq_mid
+        out[f"{q_edge}_transition"] = abs(q_lo - q_hi) / plan.SLEW_DERATE
         standing_before, standing_after = vdd * before(t, supply, start), vdd * supply[-1]
         energy = (vdd * integral(t, supply, start, stop) - standing_before * (eq_mid - start)
                   - standing_after * (stop - eq_mid))
-        out[f"{edge}_power"] = energy - (load_f * vdd ** 2 if edge == "rise" else 0.0)
+        out[f"{q_edge}_power"] = energy - (load_f * vdd ** 2 if q_edge == "rise" else 0.0)
         window = 2 * (eq_mid - start) + EQ_WINDOW_NS * 1e-9
         charge = integral(t, eq_current, start, start + window) - eq_current[-1] * window
-        out[f"{edge}_capacitance"] = abs(charge) / vdd
+        out[f"{eq_edge}_capacitance"] = abs(charge) / vdd
     return out
 
 
@@ -233,11 +236,12 @@ def latch_stored(tname, corner, root, base="rng_eqlatch_1"):
     return name, res, path, liberty_cell(path, name)
 
 
-def latch_liberty(cell, path, point):
+def latch_liberty(cell, path, point, q_eq=1):
     """The Liberty's latch figures at one table point (s, J, F, W), each edge from its own group."""
     i, j = point
     stated = {}
-    for edge, timing_type in (("fall", "falling_edge"), ("rise", "rising_edge")):
+    q_dec, q_rst = ("fall", "rise") if q_eq else ("rise", "fall")
+    for edge, timing_type in ((q_dec, "falling_edge"), (q_rst, "rising_edge")):
         group = liberty_group(cell, "Q", "timing", f"cell_{edge}", path)
         if group.attrs.get("timing_type") != timing_type:
             raise CharError(f"{path}: {cell.args[0]} cell_{edge} stands under timing_type "
@@ -264,14 +268,17 @@ def latch_liberty(cell, path, point):
     return stated, i1[i], i2[j]
 
 
-def latch_rows(name, corner, point, stated, second, leak_second):
+def latch_rows(name, corner, point, stated, second, leak_second, q_eq=1):
     """Rows comparing the Liberty's latch figures with the second simulation's."""
     units = {"cell": (1e-12, "ps", SECOND_BOUND), "transition": (1e-12, "ps", SECOND_BOUND),
              "power": (1e-15, "fJ", ENERGY_BOUND), "capacitance": (1e-15, "fF", CAPACITANCE_BOUND)}
-    names = {"cell_fall": "EQ fall to Q fall delay", "fall_transition": "Q fall transition",
-             "cell_rise": "EQ rise to Q rise delay", "rise_transition": "Q rise transition",
-             "fall_power": "internal energy, EQ falling, Q falling", "rise_power": "internal energy, EQ rising, Q rising",
-             "fall_capacitance": "EQ fall_capacitance", "rise_capacitance": "EQ rise_capacitance"}
+    eq_of = {"fall": "fall", "rise": "rise"} if q_eq else {"fall": "rise", "rise": "fall"}
+    names = {}
+    for q in ("fall", "rise"):
+        eq = eq_of[q]
+        names |= {f"cell_{q}": f"EQ {eq} to Q {q} delay", f"{q}_transition": f"Q {q} transition",
+                  f"{q}_power": f"internal energy, EQ {eq}ing, Q {q}ing"}
+    names |= {"fall_capacitance": "EQ fall_capacitance", "rise_capacitance": "EQ rise_capacitance"}
     rows = []
     for key, label in names.items():
         scale, unit, bound = next(v for k, v in units.items() if k in key)
@@ -284,11 +291,15 @@ def latch_rows(name, corner, point, stated, second, leak_second):
 
 
 def latch_check(tname, corner, root, base="rng_eqlatch_1"):
-    """The hand check of the decision delay: cell_fall at the first entry against tau ln(dV_f/dV_i + 1)."""
+    """The hand check of the decision delay: the decision's table at the first entry against
+    tau ln(dV_f/dV_i + 1)."""
     name, res, path, cell = latch_stored(tname, corner, root, base)
     tau, t_hand = latch_hand(res["hand"], corner[2], res["dv_uv"] * 1e-6)
-    i1, i2, values = liberty_table(cell, "Q", "timing", "cell_fall", path)
-    return [row(f"EQ fall to Q fall delay against tau ln(dV_f/dV_i + 1), tau {tau * 1e12:.4g} ps", name, corner[0],
+    if res.get("q_eq") not in (0, 1):
+        raise CharError(f"{name} at {corner[0]}: the characterisation result states no q_eq")
+    q_dec = "fall" if res["q_eq"] else "rise"
+    i1, i2, values = liberty_table(cell, "Q", "timing", f"cell_{q_dec}", path)
+    return [row(f"EQ fall to Q {q_dec} delay against tau ln(dV_f/dV_i + 1), tau {tau * 1e12:.4g} ps", name, corner[0],
                 f"{i1[0]:g} ns, {i2[0]:g} pF, {res['dv_uv']:g} uV", values[0][0] * 1e3, t_hand * 1e12, "ps",
                 LATCH_HAND_BOUND)]
 
@@ -297,7 +308,7 @@ def latch_second(tname, corner, root, worker, base="rng_eqlatch_1"):
     """The second simulation of the latch at LATCH_POINT, and the leakage of each state."""
     name, res, path, cell = latch_stored(tname, corner, root, base)
     lcell = cells.load(name, tname, root)
-    stated, slew_ns, load_pf = latch_liberty(cell, path, LATCH_POINT)
+    stated, slew_ns, load_pf = latch_liberty(cell, path, LATCH_POINT, lcell.q_eq)
     i, j = LATCH_POINT
     if (slew_ns, load_pf) != (plan.LATCH_SLEWS_NS[i], plan.LATCH_LOADS_PF[j]):
         raise CharError(f"{path}: {name}'s table point {LATCH_POINT} is {slew_ns:g} ns, {load_pf:g} pF, not the plan's")
@@ -306,20 +317,21 @@ def latch_second(tname, corner, root, worker, base="rng_eqlatch_1"):
     dut = worker.folder / f"{name}.dut.spice"
     t = {k: v * 1e-9 for k, v in latch.timing(slew_ns, lcell.time_scale).items()}
     trip_v = res["trip_uv"][i][j] * 1e-6
-    values = {"slew_ps": slew_ns * 1e3, "load_ff": load_pf * 1e3, "vos_v": trip_v + res["dv_uv"] * 1e-6,
+    sign = latch.sense(lcell)["sign"]
+    values = {"slew_ps": slew_ns * 1e3, "load_ff": load_pf * 1e3, "vos_v": trip_v + sign * res["dv_uv"] * 1e-6,
               "tstep_s": plan.LATCH_TMAX_PS * 1e-12, "tmax_s": plan.LATCH_TMAX_PS * 1e-12, "tstop_s": t["stop"],
-              "reset_offset_v": plan.LATCH_CAP_OFFSET_MV * 1e-3, "reset_drop_ns": t["drop"] * 1e9,
+              "reset_offset_v": sign * plan.LATCH_CAP_OFFSET_MV * 1e-3, "reset_drop_ns": t["drop"] * 1e9,
               "reset_rise_ns": t["rise"] * 1e9, "rstop_s": t["rstop"],
-              "fall_waves": f"{name}.{corner_name}.fall.txt", "rise_waves": f"{name}.{corner_name}.rise.txt"}
+              "dec_waves": f"{name}.{corner_name}.decision.txt", "rst_waves": f"{name}.{corner_name}.reset.txt"}
     sub, deck_head = latch.head(lcell, corner, models, dut)
     worker.run(f"{name}.{corner_name}.second", deck_head + fill((DECKS / "latch_check.sp").read_text(), values,
                                                                  "latch_check.sp"))
-    second = latch_edges(waves(worker.folder / values["fall_waves"]), waves(worker.folder / values["rise_waves"]),
+    second = latch_edges(waves(worker.folder / values["dec_waves"]), waves(worker.folder / values["rst_waves"]),
                          vdd, load_pf * 1e-12, {"t0": latch.T0_NS * 1e-9, "stop": t["stop"], "rise": t["rise"],
-                                                "rstop": t["rstop"]}, f"{name} at {corner_name}")
+                                                "rstop": t["rstop"]}, f"{name} at {corner_name}", lcell.q_eq)
     leak = latch_leakage(lcell, sub, corner, models, dut, worker)
-    point = f"{slew_ns:g} ns, {load_pf:g} pF, trip {trip_v * 1e6:.0f} uV + {res['dv_uv']:g} uV"
-    return latch_rows(name, corner_name, point, stated, second, leak)
+    point = f"{slew_ns:g} ns, {load_pf:g} pF, trip {trip_v * 1e6:.0f} uV {'+' if sign > 0 else '-'} {res['dv_uv']:g} uV"
+    return latch_rows(name, corner_name, point, stated, second, leak, lcell.q_eq)
 
 
 def latch_leakage(lcell, sub, corner, models, dut, worker):

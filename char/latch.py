@@ -11,8 +11,8 @@ from .session import DECKS, block, fill, parse
 
 PORTS = {"EQ": "p_eq", "Q": "p_q", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 POINT_FIGURES = ("trip_v", "widened", "failed", "undecided",
-                 "fall_q0", "fall_end", "fall_t50", "fall_t80", "fall_t20", "fall_charge", "fall_vd", "fall_td",
-                 "rise_q0", "rise_end", "rise_t50", "rise_t80", "rise_t20", "rise_charge", "runs")
+                 "dec_q0", "dec_end", "dec_t50", "dec_t80", "dec_t20", "dec_charge", "dec_vd", "dec_td",
+                 "rst_q0", "rst_end", "rst_t50", "rst_t80", "rst_t20", "rst_charge", "runs")
 TAIL = {"cap": ("q_fall", "i_fall", "q_rise", "i_rise", "q_resolved"),
         "op": ("vs_v", "vd_eq_v", "gm_s", "gds_s", "eq_high_w"),
         "ac": ("ctot_f", "cc_f", "v1", "v2"),
@@ -111,7 +111,9 @@ def common_values(cell, corner, models, folder_dut):
         "v_decided": vdd / 3,
         "bracket_v": plan.TRIP_BRACKET_UV * 1e-6, "widen_max": plan.TRIP_WIDEN_MAX,
         "resolution_v": plan.TRIP_RESOLUTION_UV * 1e-6, "steps_max": plan.TRIP_STEPS_MAX, "decided_v": s["decided_mv"] * 1e-3,
-        "dv_v": plan.LATCH_DV_UV * 1e-6, "reset_offset_v": plan.LATCH_CAP_OFFSET_MV * 1e-3,
+        "dec_dv_v": sense(cell)["sign"] * plan.LATCH_DV_UV * 1e-6,
+        "reset_offset_v": sense(cell)["sign"] * plan.LATCH_CAP_OFFSET_MV * 1e-3,
+        "dec_edge": sense(cell)["decide"], "rst_edge": sense(cell)["reset"],
         "cap_slew_ps": plan.CAP_SLEW_NS * 1e3, "cap_load_ff": plan.LATCH_LOADS_PF[0] * 1e3,
         "cap_offset_v": plan.LATCH_CAP_OFFSET_MV * 1e-3, "cap_drop_ns": cap_drop, "cap_rise_ns": cap_rise,
         "cap_fall_end_s": (cap_drop - plan.WINDOW_END_NS) * 1e-9, "cap_rise_s": cap_rise * 1e-9,
@@ -173,32 +175,45 @@ def wanted():
             + [(key, f) for key, names in TAIL.items() for f in names])
 
 
-def edges(r, slew_ns, load_pf, vdd, static_w, where, scale=1.0):
+def sense(cell):
+    """Which way Q moves: a positive offset drives V1 and Q to 0. With EQ high Q stands at
+    cell.q_eq; the decision run moves it to the other level, and the reset run brings it back."""
+    if cell.q_eq:
+        return {"sign": 1, "decide": "fall", "reset": "rise"}
+    return {"sign": -1, "decide": "rise", "reset": "fall"}
+
+
+def edges(r, slew_ns, load_pf, vdd, static_w, where, scale=1.0, q_eq=1):
     """Delay, transition (s) and internal energy (J) of Q's fall and rise at one table point.
 
-    static_w holds the standing power with EQ high ("EQ") and resolved to 0 ("0")."""
+    static_w holds the standing power with EQ high ("EQ") and resolved to each level ("0", "1")."""
     t = {k: v * 1e-9 for k, v in timing(slew_ns, scale).items()}
-    if not r["fall_q0"] > 0.9 * vdd:
-        raise CharError(f"{where}: Q at {r['fall_q0']:.3g} V with EQ high; it must stand at VPWR")
-    if not (r["fall_end"] < 0.1 * vdd and r["fall_vd"] < 0):
-        raise CharError(f"{where}: trip + {plan.LATCH_DV_UV:g} uV left Q at {r['fall_end']:.3g} V "
-                        f"(V1 - V2 = {r['fall_vd']:.3g} V at t_decide); Q must fall")
-    if not r["rise_q0"] < 0.1 * vdd:
-        raise CharError(f"{where}: Q at {r['rise_q0']:.3g} V before EQ rises; the reset run must start from 0")
-    if not r["rise_end"] > 0.9 * vdd:
-        raise CharError(f"{where}: Q at {r['rise_end']:.3g} V after EQ rose; it must return to VPWR")
+    eq_level, other = (vdd, 0.0) if q_eq else (0.0, vdd)
+    held = "0" if q_eq else "1"
+    if not abs(r["dec_q0"] - eq_level) < 0.1 * vdd:
+        raise CharError(f"{where}: Q at {r['dec_q0']:.3g} V with EQ high; it must stand at {eq_level:g} V")
+    if not (abs(r["dec_end"] - other) < 0.1 * vdd and r["dec_vd"] * (1 if q_eq else -1) < 0):
+        raise CharError(f"{where}: trip {'+' if q_eq else '-'} {plan.LATCH_DV_UV:g} uV left Q at {r['dec_end']:.3g} V "
+                        f"(V1 - V2 = {r['dec_vd']:.3g} V at t_decide); Q must go to {other:g} V")
+    if not abs(r["rst_q0"] - other) < 0.1 * vdd:
+        raise CharError(f"{where}: Q at {r['rst_q0']:.3g} V before EQ rises; the reset run must start from {other:g} V")
+    if not abs(r["rst_end"] - eq_level) < 0.1 * vdd:
+        raise CharError(f"{where}: Q at {r['rst_end']:.3g} V after EQ rose; it must return to {eq_level:g} V")
     load_f = load_pf * 1e-12
     t0 = T0_NS * 1e-9
-    fall_energy = (-vdd * r["fall_charge"] - static_w["EQ"] * (t["mid"] - t0)
-                   - static_w["0"] * (t["stop"] - t["mid"]))
-    rise_energy = (-vdd * r["rise_charge"] - static_w["0"] * (t["rise_mid"] - t["rise"])
-                   - static_w["EQ"] * (t["rstop"] - t["rise_mid"]) - load_f * vdd ** 2)
-    return {"cell_fall": r["fall_t50"] - t["mid"],
-            "fall_transition": (r["fall_t20"] - r["fall_t80"]) / plan.SLEW_DERATE,
-            "cell_rise": r["rise_t50"] - t["rise_mid"],
-            "rise_transition": (r["rise_t80"] - r["rise_t20"]) / plan.SLEW_DERATE,
-            "fall_power": fall_energy, "rise_power": rise_energy,
-            "td": r["fall_td"] - t["mid"]}
+    # C_L vdd^2 goes to the load on Q's rise, not into the cell
+    dec_energy = (-vdd * r["dec_charge"] - static_w["EQ"] * (t["mid"] - t0)
+                  - static_w[held] * (t["stop"] - t["mid"]) - (0.0 if q_eq else load_f * vdd ** 2))
+    rst_energy = (-vdd * r["rst_charge"] - static_w[held] * (t["rise_mid"] - t["rise"])
+                  - static_w["EQ"] * (t["rstop"] - t["rise_mid"]) - (load_f * vdd ** 2 if q_eq else 0.0))
+    dec = {"cell": r["dec_t50"] - t["mid"], "transition": abs(r["dec_t20"] - r["dec_t80"]) / plan.SLEW_DERATE,
+           "power": dec_energy}
+    rst = {"cell": r["rst_t50"] - t["rise_mid"], "transition": abs(r["rst_t80"] - r["rst_t20"]) / plan.SLEW_DERATE,
+           "power": rst_energy}
+    fall, rise = (dec, rst) if q_eq else (rst, dec)
+    return {"cell_fall": fall["cell"], "fall_transition": fall["transition"], "fall_power": fall["power"],
+            "cell_rise": rise["cell"], "rise_transition": rise["transition"], "rise_power": rise["power"],
+            "td": r["dec_td"] - t["mid"]}
 
 
 def worst_held(one_w, zero_w):
@@ -217,7 +232,7 @@ def results(cell, corner, raw):
     for side, level in (("a", 1), ("b", 0)):
         if abs(raw[(f"leak_{side}", "q_v")] - level * vdd) > 0.1 * vdd:
             raise CharError(f"{where}, leakage run {side}: Q at {raw[(f'leak_{side}', 'q_v')]:.3g} V, not {level}")
-    static_w = {"EQ": raw[("leak_eq", "w")], "0": raw[("leak_b", "w")]}
+    static_w = {"EQ": raw[("leak_eq", "w")], "0": raw[("leak_b", "w")], "1": raw[("leak_a", "w")]}
     runs = TAIL_RUNS
     for pid, what, i, j in points():
         r = {f: raw[(pid, f)] for f in POINT_FIGURES}
@@ -227,7 +242,8 @@ def results(cell, corner, raw):
         if r["undecided"]:
             raise CharError(f"{where}, {what}: {r['undecided']:g} bisection runs left |V1 - V2| under "
                             f"{bench.SETTINGS['decided_mv']:g} mV at t_decide: the latch had not decided")
-        for kind, value in edges(r, slews[i], loads[j], vdd, static_w, f"{where}, {what}", cell.time_scale).items():
+        for kind, value in edges(r, slews[i], loads[j], vdd, static_w, f"{where}, {what}", cell.time_scale,
+                                 cell.q_eq).items():
             tables[kind][i][j] = value
         tables["trip_uv"][i][j] = r["trip_v"] * 1e6
         runs += int(r["runs"])
@@ -262,7 +278,7 @@ def results(cell, corner, raw):
     table |= {k: tables[k] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                      "rise_power", "fall_power")}
     return {"arcs": [table], "pins": caps, "leakage_w": leak, "eq_min_ns": eq_min_ns, "trip_uv": tables["trip_uv"],
-            "td_s": {"fall": tables["td"]}, "dv_uv": plan.LATCH_DV_UV,
+            "td_s": {"decide": tables["td"]}, "dv_uv": plan.LATCH_DV_UV, "q_eq": cell.q_eq,
             "leakage_states_w": {"EQ": raw[("leak_eq", "w")], "Q1": raw[("leak_a", "w")], "Q0": raw[("leak_b", "w")]},
             "hand": {"vs_v": op["vs_v"], "gm_s": op["gm_s"], "gds_s": op["gds_s"], "ctot_f": ac["ctot_f"],
                      "cc_f": ac["cc_f"], "eq_high_w": op["eq_high_w"]}}, runs

@@ -190,17 +190,25 @@ def latch_cell(res, cell, corner, what):
     arc = res["arcs"][0]
     trips = [t for row in res["trip_uv"] for t in row]
     control = cell.pins["Q"]["random_after_fall_of"]
+    if res.get("q_eq") not in (0, 1):
+        raise CharError(f"{what}: the characterisation result states no q_eq (Q's level with {control} high)")
+    if res["q_eq"]:
+        level, answer, held, other, edge, side = "VPWR", "low", "1", "0", "fall", "brings Q down"
+    else:
+        level, answer, held, other, edge, side = "VGND", "high", "0", "1", "rise", "brings Q up"
+    back = "rise" if edge == "fall" else "fall"
     out = [f'    cell ("{cell.name}") {{',
            f"        /* While {control} is high the core sits at its switching voltage, the skewed first stage of",
-           f"           Q's buffer answers it low, and Q stands at VPWR. When {control} falls the latch decides: a 1",
-           f"           leaves Q at VPWR and a 0 brings it down (the falling_edge arc). When {control} rises after a 0, the",
-           "           equaliser pulls V1 back towards the switching voltage and Q returns to VPWR (the rising_edge",
-           f"           arc). Each point of the falling arc is read {res['dv_uv']:g} uV past the latch's own trip offset",
-           f"           there ({min(trips):.0f} to {max(trips):.0f} uV over the table, found by bisection without noise),",
-           "           on the side that brings Q down; the rising arc starts from a 0 that the latch holds alone.",
+           f"           Q's buffer answers it {answer}, and Q stands at {level}. When {control} falls the latch decides: a {held}",
+           f"           leaves Q at {level} and a {other} moves it (the falling_edge arc, Q's {edge}). When {control} rises after",
+           f"           a {other}, the equaliser pulls V1 back towards the switching voltage and Q returns to {level} (the",
+           f"           rising_edge arc, Q's {back}). Each point of the falling_edge arc is read {res['dv_uv']:g} uV past the",
+           f"           latch's own trip offset there ({min(trips):.0f} to {max(trips):.0f} uV over the table, found by",
+           f"           bisection without noise), on the side that {side}; the rising_edge arc starts from a {other}",
+           "           that the latch holds alone.",
            f"           Internal energy: what VPWR delivers over the edge, less the standing power of the state",
            f"           before {control}'s 50 % point and of the state after it (leakage_power when \"{control}\" and",
-           "           that of a held 0), and less C_L vdd^2 on Q's rise.",
+           f"           that of a held {other}), and less C_L vdd^2 on Q's rise.",
            f"           min_pulse_width_high on {control}: the high time after which |V1 - V2| stays under 5 uV from",
            "           either resolved state. */"]
     out += leakage(res, what)
@@ -219,8 +227,8 @@ def latch_cell(res, cell, corner, what):
             '            power_down_function : "(!VPWR + VGND)";',
             '            related_ground_pin : "VGND";',
             '            related_power_pin : "VPWR";']
-    out += timing_group(arc, "delay_5x5", what, (("timing_type", "falling_edge"),), edges=("fall",))
-    out += timing_group(arc, "delay_5x5", what, (("timing_type", "rising_edge"),), edges=("rise",))
+    out += timing_group(arc, "delay_5x5", what, (("timing_type", "falling_edge"),), edges=(edge,))
+    out += timing_group(arc, "delay_5x5", what, (("timing_type", "rising_edge"),), edges=(back,))
     out += ["        }", "    }"]
     return out
 

@@ -336,13 +336,19 @@ and their fixes are listed below.
        6.3 fF for rng_eqlatch_1 (tt, B), and EQ erases the last bit in 12 to 14 ns at tt and 27 to 31 ns
        at ss, over the 8 ns of the erase row.
      - high
-     - None in this change. Tried on rng_eqlatch_s (alpha 2) with the latch bench: a first stage
-       on a 0.5 um nfet_01v8_lvt erased in 1.4 ns at tt and 5.5 ns at ss on the schematic, but an
-       lvt nfet under an hvt pfet is not drawable (lvtn meets hvtp in the buffer's columns). A
-       weaker first-stage pfet (0.42 x 1.0 um) with a 0.65 um equaliser erased in 7.4 and 13.1 ns
-       (A) and 8.3 and 14.6 ns (B) extracted, still over 8 ns at ss, so it was not taken.
-     - Own row ``eqlatch_s_eq_erases_last_bit``, which fails and stands in ``signoff/pending``;
-       EQ's min_pulse_width_high in rng_eqlatch_s's Liberty.
+     - The logic flavour's first stages now switch above V_S instead: a weak 0.42 x 1.0 um
+       nfet_01v8 against a 0.64 um pfet_01v8_hvt switches at 0.84 V (tt) and 0.755 V (ss), so
+       their gain at V_S is -0.36 and -1.3, and Q stands at VGND while EQ is high. rng_eqlatch_s
+       now erases the last bit in ERASE_FIGURES. The characterisation, its second calculations,
+       the Liberty, the Verilog and the study's late-bit figures take Q's level with EQ high from
+       the cell (``[latch] q_with_eq_high`` in ``cell.toml``, and the study's operating point).
+       Tried before: an lvt first-stage nfet (1.4 and 5.5 ns on the schematic), which is not
+       drawable under an hvt pfet (lvtn meets hvtp in the buffer's columns), and a weaker
+       first-stage pfet, 0.42 x 1.0 um, with a 0.65 um equaliser (7.4 and 13.1 ns in A, 8.3 and
+       14.6 ns in B, extracted).
+     - Own row ``eqlatch_s_eq_erases_last_bit`` in both libraries; ``tests/test_char.py`` (both
+       senses of Q, each refused in the other), ``tests/test_verilog.py``, ``tests/test_study_late.py``
+       and ``tests/test_study_sweep.py`` (Q's level read at the operating point).
    * - L15
      - ngspice's ``trnoise`` on this machine does not follow ``setseed``, ``rndseed`` or
        ``option seed``: two sessions with one seed give different noise.
@@ -357,3 +363,16 @@ and their fixes are listed below.
      - medium
      - None yet: no cell or variant folds so. The comb of rows that fold apart would serve.
      - None.
+   * - L17
+     - signoff's abutment array of library A, after rng_eqlatch_s's first stage changed, placed
+       rng_eqlatch_1 beside a cell whose hvtp reaches the row edge, under a facing row that steps
+       the other way at the same x: the two hvtp corners touch at the row edge (hvtp.1 and hvtp.2,
+       two each). rng_eqlatch_1's hvtp ends lvtn.9 (0.38 um) short of the row edge across the whole
+       cell, as its lvt core's lvtn does, so its side is a step against any cell with the kit's full
+       hvtp band.
+     - high
+     - None yet. Each hvtp arrangement considered (islands to the row edge, islands short of it,
+       the cell's sides at full height) leaves some offset at which two facing rows' steps meet,
+       while an lvt pfet stands in template A's P band. No layout was tried. Pending rows
+       ``sarco_a:abutment:rows_2.72um/hvtp.1`` and ``.../hvtp.2``.
+     - signoff's abutment check of library A.

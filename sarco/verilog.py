@@ -19,7 +19,6 @@ SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 REF_SLEW_NS, REF_LOAD_PF = 0.1, 0.005
 SENSE = {"negative_unate": "-=>", "positive_unate": "+=>", "non_unate": "=>"}
 EDGES = {"combinational": "", "rising_edge": "posedge", "falling_edge": "negedge"}
-EDGE_TABLE = {"posedge": "cell_rise", "negedge": "cell_fall"}
 LIBS = {"a": "sarco_a", "b": "sarco_b"}
 
 
@@ -91,7 +90,14 @@ def specify_block(lib, lib_path, name, pins):
             if related is None or sense is None or edge is None:
                 raise SarcoError(f"{lib_path}: {name}/{port}: a timing group lacks related_pin or a known "
                                  "timing_sense and timing_type")
-            kinds = ("cell_rise", "cell_fall") if edge == "" else (EDGE_TABLE[edge],)
+            if edge == "":
+                kinds = ("cell_rise", "cell_fall")
+            else:
+                # an edge arc holds one of Q's edges: the one that the control's edge causes
+                kinds = tuple(k for k in ("cell_rise", "cell_fall") if tg.find(k))
+                if len(kinds) != 1:
+                    raise SarcoError(f"{lib_path}: {name}/{port} from {related}: a {edge} group holds "
+                                     f"{' and '.join(kinds) or 'no delay table'}, not one edge of the output")
             delays = []
             for kind in kinds:
                 found = tg.find(kind)
@@ -106,7 +112,7 @@ def specify_block(lib, lib_path, name, pins):
             out.append(f"    // {' and '.join(kinds)} of {lib_path.name} at input transition {s1:g} ns, load {l1:g} pF")
             if edge:
                 # one edge of the output per edge of the control: the same delay to either value
-                level = "1'b1" if edge == "posedge" else "1'b0"
+                level = "1'b1" if kinds[0] == "cell_rise" else "1'b0"
                 out.append(f"    ({edge} {related} => ({port} : {level})) = ({delays[0][0]:.4f}, {delays[0][0]:.4f});")
             else:
                 out.append(f"    ({related} {sense} {port}) = ({delays[0][0]:.4f}, {delays[1][0]:.4f});")

@@ -20,6 +20,7 @@ SIGMA_BOUND = 1.6           # sigma of the fit against sqrt(2 kT gamma / (alpha_
 STATIC_BOUND = 1.05         # VPWR current with EQ high against the Liberty's leakage when "EQ"
 OP_BOUND = 1.05             # V_S, G_m and C = C_tot + C_c against the characterisation's own operating point
 BENCH_BOUND = 1.25          # trip offset and offset per fF against the latch bench's own bisections
+ENERGY_BOUND = 1.25         # energy of a decision and its erase against the Liberty's fall_power + rise_power
 CELL = "rng_eqlatch_1"
 # Comparisons that miss their bound and stay listed, each with what is known; they are printed as
 # MISS and do not fail the run. A listed comparison that passes is printed as such.
@@ -28,7 +29,7 @@ LISTED_MISSES = {
                                       "under the same stated conditions; the cause is not found yet",
 }
 COLUMNS = ("cell", "corner", "td_pos_ps", "td_neg_ps", "td_hand_ps", "sigma_uv", "sigma_est_uv", "istatic_ua",
-           "vs_v", "gm_us", "c_ff")
+           "vs_v", "gm_us", "c_ff", "energy_fj")
 SIGNED = ("trip_uv", "offset_per_ff_uv")
 
 
@@ -109,6 +110,21 @@ def char_operating_point(path):
         raise CheckError(f"{path}: no operating point ({e})") from None
 
 
+def char_energy(path):
+    """fall_power + rise_power (J) of the characterisation's first table point (sharpest EQ edge,
+    least load): one decision and its erase, less the standing power and C_L vdd^2, as the study's."""
+    try:
+        arc = json.loads(Path(path).read_text())["arcs"][0]
+        total = float(arc["fall_power"][0][0]) + float(arc["rise_power"][0][0])
+    except OSError as e:
+        raise CheckError(f"{path}: cannot be read ({e.strerror})") from None
+    except (json.JSONDecodeError, KeyError, IndexError, TypeError, ValueError) as e:
+        raise CheckError(f"{path}: no fall_power and rise_power table ({e})") from None
+    if not math.isfinite(total) or total <= 0:
+        raise CheckError(f"{path}: fall_power + rise_power {total:g} J is not above 0")
+    return total
+
+
 def bench_figures(cell, netlist, corner, models, folder):
     """trip_uv and voff_bal_uv of the latch bench (benches/eqlatch.py) run on the netlist at a corner."""
     name, process, vdd, temp = corner
@@ -153,6 +169,8 @@ def check_corner(row, vdd, lib_path, cell, char_path=None, bench=None):
         out.append(ratio_check("V_S with EQ high (V) / the characterisation's", row["vs_v"], vs, OP_BOUND))
         out.append(ratio_check("G_m (uS) / the characterisation's", row["gm_us"], gm * 1e6, OP_BOUND))
         out.append(ratio_check("C_tot + C_c (fF) / the characterisation's", row["c_ff"], c * 1e15, OP_BOUND))
+        out.append(ratio_check("energy per decision and erase (fJ) / the Liberty's fall_power + rise_power",
+                               row["energy_fj"], char_energy(char_path) * 1e15, ENERGY_BOUND))
     for sign in ("pos", "neg"):
         out.append(ratio_check(f"t_d from trip {'+' if sign == 'pos' else '-'}50 uV (ps) / tau ln(dV_f / dV_i)",
                                row[f"td_{sign}_ps"], row["td_hand_ps"], TD_BOUND))
@@ -199,7 +217,8 @@ def main(argv=None):
         print(f"study checks: {e}", file=sys.stderr)
         return 1
     print(f"Study figures of {cell} against their second calculations (bounds: t_d {TD_BOUND}, "
-          f"sigma {SIGMA_BOUND}, static {STATIC_BOUND}, operating point {OP_BOUND}, bench {BENCH_BOUND}, each side).")
+          f"sigma {SIGMA_BOUND}, static {STATIC_BOUND}, operating point {OP_BOUND}, bench {BENCH_BOUND}, "
+          f"energy {ENERGY_BOUND}, each side).")
     print("| corner | figure | measured | second | ratio | result |\n|---|---|---|---|---|---|")
     print("\n".join(lines))
     print(f"study checks: {len(lines) - failed - missed} of {len(lines)} passed, {missed} listed misses, "

@@ -61,10 +61,12 @@ def late_fraction(mu, sigma, d):
     return float(special.ndtr((mu + d) / sigma) - special.ndtr((mu - d) / sigma))
 
 
-def p_one(mu, sigma, d):
-    """P(Q=1) when late bits read as 1."""
+def p_one(mu, sigma, d, late_reads=1):
+    """P(Q=1) when late bits read as late_reads, Q's level while EQ is high."""
     mu, sigma, d = finite("mu", mu), positive("sigma", sigma), at_least_zero("d", d)
-    return float(special.ndtr((mu + d) / sigma))
+    if late_reads not in (0, 1) or isinstance(late_reads, bool):
+        raise LateError(f"late bits read as {late_reads!r}, not 0 or 1")
+    return float(special.ndtr((mu + d) / sigma if late_reads else (mu - d) / sigma))
 
 
 def min_entropy(p1):
@@ -90,12 +92,12 @@ def d_at(d0, tau, t_extra):
     return d0 * math.exp(-t_extra / tau)
 
 
-def summary(mu, sigma, tau, d0=D0_V, target=TARGET):
+def summary(mu, sigma, tau, d0=D0_V, target=TARGET, late_reads=1):
     p_late = late_fraction(mu, sigma, d0)
-    p1 = p_one(mu, sigma, d0)
+    p1 = p_one(mu, sigma, d0, late_reads)
     t_extra = extra_time(tau, p_late, target)
     d_long = d_at(d0, tau, t_extra)
-    p1_long = p_one(mu, sigma, d_long)
+    p1_long = p_one(mu, sigma, d_long, late_reads)
     return {"p_late": p_late,
             "p1": p1,
             "hmin": min_entropy(p1),

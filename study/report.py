@@ -34,7 +34,7 @@ BAND = 1.10                  # a ratio inside 1/BAND to BAND is flat or equal
 # ------------------------------------------------------------------------------
 VARIANT_COLUMNS = (
     "run", "template", "corner", "cell", "flavour", "alpha", "vs_v", "gm_us", "gds_us", "ctot_ff",
-    "cc_ff", "c_ff", "vout0_v", "gamma", "alpha_n", "psd_v2hz", "nt_ps", "noise_rms_mv",
+    "cc_ff", "c_ff", "vout0_v", "q_eq", "gamma", "alpha_n", "psd_v2hz", "nt_ps", "noise_rms_mv",
     "sigma_est_uv", "trip_uv", "td_pos_ps", "td_neg_ps", "tau_ps", "td_hand_ps", "energy_fj",
     "istatic_ua", "offset_per_ff_uv", "eq2_per_ff_uv", "dc_ff", "offset_dc_uv", "mu_uv", "sigma_uv",
     "sigma_se_uv", "p_late", "p1", "hmin", "t_extra_ps", "p_late_long", "p1_long", "hmin_long",
@@ -45,7 +45,8 @@ POINT_COLUMNS = ("run", "template", "corner", "cell", "flavour", "alpha", "phase
 FAILED_COLUMNS = ("run", "template", "corner", "cell", "flavour", "alpha", "vs_v", "gm_us", "gds_us", "geq_us",
                   "hold", "reason")
 TEXT = {"run", "template", "corner", "cell", "flavour", "phase", "reason"}
-WHOLE = {"alpha", "copies", "transients", "ones", "seed"}
+WHOLE = {"alpha", "copies", "transients", "ones", "seed", "q_eq"}
+LEVEL = {"q_eq"}
 POSITIVE = {"gm_us", "ctot_ff", "c_ff", "psd_v2hz", "nt_ps", "noise_rms_mv", "sigma_est_uv",
             "td_pos_ps", "td_neg_ps", "tau_ps", "td_hand_ps", "energy_fj", "sigma_uv", "copies",
             "transients"}
@@ -98,6 +99,8 @@ def value(text, column, where):
         raise ReportError(f"{where}: {column} {text!r} must be above 0")
     if column in NOT_NEGATIVE and number < 0:
         raise ReportError(f"{where}: {column} {text!r} must not be negative")
+    if column in LEVEL and number not in (0, 1):
+        raise ReportError(f"{where}: {column} {text!r} is not a logic level, 0 or 1")
     if column in PROBABILITY and not 0 <= number <= 1:
         raise ReportError(f"{where}: {column} {text!r} is not between 0 and 1")
     return number
@@ -474,16 +477,19 @@ def late_bits(study):
     target = f"{late.TARGET:.0e}".replace("e-0", "e-")
     out = ["## 4. Late bits", ""]
     out += paragraph(
-        "Q stands at VPWR until V1 moves far, so a bit still unresolved at the capture edge reads",
-        f"as 1. The Liberty's EQ-to-Q delay is measured from a {delay_uv:g} uV start, so a bit",
+        "Q holds its level with EQ high (q_eq, 1 for VPWR and 0 for VGND) until V1 moves far, so a",
+        "bit still unresolved at the capture edge reads as q_eq. The logic flavour's first buffer",
+        "stage switches above the core's V_S and the core flavour's below it, so q_eq is 0 for the",
+        f"first and 1 for the second. The Liberty's EQ-to-Q delay is measured from a {delay_uv:g} uV start, so a bit",
         f"whose start lies within {delay_uv:g} uV of the trip is late when captured at that delay.",
         f"t_extra is the further time that brings the late fraction down to {target}, as",
         "the start that just resolves shrinks by exp(-t/tau). p1 is P(Q=1) with late bits read as",
-        "1, and H_min is the min-entropy of one bit.")
+        "q_eq, and H_min is the min-entropy of one bit.")
     for number, corner in enumerate(study.corners, 1):
         out += [f"### 4.{number} {corner.name}", "",
                 f"The late bits at {corner.name}, at the Liberty's delay and t_extra later, are listed below.", ""]
         out += variant_table(corner, [
+            ("q_eq", "q_eq", "d"),
             ("p_late", "p_late", ".3g"),
             ("p1", "p1", ".4f"),
             ("H_min", "hmin", ".4f"),

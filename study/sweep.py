@@ -215,12 +215,12 @@ def set_offsets(session, offsets, prefix="voff"):
     session.send([f"alter {prefix}{v} dc = {x:.9g}" for v, x in enumerate(offsets)])
 
 
-def bisect_trip(session, variants, active, stop_s, log):
-    """Trip offset of each active variant, noise off: the offset where the decision changes sign.
-    The others stand at 0 V."""
+def bisect_trip(session, variants, stop_s, log):
+    """Trip offset of each variant, noise off: the offset where the decision changes sign."""
     count = len(variants)
-    lo = [-BRACKET_V if v in active else 0.0 for v in range(count)]
-    hi = [1.05 * BRACKET_V if v in active else 0.0 for v in range(count)]
+    active = range(count)
+    lo = [-BRACKET_V] * count
+    hi = [1.05 * BRACKET_V] * count
     nodes = [(f"v1_{v}", f"v2_{v}") for v in active]
     signs = {}
     for end, offsets in (("lo", lo), ("hi", hi)):
@@ -257,8 +257,8 @@ def operating_point(session, variants, vdd):
         gm, gds = core_gm(v, var.sub, f"x{v}")
         commands += [f"let vs_{v} = v(v1_{v})", f"let vd_{v} = v(v1_{v}) - v(v2_{v})", f"let gm_{v} = {gm}",
                      f"let gds_{v} = {gds}", f"let geq_{v} = {equaliser_gds(v, var.sub, f'x{v}')}",
-                     f"let is_{v} = -i(vdd{v})"]
-    names = [f"{k}_{v}" for v in range(len(variants)) for k in ("vs", "vd", "gm", "gds", "geq", "is")]
+                     f"let is_{v} = -i(vdd{v})", f"let qv_{v} = v(q{v})"]
+    names = [f"{k}_{v}" for v in range(len(variants)) for k in ("vs", "vd", "gm", "gds", "geq", "is", "qv")]
     found = print_values(session, commands, names)
     session.send(["destroy all"])
     out = []
@@ -270,7 +270,8 @@ def operating_point(session, variants, vdd):
         # loop's net gain: 2 g_eq > G_m - g_ds.
         hold = 2 * found[f"geq_{v}"] / (found[f"gm_{v}"] - found[f"gds_{v}"])
         out.append({"vs_v": found[f"vs_{v}"], "gm_s": found[f"gm_{v}"], "gds_s": found[f"gds_{v}"],
-                    "geq_s": found[f"geq_{v}"], "hold": hold, "istatic_a": found[f"is_{v}"]})
+                    "geq_s": found[f"geq_{v}"], "hold": hold, "istatic_a": found[f"is_{v}"],
+                    "q_eq": q_level(found[f"qv_{v}"], vdd, var.cell)})
 
     # C and Cc at the operating point
     hold = [f"alter @veq[pulse] = [ 0 0 1 1e-12 1e-12 1 2 ]"]
@@ -296,6 +297,15 @@ def operating_point(session, variants, vdd):
     return out
 
 
+def q_level(q_v, vdd, cell):
+    """Q's logic level with EQ high, which a late bit reads as."""
+    if q_v > 0.9 * vdd:
+        return 1
+    if q_v < 0.1 * vdd:
+        return 0
+    raise StudyError(f"{cell}: Q stands at {q_v:.3g} V with EQ high, at neither rail")
+
+
 def print_values(session, commands, names):
     found = {}
     for start in range(0, len(names), 40):
@@ -307,7 +317,7 @@ def print_values(session, commands, names):
     return found
 
 
-def decisions_and_energy(session, variants, active, trips, vdd, process, ops, t_low):
+def decisions_and_energy(session, variants, trips, vdd, process, ops, t_low):
     """t_d from trip + 50 uV (V1 falls) and trip - 50 uV (V1 rises); the energy of the decision
     and of EQ's reset, less the standing current while EQ is high."""
     t_rise = T_FALL_PS * 1e-12 + EQ_EDGE_PS * 1e-12 + t_low
@@ -316,9 +326,10 @@ def decisions_and_energy(session, variants, active, trips, vdd, process, ops, t_
     t0 = T_FALL_PS * 1e-12
     session.send([f"alter @veq[pulse] = [ {vdd} 0 {t0:.6g} {EQ_EDGE_PS * 1e-12:.6g} {EQ_EDGE_PS * 1e-12:.6g} "
                   f"{t_low:.6g} 1 ]"])
+    active = range(len(variants))
     out = {v: {} for v in active}
     for sign, key in ((1, "pos"), (-1, "neg")):
-        set_offsets(session, [trips[v] + sign * D_START_V if v in active else 0.0 for v in range(len(variants))])
+        set_offsets(session, [trips[v] + sign * D_START_V for v in active])
         session.tran(1e-12, t_stop, TMAX_PS * 1e-12)
         commands = []
         for v in active:
@@ -496,10 +507,10 @@ def run_corner(tname, corner, cells, copies, seed, folder, out_dir, mode, bisect
         session.send(["remcirc", "source det_held.sp"])
         index = list(range(len(held)))
         held_ops = [ops[v] for v in active]
-        trips = bisect_trip(session, held, index, t_decide, log)
-        timing = decisions_and_energy(session, held, index, trips, vdd, process, held_ops, t_low)
+        trips = bisect_trip(session, held, t_decide, log)
+        timing = decisions_and_energy(session, held, trips, vdd, process, held_ops, t_low)
         session.send([f"alter ct{v} c = {CTEST_F:.6g}" for v in index])
-        trips_ct = bisect_trip(session, held, index, t_decide, log)
+        trips_ct = bisect_trip(session, held, t_decide, log)
         session.send(["remcirc"])
 
         # Figures of the noiseless copy
@@ -516,7 +527,7 @@ def run_corner(tname, corner, cells, copies, seed, folder, out_dir, mode, bisect
                 "run": run, "template": tname, "corner": name, "cell": var.cell, "flavour": var.flavour,
                 "alpha": var.alpha, "vs_v": op["vs_v"], "gm_us": op["gm_s"] * 1e6, "gds_us": op["gds_s"] * 1e6,
                 "ctot_ff": op["ctot_f"] * 1e15, "cc_ff": op["cc_f"] * 1e15, "c_ff": c_diff * 1e15,
-                "vout0_v": t["vout0_v"], "gamma": GAMMA, "alpha_n": ALPHA_N, "psd_v2hz": psd,
+                "vout0_v": t["vout0_v"], "q_eq": op["q_eq"], "gamma": GAMMA, "alpha_n": ALPHA_N, "psd_v2hz": psd,
                 "sigma_est_uv": math.sqrt(2 * K_B * kelvin * GAMMA / (ALPHA_N * c_diff)) * 1e6,
                 "trip_uv": trips[v] * 1e6, "td_pos_ps": t["td_pos_s"] * 1e12, "td_neg_ps": t["td_neg_s"] * 1e12,
                 "tau_ps": tau * 1e12, "td_hand_ps": tau * math.log(vdd / 3 / D_START_V) * 1e12,
@@ -547,7 +558,7 @@ def run_corner(tname, corner, cells, copies, seed, folder, out_dir, mode, bisect
         writer.writerow(VARIANT_COLUMNS + ("hold", "geq_us"))
         for v, r in enumerate(rows):
             fit = fits[v]
-            bits = late.summary(r["trip_uv"] * 1e-6, fit.sigma_v, r["_tau_td_s"])
+            bits = late.summary(r["trip_uv"] * 1e-6, fit.sigma_v, r["_tau_td_s"], late_reads=r["q_eq"])
             r.update(mu_uv=fit.mu_v * 1e6, sigma_uv=fit.sigma_v * 1e6, sigma_se_uv=fit.sigma_se_v * 1e6,
                      p_late=bits["p_late"], p1=bits["p1"], hmin=bits["hmin"], t_extra_ps=bits["t_extra_s"] * 1e12,
                      p_late_long=bits["p_late_long"], p1_long=bits["p1_long"], hmin_long=bits["hmin_long"],
@@ -568,9 +579,11 @@ def format_value(x):
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
+# With three bisection steps the sweep took 124 min (tt) and 174 min (ss) a corner, over its 2 h,
+# so it takes two, as the reduced sweep: the bracket then ends sigma wide, as the first estimate.
 MODES = {
     # mode: copies, bisection steps, cells (None: every variant of the template)
-    "sweep":   (100, 3, None),
+    "sweep":   (100, 2, None),
     "reduced": (20, 2, "library"),
 }
 CHOICE = "study/choice.toml"

@@ -264,6 +264,20 @@ def test_latch_hand_check_catches_a_factor_of_two(tmp_path):
     assert checks.latch_check("b", TT, tmp_path)[0]["ok"]
 
 
+def test_latch_hand_check_reads_the_rise_of_a_q_low_latch(tmp_path):
+    (tmp_path / "build" / "b" / "char").mkdir(parents=True)
+    (tmp_path / "build" / "b" / "lib").mkdir(parents=True)
+    stored = tmp_path / "build" / "b" / "char" / "sarco_b__rng_eqlatch_s.tt_025C_1v80.json"
+    stored.write_text((CASES / "latch.json").read_text().replace('"q_eq": 1', '"q_eq": 0'))
+    lib = (CASES.parent / "liberty" / "latch_q_low.lib").read_text()
+    (tmp_path / "build" / "b" / "lib" / "sarco_b__tt_025C_1v80.lib").write_text(lib)
+    rows = checks.latch_check("b", TT, tmp_path, "rng_eqlatch_s")
+    assert rows[0]["figure"].startswith("EQ fall to Q rise delay") and rows[0]["liberty"] == pytest.approx(2100)
+    stored.write_text((CASES / "latch.json").read_text().replace('"q_eq": 1,', ''))
+    with pytest.raises(CharError, match="states no q_eq"):
+        checks.latch_check("b", TT, tmp_path, "rng_eqlatch_s")
+
+
 def test_hand_check_without_results_fails(tmp_path):
     with pytest.raises(CharError, match="no characterisation result"):
         checks.latch_check("b", TT, tmp_path)
@@ -305,6 +319,38 @@ def test_latch_edges_on_synthetic_runs():
     assert got["rise_power"] == pytest.approx(VDD * 103.5e-15 - 18e-6 * 7.95e-9 - 6e-15 * VDD ** 2, rel=2e-2)
     assert got["fall_capacitance"] == pytest.approx(1e-15, rel=2e-2)
     assert got["rise_capacitance"] == pytest.approx(1e-15, rel=2e-2)
+
+
+def q_low_runs():
+    """The synthetic runs of a latch whose Q stands low while EQ is high: the decision raises Q."""
+    fall, rise = synthetic_runs()
+    fall["v(p_q)"] = VDD - fall["v(p_q)"]
+    rise["v(p_q)"] = VDD - rise["v(p_q)"]
+    return fall, rise
+
+
+def test_latch_edges_of_a_q_low_latch():
+    dec, rst = q_low_runs()
+    got = checks.latch_edges(dec, rst, VDD, 6e-15, TIMES, "case", q_eq=0)
+    assert got["cell_rise"] == pytest.approx(0.8e-9, rel=1e-3)          # EQ falls at 0.25 ns, Q rises at 1.05 ns
+    assert got["rise_transition"] == pytest.approx(60e-12, rel=1e-3)
+    assert got["cell_fall"] == pytest.approx(1.05e-9, rel=1e-3)         # EQ rises at 4.05 ns, Q falls at 5.1 ns
+    assert got["fall_transition"] == pytest.approx(120e-12, rel=1e-3)
+    # C_L vdd^2 now comes off the decision, Q's rise
+    assert got["rise_power"] == pytest.approx(VDD * 5.5e-15 - 18e-6 * 0.05e-9 - 6e-15 * VDD ** 2, rel=2e-2)
+    assert got["fall_power"] == pytest.approx(VDD * 103.5e-15 - 18e-6 * 7.95e-9, rel=2e-2)
+    assert got["fall_capacitance"] == pytest.approx(1e-15, rel=2e-2)    # EQ's fall, in the decision run
+    rows = checks.latch_rows("cell", "tt", "point", stated_from(got), got, LEAK_SECOND, q_eq=0)
+    assert {r["figure"].split(",")[0] for r in rows} >= {"EQ fall to Q rise delay", "EQ rise to Q fall delay"}
+
+
+def test_latch_edges_refuse_the_wrong_sense_either_way():
+    dec, rst = q_low_runs()
+    with pytest.raises(CharError, match="decision run: Q: never falls"):
+        checks.latch_edges(dec, rst, VDD, 6e-15, TIMES, "case", q_eq=1)
+    dec, rst = synthetic_runs()
+    with pytest.raises(CharError, match="decision run: Q: never rises"):
+        checks.latch_edges(dec, rst, VDD, 6e-15, TIMES, "case", q_eq=0)
 
 
 def stated_from(second):
@@ -431,3 +477,47 @@ def test_latch_windows_stretch_with_the_scale():
     assert three["ramp"] == one["ramp"] and three["mid"] == one["mid"]
     assert three["decide"] - (latch.T0_NS + one["ramp"]) == pytest.approx(3 * (one["decide"] - latch.T0_NS - one["ramp"]))
     assert three["rstop"] > one["rstop"]
+
+
+def point_run(q_eq, vdd=1.8):
+    """One table point's raw figures, Q leaving its EQ-high level in the decision run."""
+    t = latch.timing(0.02)
+    high, low = (vdd, 0.0) if q_eq else (0.0, vdd)
+    return {"dec_q0": high, "dec_end": low, "dec_vd": -0.5 if q_eq else 0.5, "dec_charge": -10e-15,
+            "dec_t50": (t["mid"] + 1.0) * 1e-9, "dec_t80": (t["mid"] + 0.97) * 1e-9, "dec_t20": (t["mid"] + 1.03) * 1e-9,
+            "dec_td": (t["mid"] + 0.9) * 1e-9,
+            "rst_q0": low, "rst_end": high, "rst_charge": -30e-15, "rst_t50": (t["rise_mid"] + 0.5) * 1e-9,
+            "rst_t80": (t["rise_mid"] + 0.55) * 1e-9, "rst_t20": (t["rise_mid"] + 0.45) * 1e-9}
+
+
+@pytest.mark.parametrize("q_eq", [1, 0])
+def test_latch_point_edges_follow_q_with_eq_high(q_eq):
+    t = {k: v * 1e-9 for k, v in latch.timing(0.02).items()}
+    static = {"EQ": 0.0, "0": 1e-6, "1": 3e-6}
+    got = latch.edges(point_run(q_eq), 0.02, 0.004, 1.8, static, "case", q_eq=q_eq)
+    decide, reset = ("cell_fall", "cell_rise") if q_eq else ("cell_rise", "cell_fall")
+    assert got[decide] == pytest.approx(1.0e-9) and got[reset] == pytest.approx(0.5e-9)
+    held = static["0"] if q_eq else static["1"]
+    load = 4e-15 * 1.8 ** 2
+    dec_energy = 1.8 * 10e-15 - held * (t["stop"] - t["mid"]) - (0 if q_eq else load)
+    rst_energy = 1.8 * 30e-15 - held * (t["rise_mid"] - t["rise"]) - (load if q_eq else 0)
+    fall, rise = (dec_energy, rst_energy) if q_eq else (rst_energy, dec_energy)
+    assert got["fall_power"] == pytest.approx(fall) and got["rise_power"] == pytest.approx(rise)
+    assert got["td"] == pytest.approx(0.9e-9)
+
+
+@pytest.mark.parametrize("q_eq", [1, 0])
+def test_latch_point_in_the_other_sense_fails(q_eq):
+    with pytest.raises(CharError, match="with EQ high; it must stand at"):
+        latch.edges(point_run(1 - q_eq), 0.02, 0.004, 1.8, {"EQ": 0, "0": 0, "1": 0}, "case", q_eq=q_eq)
+
+
+@pytest.mark.parametrize("value, ok", [("0", True), ("1", True), ("2", False), ("true", False), ('"low"', False)])
+def test_latch_q_with_eq_high_is_0_or_1(root, value, ok):
+    spec = root / "cells" / "inv_1" / "cell.toml"
+    spec.write_text(spec.read_text() + f"\n[latch]\nq_with_eq_high = {value}\n")
+    if ok:
+        assert cells.load("sarco_b__inv_1", "b", root, need_netlist=False).q_eq == int(value)
+    else:
+        with pytest.raises(CharError, match="q_with_eq_high"):
+            cells.load("sarco_b__inv_1", "b", root, need_netlist=False)

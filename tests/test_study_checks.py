@@ -15,7 +15,7 @@ LIB = CASES / "latch.lib"
 CELL = "sarco_b__rng_eqlatch_1"
 GOOD = {"cell": CELL, "corner": "tt_025C_1v80", "td_pos_ps": 1000.0, "td_neg_ps": 1000.0, "td_hand_ps": 1000.0,
         "sigma_uv": 600.0, "sigma_est_uv": 600.0, "istatic_ua": 32298 / 1.8 / 1e3, "vs_v": 0.8, "gm_us": 80.0,
-        "c_ff": 9.8, "trip_uv": -55.0, "offset_per_ff_uv": 3276.0}
+        "c_ff": 9.8, "trip_uv": -55.0, "offset_per_ff_uv": 3276.0, "energy_fj": 68.3}
 BENCH = (-55.0, 3276.0)
 CHAR = CASES / "char_tt.json"
 
@@ -55,6 +55,26 @@ def test_operating_point_past_its_bound_fails(column, key, side):
     assert results(past)[key] is False
 
 
+@pytest.mark.parametrize("side", [1, -1])
+def test_energy_just_inside_passes_and_just_past_fails(side):
+    inside = dict(GOOD, energy_fj=68.3 * checks.ENERGY_BOUND ** side * (1 - 1e-3 * side))
+    past = dict(GOOD, energy_fj=68.3 * checks.ENERGY_BOUND ** side * (1 + 1e-3 * side))
+    assert results(inside)["energy"] is True
+    assert results(past)["energy"] is False
+
+
+@pytest.mark.parametrize("arcs, message", [
+    ("[]", "no fall_power and rise_power table"),
+    ('[{"fall_power": [[6.28e-14]]}]', "no fall_power and rise_power table"),
+    ('[{"fall_power": [["x"]], "rise_power": [[5e-15]]}]', "no fall_power and rise_power table"),
+    ('[{"fall_power": [[-6.28e-14]], "rise_power": [[5e-15]]}]', "is not above 0"),
+])
+def test_energy_table_missing_or_garbled_fails(tmp_path, arcs, message):
+    (tmp_path / "x.json").write_text('{"arcs": ' + arcs + "}")
+    with pytest.raises(CheckError, match=message):
+        checks.char_energy(tmp_path / "x.json")
+
+
 def test_characterisation_result_missing_or_garbled_fails(tmp_path):
     with pytest.raises(CheckError, match="cannot be read"):
         checks.char_operating_point(tmp_path / "none.json")
@@ -64,7 +84,7 @@ def test_characterisation_result_missing_or_garbled_fails(tmp_path):
 
 
 def test_a_factor_of_two_fails_every_figure():
-    for column in ("td_pos_ps", "td_neg_ps", "sigma_uv", "istatic_ua", "vs_v", "gm_us", "c_ff"):
+    for column in ("td_pos_ps", "td_neg_ps", "sigma_uv", "istatic_ua", "vs_v", "gm_us", "c_ff", "energy_fj"):
         for factor in (2.0, 0.5):
             assert not all(results(dict(GOOD, **{column: GOOD[column] * factor})).values())
 

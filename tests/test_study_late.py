@@ -47,6 +47,18 @@ def test_p_one_counts_late_bits_as_ones():
     assert late.p_one(0.0, 400e-6, 50e-6) - 0.5 == close(late.late_fraction(0.0, 400e-6, 50e-6) / 2)
 
 
+@pytest.mark.parametrize("mu", [-300e-6, 300e-6])
+def test_late_bits_read_as_0_or_1_split_the_late_fraction(mu):
+    ones, zeros = late.p_one(mu, 400e-6, 50e-6, 1), late.p_one(mu, 400e-6, 50e-6, 0)
+    assert ones - zeros == close(late.late_fraction(mu, 400e-6, 50e-6))
+    assert zeros < late.p_one(mu, 400e-6, 0.0) < ones
+
+
+def test_summary_of_a_latch_whose_late_bits_read_as_0():
+    low, high = late.summary(0.0, 400e-6, 100e-12, late_reads=0), late.summary(0.0, 400e-6, 100e-12)
+    assert low["p1"] < 0.5 < high["p1"] and low["hmin"] == close(high["hmin"])
+
+
 def test_min_entropy():
     assert late.min_entropy(0.5) == 1.0
     assert round(late.min_entropy(0.75), 3) == 0.415
@@ -81,6 +93,7 @@ def test_summary_brings_the_late_fraction_to_the_target():
     (lambda: late.late_fraction(math.nan, 1e-4, 50e-6), r"mu nan is not finite"),
     (lambda: late.p_one(0.0, 1e-4, -1e-6), r"d -1e-06 must not be negative"),
     (lambda: late.p_one(0.0, math.inf, 50e-6), r"sigma inf is not finite"),
+    (lambda: late.p_one(0.0, 1e-4, 50e-6, 2), r"late bits read as 2, not 0 or 1"),
     (lambda: late.extra_time(-TAU, 0.1), r"tau -1.24e-10 must be above 0"),
     (lambda: late.extra_time(TAU, math.nan), r"p_late nan is not finite"),
     (lambda: late.extra_time(TAU, 0.1, target=0.0), r"target 0 is never reached"),

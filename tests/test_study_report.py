@@ -108,6 +108,15 @@ def test_missing_column_fails_naming_it(tables, capsys):
     assert "variants_tt_025C_1v80.csv: column tau_ps is missing" in capsys.readouterr().err
 
 
+def test_late_bits_table_gives_each_rows_level_with_eq_high(tables):
+    edit(tables / "variants_tt_025C_1v80.csv", ",4.8,0.78,1,", ",4.8,0.78,0,")
+    code, text = run(tables)
+    assert code == 0
+    late_section = section(text, 4)
+    assert "reads as q_eq" in late_section
+    assert "| core | 1 | 0 | 0.0984 |" in late_section
+
+
 def test_missing_points_column_fails_naming_it(tables, capsys):
     edit(tables / "points_ss_100C_1v60.csv", ",seed", "")
     assert run(tables)[0] == 1
@@ -126,6 +135,7 @@ def test_garbled_number_fails_naming_file_line_and_column(tables, capsys):
     ("variants_tt_025C_1v80.csv", ",1446,", ",nan,", r"line 2: td_pos_ps 'nan' is not finite"),
     ("variants_tt_025C_1v80.csv", ",1446,", ",-1446,", r"line 2: td_pos_ps '-1446' must be above 0"),
     ("variants_tt_025C_1v80.csv", ",0.098369,", ",1.098369,", r"line 2: p_late '1.098369' is not between 0 and"),
+    ("variants_tt_025C_1v80.csv", ",4.8,0.78,1,", ",4.8,0.78,2,", r"line 2: q_eq '2' is not a logic level, 0 or 1"),
     ("variants_tt_025C_1v80.csv", "core,1,", "core,3,", r"line 2: alpha 3 is not one of"),
     ("variants_tt_025C_1v80.csv", "core,1,", "lvt,1,", r"line 2: flavour lvt is not one of core, logic"),
     ("variants_tt_025C_1v80.csv", "_a17,core,17,", "_a17,core,1,", r"sarco_b__eqlatch_core_a17 is not the core latch"),

@@ -275,7 +275,7 @@ def test_ones_are_counted_per_variant(ones):
 def test_trip_bisection_finds_each_trip(trips):
     session = latch(trips)
     notes = []
-    found = sweep.bisect_trip(session, cells("first", "second"), [0, 1], 1e-9, notes.append)
+    found = sweep.bisect_trip(session, cells("first", "second"), 1e-9, notes.append)
     assert set(found) == {0, 1}
     for v in (0, 1):
         assert abs(found[v] - trips[v]) <= RESOLUTION_V
@@ -283,24 +283,16 @@ def test_trip_bisection_finds_each_trip(trips):
     assert notes and notes[0].startswith(f"trip bisection: {sweep.TRIP_STEPS} steps")
 
 
-def test_trip_bisection_leaves_inactive_variants_at_zero():
-    session = latch((15e-3, -2e-3))
-    found = sweep.bisect_trip(session, cells("held", "active"), [1], 1e-9, lambda text: None)
-    assert set(found) == {1}
-    assert abs(found[1] + 2e-3) <= RESOLUTION_V
-    assert session.offsets[0] == 0.0
-
-
 @pytest.mark.parametrize("trip", [-sweep.BRACKET_V + 1e-6, 1.05 * sweep.BRACKET_V - 1e-6])
 def test_trip_just_inside_the_bracket_is_found(trip):
-    found = sweep.bisect_trip(latch((0.0, trip)), cells("first", "second"), [0, 1], 1e-9, lambda text: None)
+    found = sweep.bisect_trip(latch((0.0, trip)), cells("first", "second"), 1e-9, lambda text: None)
     assert abs(found[1] - trip) <= RESOLUTION_V
 
 
 @pytest.mark.parametrize("trip", [-sweep.BRACKET_V - 1e-6, 1.05 * sweep.BRACKET_V + 1e-6])
 def test_trip_just_outside_the_bracket_fails(trip):
     with pytest.raises(StudyError, match=r"second: offsets -20 and 21 mV do not give opposite decisions"):
-        sweep.bisect_trip(latch((0.0, trip)), cells("first", "second"), [0, 1], 1e-9, lambda text: None)
+        sweep.bisect_trip(latch((0.0, trip)), cells("first", "second"), 1e-9, lambda text: None)
 
 
 # ------------------------------------------------------------------------------
@@ -392,3 +384,14 @@ def test_trnoise_ignores_the_seed(tmp_path):
     follows setseed. This test records that finding and fails once trnoise follows the seed."""
     first = session_value(tmp_path / "first", "trnoise.sp", 5)
     assert session_value(tmp_path / "again", "trnoise.sp", 5) != first
+
+
+@pytest.mark.parametrize("q_v, level", [(1.63, 1), (1.8, 1), (0.17, 0), (0.0, 0)])
+def test_q_level_with_eq_high(q_v, level):
+    assert sweep.q_level(q_v, 1.8, "cell") == level
+
+
+@pytest.mark.parametrize("q_v", [1.61, 0.19, 0.9])
+def test_q_level_just_inside_either_rail_band_fails(q_v):
+    with pytest.raises(sweep.StudyError, match="at neither rail"):
+        sweep.q_level(q_v, 1.8, "cell")

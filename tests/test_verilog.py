@@ -65,6 +65,19 @@ def test_latch_edges_become_edge_paths():
     assert "(posedge EQ => (Q : 1'b1)) = (0.9000, 0.9000);" in text
 
 
+def test_latch_with_q_low_while_eq_high_takes_each_groups_own_edge():
+    lib = LIB / "latch_q_low.lib"
+    text = "\n".join(verilog.specify_block(libread.read(lib), lib, "sarco_b__rng_eqlatch_s", LATCH_PINS))
+    assert "(negedge EQ => (Q : 1'b1)) = (1.5000, 1.5000);" in text
+    assert "(posedge EQ => (Q : 1'b0)) = (0.9000, 0.9000);" in text
+
+
+def test_edge_group_with_both_output_edges_fails():
+    lib = LIB / "latch_both_edges.lib"
+    with pytest.raises(SarcoError, match="holds cell_rise and cell_fall, not one edge"):
+        verilog.specify_block(libread.read(lib), lib, "sarco_b__rng_eqlatch_1", LATCH_PINS)
+
+
 def test_unknown_timing_type_fails():
     lib = LIB / "latch_bad_type.lib"
     with pytest.raises(SarcoError, match="known timing_sense and timing_type"):

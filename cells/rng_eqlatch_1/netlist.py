@@ -37,12 +37,20 @@ W_EQ_UM, L_EQ_UM = 0.5, 0.15
 # an lvt cell without folding an nfet under w_min.
 W_BUF_N_UM, W_BUF_P_UM, L_BUF_UM = 0.42, 0.64, 0.15
 
-# Skewed first stages. A 0.64 um nfet against a weak 0.55 x 0.5 um hvt pfet switches at 0.68 V
-# (tt) and 0.62 V (ss), well under the latch's V_S (0.81, 0.74 V). With EQ high their output then
-# stands near VGND at a gain of about -0.09, and the Miller multiplication of their gate-drain
-# capacitance onto V1 and V2 vanishes. An unskewed stage has a gain of -19 at V_S, which made
-# V1's capacitance 17 fF and EQ's erasing slow.
-W_SKEW_N_UM, W_SKEW_P_UM, L_SKEW_P_UM = 0.64, 0.55, 0.5
+# Skewed first stages, with their switching point well away from the core's V_S, so that with EQ
+# high their output stands near a rail at a small gain and the Miller multiplication of their
+# gate-drain capacitance onto V1 and V2 vanishes. An unskewed stage has a gain of -19 at V_S, which
+# made V1's capacitance 17 fF and EQ's erasing slow. (nfet W, L), (pfet W, L) in um:
+#   core   a 0.64 um nfet against a weak 0.55 x 0.5 um hvt pfet switches at 0.68 V (tt) and 0.62 V
+#          (ss), under the core's V_S (0.81, 0.74 V at alpha 1), so Q stands at VPWR with EQ high
+#   logic  the logic core's V_S (0.70, 0.65 V at alpha 2) is too near any switching point that a
+#          nfet_01v8 can set below it (0.68, 0.62 V above). A weak 0.42 x 1.0 um nfet against a
+#          0.64 um hvt pfet switches above it instead, at 0.84 V (tt) and 0.755 V (ss), so Q stands
+#          at VGND with EQ high. The low skew left the erase of the last bit at 12 to 31 ns.
+FIRST_STAGE = {
+    "core":  ((0.64, 0.15), (0.55, 0.5)),
+    "logic": ((0.42, 1.0), (0.64, 0.15)),
+}
 
 
 def rng_eqlatch_1(alpha=ALPHA, flavour="core") -> h.Module:
@@ -58,8 +66,9 @@ def rng_eqlatch_1(alpha=ALPHA, flavour="core") -> h.Module:
     eq = nmos(sky.MosParams(w=W_EQ_UM, l=L_EQ_UM))
     n_buf = sky.primitives.NMOS_1p8V_STD(sky.MosParams(w=W_BUF_N_UM, l=L_BUF_UM))
     p_buf = sky.primitives.PMOS_1p8V_HIGH(sky.MosParams(w=W_BUF_P_UM, l=L_BUF_UM))
-    n_skew = sky.primitives.NMOS_1p8V_STD(sky.MosParams(w=W_SKEW_N_UM, l=L_BUF_UM))
-    p_skew = sky.primitives.PMOS_1p8V_HIGH(sky.MosParams(w=W_SKEW_P_UM, l=L_SKEW_P_UM))
+    (w_n, l_n), (w_p, l_p) = FIRST_STAGE[flavour]
+    n_skew = sky.primitives.NMOS_1p8V_STD(sky.MosParams(w=w_n, l=l_n))
+    p_skew = sky.primitives.PMOS_1p8V_HIGH(sky.MosParams(w=w_p, l=l_p))
 
     @h.module
     class rng_eqlatch_1:

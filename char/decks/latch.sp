@@ -129,32 +129,32 @@ echo "raw: @id@ trip_v = $&x_trip"
 echo "raw: @id@ widened = $&x_w"
 echo "raw: @id@ failed = $&x_fail"
 echo "raw: @id@ undecided = $&x_undecided"
-* decision to 0: Q falls from VPWR, trip + dv
-let x_try = x_trip + @dv_v@
+* decision: Q leaves its level with EQ high, dv past the trip on the side that moves it
+let x_try = x_trip + @dec_dv_v@
 alterparam vos_v = $&x_try
 reset
 tran @tstep_s@ @tstop_s@ 0 @tmax_s@
 let x_runs = x_runs + 1
 meas tran x_q0 find v(p_q) at=@t0_s@
 meas tran x_qe find v(p_q) at=@tend_s@
-meas tran x_t50 when v(p_q)=@v_mid@ fall=last td=@t0_s@
-meas tran x_t80 when v(p_q)=@v_hi@ fall=last td=@t0_s@
-meas tran x_t20 when v(p_q)=@v_lo@ fall=last td=@t0_s@
+meas tran x_t50 when v(p_q)=@v_mid@ @dec_edge@=last td=@t0_s@
+meas tran x_t80 when v(p_q)=@v_hi@ @dec_edge@=last td=@t0_s@
+meas tran x_t20 when v(p_q)=@v_lo@ @dec_edge@=last td=@t0_s@
 meas tran x_qs integ i(vsup) from=@t0_s@ to=@tstop_s@
 let m_vdw = v(v1)-v(v2)
 meas tran x_vdd find m_vdw at=@tdecide_s@
 let m_ad = abs(m_vdw)
 meas tran x_td when m_ad=@v_decided@ rise=last td=@t0_s@
-echo "raw: @id@ fall_q0 = $&x_q0"
-echo "raw: @id@ fall_end = $&x_qe"
-echo "raw: @id@ fall_t50 = $&x_t50"
-echo "raw: @id@ fall_t80 = $&x_t80"
-echo "raw: @id@ fall_t20 = $&x_t20"
-echo "raw: @id@ fall_charge = $&x_qs"
-echo "raw: @id@ fall_vd = $&x_vdd"
-echo "raw: @id@ fall_td = $&x_td"
+echo "raw: @id@ dec_q0 = $&x_q0"
+echo "raw: @id@ dec_end = $&x_qe"
+echo "raw: @id@ dec_t50 = $&x_t50"
+echo "raw: @id@ dec_t80 = $&x_t80"
+echo "raw: @id@ dec_t20 = $&x_t20"
+echo "raw: @id@ dec_charge = $&x_qs"
+echo "raw: @id@ dec_vd = $&x_vdd"
+echo "raw: @id@ dec_td = $&x_td"
 destroy all
-* reset from 0: the offset forces a 0 and is dropped, then EQ rises and Q returns to VPWR
+* reset: the offset forces the other level and is dropped, then EQ rises and Q returns
 alterparam vos_v = @reset_offset_v@
 alterparam vos_end = 0
 alterparam t_drop_ns = @reset_drop_ns@
@@ -165,16 +165,16 @@ tran @tstep_s@ @rstop_s@ 0 @tmax_s@
 let x_runs = x_runs + 1
 meas tran x_q0 find v(p_q) at=@rise_s@
 meas tran x_qe find v(p_q) at=@rend_s@
-meas tran x_t50 when v(p_q)=@v_mid@ rise=last td=@rise_s@
-meas tran x_t80 when v(p_q)=@v_hi@ rise=last td=@rise_s@
-meas tran x_t20 when v(p_q)=@v_lo@ rise=last td=@rise_s@
+meas tran x_t50 when v(p_q)=@v_mid@ @rst_edge@=last td=@rise_s@
+meas tran x_t80 when v(p_q)=@v_hi@ @rst_edge@=last td=@rise_s@
+meas tran x_t20 when v(p_q)=@v_lo@ @rst_edge@=last td=@rise_s@
 meas tran x_qs integ i(vsup) from=@rise_s@ to=@rstop_s@
-echo "raw: @id@ rise_q0 = $&x_q0"
-echo "raw: @id@ rise_end = $&x_qe"
-echo "raw: @id@ rise_t50 = $&x_t50"
-echo "raw: @id@ rise_t80 = $&x_t80"
-echo "raw: @id@ rise_t20 = $&x_t20"
-echo "raw: @id@ rise_charge = $&x_qs"
+echo "raw: @id@ rst_q0 = $&x_q0"
+echo "raw: @id@ rst_end = $&x_qe"
+echo "raw: @id@ rst_t50 = $&x_t50"
+echo "raw: @id@ rst_t80 = $&x_t80"
+echo "raw: @id@ rst_t20 = $&x_t20"
+echo "raw: @id@ rst_charge = $&x_qs"
 destroy all
 alterparam vos_end = 1
 alterparam t_drop_ns = 100

@@ -11,10 +11,10 @@ alterparam load_ff = @load_ff@
 alterparam vos_v = @vos_v@
 reset
 tran @tstep_s@ @tstop_s@ 0 @tmax_s@
-wrdata @fall_waves@ v(p_eq) v(p_q) i(vsup) i(veq)
+wrdata @dec_waves@ v(p_eq) v(p_q) i(vsup) i(veq)
 destroy all
 
-* reset from a held 0
+* reset from the level that the decision left
 alterparam vos_v = @reset_offset_v@
 alterparam vos_end = 0
 alterparam t_drop_ns = @reset_drop_ns@
@@ -22,7 +22,7 @@ alterparam t_rise_ns = @reset_rise_ns@
 alterparam e2 = 1
 reset
 tran @tstep_s@ @rstop_s@ 0 @tmax_s@
-wrdata @rise_waves@ v(p_eq) v(p_q) i(vsup) i(veq)
+wrdata @rst_waves@ v(p_eq) v(p_q) i(vsup) i(veq)
 destroy all
 quit
 .endc

@@ -28,13 +28,18 @@ below says otherwise.
 | rng_eqlatch_s | the same latch at the latch study's high alpha and flavour (`study/choice.toml`) | nfet_01v8 and pfet_01v8_hvt core, L 0.5 um |
 
 rng_eqlatch_s resolves about four times slower than rng_eqlatch_1 and draws a fifth of its static
-current with EQ high, and it needs EQ high for 14 ns at tt and 31 ns at ss (template B) to erase
-the last bit, against 1.6 and 4.4 ns. Its Liberty states all three. The latch study's report
-(`study/report.md`) gives why alpha 2 of the logic flavour was chosen.
+current with EQ high. It needs EQ high for 2.1 ns at tt and 4.9 ns at ss (template B) to erase the
+last bit, against 1.6 and 4.4 ns for rng_eqlatch_1. Its Liberty states all three. The latch study's
+report (`study/report.md`) gives why alpha 2 of the logic flavour was chosen.
 
-The entropy latch holds Q at VPWR while EQ is high. When EQ falls the latch resolves to a random
-bit, and a 0 brings Q down. When EQ rises again after a 0, Q returns to VPWR. Its Liberty carries
-both edges (`falling_edge` for Q's fall, `rising_edge` for Q's rise), its pin capacitance, internal
+rng_eqlatch_1 holds Q at VPWR while EQ is high. When EQ falls the latch resolves to a random bit,
+and a 0 brings Q down. When EQ rises again after a 0, Q returns to VPWR. rng_eqlatch_s holds Q at
+VGND while EQ is high instead, because its first buffer stage switches above the logic core's
+switching voltage (0.84 V against 0.70 V at tt), so a 1 brings Q up and EQ's rise brings it back
+down. A first stage switching below it, as rng_eqlatch_1's does, would stand too near it and slow
+the erase. A bit still
+unresolved at the capture edge reads as Q's level with EQ high. Each Liberty carries both edges
+(`falling_edge` for the decision, `rising_edge` for the erase), the pin capacitance, internal
 energy, leakage with EQ high and low, and EQ's minimum high time.
 
 ## 3. Building
@@ -90,8 +95,8 @@ with `signoff extract` (`make variants-b`, listed in `study/variants_b.toml`) an
 corners by `python -m study.sweep`, one ngspice session a corner. `make sweep` runs 100 noisy copies
 a point and writes `study/report.md` with its plots under `build/study/plots`. CI runs a reduced
 sweep of rng_eqlatch_1 and rng_eqlatch_s (20 copies a point, both corners) in the characterisation's
-worker pool, and `python -m study.checks` compares its t_d, sigma and static power with their
-second calculations.
+worker pool, and `python -m study.checks` compares its t_d, sigma, static power, operating point,
+trip offset, offset per fF and energy per decision with their second calculations.
 
 Device noise is not simulated in the transient. Each core gate has a Gaussian source in series whose
 rms follows eq. (3) of the latch paper with G_m from the operating point. The sources are ngspice's

@@ -90,8 +90,9 @@ side. Its findings and what covers each in this project are listed below.
      - medium
      - 100 latch copies in one transient, each variant in its own noise deck ended at its own
        decision time, offsets by bisection and at 1 and 2 sigma.
-     - ``make sweep`` prints each corner's wall time and core-minutes: 124 min at tt and 174
-       min at ss on a shared, loaded machine, over the 2 h a corner (pending row
+     - ``make sweep`` prints its wall time and core-minutes, and ``study/report.md`` section 1 each
+       corner's: 86 min at tt and 126 min at ss on a shared machine, with the bisection cut from 3
+       steps to 2 (124 and 174 min before), still over the 2 h a corner at ss (pending row
        ``brief:study:sweep_time``). CI's reduced sweep takes about 6 min a corner in the
        characterisation's pool.
    * - R12
@@ -327,8 +328,8 @@ and their fixes are listed below.
        0.40 % (signoff's extraction), and the library's cells draw the same GDS. The symmetry
        test now requires crossing wiring to keep off a folded device's outer fingers.
      - ``tests/test_fold.py`` and ``tests/test_symmetry.py`` (the old layout fails, the new one
-       passes); bench ``eqlatch_s`` (``dc_pct``). The study's ``make sweep`` of this change ran on
-       the variants drawn before the fix (pending row ``brief:study:sweep_after_crossover_fix``).
+       passes); bench ``eqlatch_s`` (``dc_pct``). ``study/report.md`` comes from a ``make sweep`` on
+       the variants as drawn after the fix.
    * - L14
      - The logic flavour's V_S (0.70 V at tt, 0.65 V at ss for alpha 2) lies at the skewed
        output stage's switching point (0.68 V, 0.62 V), where that stage's gain multiplies its
@@ -339,7 +340,7 @@ and their fixes are listed below.
      - The logic flavour's first stages now switch above V_S instead: a weak 0.42 x 1.0 um
        nfet_01v8 against a 0.64 um pfet_01v8_hvt switches at 0.84 V (tt) and 0.755 V (ss), so
        their gain at V_S is -0.36 and -1.3, and Q stands at VGND while EQ is high. rng_eqlatch_s
-       now erases the last bit in ERASE_FIGURES. The characterisation, its second calculations,
+       now erases the last bit in 1.9 ns at tt and 4.4 ns at ss in A, 2.1 and 4.9 ns in B (characterisation), at 1 and 2 sites more width (17 sites in A and in B). The characterisation, its second calculations,
        the Liberty, the Verilog and the study's late-bit figures take Q's level with EQ high from
        the cell (``[latch] q_with_eq_high`` in ``cell.toml``, and the study's operating point).
        Tried before: an lvt first-stage nfet (1.4 and 5.5 ns on the schematic), which is not

@@ -391,8 +391,11 @@ def design(study):
         "The trip mu and the input-referred sigma are fitted by maximum likelihood to the count of",
         "ones, with P(Q=1) = Phi((mu - x) / sigma) and standard errors from the observed information.")
     for number, corner in enumerate(study.corners, 1):
+        rows = list(corner.variants.values())
+        session = (f"The corner's one ngspice session took {rows[0]['wall_s'] / 60:.0f} min of wall time "
+                   f"for {rows[0]['transients']} transients. ") if rows else ""
         out += [f"### 1.{number} {corner.name}", "",
-                f"The method figures of each variant at {corner.name} are listed below.", ""]
+                session + f"The method figures of each variant at {corner.name} are listed below.", ""]
         out += variant_table(corner, [
             ("cell", "cell", ""),
             ("gamma", "gamma", ".3g"),

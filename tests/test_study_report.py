@@ -59,6 +59,7 @@ def test_report_names_every_variant_and_corner(tables):
         for number in (1, 2, 3, 4):
             assert f"### {number}.{CORNERS.index(corner) + 1} {corner}" in text
     assert "Device noise is not simulated in the transient." in text
+    assert "The corner's one ngspice session took 1 min of wall time for 5 transients." in section(text, 1)
     assert "The high alpha chosen for rng_eqlatch_s: see section 6.\n" in text
     assert "No choice is recorded" in section(text, 6)
     for name in ("sigma.png", "td.png"):

@@ -13,7 +13,7 @@ CELLS_A := inv_1 buf_2 rng_eqlatch_1 rng_eqlatch_s
 CELLS_B := inv_1 buf_2 tap rng_eqlatch_1 rng_eqlatch_s
 LIB_A := $(addprefix sarco_a__,$(CELLS_A))
 LIB_B := $(addprefix sarco_b__,$(CELLS_B))
-SARCO := $(wildcard sarco/*.py sarco/*.tcl) templates/templates.toml rules/sky130.toml
+SARCO := $(wildcard sarco/*.py sarco/compact/*.py sarco/*.tcl) templates/templates.toml rules/sky130.toml
 
 .PHONY: all venv char lib-a lib-b views symmetry-a symmetry-b unit signoff-a signoff-b pending test clean \
         variants-a variants-b sweep study-checks

@@ -47,7 +47,10 @@ class Rules:
 
     def area(self, name):
         """An area rule in grid units squared."""
-        return self.raw("area", name) / (GRID_UM * GRID_UM)
+        value = self.raw("area", name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SarcoError(f"{self.path}: rule area.{name} must be a number of um2, found {value!r}")
+        return value / (GRID_UM * GRID_UM)
 
     def device(self, model):
         """(w_min, l_min) of a device model in grid units."""

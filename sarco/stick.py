@@ -31,6 +31,7 @@ class Wire:
     cols: tuple = None          # horizontal wire (C1, C2)
     track: int = None           # horizontal wire's track, or None for the y stage to choose
     centred: bool = False       # vertical wire made symmetric about the row's middle
+    row: int = None             # horizontal poly wire's poly contact row
 
 
 @dataclass
@@ -39,7 +40,7 @@ class Stick:
     cell: str = None
     rows: dict = field(default_factory=dict)        # "p"/"n" -> [Token]
     row_lines: dict = field(default_factory=dict)
-    contacts: list = field(default_factory=list)    # (net, col, pc_row or None, line)
+    contacts: list = field(default_factory=list)    # (net, col, pc row, "auto" or None, line)
     wires: list = field(default_factory=list)
     vias: list = field(default_factory=list)        # (net, col, track, line)
     pins: list = field(default_factory=list)        # (net, layer, col, line)
@@ -47,6 +48,7 @@ class Stick:
     mirror: tuple = None                            # (net1, net2, axis in half columns, line)
     crossover: tuple = None                         # (c1, c2, line)
     balance: list = field(default_factory=list)     # (track name, track name, line)
+    splits: dict = field(default_factory=dict)      # column -> line of its split statement
 
     @property
     def ncols(self):
@@ -115,8 +117,12 @@ def parse(path):
                     raise SarcoError(f"{where}: row token {word!r} is not a net, ~net, device or '.'")
             st.rows[w[1]] = tokens
             st.row_lines[w[1]] = n
-        elif op == "contact" and len(w) in (5, 7) and w[2] == "poly" and w[3] == "col":
+        elif op == "contact" and len(w) in (5, 6, 7) and w[2] == "poly" and w[3] == "col":
             row = None
+            if len(w) == 6:
+                if w[5] != "auto":
+                    raise SarcoError(f"{where}: expected 'row R' or 'auto' after the column")
+                row = "auto"
             if len(w) == 7:
                 if w[5] != "row":
                     raise SarcoError(f"{where}: expected 'row R' after the column")
@@ -131,16 +137,25 @@ def parse(path):
             c1, c2 = _int(w[4], where, "column"), _int(w[5], where, "column")
             if c2 <= c1:
                 raise SarcoError(f"{where}: a horizontal wire runs from a lower column to a higher one")
-            track = None
-            if len(w) == 8:
+            track, row = None, None
+            if len(w) == 8 and w[2] == "poly":
+                if w[6] != "row":
+                    raise SarcoError(f"{where}: a horizontal poly wire takes 'row R', not {w[6]!r}")
+                row = _int(w[7], where, "poly contact row")
+            elif len(w) == 8:
                 if w[6] != "track":
                     raise SarcoError(f"{where}: expected 'track K'")
                 track = _track(w[7], where)
-            st.wires.append(Wire(w[1], w[2], n, cols=(c1, c2), track=track))
+            st.wires.append(Wire(w[1], w[2], n, cols=(c1, c2), track=track, row=row))
         elif op == "via" and len(w) == 7 and w[2] == "mcon" and w[3] == "col" and w[5] == "track":
             st.vias.append((w[1], _int(w[4], where, "column"), _track(w[6], where), n))
         elif op == "pin" and len(w) == 5 and w[2] in LAYERS and w[3] == "col":
             st.pins.append((w[1], w[2], _int(w[4], where, "column"), n))
+        elif op == "split" and len(w) == 3 and w[1] == "col":
+            c = _int(w[2], where, "column")
+            if c in st.splits:
+                raise SarcoError(f"{where}: column {c} is split twice (line {st.splits[c]})")
+            st.splits[c] = n
         elif op == "tapcell" and len(w) == 1:
             st.tapcell = True
         elif op == "mirror" and len(w) == 5 and w[3] == "axis":

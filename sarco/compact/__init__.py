@@ -10,11 +10,12 @@ from .common import (CONFLICTS, RAILS, SEED, TRACK_CONFLICTS, WIRE_CONFLICTS, La
                      Shape, half_up)
 from .draw import DrawStage
 from .fold import FoldStage
+from .landing import LandingStage
 from .xstage import XStage
 from .ystage import YStage
 
 
-class Compactor(FoldStage, YStage, XStage, DrawStage):
+class Compactor(FoldStage, YStage, XStage, LandingStage, DrawStage):
     def __init__(self, stick, netlist, template, rules, conflicts=CONFLICTS, wire_conflicts=WIRE_CONFLICTS):
         self.st, self.nl, self.t, self.r = stick, netlist, template, rules
         self.conflicts, self.wire_conflicts = conflicts, wire_conflicts
@@ -33,8 +34,10 @@ class Compactor(FoldStage, YStage, XStage, DrawStage):
             self.mirror_pairs()
             self.build_y()
             self.build_shapes()
+            self.check_landing()
             self.build_x()
             L = self.draw()
+            self.check_areas(L)
             L.report = self.report
         L.warnings = self.warnings
         return L

@@ -49,6 +49,19 @@ class Shape:
     span: tuple         # expanded columns it covers, which order the constraints
     what: str           # its kind, for messages and for the shapes that may overlap
     row: str = ""
+    line: int = 0       # the stick line that it comes from, for messages
+
+
+@dataclass
+class PolyContact:
+    """A poly contact on a gate, or on one part of a split gate, with its height once the y stage chose it."""
+    net: str
+    x: int              # expanded column
+    line: int
+    part: str = ""      # "n" or "p" on a split column
+    row_y: int = 0      # the template row's height, the y stage's first choice
+    pinned: bool = False
+    y: int = None
 
 
 def half_up(v):

@@ -47,6 +47,7 @@ class DrawStage:
         self.draw_row(L)
         if self.pcs:
             add("npc", 0, t.npc[0], W, t.npc[1])
+            self.npc_fills(L)
         if self.st.mirror and self.axis2 is not None:
             L.mirror = self.mirror_frame()
             # Label the matched nodes, so that an extraction of a faulted copy keeps their names (R2).
@@ -62,6 +63,18 @@ class DrawStage:
             L.pins.setdefault(net, []).append(pad)
             L.labels.append(("li1", g, gy, net))
         return L
+
+    def npc_fills(self, L):
+        """Fill the gap between two npc tabs on one side of the template's band where it is under npc.2, so that
+        the merged npc has no notch."""
+        t, space = self.t, self.r("space", "npc")
+        tabs = sorted((r for r in L.rects if r.layer == "npc" and (r.y0, r.y1) != t.npc), key=lambda r: r.x0)
+        for below in (True, False):
+            side = [r for r in tabs if (r.y0 < t.npc[0] if below else r.y1 > t.npc[1])]
+            for a, b in zip(side, side[1:]):
+                if 0 < b.x0 - a.x1 < space:
+                    y0, y1 = (max(a.y0, b.y0), t.npc[0]) if below else (t.npc[1], min(a.y1, b.y1))
+                    L.rects.append(Rect("npc", a.x1, y0, b.x0, y1))
 
     def mirror_frame(self):
         """Axis and crossover window in half grid steps, where x mirrors to 2 * axis2 - x."""

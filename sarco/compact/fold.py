@@ -88,6 +88,12 @@ class FoldStage:
             c1, c2, line = st.crossover
             if c2 >= st.ncols:
                 self.err(line, f"crossover window {c1}..{c2} lies outside the cell's columns 0..{st.ncols - 1}")
+        for c, line in st.splits.items():
+            if c >= st.ncols:
+                self.err(line, f"column {c} lies outside the stick's columns")
+            kinds = [toks[c][0] if c < len(toks) else "empty" for toks in (self.tokens.get(row, []) for row in ("n", "p"))]
+            if kinds != ["dev", "dev"]:
+                self.err(line, f"column {c} is split, but it does not hold a device in each row")
         self.mixed = any(d.flavour == "lvt" for d in nl.devices.values())
         # A run holds one vt flavour, since lvtn and hvtp are drawn per run.
         for row, out in self.tokens.items():
@@ -167,8 +173,16 @@ class FoldStage:
                                    f"{band(d) * 0.005:.3f} um band of template {t.name}: {kd} fingers{more} of "
                                    f"{d.w // kd * 0.005:.3f} um are under {d.model}'s w_min {w_min * 0.005:.3f} um")
             gates = {d.g for d in devs}
-            if len(gates) > 1:
-                self.err(self.st.row_lines["n"], f"column {c} gates {' and '.join(sorted(gates))} with one poly line")
+            if c in self.st.splits:
+                if len(devs) < 2 or len(gates) < 2:
+                    self.err(self.st.splits[c], f"column {c} is split, but it does not hold two devices on "
+                                                f"different gate nets")
+                if k > 1:
+                    self.err(self.st.splits[c], f"column {c} is split and folds into {k} fingers; a split column "
+                                                f"must not fold")
+            elif len(gates) > 1:
+                self.err(self.st.row_lines["n"], f"column {c} gates {' and '.join(sorted(gates))} with one poly line; "
+                                                 f"a split statement cuts it")
             if k > 1:
                 for row in ("n", "p"):
                     kind = self.tokens[row][c][0]

@@ -70,31 +70,47 @@ class XStage:
             S.append(Shape("licon", net, (col(x), -lic_h), (col(x), lic_h), centres[0] - lic_h, centres[-1] + lic_h,
                            (x, x), "diffusion contact", row))
             s0, s1 = self.strap[(row, x)]
-            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), s0, s1, (x, x), "strap", row))
+            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), s0, s1, (x, x), "strap", row, self.st.row_lines[row]))
         # Gate poly
         endcap = r("extension", "poly_endcap")
         pe, pe_end = r("enclosure", "poly_licon"), r("enclosure", "poly_licon_end")
+        head = lambda pc: [pc.y - lic_h - pe_end, pc.y + lic_h + pe_end]
+        # A gate reaches the horizontal poly wires of its net that meet its column
+        reach = lambda x, net: [y for h in self.hwires if h["layer"] == "poly" and not h.get("bar") and h["net"] == net
+                                and h["x0"] <= x <= h["x1"] for y in (h["y"] - lic_h - pe_end, h["y"] + lic_h + pe_end)]
         self.gate_l = {}
+        self.gate_pieces = {}
         for x in range(self.n):
             devs = [(row, self.nl.devices[self.xtok[row][x][1]]) for row in ("n", "p") if self.xtok[row][x][0] == "dev"]
             if not devs:
+                continue
+            for row, d in devs:
+                # Channel, for the vt layers' FET rules
+                y0, y1 = self.band_y(row, self.xwidth[row][x], d.flavour)
+                S.append(Shape("fet", d.flavour + ("_p" if row == "p" else "_n"), (col(x), -(d.l // 2)),
+                               (col(x), d.l - d.l // 2), y0, y1, (x, x), "fet", row))
+            if self.split(x):
+                # Each part runs from its end cap to its own contact's head, poly.2 short of the other part
+                for row, d in devs:
+                    y0, y1 = self.band_y(row, self.xwidth[row][x], d.flavour)
+                    pc = self.pc_at(x, d.g)
+                    ys = [y0 - endcap, y1 + endcap] + head(pc) + reach(x, d.g)
+                    S.append(Shape("poly", d.g, (col(x), -(d.l // 2)), (col(x), d.l - d.l // 2), min(ys), max(ys), (x, x),
+                                   "gate", row, pc.line))
                 continue
             # A line that gates two lengths is spaced at the longer, and drawn at each device's own
             # length over that device (see draw).
             L = max(d.l for _, d in devs)
             self.gate_l[x] = L
             ys = []
-            self.gate_pieces = getattr(self, "gate_pieces", {})
             for row, d in devs:
                 y0, y1 = self.band_y(row, self.xwidth[row][x], d.flavour)
                 ys += [y0 - endcap, y1 + endcap]
                 self.gate_pieces.setdefault(x, []).append((d.l, y0 - endcap, y1 + endcap))
-                # Channel, for the vt layers' FET rules
-                S.append(Shape("fet", d.flavour + ("_p" if row == "p" else "_n"), (col(x), -(d.l // 2)),
-                               (col(x), d.l - d.l // 2), y0, y1, (x, x), "fet", row))
-            if x in self.pcs:
-                y = self.pcs[x][1]
-                ys += [y - lic_h - pe_end, y + lic_h + pe_end]
+            pc = self.pc_at(x)
+            if pc:
+                ys += head(pc)
+            ys += reach(x, devs[0][1].g)
             if len(devs) == 1 and self.fingers.get(self.cols[x], 1) > 1:
                 # A finger that gates one row reaches the poly bar that joins the column's fingers, and
                 # ends short of the other row's diffusion by poly.4 where a bare stretch lies under it.
@@ -110,31 +126,41 @@ class XStage:
                                  f"a finger of {d.name} at column {self.cols[x]} ends {gap * 0.005:.3f} um from row "
                                  f"{other}'s diffusion under it, under poly.4's {r('space', 'poly_diff') * 0.005:.3f} um")
             S.append(Shape("poly", devs[0][1].g, (col(x), -(L // 2)), (col(x), L - L // 2), min(ys), max(ys), (x, x), "gate"))
-        for x, (net, y) in self.pcs.items():
+        # Poly contacts, and npc over each that the template's band does not enclose
+        npc_enc = lic_h + r("enclosure", "npc_pc")
+        pad = self.pad_half()
+        for pc in self.pcs:
+            x, y, net = pc.x, pc.y, pc.net
             S.append(Shape("poly", net, (col(x), -(lic_h + pe)), (col(x), lic_h + pe), y - lic_h - pe_end,
-                           y + lic_h + pe_end, (x, x), "poly contact head"))
-            S.append(Shape("pcon", net, (col(x), -lic_h), (col(x), lic_h), y - lic_h, y + lic_h, (x, x), "poly contact"))
-            ext = r("enclosure", "li1_licon_end") + 2
-            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y - lic_h - ext, y + lic_h + ext, (x, x), "poly contact pad"))
+                           y + lic_h + pe_end, (x, x), "poly contact head", line=pc.line))
+            S.append(Shape("pcon", net, (col(x), -lic_h), (col(x), lic_h), y - lic_h, y + lic_h, (x, x), "poly contact",
+                           line=pc.line))
+            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y - pad, y + pad, (x, x), "poly contact pad",
+                           line=pc.line))
+            if y - npc_enc < t.npc[0] or y + npc_enc > t.npc[1]:
+                S.append(Shape("npc", "~npc", (col(x), -npc_enc), (col(x), npc_enc), min(y - npc_enc, t.npc[0]),
+                               max(y + npc_enc, t.npc[1]), (x, x), "npc", line=pc.line))
         # Horizontal wires
         for h in self.hwires:
             if h["layer"] == "poly":
                 hw = lic_h + pe
                 S.append(Shape("poly", h["net"], (col(h["x0"]), -hw), (col(h["x1"]), hw), h["y"] - lic_h - pe_end,
-                               h["y"] + lic_h + pe_end, (h["x0"], h["x1"]), "poly wire"))
+                               h["y"] + lic_h + pe_end, (h["x0"], h["x1"]), "poly wire", line=h["line"]))
             else:
                 w = r("width", h["layer"]) if h["layer"] == "met1" else 2 * li_h
                 S.append(Shape(h["layer"], h["net"], (col(h["x0"]), -li_h), (col(h["x1"]), li_h), h["y"] - w // 2,
-                               h["y"] + w - w // 2, (h["x0"], h["x1"]), "wire"))
+                               h["y"] + w - w // 2, (h["x0"], h["x1"]), "wire", line=h["line"]))
             # A comb's teeth, from each of its contacts to the comb
             for row, x in h.get("comb", ()):
                 s0, s1 = self.strap[(row, x)]
                 y0, y1 = sorted(((s0 + s1) // 2, h["y"]))
-                S.append(Shape("li1", h["net"], (col(x), -li_h), (col(x), li_h), y0 - li_h, y1 + li_h, (x, x), "wire"))
+                S.append(Shape("li1", h["net"], (col(x), -li_h), (col(x), li_h), y0 - li_h, y1 + li_h, (x, x), "wire",
+                               line=h["line"]))
         for net, row, x, y in self.teeth:
             s0, s1 = self.strap[(row, x)]
             y0, y1 = sorted(((s0 + s1) // 2, y))
-            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y0 - li_h, y1 + li_h, (x, x), "wire"))
+            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y0 - li_h, y1 + li_h, (x, x), "wire",
+                           line=self.st.row_lines[row]))
         # Vertical wires, repeated at the inner source/drains of their net in a folded neighbour
         self.vwire_cols = {}
         for w in self.st.wires:
@@ -152,30 +178,34 @@ class XStage:
                 y0, y1 = min(ys) - li_h, max(ys) + li_h
                 if w.layer == "poly":
                     # Poly on a gate column lengthens that gate's line, at the gate's length.
+                    if self.split(x):
+                        self.err(w.line, f"column {w.col} is split, and a vertical poly wire would cross its cut")
                     if x not in self.gate_l:
                         self.err(w.line, f"a vertical poly wire stands on a gate column; column {w.col} has no gate")
                     L = self.gate_l[x]
                     if w.centred:
                         gate = next(s for s in S if s.what == "gate" and s.span == (x, x))
                         y0, y1 = self.centre(min(y0, gate.y0), max(y1, gate.y1), w)
-                    S.append(Shape("poly", w.net, (col(x), -(L // 2)), (col(x), L - L // 2), y0, y1, (x, x), "gate"))
+                    S.append(Shape("poly", w.net, (col(x), -(L // 2)), (col(x), L - L // 2), y0, y1, (x, x), "gate",
+                                   line=w.line))
                     continue
                 if w.centred:
                     y0, y1 = self.centre(y0, y1, w)
-                S.append(Shape(w.layer, w.net, (col(x), -li_h), (col(x), li_h), y0, y1, (x, x), "wire"))
+                S.append(Shape(w.layer, w.net, (col(x), -li_h), (col(x), li_h), y0, y1, (x, x), "wire", line=w.line))
         # Vias
         m1_enc = r("enclosure", "met1_mcon_end")
         m1_side = r("enclosure", "met1_mcon")
         for net, x, y, line in self.via_pos:
-            S.append(Shape("mcon", net, (col(x), -lic_h), (col(x), lic_h), y - lic_h, y + lic_h, (x, x), "mcon"))
+            S.append(Shape("mcon", net, (col(x), -lic_h), (col(x), lic_h), y - lic_h, y + lic_h, (x, x), "mcon", line=line))
             # The li1 pad only covers the mcon (ct.4). A via lands on an li1 wire of its net, whose
             # area meets li.6, and a pad no larger than the mcon never sticks out of it unevenly.
             li_enc = r("enclosure", "li1_mcon")
-            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y - lic_h - li_enc, y + lic_h + li_enc, (x, x), "mcon pad"))
+            S.append(Shape("li1", net, (col(x), -li_h), (col(x), li_h), y - lic_h - li_enc, y + lic_h + li_enc, (x, x), "mcon pad",
+                           line=line))
             # m1.5 (0.06) along x and m1.4 (0.03) along y, so that the pad fits a track pitch above
             # a wire
             S.append(Shape("met1", net, (col(x), -(lic_h + m1_enc)), (col(x), lic_h + m1_enc), y - lic_h - m1_side,
-                           y + lic_h + m1_side, (x, x), "mcon pad"))
+                           y + lic_h + m1_side, (x, x), "mcon pad", line=line))
         self.vt_shapes(S)
         # Pin pads on the pin grid
         self.pin_pads = []
@@ -192,7 +222,8 @@ class XStage:
                 self.err(line, f"pin {net} at column {c}: {net} has no li1 there")
             near = [s for s in S if s.layer == "li1" and s.net != net and s.span[0] <= x + 1 and s.span[1] >= x - 1]
             gy = self.pin_y(here, line, net, x, near)
-            S.append(Shape("li1", net, (("pin", i), -li_h), (("pin", i), li_h), gy - li_h, gy + li_h, (x, x), "pin pad"))
+            S.append(Shape("li1", net, (("pin", i), -li_h), (("pin", i), li_h), gy - li_h, gy + li_h, (x, x), "pin pad",
+                           line=line))
             self.pin_pads.append((i, net, x, gy, line))
         self.shapes = S
 
@@ -273,9 +304,10 @@ class XStage:
             s0, s1 = self.strap[(e, x)]
             return (s0 + s1) // 2
         if e == "pc":
-            if self.pcs.get(x, (None,))[0] != w.net:
+            pc = self.pc_at(x, w.net)
+            if pc is None:
                 self.err(w.line, f"wire {w.net} ends at a poly contact at column {w.col}, where there is none of {w.net}")
-            return self.pcs[x][1]
+            return pc.y
         if e == "vgnd":
             return 0
         if e == "vpwr":
@@ -336,7 +368,8 @@ class XStage:
             return r("space", "pc_pdiff") if d.row == "p" else r("space", "pc_diff")
         pair = {frozenset(("licon", "pcon")): r("space", "licon"),
                 frozenset(("licon", "poly")): r("space", "licon_gate"),
-                frozenset(("poly", "diff")): r("space", "poly_diff")}
+                frozenset(("poly", "diff")): r("space", "poly_diff"),
+                frozenset(("npc", "licon")): r("space", "licon_npc")}
         if a.layer == b.layer:
             return same.get(a.layer)
         return pair.get(frozenset((a.layer, b.layer)))
@@ -344,13 +377,22 @@ class XStage:
     def may_overlap(self, a, b):
         if a.layer == b.layer and a.net == b.net and not (a.span[1] < b.span[0] or b.span[1] < a.span[0]):
             return True
+        if a.layer == b.layer == "poly" and a.net == b.net and any(
+                h["layer"] == "poly" and not h.get("bar") and h["net"] == a.net and h["x0"] <= min(a.span[0], b.span[0])
+                and max(a.span[1], b.span[1]) <= h["x1"] for h in self.hwires):
+            return True             # joined by a poly wire of their net
         layers = {a.layer, b.layer}
         if layers == {"poly", "diff"}:
             p, d = (a, b) if a.layer == "poly" else (b, a)
             if p.what == "gate" and d.span[0] <= p.span[0] <= d.span[1]:
                 return self.xtok[d.row][p.span[0]][0] == "dev"
-        if layers == {"licon", "poly"}:
-            return False
+        if layers in ({"pcon", "diff"}, {"poly", "diff"}):
+            # A poly contact or wire inside a run keeps its rules to the run's diffusion by its height (see
+            # pc_range and check_poly_wires).
+            p, d = (a, b) if a.layer != "diff" else (b, a)
+            inner = d.span[0] < p.span[0] and p.span[1] < d.span[1]
+            if inner and p.what in ("poly contact", "poly contact head", "poly wire") and not d.what.startswith("diffusion step"):
+                return True
         return False
 
     def margin(self, shape):
@@ -367,7 +409,7 @@ class XStage:
         return {"diff": half_up(r("space", "difftap")), "poly": half_up(r("space", "poly")),
                 "licon": half_up(r("space", "licon")), "pcon": half_up(r("space", "licon")),
                 "li1": half_up(r("space", "li1")), "mcon": half_up(r("space", "mcon")),
-                "met1": half_up(r("space", "met1"))}[layer]
+                "met1": half_up(r("space", "met1")), "npc": half_up(r("space", "npc"))}[layer]
 
     def solve(self, model, limit=None):
         # One worker and a fixed seed, so that a run is repeatable

@@ -6,7 +6,7 @@
 from ortools.sat.python import cp_model
 
 from ..errors import SarcoError
-from .common import RAILS, TRACK_CONFLICTS
+from .common import RAILS, TRACK_CONFLICTS, PolyContact
 
 
 class YStage:
@@ -32,12 +32,12 @@ class YStage:
         H = t.height
         lic = r("width", "licon")
         self.lic_half = lic // 2            # 17 (0.085 um) for the 0.17 contact
-        li_space, li_w = r("space", "li1"), r("width", "li1")
+        li_space = r("space", "li1")
         rail_li_half = t.rail_li1_width // 2
         clear = rail_li_half + li_space + r("enclosure", "li1_licon_end")   # a licon of another net this far from a rail
         enc_end = r("enclosure", "diff_licon_end")
-        pitch = lic + r("space", "licon")
         self.sd_y = {}          # (row, x) -> (diff y0, y1)
+        self.licon_span = {}    # (row, x) -> (lo, hi), the room for the contact's licons
         self.licons = {}        # (row, x) -> [y centres]
         self.strap = {}         # (row, x) -> (y0, y1) li1
         for row in ("n", "p"):
@@ -59,35 +59,11 @@ class YStage:
                     lo, hi = max(lo, clear), min(hi, H - clear)
                 if net == RAILS[row] and row == "n":
                     lo = max(lo, rail_li_half + 1)     # the strap joins its own rail, nothing to keep off
-                count = (hi - lo - lic) // pitch + 1
-                if count < 1:
+                self.licon_span[(row, x)] = (lo, hi)
+                if not self.place_licons(row, x, lo, hi):
                     self.err(self.st.row_lines[row], f"no room for a contact on {net} at column {self.cols[x]}")
-                used = (count - 1) * pitch + lic
-                start = lo + (hi - lo - used) // 2
-                centres = [start + lic // 2 + i * pitch for i in range(count)]
-                self.licons[(row, x)] = centres
-                ext = r("enclosure", "li1_licon_end")
-                s0, s1 = centres[0] - lic // 2 - ext, centres[-1] + lic // 2 + ext
-                if net == "VGND" and row == "n":
-                    s0 = 0
-                if net == "VPWR" and row == "p":
-                    s1 = H
-                self.strap[(row, x)] = (s0, s1)
-        # Poly contacts, at the column's anchor finger (its first, or right of a mirror axis its last)
-        self.pcs = {}           # x -> (net, y)
-        for net, col, prow, line in self.st.contacts:
-            x = self.anchor.get(col)
-            if x is None or not any(self.xtok[row][x][0] == "dev" for row in ("n", "p")):
-                self.err(line, f"column {col} holds no gate for a poly contact")
-            gate = {self.nl.devices[self.xtok[row][x][1]].g for row in ("n", "p") if self.xtok[row][x][0] == "dev"}
-            if net not in gate:
-                self.err(line, f"column {col} gates {'/'.join(sorted(gate))}, not {net}")
-            prow = 0 if prow is None else prow
-            if prow >= len(t.pc_rows):
-                self.err(line, f"template {t.name} has {len(t.pc_rows)} poly contact rows; row {prow} does not exist")
-            # A folded gate has one contact and a poly bar to its other fingers, so that no li1 pad
-            # stands beside its inner source/drain columns.
-            self.pcs[x] = (net, t.pc_rows[prow])
+        self.poly_contacts()
+        self.trim_rail_straps()
         # Horizontal wires
         off, tp = t.pin_grid_y
         ntr = (H - off) // tp + 1
@@ -100,18 +76,277 @@ class YStage:
                 if c not in self.first:
                     self.err(w.line, f"column {c} lies outside the stick's columns")
             x0, x1 = self.anchor[w.cols[0]], self.anchor[w.cols[1]]
+            if w.layer == "poly":
+                self.hwires.append({"net": w.net, "layer": "poly", "x0": x0, "x1": x1, "y": self.poly_wire_y(w, x0, x1),
+                                    "line": w.line, "ref": None, "fixed": True})
+                continue
             ref = ("free", w.line) if w.track is None else w.track
             self.hwires.append({"net": w.net, "layer": w.layer, "x0": x0, "x1": x1, "y": None, "line": w.line, "ref": ref})
         # Poly bars of folded gates
         for c, k in self.fingers.items():
             if k > 1:
                 x = self.first[c]
-                net, y = self.pcs.get(self.anchor[c], (None, t.pc_rows[0]))
+                pc = self.pc_at(self.anchor[c])
+                y = pc.y if pc else t.pc_rows[0]
                 gate = {self.nl.devices[self.xtok[row][x][1]].g for row in ("n", "p") if self.xtok[row][x][0] == "dev"}
                 self.hwires.append({"net": gate.pop(), "layer": "poly", "x0": x, "x1": x + 2 * (k - 1), "y": y,
-                                    "line": 0, "ref": None, "bar": True})
+                                    "line": 0, "ref": None, "bar": True, "fixed": True})
+        self.check_poly_wires()
         self.combs()
         self.resolve_tracks()
+
+    # --------------------------------------------------------------------------
+    # Diffusion contacts and rail straps
+    # --------------------------------------------------------------------------
+    def place_licons(self, row, x, lo, hi):
+        """Centre as many licons as fit between lo and hi, with their strap; False where none fits."""
+        r, H = self.r, self.t.height
+        lic = r("width", "licon")
+        pitch = lic + r("space", "licon")
+        count = (hi - lo - lic) // pitch + 1
+        if count < 1:
+            return False
+        used = (count - 1) * pitch + lic
+        start = lo + (hi - lo - used) // 2
+        centres = [start + lic // 2 + i * pitch for i in range(count)]
+        self.licons[(row, x)] = centres
+        ext = r("enclosure", "li1_licon_end")
+        s0, s1 = centres[0] - lic // 2 - ext, centres[-1] + lic // 2 + ext
+        net = self.xtok[row][x][1]
+        if net == "VGND" and row == "n":
+            s0 = 0
+        if net == "VPWR" and row == "p":
+            s1 = H
+        self.strap[(row, x)] = (s0, s1)
+        return True
+
+    def trim_rail_straps(self):
+        """Shorten each rail strap beside a poly contact until its li1 stands li.3 clear of the contact's pad in y,
+        so that the x stage can pack the gate at licon.11 from the rail contact. A strap keeps at least one
+        licon, and one that can't keep it is left as it is for the x stage to space."""
+        r = self.r
+        sp, ext = r("space", "li1"), r("enclosure", "li1_licon_end")
+        pad = self.pad_half()
+        for (row, x), (lo, hi) in self.licon_span.items():
+            if self.xtok[row][x][1] != RAILS[row]:
+                continue
+            s0, s1 = self.strap[(row, x)]
+            for pc in self.pcs:
+                if abs(pc.x - x) > 1:
+                    continue
+                p0, p1 = pc.y - pad, pc.y + pad
+                if row == "n" and s1 + sp > p0:
+                    hi = min(hi, p0 - sp - ext)
+                elif row == "p" and p1 + sp > s0:
+                    lo = max(lo, p1 + sp + ext)
+            if (lo, hi) != self.licon_span[(row, x)]:
+                keep = (self.licons[(row, x)], self.strap[(row, x)])
+                if not self.place_licons(row, x, lo, hi):
+                    self.licons[(row, x)], self.strap[(row, x)] = keep
+        # A contact off the gates shares its column with that column's straps
+        for pc in self.pcs:
+            for row in ("n", "p"):
+                if (row, pc.x) not in self.strap or self.xtok[row][pc.x][1] == pc.net:
+                    continue
+                s0, s1 = self.strap[(row, pc.x)]
+                if pc.y - pad < s1 + sp and s0 < pc.y + pad + sp:
+                    self.err(pc.line, f"poly contact {pc.net} at column {self.cols[pc.x]}: its pad stands closer than li.3 "
+                                      f"to the strap of {self.xtok[row][pc.x][1]} in row {row}")
+
+    # --------------------------------------------------------------------------
+    # Horizontal poly
+    # --------------------------------------------------------------------------
+    def poly_wire_y(self, w, x0, x1):
+        """A horizontal poly wire stands at the first poly contact of its net along it, or on its template row."""
+        pc = min((pc for pc in self.pcs if pc.net == w.net and x0 <= pc.x <= x1), key=lambda pc: pc.x, default=None)
+        if pc and w.row is None:
+            return pc.y
+        row = w.row or 0
+        if row >= len(self.t.pc_rows):
+            self.err(w.line, f"template {self.t.name} has {len(self.t.pc_rows)} poly contact rows; row {row} does not exist")
+        return self.t.pc_rows[row]
+
+    def check_poly_wires(self):
+        """A horizontal poly wire crosses no other net's gate or contact, joins a gate or a contact of its net at
+        each end, keeps poly.4 from the diffusion under it, and keeps a split gate's cut."""
+        r = self.r
+        head = self.lic_half + r("enclosure", "poly_licon_end")
+        for h in self.hwires:
+            if h["layer"] != "poly" or h.get("bar"):
+                continue
+            net, y, line = h["net"], h["y"], h["line"]
+            for x in range(h["x0"], h["x1"] + 1):
+                gates = {row: self.nl.devices[self.xtok[row][x][1]].g for row in ("n", "p") if self.xtok[row][x][0] == "dev"}
+                others = sorted(g for g in gates.values() if g != net)
+                if others and not (x in (h["x0"], h["x1"]) and net in gates.values()):
+                    self.err(line, f"wire {net} on poly crosses the gate of {others[0]} at column {self.cols[x]}")
+                if x in (h["x0"], h["x1"]) and net not in gates.values() and not self.pc_at(x, net):
+                    self.err(line, f"wire {net} on poly ends at column {self.cols[x]}, which holds neither a gate of {net} "
+                                   f"nor a poly contact of it")
+                for pc in self.pcs:
+                    if pc.x == x and pc.net != net and abs(pc.y - y) < 2 * head + r("space", "poly"):
+                        self.err(line, f"wire {net} on poly passes the poly contact of {pc.net} at column {self.cols[x]} "
+                                       f"closer than poly.2")
+                if self.split(x) and net in gates.values():
+                    part = next(row for row in ("n", "p") if gates[row] == net)
+                    other = self.pc_at(x, gates["p" if part == "n" else "n"])
+                    if abs(other.y - y) < self.pc_gap or (other.y > y) != (part == "n"):
+                        self.err(line, f"wire {net} on poly meets the split gate of column {self.cols[x]} where its cut "
+                                       f"can't keep poly.2")
+            # The diffusion of each device under the wire and of those two columns beyond its ends
+            for x in range(max(0, h["x0"] - 2), min(self.n, h["x1"] + 3)):
+                for row in ("n", "p"):
+                    if self.xtok[row][x][0] not in ("dev", "bare"):
+                        continue
+                    y0, y1 = self.band_y(row, self.xwidth[row][x], self.xflav[row][x])
+                    gap = y - head - y1 if row == "n" else y0 - (y + head)
+                    if gap < r("space", "poly_diff"):
+                        self.err(line, f"wire {net} on poly stands {gap * 0.005:.3f} um from row {row}'s diffusion at "
+                                       f"column {self.cols[x]}, under poly.4's {r.raw('space', 'poly_diff')} um")
+
+    # --------------------------------------------------------------------------
+    # Poly contacts
+    # --------------------------------------------------------------------------
+    def pad_half(self):
+        """Half the height of a poly contact's li1 pad, 0.01 um more than li.5 asks so that it meets li.6."""
+        return self.lic_half + self.r("enclosure", "li1_licon_end") + 2
+
+    def pc_at(self, x, net=None):
+        """The poly contact at expanded column x, of net where it is given, or None."""
+        return next((pc for pc in self.pcs if pc.x == x and (net is None or pc.net == net)), None)
+
+    def split(self, x):
+        return self.cols[x] in self.st.splits
+
+    def pc_range(self, x):
+        """Lowest and highest centre of a poly contact at x that keeps licon.14 from the n diffusion and
+        licon.9 + psdm.5a from the p diffusion of the column and of those two either side. Diffusion farther
+        off in the same run stands more than licon.14 away in x."""
+        r, lic_h = self.r, self.lic_half
+        lo, hi = 0, self.t.height
+        # A contact off the gates has gates either side, and their neighbours' diffusion one column farther
+        reach = 2 if any(self.xtok[row][x][0] == "dev" for row in ("n", "p")) else 3
+        for j in range(max(0, x - reach), min(self.n, x + reach + 1)):
+            for row in ("n", "p"):
+                if self.xtok[row][j][0] not in ("dev", "bare"):
+                    continue
+                y0, y1 = self.band_y(row, self.xwidth[row][j], self.xflav[row][j])
+                if row == "n":
+                    lo = max(lo, y1 + r("space", "pc_diff") + lic_h)
+                else:
+                    hi = min(hi, y0 - r("space", "pc_pdiff") - lic_h)
+        return lo, hi
+
+    def poly_contacts(self):
+        """Read the stick's poly contacts and choose each one's height in the channel."""
+        t = self.t
+        self.pcs = []
+        for net, col, prow, line in self.st.contacts:
+            x = self.anchor.get(col)
+            # A contact off the gates stands on a horizontal poly wire of its net
+            wired = any(w.layer == "poly" and w.cols and w.net == net and w.cols[0] <= col <= w.cols[1] for w in self.st.wires)
+            if x is None or not (wired or any(self.xtok[row][x][0] == "dev" for row in ("n", "p"))):
+                self.err(line, f"column {col} holds no gate for a poly contact")
+            gates = {row: self.nl.devices[self.xtok[row][x][1]].g for row in ("n", "p") if self.xtok[row][x][0] == "dev"}
+            if gates and net not in gates.values():
+                self.err(line, f"column {col} gates {'/'.join(sorted(set(gates.values())))}, not {net}")
+            part = next(row for row in ("n", "p") if gates.get(row) == net) if self.split(x) else ""
+            if self.pc_at(x, net):
+                self.err(line, f"column {col} has a poly contact on {net} already")
+            auto = prow == "auto" or (prow is None and part != "")
+            prow = 0 if prow in (None, "auto") else prow
+            if prow >= len(t.pc_rows):
+                self.err(line, f"template {t.name} has {len(t.pc_rows)} poly contact rows; row {prow} does not exist")
+            # A folded gate has one contact and a poly bar to its other fingers, so that no li1 pad
+            # stands beside its inner source/drain columns. The bar stays on the template's row.
+            if auto and self.fingers.get(col, 1) > 1:
+                self.err(line, f"column {col} folds, and its poly contact stays on the template's row with the bar "
+                               f"that joins the fingers; drop 'auto'")
+            self.pcs.append(PolyContact(net, x, line, part, t.pc_rows[prow], not auto))
+        for col, line in self.st.splits.items():
+            x = self.anchor[col]
+            for row in ("n", "p"):
+                g = self.nl.devices[self.xtok[row][x][1]].g
+                if not self.pc_at(x, g):
+                    self.err(line, f"column {col} is split, and its part in row {row} (gate {g}) has no poly contact")
+        self.choose_pc_heights()
+
+    def choose_pc_heights(self):
+        """Heights of the poly contacts by CP-SAT. Each stays within its range (see pc_range), and the two parts
+        of a split gate stand far enough apart for poly.2 between their heads. Contacts at mirrored columns
+        take one height. Then as many pairs of neighbouring heads as the channel allows stagger, clear of each
+        other in y, so that the x stage need not space them; then each stays nearest its template row."""
+        r = self.r
+        lic_h, head = self.lic_half, self.lic_half + r("enclosure", "poly_licon_end")
+        pad = self.pad_half()
+        gap = max(2 * head + r("space", "poly"), 2 * pad + r("space", "li1"), 2 * lic_h + r("space", "licon"))
+        self.pc_gap = gap
+        ranges = {}
+        for pc in self.pcs:
+            lo, hi = self.pc_range(pc.x)
+            if pc.part == "n":
+                hi -= gap
+            elif pc.part == "p":
+                lo += gap
+            if lo > hi or (pc.pinned and not lo <= pc.row_y <= hi):
+                where = "on its template row" if pc.pinned else "in the channel"
+                self.err(pc.line, f"poly contact {pc.net} at column {self.cols[pc.x]}: no height {where} keeps licon.14 "
+                                  f"({r.raw('space', 'pc_diff')} um) from the n diffusion and licon.9 + psdm.5a "
+                                  f"({r.raw('space', 'pc_pdiff')} um) from the p diffusion"
+                                  + (", with poly.2 between the parts of the split gate" if pc.part else ""))
+            ranges[id(pc)] = (lo, hi)
+        if all(pc.pinned for pc in self.pcs):
+            for pc in self.pcs:
+                pc.y = pc.row_y
+            return
+        m = cp_model.CpModel()
+        H = self.t.height
+        ys = {}
+        for pc in self.pcs:
+            lo, hi = ranges[id(pc)]
+            ys[id(pc)] = m.NewConstant(pc.row_y) if pc.pinned else m.NewIntVar(lo, hi, f"pc{pc.x}{pc.part}")
+        for a in self.pcs:
+            for b in self.pcs:
+                if a.x == b.x and (a.part, b.part) == ("n", "p"):
+                    m.Add(ys[id(b)] - ys[id(a)] >= gap)
+        bound = {frozenset(p) for p in self.col_pairs}
+        for i, a in enumerate(self.pcs):
+            for b in self.pcs[i + 1:]:
+                if a.part == b.part and frozenset((a.x, b.x)) in bound and not (a.pinned and b.pinned):
+                    m.Add(ys[id(a)] == ys[id(b)])
+        cost = []
+        for i, a in enumerate(self.pcs):
+            for b in self.pcs[i + 1:]:
+                if a.x == b.x or abs(a.x - b.x) > 2:
+                    continue
+                up, down = m.NewBoolVar(""), m.NewBoolVar("")
+                m.Add(ys[id(b)] - ys[id(a)] >= gap).OnlyEnforceIf(up)
+                m.Add(ys[id(a)] - ys[id(b)] >= gap).OnlyEnforceIf(down)
+                m.Add(up + down <= 1)
+                cost.append(H * len(self.pcs) * (1 - up - down))
+        # A pin at a contact lands on the pin grid inside the contact's pad
+        half = r("width", "mcon") // 2
+        for pc in self.pcs:
+            if pc.pinned or not any(net == pc.net and self.anchor.get(c) == pc.x for net, _, c, _ in self.st.pins):
+                continue
+            lo, hi = ranges[id(pc)]
+            ok = [y for g in self.t.pin_grid_ys() for y in range(g - (pad - half), g + (pad - half) + 1) if lo <= y <= hi]
+            if not ok:
+                self.err(pc.line, f"poly contact {pc.net} at column {self.cols[pc.x]}: no height in its range puts a "
+                                  f"pin-grid point inside its pad")
+            m.AddLinearExpressionInDomain(ys[id(pc)], cp_model.Domain.FromValues(sorted(set(ok))))
+        for pc in self.pcs:
+            d = m.NewIntVar(0, H, "")
+            m.AddAbsEquality(d, ys[id(pc)] - pc.row_y)
+            cost.append(d)
+        m.Minimize(sum(cost))
+        status, solver = self.solve(m, TRACK_CONFLICTS)
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            raise SarcoError(f"{self.st.path}: no heights of the poly contacts on template {self.t.name} keep the "
+                             f"split gates' parts and the mirrored contacts as they must (or none found within "
+                             f"{TRACK_CONFLICTS} conflicts)")
+        for pc in self.pcs:
+            pc.y = solver.Value(ys[id(pc)])
 
     def comb_needs(self, c):
         """(net, members) of each signal net whose contacts in folded column c and at its side columns stand at
@@ -177,9 +412,8 @@ class YStage:
         out = []
         for (row, x), (s0, s1) in self.strap.items():
             out.append((self.xtok[row][x][1], x, x, s0, s1))
-        ext = self.r("enclosure", "li1_licon_end") + 2
-        for x, (net, y) in self.pcs.items():
-            out.append((net, x, x, y - self.lic_half - ext, y + self.lic_half + ext))
+        for pc in self.pcs:
+            out.append((pc.net, pc.x, pc.x, pc.y - self.pad_half(), pc.y + self.pad_half()))
         return out
 
     def resolve_tracks(self):
@@ -225,7 +459,7 @@ class YStage:
         fixed = self.fixed_li1_y()
         hw_e = []
         for h in self.hwires:
-            if h.get("bar"):
+            if h.get("fixed"):
                 hw_e.append(None)
                 continue
             e = expr(h["ref"], h["line"])
@@ -235,10 +469,8 @@ class YStage:
                       if y - li_h >= rail_li + li_sp and y + li_h <= H - rail_li - li_sp
                       and not any(net != h["net"] and not (b < h["x0"] or a > h["x1"])
                                   and y - li_h < f1 + li_sp and f0 < y + li_h + li_sp for net, a, b, f0, f1 in fixed)]
-            elif h["layer"] == "met1":
-                ok = [k for k, y in enumerate(self.track_y) if y - m1_h >= rail_m1 + m1_sp and y + m1_h <= H - rail_m1 - m1_sp]
             else:
-                ok = [k for k, y in enumerate(self.track_y) if any(abs(y - pc) < 1 for pc in t.pc_rows)]
+                ok = [k for k, y in enumerate(self.track_y) if y - m1_h >= rail_m1 + m1_sp and y + m1_h <= H - rail_m1 - m1_sp]
             allow(e, ok, h["line"], f"{h['net']} on {h['layer']}")
         via_e = []
         for net, c, ref, line in self.st.vias:
@@ -280,11 +512,11 @@ class YStage:
 
         pitch = t.pin_grid_y[1]
         for i, a in enumerate(self.hwires):
-            if a.get("bar"):
+            if a.get("fixed"):
                 continue
             for j in range(i + 1, len(self.hwires)):
                 b = self.hwires[j]
-                if b.get("bar") or a["layer"] != b["layer"] or a["net"] == b["net"] or a["x1"] < b["x0"] or b["x1"] < a["x0"]:
+                if b.get("fixed") or a["layer"] != b["layer"] or a["net"] == b["net"] or a["x1"] < b["x0"] or b["x1"] < a["x0"]:
                     continue
                 half = li_h if a["layer"] == "li1" else m1_h
                 need = -(-(2 * half + (li_sp if a["layer"] == "li1" else m1_sp)) // pitch)
@@ -341,7 +573,8 @@ class YStage:
                 te = expr(e[1], w.line)
                 if other and not isinstance(te, int) and other[0] in ("pc", "vgnd", "vpwr"):
                     x = self.anchor.get(w.col)
-                    target = {"vgnd": 0, "vpwr": H}.get(other[0], self.pcs.get(x, (None, H // 2))[1])
+                    pc = self.pc_at(x, w.net)
+                    target = {"vgnd": 0, "vpwr": H}.get(other[0], pc.y if pc else H // 2)
                     dist(te, target)
         for h, e in zip(self.hwires, hw_e):
             if e is None or isinstance(e, int) or h["ref"][0] != "free":
@@ -358,9 +591,10 @@ class YStage:
         # router lands an mcon and a met1 pad there.
         for net, layer, c, line in self.st.pins:
             x = self.anchor.get(c)
-            if x not in self.pcs:
+            pc = self.pc_at(x, net)
+            if pc is None:
                 continue
-            py = self.pcs[x][1]
+            py = pc.y
             pk = min(range(ntr), key=lambda k: abs(self.track_y[k] - py))
             for h, e in zip(self.hwires, hw_e):
                 if e is None or isinstance(e, int) or h["layer"] != "met1" or h["net"] == net or not h["x0"] <= x <= h["x1"]:

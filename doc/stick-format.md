@@ -25,10 +25,14 @@ column holds one of the following tokens in each row.
 A diffusion run is a stretch of tokens without a break. It must begin and end in a contacted
 source/drain. A run may not mix lvt devices with others, because lvtn and hvtp are drawn per run.
 
-Devices in both rows of one column share one poly line, so they must have the same gate net.
-Their lengths may differ. The line is then drawn at each device's own length over its diffusion,
-and the spacing rules take the longer length. Contacts on VGND in row n and on VPWR in row p are
-strapped to their rail in li1.
+Devices in both rows of one column share one poly line, so they must have the same gate net,
+unless a `split` statement cuts the column (section 9). Their lengths may differ. The line is then
+drawn at each device's own length over its diffusion, and the spacing rules take the longer length.
+
+Contacts on VGND in row n and on VPWR in row p are strapped to their rail in li1. A rail strap in
+the column next to a poly contact ends li.3 short of the contact's li1 pad, so that the gate can
+stand licon.11 from the rail contact. Its licons are placed again in the shorter span, and a strap
+that would keep no licon is left at its full length.
 
 ## 2. Statements
 
@@ -39,9 +43,11 @@ The statements are listed below, those that every cell uses first.
 | `cell NAME` | The cell's name without the library prefix (`inv_1`) |
 | `row p TOKENS...` | The P diffusion row, which holds the pfets in the template's P band |
 | `row n TOKENS...` | The N diffusion row, which holds the nfets in the template's N band |
-| `contact NET poly col C [row R]` | A poly contact on the gate of column C, on the template's poly contact row R (0 when omitted) |
+| `contact NET poly col C [row R \| auto]` | A poly contact on the gate of column C, on the template's poly contact row R (0 when omitted), or with `auto` at a height that the y stage chooses (section 8). Off the gates it stands on a horizontal poly wire of NET (section 10) |
+| `split col C` | The poly of column C is cut between its rows, so that its two devices can have different gate nets (section 9) |
 | `wire NET LAYER col C FROM TO [centred]` | A vertical wire in column C between the ends FROM and TO (section 4) |
 | `wire NET LAYER cols C1 C2 [track K]` | A horizontal wire from column C1 to a higher column C2, on track K or on a track that the compactor chooses (section 5) |
+| `wire NET poly cols C1 C2 [row R]` | A horizontal poly wire from column C1 to C2, at the height of NET's first poly contact along it, or on poly contact row R (section 10) |
 | `via NET mcon col C track K` | An mcon from li1 to met1 with its pads, in column C on track K |
 | `pin NET LAYER col C` | The pin of port NET, a pad on the template's pin grid that touches NET's li1 at column C |
 | `balance NAME1 NAME2` | The two named tracks lie symmetric about the row's middle |
@@ -98,7 +104,8 @@ line at the gate's length. With `centred`, the gate's own reach is counted as pa
 Tracks are the met1 y tracks of the template, 0.17 + 0.34 K um from the cell's bottom edge, so a
 pin or wire on a track lies on the router's grid. Template A has 8 tracks and template B has 12.
 The K of `track K` is a track number (`2`), a track name (`ta`) or a name with a step (`ta+1`).
-A track number outside the template is an error.
+A track number outside the template is an error. Horizontal poly wires stand at poly contact
+heights instead (section 10).
 
 A track name stands for one track wherever it is named, and the compactor's y stage chooses that
 track, so that one stick lands on templates with different track counts. The y stage also places
@@ -111,7 +118,6 @@ the horizontal wires that name no track. It solves with CP-SAT and keeps these r
 - A via keeps its spacing rule from another net's li1 or met1 wire that crosses its column.
 - An li1 wire keeps clear of the li1 rails, and a met1 wire or a via keeps clear of the met1 rails.
 - An li1 wire or a via keeps clear of other nets' straps and poly contact pads in its columns.
-- A horizontal poly wire lies on a track that is also one of the template's poly contact rows.
 
 Among the choices that keep the rules, the y stage first keeps other nets' met1 two tracks from a
 pin that stands at a poly contact, where possible, because the router lands an mcon and a met1
@@ -239,3 +245,103 @@ A variant compacted from another cell's stick (`sarco compact --stick`), such as
 is tested with `--variant-of` naming that cell, and the build folder that holds it:
 `python -m sarco.symmetry -T b eqlatch_core_a4 V1 V2 --build build/study --variant-of rng_eqlatch_1`.
 The stick must then be of the cell named, as it must otherwise be of the cell tested.
+
+## 8. Poly contact heights
+
+A poly contact stands on its template row unless the stick marks it `auto` or it is one part of a
+split gate. The y stage then chooses its height on the 5 nm grid, from the actual extents of the
+devices in its column and in the two columns either side. Its licon keeps licon.14 from every n
+diffusion there and licon.9 + psdm.5a from every p diffusion there, so a narrow device leaves room
+in the channel. A contact inside a diffusion run is spaced from that run by its height alone, and
+the x stage spaces it only from other runs.
+
+The y stage takes the heights by CP-SAT, in the following order of importance:
+
+1. The two parts of a split gate stand at least the stagger distance apart, and contacts at mirrored
+   columns take one height.
+2. A contact with a pin keeps a pin-grid point inside its li1 pad.
+3. As many pairs of contacts two columns apart or closer as the channel allows stagger, that is,
+   stand the stagger distance apart in y. Such heads need no poly.2 in x.
+4. Each contact stands as near its template row as it can.
+
+The stagger distance is the greatest of two heads and poly.2, two pads and li.3, and two licons
+and licon.2. The value for the rules in use is given in the following table.
+
+| Rule | Value (um) |
+|---|---|
+| Poly head height (licon.1 + 2 licon.8a) | 0.33 |
+| poly.2 | 0.21 |
+| Stagger distance | 0.54 |
+
+A folded gate keeps its contact on the template row, because the poly bar that joins its fingers
+stands there, and `auto` on a folded column is an error. A contact for which no height in its range
+keeps these rules is an error that names its line.
+
+The template's npc band encloses the contacts on its rows. A contact outside the band gets its own
+npc, npc_pc wider than the licon on every side and reaching the band. The x stage keeps it
+licon.4 from the diffusion contacts. Two such tabs on one side of the band that stand closer than
+npc.2 are joined, so that the npc has no notch.
+
+## 9. Split gates
+
+A `split col C` statement cuts the poly of column C between its rows. Each row must hold a device
+there, and the two must have different gate nets. Each part is contacted by a `contact` statement
+that names its net, and the y stage places the two contacts in the channel as section 8 describes,
+the n part's below the p part's. The n part runs from its end cap to the top of its own contact's
+head, and the p part from the bottom of its head to its end cap, so poly.2 separates the two. A
+split column must not fold, and a vertical poly wire on it is an error.
+
+The clocked inverter below gates the pfet of column 3 by CLKB and the nfet by CLK.
+
+    cell cinv_1
+    row p  VPWR mp1 ~pm mp2 Y
+    row n  VGND mn1 ~nm mn2 Y
+    split col 3
+    contact A    poly col 1
+    contact CLK  poly col 3
+    contact CLKB poly col 3
+    wire Y li1 col 4 n p
+
+A split needs room in the channel. The n diffusion's top and the p diffusion's bottom must stand
+1.135 um apart, which is licon.14, the stagger distance, licon.9 + psdm.5a and a licon. In
+template A the parts therefore fit only over narrow devices (an nfet of 0.42 um allows a pfet of
+at most 0.695 um), while template B holds a split over devices of its full bands.
+
+## 10. Horizontal poly
+
+A horizontal poly wire joins gates of its net across the channel, at the height of a poly contact
+rather than on a track, so it can be written in both templates. It stands at the first poly
+contact of its net between its end columns, or where none stands there, on the template row that
+`row R` names (0 when omitted). It is drawn as high as a poly contact's head. Poly of its net in
+the columns that it spans is joined by it, so the x stage keeps no poly.2 between them.
+
+A poly contact can stand off the gates, in a source/drain column, where a horizontal poly wire of
+its net passes. Its range of heights then counts the diffusion three columns either side. A rail
+strap in that column ends li.3 short of its pad as in section 1, and a signal strap there that
+comes closer than li.3 is an error. The two inverters below share one contact between their rail
+contacts, so that each gate stands licon.11 from the rail contact.
+
+    cell inv2_1
+    row p  Y1 mp1 VPWR mp2 Y2
+    row n  Y1 mn1 VGND mn2 Y2
+    contact A poly col 2
+    wire A poly cols 1 3
+
+A horizontal poly wire must keep the following, and a wire that does not is an error that names
+its line:
+
+- It crosses no gate of another net, and no split gate, between its ends.
+- Each end stands on a gate of its net or on a poly contact of it.
+- It passes no poly contact of another net closer than the stagger distance in y.
+- Its head keeps poly.4 from the diffusion of every device under it and beside its ends.
+- Where it ends on a split gate, the other part's contact stands the stagger distance away on the
+  far side, so that the cut keeps poly.2.
+
+## 11. Vias and minimum areas
+
+An mcon of a via must lie inside li1 of its own net at its column, other than the via's own pad
+(ct.4). A via that lands on no such li1 is an error that names its line, because its pad alone
+would be an island of li1 under li.6 and its net would fall apart. After the x stage every piece
+of li1 must meet li.6 and every piece of met1 must meet m1.6. A piece that does not is an error
+that names the lines of the statements that drew it.
+

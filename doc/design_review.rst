@@ -377,3 +377,25 @@ and their fixes are listed below.
        while an lvt pfet stands in template A's P band. No layout was tried. Pending rows
        ``sarco_a:abutment:rows_2.72um/hvtp.1`` and ``.../hvtp.2``.
      - signoff's abutment check of library A.
+   * - L18
+     - With rail straps trimmed li.3 clear of poly-contact pads, template A's inv_1 keeps its 3
+       sites but loses 2 of its 9 licons, so its source contacts have fewer cuts and gain nothing.
+     - low
+     - None yet: the trim is applied wherever a pad stands beside a strap, before the x stage
+       knows whether the gate moves closer.
+     - ``tests/test_channel.py`` (the trim at li.3 and 5 nm past it); signoff's drc and lvs of
+       inv_1 in both libraries.
+   * - L19
+     - Two li1 shapes of one net in one column are not spaced by the compactor, so a gap under
+       li.3 between them would pass the compactor and fail drc.
+     - medium
+     - None yet: no stick draws such a pair today.
+     - None.
+   * - L20
+     - Per-contact heights are chosen only for contacts marked ``auto``. With every contact free,
+       the latch's EQ contact left the li1 that its stick draws between two tracks, which would
+       have cut EQ, and one study variant grew a site.
+     - low
+     - ``auto`` stays opt-in; the stick says where a contact may move.
+     - ``tests/test_channel.py`` (staggered heads in both templates).
+

@@ -27,6 +27,10 @@ below says otherwise.
 | rng_eqlatch_1 | TRNG entropy latch at alpha = 1 (Q = V1 through two stages, the same on V2) | lvt core, L 0.5 um |
 | rng_eqlatch_s | the same latch at the latch study's high alpha and flavour (`study/choice.toml`) | nfet_01v8 and pfet_01v8_hvt core, L 0.5 um |
 
+The capture flop rng_dfrtp_1 (a static master-slave D flip-flop with an active-low reset) has its
+netlist and a schematic testbench (`benches/dfrtp.py`, both corners), whose master loop resolves
+with a tau of 35 ps at tt and 73 ps at ss. It is not drawn into the libraries yet.
+
 rng_eqlatch_s resolves about four times slower than rng_eqlatch_1 and draws a fifth of its static
 current with EQ high. It needs EQ high for 2.1 ns at tt and 4.9 ns at ss (template B) to erase the
 last bit, against 1.6 and 4.4 ns for rng_eqlatch_1. Its Liberty states all three. The latch study's
@@ -111,9 +115,9 @@ The tree is laid out as follows.
 |---|---|
 | `cells/NAME/` | `netlist.py` (Hdl21), `NAME.stk` (stick) and `cell.toml` (pins and logic) |
 | `templates/`, `rules/` | row templates, and the kit's rules that the compactor uses, by rule name |
-| `sarco/` | the compactor and the writers of GDS, .mag, LEF, CDL and Verilog; the symmetry test |
+| `sarco/` | the compactor (`sarco/compact/`, a file a stage: folding, y stage, x stage, landing, drawing) and the writers of GDS, .mag, LEF, CDL and Verilog; the symmetry test |
 | `char/` | characterisation: decks, Liberty writer, second calculations |
-| `benches/` | ngspice benches that signoff runs |
+| `benches/` | ngspice benches that signoff runs, and the capture flop's schematic testbench (`benches/dfrtp.py`) |
 | `study/` | the latch study: sweep, fit, late bits, report, `choice.toml` and `report.md` |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, written only by `make views` |

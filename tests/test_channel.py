@@ -22,6 +22,7 @@ STAGGER = CASES / "stagger"
 SPLIT = CASES / "split"
 CINV = SPLIT / "cinv_1.stk"
 HPOLY = CASES / "hpoly"
+STEP = CASES / "step"
 
 
 def compactor(stk, cdl, tname="b", templates=TEMPLATES, cell=None, rules=None):
@@ -146,6 +147,19 @@ def test_a_split_column_cuts_its_poly_and_contacts_each_part(tname):
                    and r.x0 < gx < r.x1 for r in layout.rects if r.layer == "npc")
 
 
+def test_a_split_part_takes_the_track_whose_li1_clears_the_other_part():
+    c, layout = compactor(SPLIT / "cinv_tracks.stk", SPLIT / "sarco_a__cinv_1.cdl", "a")
+    clk, clkb = c.pc_at(c.anchor[3], "CLK"), c.pc_at(c.anchor[3], "CLKB")
+    top = max(clk.y, c.track_y[c.track_names["tk"]]) + R("width", "li1") // 2
+    assert top + R("space", "li1") <= clkb.y - c.pad_half()
+
+
+def test_a_split_part_wired_across_the_other_part_names_the_line():
+    with pytest.raises(SarcoError) as e:
+        compactor(SPLIT / "cinv_far_track.stk", SPLIT / "sarco_a__cinv_1.cdl", "a")
+    assert "split/cinv_far_track.stk:10: track 5 is not free for CLK's li1 at column 3" in str(e.value)
+
+
 def test_a_split_at_the_channel_limit_fits():
     """An nfet of 0.42 um and a pfet of 0.695 um leave exactly licon.14, two heads and poly.2, and licon.9 +
     psdm.5a between the diffusions in template A."""
@@ -255,3 +269,15 @@ def test_bad_poly_wire_names_file_and_line(case, cdl, says):
     with pytest.raises(SarcoError) as e:
         compactor(HPOLY / case, cdl)
     assert says in str(e.value)
+
+
+# ------------------------------------------------------------------------------
+# Diffusion steps
+# ------------------------------------------------------------------------------
+
+def test_a_wide_nfet_reaches_poly7_past_its_gate_across_an_uncontacted_node():
+    c, layout = compactor(STEP / "nand2_1.stk", STEP / "sarco_a__nand2_1.cdl", "a")
+    gate = c.X[("col", c.anchor[1])] + 15
+    top = c.band_y("n", 130)[1]
+    wide = [r for r in layout.rects if r.layer == "diff" and r.y1 >= top and r.y0 < top]
+    assert max(r.x1 for r in wide) - gate >= R("extension", "diff_gate")

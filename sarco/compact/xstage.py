@@ -35,14 +35,16 @@ class XStage:
                         y0, y1 = self.band_y(row, self.xwidth[row][x], self.xflav[row][x])
                         ys += [y0, y1]
                         self.diff_rects.append((row, ("col", x - 1), 0, ("col", x + 1), 0, y0, y1))
-                    elif toks[x][0] == "sd":
+                    elif toks[x][0] in ("sd", "sd~"):
                         wl = self.xwidth[row][x - 1] if x > 0 and toks[x - 1][0] in ("dev", "bare") else None
                         wr = self.xwidth[row][x + 1] if x + 1 < self.n and toks[x + 1][0] in ("dev", "bare") else None
-                        for side, w in ((-1, wl or wr), (1, wr or wl)):
-                            y0, y1 = self.band_y(row, w, self.xflav[row][x])
-                            ys += [y0, y1]
-                            lo, hi = ((-(lic_h + enc), 0) if side < 0 else (0, lic_h + enc))
-                            self.diff_rects.append((row, ("col", x), lo, ("col", x), hi, y0, y1))
+                        if toks[x][0] == "sd":
+                            for side, w in ((-1, wl or wr), (1, wr or wl)):
+                                y0, y1 = self.band_y(row, w, self.xflav[row][x])
+                                ys += [y0, y1]
+                                lo, hi = ((-(lic_h + enc), 0) if side < 0 else (0, lic_h + enc))
+                                self.diff_rects.append((row, ("col", x), lo, ("col", x), hi, y0, y1))
+                        # A source/drain without a contact between two widths steps as a contacted one does.
                         if wl and wr and wl != wr:
                             # The wider device's diffusion reaches poly.7 past its gate over its
                             # whole width, and the narrower gate's end cap keeps poly.4 from it.

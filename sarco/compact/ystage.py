@@ -416,6 +416,18 @@ class YStage:
             out.append((pc.net, pc.x, pc.x, pc.y - self.pad_half(), pc.y + self.pad_half()))
         return out
 
+    def fixed_end_y(self, w, e, x):
+        """The y of a vertical wire's end that no track choice moves, or None where it isn't known yet."""
+        if e in ("n", "p"):
+            if self.xtok[e][x] != ("sd", w.net):
+                return None
+            s0, s1 = self.strap[(e, x)]
+            return (s0 + s1) // 2
+        if e == "pc":
+            pc = self.pc_at(x, w.net)
+            return pc.y if pc else None
+        return {"vgnd": 0, "vpwr": self.t.height}.get(e)
+
     def resolve_tracks(self):
         """Choose by CP-SAT a track for every track name and free wire of the stick."""
         t, r = self.t, self.r
@@ -484,6 +496,35 @@ class YStage:
                   and not any(n2 != net and a <= x <= b and y - pad_li < f1 + li_sp and f0 < y + pad_li + li_sp
                               for n2, a, b, f0, f1 in fixed)]
             allow(e, ok, line, f"a via of {net}")
+        # Vertical li1 to a track
+        # The x stage can't move such a wire off another net's pad or strap in its own column, so its
+        # track is chosen here with the whole span clear, as a split gate's two pads need.
+        for w in self.st.wires:
+            if w.cols is not None or w.layer != "li1" or w.col not in self.anchor:
+                continue
+            x = self.anchor[w.col]
+            others = [(f0, f1) for n2, a, b, f0, f1 in fixed if n2 != w.net and a <= x <= b]
+            tracks = [expr(e[1], w.line) for e in w.ends if isinstance(e, tuple) and e[0] == "t"]
+            ends = [self.fixed_end_y(w, e, x) for e in w.ends if not (isinstance(e, tuple) and e[0] == "t")]
+            if not others or not tracks or None in ends:
+                continue
+
+            def clear(ys):
+                y0, y1 = min(ys) - li_h, max(ys) + li_h
+                return not any(y0 < f1 + li_sp and f0 < y1 + li_sp for f0, f1 in others)
+            what = f"{w.net}'s li1 at column {w.col}"
+            if len(tracks) == 1:
+                allow(tracks[0], [k for k in range(ntr) if clear(ends + [self.track_y[k]])], w.line, what)
+                continue
+            pairs = [(ka, kb) for ka in range(ntr) for kb in range(ntr) if clear([self.track_y[ka], self.track_y[kb]])]
+            if not pairs:
+                self.err(w.line, f"no track of template {t.name} is free for {what}")
+            pv = []
+            for e in tracks:
+                v = m.NewIntVar(0, ntr - 1, "")
+                m.Add(v == e)
+                pv.append(v)
+            m.AddAllowedAssignments(pv, pairs)
         # A tap's li1 runs from its contact to its wire's track, clear of other nets' li1 in its column.
         wire_e = {h["line"]: e for h, e in zip(self.hwires, hw_e) if e is not None}
         teeth = []

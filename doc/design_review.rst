@@ -398,4 +398,23 @@ and their fixes are listed below.
      - low
      - ``auto`` stays opt-in; the stick says where a contact may move.
      - ``tests/test_channel.py`` (staggered heads in both templates).
+   * - L21
+     - rng_dfrtp_1 compacts to 24 sites in template A (the kit's dfrtp_1 is 20, the goal 21) and 22
+       in B. Eight pairs of vias in adjacent columns on adjacent tracks need a 0.43 um column pitch
+       for m1.2, and li1 crossing the poly-contact band beside a pad holds most contact columns at
+       0.34 um.
+     - medium
+     - None yet. About 90 fixed track assignments, contacts free to move, vias in rail columns and
+       other pin columns were compacted, and none was narrower. A y stage that weighs these x costs,
+       or another row order, is the next step.
+     - ``signoff run tests/cases/dfrtp_drawn/signoff_a.toml`` and ``signoff_b.toml`` (drc, lvs, pex,
+       lef, abutment, original: clean); pending row ``sarco_a:goals:dfrtp_1_sites``.
+   * - L22
+     - Drawing the flop found two compactor bugs: an uncontacted source/drain between devices of
+       different widths had no diffusion step (poly.7 failed in drc), and an li1 wire from a contact
+       or strap to a track was not kept clear of another net's pad in its column (the x stage then
+       refused the overlap).
+     - high
+     - Both fixed; the library's cells and the study's B variants draw byte-identical GDS.
+     - ``tests/test_channel.py`` (a case for each, failing before the fix).
 

@@ -29,7 +29,9 @@ below says otherwise.
 
 The capture flop rng_dfrtp_1 (a static master-slave D flip-flop with an active-low reset) has its
 netlist and a schematic testbench (`benches/dfrtp.py`, both corners), whose master loop resolves
-with a tau of 35 ps at tt and 73 ps at ss. It is not drawn into the libraries yet.
+with a tau of 35 ps at tt and 73 ps at ss. Its stick compacts to 24 sites in template A and 22 in B,
+clean in signoff's drawn checks (`tests/cases/dfrtp_drawn/`), but the cell is not in the libraries
+yet, since its sequential Liberty and Verilog views are not written.
 
 rng_eqlatch_s resolves about four times slower than rng_eqlatch_1 and draws a fifth of its static
 current with EQ high. It needs EQ high for 2.1 ns at tt and 4.9 ns at ss (template B) to erase the

@@ -15,6 +15,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from benches import eqlatch
 from char import plan
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -83,12 +84,8 @@ CHECKS = (
     ("clear_clk_low", "f_q_clr_low_max_v", "low", "RESET_B clears Q with CLK low, Q stays 0 after release"),
     ("capture_after_clear_low", "f_q_cap1d_v", "high", "D = 1 captured after the clear (18 ns)"),
 )
-FAILURE = re.compile(r"error|failed|abort|too small|interrupted|singular|not converge|"
-                     r"no such|cannot|can't|unknown|fatal", re.I)
-
-
-class BenchError(Exception):
-    """A failed run, a missing measure or figures that can't be computed."""
+# ngspice failure lines and 'raw:' values are read as the latch bench reads them
+BenchError = eqlatch.BenchError
 
 
 # ------------------------------------------------------------------------------
@@ -143,21 +140,13 @@ def fill(template, fill_values, where):
 
 def parse_log(text):
     """The function measures and the 'raw:' values of an ngspice log."""
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise BenchError(f"ngspice: {line.strip()}")
-    found = {}
+    found = eqlatch.parse_log(text, RAW)
     for m in re.finditer(r"^(f_\w+)\s+=\s+(\S+)", text, re.M):
-        found[m.group(1)] = float(m.group(2))
-    for m in re.finditer(r"^raw: (\w+) = (\S*)\s*$", text, re.M):
-        name, value = m.groups()
-        if name in found:
-            raise BenchError(f"ngspice log: {name} printed twice")
         try:
-            found[name] = float(value)
+            found[m.group(1)] = float(m.group(2))
         except ValueError:
-            raise BenchError(f"ngspice log: {name} = {value!r} is not a number") from None
-    missing = [n for n in (*FUNCTION, *RAW) if n not in found]
+            raise BenchError(f"ngspice log: {m.group(1)} = {m.group(2)!r} is not a number") from None
+    missing = [n for n in FUNCTION if n not in found]
     if missing:
         raise BenchError(f"ngspice log: no value for {', '.join(missing)}")
     if found["short_runs"]:

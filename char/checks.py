@@ -146,7 +146,7 @@ def latch_edges(dec_w, rst_w, vdd, load_f, times, where, q_eq=1):
     th = plan.THRESHOLDS_PCT
     hi, lo = vdd * th["slew_upper_threshold_pct"] / 100, vdd * th["slew_lower_threshold_pct"] / 100
     mid_in, mid_out = vdd * th["input_threshold_pct"] / 100, vdd * th["output_threshold_pct"] / 100
-    q_dec, q_rst = ("fall", "rise") if q_eq else ("rise", "fall")
+    q_dec, q_rst = latch.sense(q_eq)["decide"], latch.sense(q_eq)["reset"]
     out = {}
     for run, eq_edge, q_edge, w, start, stop in (("decision", "fall", q_dec, dec_w, times["t0"], times["stop"]),
                                                  ("reset", "rise", q_rst, rst_w, times["rise"], times["rstop"])):
@@ -240,7 +240,7 @@ def latch_liberty(cell, path, point, q_eq=1):
     """The Liberty's latch figures at one table point (s, J, F, W), each edge from its own group."""
     i, j = point
     stated = {}
-    q_dec, q_rst = ("fall", "rise") if q_eq else ("rise", "fall")
+    q_dec, q_rst = latch.sense(q_eq)["decide"], latch.sense(q_eq)["reset"]
     for edge, timing_type in ((q_dec, "falling_edge"), (q_rst, "rising_edge")):
         group = liberty_group(cell, "Q", "timing", f"cell_{edge}", path)
         if group.attrs.get("timing_type") != timing_type:
@@ -297,7 +297,7 @@ def latch_check(tname, corner, root, base="rng_eqlatch_1"):
     tau, t_hand = latch_hand(res["hand"], corner[2], res["dv_uv"] * 1e-6)
     if res.get("q_eq") not in (0, 1):
         raise CharError(f"{name} at {corner[0]}: the characterisation result states no q_eq")
-    q_dec = "fall" if res["q_eq"] else "rise"
+    q_dec = latch.sense(res["q_eq"])["decide"]
     i1, i2, values = liberty_table(cell, "Q", "timing", f"cell_{q_dec}", path)
     return [row(f"EQ fall to Q {q_dec} delay against tau ln(dV_f/dV_i + 1), tau {tau * 1e12:.4g} ps", name, corner[0],
                 f"{i1[0]:g} ns, {i2[0]:g} pF, {res['dv_uv']:g} uV", values[0][0] * 1e3, t_hand * 1e12, "ps",
@@ -317,7 +317,7 @@ def latch_second(tname, corner, root, worker, base="rng_eqlatch_1"):
     dut = worker.folder / f"{name}.dut.spice"
     t = {k: v * 1e-9 for k, v in latch.timing(slew_ns, lcell.time_scale).items()}
     trip_v = res["trip_uv"][i][j] * 1e-6
-    sign = latch.sense(lcell)["sign"]
+    sign = latch.sense(lcell.q_eq)["sign"]
     values = {"slew_ps": slew_ns * 1e3, "load_ff": load_pf * 1e3, "vos_v": trip_v + sign * res["dv_uv"] * 1e-6,
               "tstep_s": plan.LATCH_TMAX_PS * 1e-12, "tmax_s": plan.LATCH_TMAX_PS * 1e-12, "tstop_s": t["stop"],
               "reset_offset_v": sign * plan.LATCH_CAP_OFFSET_MV * 1e-3, "reset_drop_ns": t["drop"] * 1e9,

@@ -95,6 +95,7 @@ def common_values(cell, corner, models, folder_dut):
         raise CharError(f"{cell.name}: {e}") from None
     gm, gds = core_sums(sub)
     s = settings(cell)
+    way = sense(cell.q_eq)
     k = cell.time_scale
     cap_ramp = plan.CAP_SLEW_NS * plan.RAMP_PER_SLEW
     cap_drop = T0_NS + cap_ramp + CAP_RESOLVE_NS * k
@@ -111,9 +112,9 @@ def common_values(cell, corner, models, folder_dut):
         "v_decided": vdd / 3,
         "bracket_v": plan.TRIP_BRACKET_UV * 1e-6, "widen_max": plan.TRIP_WIDEN_MAX,
         "resolution_v": plan.TRIP_RESOLUTION_UV * 1e-6, "steps_max": plan.TRIP_STEPS_MAX, "decided_v": s["decided_mv"] * 1e-3,
-        "dec_dv_v": sense(cell)["sign"] * plan.LATCH_DV_UV * 1e-6,
-        "reset_offset_v": sense(cell)["sign"] * plan.LATCH_CAP_OFFSET_MV * 1e-3,
-        "dec_edge": sense(cell)["decide"], "rst_edge": sense(cell)["reset"],
+        "dec_dv_v": way["sign"] * plan.LATCH_DV_UV * 1e-6,
+        "reset_offset_v": way["sign"] * plan.LATCH_CAP_OFFSET_MV * 1e-3,
+        "dec_edge": way["decide"], "rst_edge": way["reset"],
         "cap_slew_ps": plan.CAP_SLEW_NS * 1e3, "cap_load_ff": plan.LATCH_LOADS_PF[0] * 1e3,
         "cap_offset_v": plan.LATCH_CAP_OFFSET_MV * 1e-3, "cap_drop_ns": cap_drop, "cap_rise_ns": cap_rise,
         "cap_fall_end_s": (cap_drop - plan.WINDOW_END_NS) * 1e-9, "cap_rise_s": cap_rise * 1e-9,
@@ -175,10 +176,10 @@ def wanted():
             + [(key, f) for key, names in TAIL.items() for f in names])
 
 
-def sense(cell):
-    """Which way Q moves: a positive offset drives V1 and Q to 0. With EQ high Q stands at
-    cell.q_eq; the decision run moves it to the other level, and the reset run brings it back."""
-    if cell.q_eq:
+def sense(q_eq):
+    """Which way Q moves: a positive offset drives V1 and Q to 0. With EQ high Q stands at q_eq;
+    the decision run moves it to the other level, and the reset run brings it back."""
+    if q_eq:
         return {"sign": 1, "decide": "fall", "reset": "rise"}
     return {"sign": -1, "decide": "rise", "reset": "fall"}
 

@@ -92,3 +92,8 @@ def test_log_with_an_error_line_or_a_short_run_fails():
         db.parse_log(log_text(short_runs=2))
     with pytest.raises(db.BenchError, match="no value for f_q_cap1_v"):
         db.parse_log(re.sub(r"^f_q_cap1_v.*\n", "", log_text(), flags=re.M))
+
+
+def test_log_with_a_garbled_measure_fails():
+    with pytest.raises(db.BenchError, match="f_q_cap1_v = 'x1' is not a number"):
+        db.parse_log(re.sub(r"^f_q_cap1_v.*$", "f_q_cap1_v          =  x1", log_text(), flags=re.M))

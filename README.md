@@ -33,6 +33,21 @@ with a tau of 35 ps at tt and 73 ps at ss. Its stick compacts to 24 sites in tem
 clean in signoff's drawn checks (`tests/cases/dfrtp_drawn/`), but the cell is not in the libraries
 yet, since its sequential Liberty and Verilog views are not written.
 
+On the extracted cell, the same testbench runs as a signoff bench (`--figures meta`, configured in
+`tests/cases/dfrtp_meta/`). It gives tau from CLK-to-Q near the metastable point, the window T_w of
+the synchroniser model (MTBF = exp(t_r / tau) / (T_w f_clk f_data), D rising) and tau = C / G_m of
+the master loop as a second calculation. The extracted diffusion and wiring capacitance on M and MB
+(5.1 and 6.6 fF against 3.0 and 3.6 fF in the schematic, template B at tt) slows the loop to 1.6 to
+1.8 times the schematic's tau. The table gives the figures of
+`signoff run tests/cases/dfrtp_meta/signoff_a.toml --only spec` and of its template B counterpart.
+
+| template | corner | tau (ps) | T_w (ps) | C / G_m (ps) | ratio |
+|---|---|---|---|---|---|
+| A | tt_025C_1v80 | 56.8 | 174 | 55.3 | 1.03 |
+| A | ss_100C_1v60 | 124.4 | 114 | 121.1 | 1.03 |
+| B | tt_025C_1v80 | 58.5 | 201 | 56.5 | 1.04 |
+| B | ss_100C_1v60 | 127.6 | 112 | 123.6 | 1.03 |
+
 rng_eqlatch_s resolves about four times slower than rng_eqlatch_1 and draws a fifth of its static
 current with EQ high. It needs EQ high for 2.1 ns at tt and 4.9 ns at ss (template B) to erase the
 last bit, against 1.6 and 4.4 ns for rng_eqlatch_1. Its Liberty states all three. The latch study's
@@ -119,7 +134,7 @@ The tree is laid out as follows.
 | `templates/`, `rules/` | row templates, and the kit's rules that the compactor uses, by rule name |
 | `sarco/` | the compactor (`sarco/compact/`, a file a stage: folding, y stage, x stage, landing, drawing) and the writers of GDS, .mag, LEF, CDL and Verilog; the symmetry test |
 | `char/` | characterisation: decks, Liberty writer, second calculations |
-| `benches/` | ngspice benches that signoff runs, and the capture flop's schematic testbench (`benches/dfrtp.py`) |
+| `benches/` | ngspice benches that signoff runs, and the capture flop's testbench (`benches/dfrtp.py`, schematic and signoff) |
 | `study/` | the latch study: sweep, fit, late bits, report, `choice.toml` and `report.md` |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, written only by `make views` |

@@ -9,8 +9,8 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 HPY := .venv-hdl21/bin/python
 STAGE := tools/stage.sh
-CELLS_A := inv_1 buf_2 rng_eqlatch_1 rng_eqlatch_s
-CELLS_B := inv_1 buf_2 tap rng_eqlatch_1 rng_eqlatch_s
+CELLS_A := inv_1 buf_2 rng_eqlatch_1 rng_dfrtp_1 rng_eqlatch_s
+CELLS_B := inv_1 buf_2 tap rng_eqlatch_1 rng_dfrtp_1 rng_eqlatch_s
 LIB_A := $(addprefix sarco_a__,$(CELLS_A))
 LIB_B := $(addprefix sarco_b__,$(CELLS_B))
 SARCO := $(wildcard sarco/*.py sarco/compact/*.py sarco/*.tcl) templates/templates.toml rules/sky130.toml
@@ -158,8 +158,11 @@ test: | .venv/.done .venv-hdl21/.done
 	$(STAGE) study 4 -- $(MAKE) --no-print-directory study-checks
 	$(STAGE) views 1 -- $(MAKE) --no-print-directory lib-a lib-b
 	$(STAGE) symmetry 1 -- $(MAKE) --no-print-directory symmetry-a symmetry-b
-	$(STAGE) signoff-a 5 -- signoff run signoff/sarco_a.toml
-	$(STAGE) signoff-b 5 -- signoff run signoff/sarco_b.toml
+	@# 8 min each (5 before the flop): for the D/CLK fault signoff runs its logic check on the clean copy
+	@# once more, whole and on one job (318 s for library B alone); the faulted copy's run, narrowed
+	@# to the flop's Q, takes 4 s. The fault can't be narrowed further from the configuration.
+	$(STAGE) signoff-a 8 -- signoff run signoff/sarco_a.toml
+	$(STAGE) signoff-b 8 -- signoff run signoff/sarco_b.toml
 	@$(MAKE) --no-print-directory pending
 
 clean:

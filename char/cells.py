@@ -23,7 +23,7 @@ SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 class Cell:
     name: str                    # full name, sarco_b__inv_1
     base: str                    # inv_1
-    kind: str                    # logic, latch or physical
+    kind: str                    # logic, latch, flop or physical
     pins: dict                   # cell.toml [pins]
     ports: list = field(default_factory=list)
     netlist: Path = None
@@ -31,6 +31,7 @@ class Cell:
     area_um2: float = 0.0
     time_scale: float = 1.0      # cell.toml [latch] time_scale: a slower latch's windows, against rng_eqlatch_1's
     q_eq: int = 1                # cell.toml [latch] q_with_eq_high: Q's level while EQ is high
+    ff: dict = field(default_factory=dict)   # cell.toml [ff]: a flop's state, clock, next state and clear
 
     @property
     def inputs(self):
@@ -73,14 +74,23 @@ def load(full, tname, root=ROOT, need_netlist=True):
     outs = [p for p, v in pins.items() if v.get("direction") == "output"]
     if not pins:
         kind = "physical"
+    elif "ff" in data:
+        kind = "flop"
     elif all("function" in pins[p] for p in outs) and outs:
         kind = "logic"
     elif any("random_after_fall_of" in pins[p] for p in outs):
         kind = "latch"
     else:
         raise CharError(f"{spec}: outputs need a function or random_after_fall_of")
+    ff = data.get("ff", {})
+    if kind == "flop":
+        keys = ("state", "state_n", "clocked_on", "next_state", "clear")
+        if sorted(ff) != sorted(keys) or not all(isinstance(ff[k], str) and ff[k] for k in keys):
+            raise CharError(f"{spec}: [ff] must give exactly {', '.join(keys)}, each a name or expression")
+        if [p for p in outs if pins[p].get("function") != ff["state"]]:
+            raise CharError(f"{spec}: a flop's output must have function {ff['state']!r}, its [ff] state")
     cell = Cell(full, base, kind, pins, area_um2=lef_area(root / "build" / tname / "lef" / f"{full}.lef"),
-                time_scale=float(time_scale), q_eq=q_eq)
+                time_scale=float(time_scale), q_eq=q_eq, ff=ff)
     if kind == "physical" or not need_netlist:
         return cell
     path = root / "build" / "extracted" / f"{full}.spice"

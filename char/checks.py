@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, latch, plan
+from . import cells, flop, latch, plan
 from .plan import ROOT, CharError
-from .session import DECKS, Worker, fill
+from .session import DECKS, FATAL, Worker, fill
 
 sys.path.insert(0, str(ROOT))
 from sarco import libread  # noqa: E402
@@ -34,6 +34,9 @@ ENERGY_POINT = (2, 3)        # inv_1: 0.07 ns, 9 fF (C_L vdd^2 about 4x the inte
 LATCH_POINT = (1, 2)         # latch: 0.05 ns (the pin capacitance edge), 6 fF
 EQ_WINDOW_NS = 2.0           # EQ's charge is read over its ramp and this long after
 COMPONENTS = ("id", "igidl", "igisl", "ibd", "ibs", "igs", "igd", "igb")
+FLOP_POINT = 1               # the flop's constraint tables: 0.15 ns on each axis
+BRACKET_PS = 2.0             # a constraint must hold this much past its value and fail this much short of it
+LEAK_STATE = "RESET_B&CLK&D&Q"
 
 
 def liberty_cell(path, name):
@@ -397,6 +400,182 @@ def logic_checks(tname, corner, root, worker):
 
 
 # ------------------------------------------------------------------------------
+# The capture flop
+# ------------------------------------------------------------------------------
+FLOP_CASES = (
+    # (kind, pin, timing_type, table, what it is)
+    ("setup_rise", "D", "setup_rising", "rise_constraint", "setup, D rising"),
+    ("hold_fall", "D", "hold_rising", "fall_constraint", "hold, D falling"),
+    ("recovery", "RESET_B", "recovery_rising", "rise_constraint", "recovery"),
+    ("removal", "RESET_B", "removal_rising", "rise_constraint", "removal"),
+    ("clk_high", "CLK", "min_pulse_width", "rise_constraint", "CLK high pulse"),
+    ("reset_low", "RESET_B", "min_pulse_width", "fall_constraint", "RESET_B low pulse"),
+)
+
+
+def flop_entry(lcell, pin, timing_type, kind, index, path):
+    """A constraint table's entry at (index, index), or index alone for a one-axis table (ns)."""
+    pins = lcell.find("pin", pin)
+    groups = [g for g in (pins[0].find("timing") if pins else []) if g.attrs.get("timing_type") == timing_type
+              and g.find(kind)]
+    if len(groups) != 1:
+        raise CharError(f"{path}: {lcell.args[0]} has {len(groups)} {timing_type} groups with {kind} on {pin}")
+    table = groups[0].find(kind)[0]
+    if "index_2" in table.attrs:
+        try:
+            _, _, rows = libread.table(table, path, f"{lcell.args[0]} {pin} {timing_type} {kind}")
+        except SarcoError as e:
+            raise CharError(str(e)) from None
+        return rows[index][index]
+    try:
+        values = [float(v) for v in table.attrs["values"][0][0].split(",") if v.strip()]
+        return values[index]
+    except (KeyError, ValueError, IndexError):
+        raise CharError(f"{path}: {lcell.args[0]} {pin} {timing_type} {kind}: table unreadable") from None
+
+
+def flop_trials(cell, kind, stated_ns, slew_ns, stop_ref_ns):
+    """{label: (Run, t_edge, wanted)}: the reference, and BRACKET_PS past the stated value and
+    short of it. A value found by bisection lies within a step of a boundary that tiny differences
+    of the circuit move (removal's is a race in the master), so neither trial stands on it."""
+    short = stated_ns - BRACKET_PS * 1e-3
+    long = stated_ns + BRACKET_PS * 1e-3
+    if kind in flop.PULSES:
+        out = {}
+        for clk_high in ((False, True) if kind == "reset_low" else (False,)):
+            side = "_clk" if clk_high else ""
+            out[f"far{side}"] = flop.pulse_run(cell, kind, 0.0, slew_ns, clk_high)
+            out[f"at{side}"] = flop.pulse_run(cell, kind, long, slew_ns, clk_high, stop_ref_ns)
+            out[f"short{side}"] = flop.pulse_run(cell, kind, max(short, flop.ramp_ns(slew_ns) + 1e-3), slew_ns,
+                                                 clk_high, stop_ref_ns)
+        return out
+    out = {"at": flop.constraint_run(cell, kind, long, slew_ns, slew_ns, stop_ref_ns),
+           "short": flop.constraint_run(cell, kind, short, slew_ns, slew_ns, stop_ref_ns)}
+    if kind != "removal":
+        out["far"] = flop.constraint_run(cell, kind, 0.0, slew_ns, slew_ns)
+    return out
+
+
+def flop_outcome(w, run, t_edge, wanted, vdd, where):
+    """(works by the push-out or the glitch, delay in s or None, Q's peak over the swing) from a waveform."""
+    t, q = w["time"], vector(w, "v(p_q)", where)
+    end = (run.stop_ns - plan.WINDOW_END_NS) * 1e-9
+    if t[-1] < end:
+        raise CharError(f"{where}: the run stopped at {t[-1] * 1e9:.4g} ns, before {end * 1e9:.4g} ns")
+    after = t >= t_edge * 1e-9 - 1e-11
+    peak = float(q[after & (t <= end)].max()) / vdd
+    if wanted == "low":
+        return peak < plan.GLITCH_PCT / 100, None, peak
+    q_end = float(np.interp(end, t, q))
+    if abs(q_end - (vdd if wanted == "rise" else 0.0)) > 0.1 * vdd:
+        return False, None, peak
+    at = crossing(t, q, vdd * plan.THRESHOLDS_PCT["output_threshold_pct"] / 100, wanted, t_edge * 1e-9, where)
+    return True, at - t_edge * 1e-9, peak
+
+
+def flop_leakage(cell, corner, worker, ports):
+    """Static power (W) of LEAK_STATE at its operating point, reached from a nodeset of M and S."""
+    name, process, vdd, temp = corner
+    levels = dict(part.startswith("!") and (part[1:], 0) or (part, 1) for part in LEAK_STATE.split("&"))
+    held = flop.storage({p: levels[p] for p in ("CLK", "D", "RESET_B")}, levels["Q"])
+    nets = {n.lower(): n for n in cells.bench.all_nets(cells.bench.read_subckt(cell.netlist, cell.name))}
+    if not all(n in nets for n in flop.STORAGE):
+        raise CharError(f"{cell.name}: the netlist has no net {' or '.join(flop.STORAGE)}")
+    values = {"cell": cell.name, "corner": name, "state": LEAK_STATE, "models": plan.models(process),
+              "netlist": str(cell.netlist), "temp_c": temp, "vdd_v": vdd,
+              "ports": " ".join(ports[p.upper()] for p in cell.ports), "options": plan.FLOP_OPTIONS,
+              "leak_gmin": plan.LEAK_GMIN, "m": nets["m"], "s": nets["s"],
+              "m_v": held["m"] * vdd, "s_v": held["s"] * vdd,
+              **{f"{p.lower()}_v": levels[p] * vdd for p in ("CLK", "D", "RESET_B")},
+              **{f"{p.lower()}_share": levels[p] for p in ("CLK", "D", "RESET_B")}}
+    where = f"{cell.name} at {name}, leakage state {LEAK_STATE}"
+    log = worker.run(f"{cell.name}.{name}.flop_leak", fill((DECKS / "flop_leak.sp").read_text(), values,
+                                                          "flop_leak.sp"))
+    bad = [line for line in log.splitlines() if FATAL.search(line)]
+    if bad:
+        raise CharError(f"{where}: ngspice: {bad[0].strip()}")
+    q = printed(log, "x_q", where)
+    if abs(q - levels["Q"] * vdd) > 0.1 * vdd:
+        raise CharError(f"{where}: the operating point left Q at {q:.4g} V, not the state's")
+    return printed(log, "x_pw", where)
+
+
+def flop_checks(tname, corner, root, worker):
+    """Each constraint kind at one point (holds BRACKET_PS past its value, fails as far short), one
+    ngspice run, and one state's leakage at its operating point from a nodeset, another."""
+    lib = plan.LIBS[tname]
+    cell = cells.load(f"{lib}__rng_dfrtp_1", tname, root)
+    path = root / "build" / tname / "lib" / f"{lib}__{corner[0]}.lib"
+    lcell = liberty_cell(path, cell.name)
+    name, process, vdd, temp = corner
+    slew = plan.FLOP_CONSTRAINT_SLEWS_NS[FLOP_POINT]
+    _, _, rise = liberty_table(lcell, "Q", "timing", "cell_rise", path)
+    # generous stops: twice the slowest CLK-to-Q or RESET_B-to-Q at the lightest load
+    clear_groups = [g for g in lcell.find("pin", "Q")[0].find("timing") if g.attrs.get("timing_type") == "clear"]
+    if len(clear_groups) != 1 or not clear_groups[0].find("cell_fall"):
+        raise CharError(f"{path}: {cell.name} has no single clear arc with cell_fall on Q")
+    _, _, clear = libread.table(clear_groups[0].find("cell_fall")[0], path, f"{cell.name} Q clear cell_fall")
+    stop_ref = 2 * max(rise[-1][0], clear[-1][0])
+    runs, stated = {}, {}
+    for kind, pin, timing_type, table, _ in FLOP_CASES:
+        stated[kind] = flop_entry(lcell, pin, timing_type, table, FLOP_POINT, path)
+        for label, trial in flop_trials(cell, kind, stated[kind], slew, stop_ref).items():
+            runs[f"{kind}_{label}"] = trial
+    lines = []
+    for key, (run, _, _) in runs.items():
+        for pin, wave in (("clk", run.clk), ("d", run.d), ("reset_b", run.reset_b)):
+            lines.append(f"alter @v{pin}[pwl] = [ {wave.pwl(vdd, pin.upper())} ]")
+        lines += [f"tran 1e-11 {run.stop_ns * 1e-9:.9g} 0 {plan.FLOP_TMAX_PS * 1e-12:.6g}",
+                  f"wrdata {cell.name}.{name}.{key}.txt v(p_q)", "destroy all"]
+    ports = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb", **flop.NODES}
+    values = {"cell": cell.name, "corner": name, "models": plan.models(process), "netlist": str(cell.netlist),
+              "temp_c": temp, "vdd_v": vdd, "ports": " ".join(ports[p.upper()] for p in cell.ports),
+              "load_f": plan.LOGIC_LOADS_PF[cell.base][0] * 1e-12, "options": plan.FLOP_OPTIONS,
+              "runs": "\n".join(lines)}
+    log = worker.run(f"{cell.name}.{name}.flop_check", fill((DECKS / "flop_check.sp").read_text(), values,
+                                                           "flop_check.sp"))
+    bad = [line for line in log.splitlines() if FATAL.search(line)]
+    if bad:
+        raise CharError(f"{cell.name} at {name}, second simulation: ngspice: {bad[0].strip()}")
+    where = f"{cell.name} at {name}"
+    seen = {key: flop_outcome(waves(worker.folder / f"{cell.name}.{name}.{key}.txt"), run, t_edge, wanted, vdd,
+                              f"{where}, {key}")
+            for key, (run, t_edge, wanted) in runs.items()}
+    rows = []
+    point = f"{slew:g} ns on each axis, Q {plan.LOGIC_LOADS_PF[cell.base][0] * 1e3:g} fF"
+    for kind, _, timing_type, table, what in FLOP_CASES:
+        sides = [""] + (["_clk"] if kind == "reset_low" else [])
+        verdicts = []
+        for side in sides:
+            far = seen.get(f"{kind}_far{side}")
+            at, short = seen[f"{kind}_at{side}"], seen[f"{kind}_short{side}"]
+            limit = None if far is None else far[1] * (1 + plan.PUSHOUT_PCT / 100)
+            holds = at[0] and (limit is None or at[1] <= limit)
+            fails = not short[0] or (limit is not None and short[1] > limit)
+            verdicts.append((holds, fails, at, short, far))
+        ok_at = all(v[0] for v in verdicts)
+        ok_short = any(v[1] for v in verdicts)
+        detail = "; ".join(
+            (f"push-out {100 * (v[2][1] / v[4][1] - 1):.1f} % past it" if v[2][1] is not None and v[4] else
+             f"Q peaks at {100 * v[2][2]:.1f} % past it") +
+            (f", {100 * (v[3][1] / v[4][1] - 1):.1f} % short of it" if v[3][1] is not None and v[4] else
+             f", Q {'ends wrong' if v[4] else f'peaks at {100 * v[3][2]:.1f} %'} short of it")
+            for v in verdicts)
+        rows.append({"figure": f"{what} ({timing_type} {table}): holds {BRACKET_PS:g} ps past its value, fails "
+                               f"{BRACKET_PS:g} ps short ({detail})",
+                     "cell": cell.name, "corner": name, "point": point, "liberty": stated[kind] * 1e3,
+                     "second": (stated[kind] * 1e3 - BRACKET_PS) if ok_at and ok_short else math.nan, "unit": "ps",
+                     "ratio": math.nan, "bound": BRACKET_PS, "ok": ok_at and ok_short, "kind": "bracket"})
+    held_w = flop_leakage(cell, corner, worker, ports)
+    leak = {g.attrs.get("when"): float(g.attrs["value"]) * 1e-9 for g in lcell.find("leakage_power")}
+    if LEAK_STATE not in leak:
+        raise CharError(f"{path}: {cell.name} has no leakage_power when {LEAK_STATE}")
+    rows.append(row(f"leakage when {LEAK_STATE}, against the operating point reached from a nodeset, "
+                    "no forcing", cell.name, name, "DC", leak[LEAK_STATE] * 1e12, held_w * 1e12, "pW", LEAK_BOUND))
+    return rows
+
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 def markdown(tname, rows):
@@ -405,6 +584,11 @@ def markdown(tname, rows):
            "| figure | cell | corner | point | Liberty | second | unit | ratio | bound | verdict |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
+        if r.get("kind") == "bracket":
+            out.append(f"| {r['figure']} | {r['cell']} | {r['corner']} | {r['point']} | {r['liberty']:.4g} | "
+                       f"{r['second']:.4g} | {r['unit']} | | within {r['bound']:g} ps | "
+                       f"{'pass' if r['ok'] else 'FAIL'} |")
+            continue
         out.append(f"| {r['figure']} | {r['cell']} | {r['corner']} | {r['point']} | {r['liberty']:.4g} | "
                    f"{r['second']:.4g} | {r['unit']} | {r['ratio']:.3f} | 1/{r['bound']:g} to {r['bound']:g} | "
                    f"{'pass' if r['ok'] else 'FAIL'} |")
@@ -425,6 +609,7 @@ def main(argv=None):
                 rows += latch_check(a.template, corner, root, base)
                 rows += latch_second(a.template, corner, root, worker, base)
             rows += logic_checks(a.template, corner, root, worker)
+            rows += flop_checks(a.template, corner, root, worker)
     except CharError as e:
         print(f"char.checks: {e}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from study import sweep
 
-from . import cells, latch, liberty, logic, plan
+from . import cells, flop, latch, liberty, logic, plan
 from .plan import ROOT, CharError
 from .session import Worker
 
@@ -41,7 +41,7 @@ def job(tname, full, corner, root):
     start = time.monotonic()
     try:
         cell = cells.load(full, tname, Path(root))
-        run = latch.run if cell.kind == "latch" else logic.run
+        run = {"latch": latch.run, "flop": flop.run}.get(cell.kind, logic.run)
         res, sims = run(cell, corner, _worker)
     except CharError as e:
         return None, str(e)
@@ -142,7 +142,11 @@ def main(argv=None):
             print(f"| {a.study} | {res['corner']} | {res['variants']} | {res['transients']} | {res['wall_s']:.1f} |")
     char_min = sum(res["wall_s"] for res in done.values()) / 60
     study_min = sum(res["wall_s"] for res in studied) / 60
-    print(f"core-minutes: characterisation {char_min:.1f}, study {study_min:.1f}, "
+    kinds = {}
+    for res in done.values():
+        kinds[res["kind"]] = kinds.get(res["kind"], 0.0) + res["wall_s"] / 60
+    shares = ", ".join(f"{kind} {minutes:.1f}" for kind, minutes in sorted(kinds.items()))
+    print(f"core-minutes: characterisation {char_min:.1f} ({shares}), study {study_min:.1f}, "
           f"pool {char_min + study_min:.1f} of {a.jobs * wall / 60:.1f} ({a.jobs} workers x {wall / 60:.1f} min wall)")
     if errors:
         for error in errors:

@@ -27,6 +27,15 @@ def number(value, what):
     return f"{value:.7g}"
 
 
+def signed(value, what):
+    """A finite figure of either sign as Liberty text (constraints, input energies)."""
+    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CharError(f"{what}: no value ({value!r})")
+    if math.isnan(value) or math.isinf(value):
+        raise CharError(f"{what}: {value} is not a number")
+    return f"{value:.7g}"
+
+
 def index(values, scale):
     return ", ".join(f"{v / scale:.7g}" if scale != 1 else f"{v:.7g}" for v in values)
 
@@ -84,12 +93,13 @@ def header(lib, corner, templates):
             out.append(f"    {key}_{edge} : {th[key]:g};")
     out.append(f"    slew_derate_from_library : {plan.SLEW_DERATE:g};")
     for tname, (kind, var1, var2, n1, n2) in templates.items():
-        out += [f'    {kind} ("{tname}") {{',
-                f'        variable_1 : "{var1}";',
-                f'        variable_2 : "{var2}";',
-                f'        index_1 ("{", ".join(str(k) for k in range(1, n1 + 1))}");',
-                f'        index_2 ("{", ".join(str(k) for k in range(1, n2 + 1))}");',
-                '    }']
+        out += [f'    {kind} ("{tname}") {{', f'        variable_1 : "{var1}";']
+        if var2:
+            out.append(f'        variable_2 : "{var2}";')
+        out.append(f'        index_1 ("{", ".join(str(k) for k in range(1, n1 + 1))}");')
+        if var2:
+            out.append(f'        index_2 ("{", ".join(str(k) for k in range(1, n2 + 1))}");')
+        out.append('    }')
     return out
 
 
@@ -233,6 +243,143 @@ def latch_cell(res, cell, corner, what):
     return out
 
 
+def vector(kind, template, values, slews_ns, what, indent, scale=PJ):
+    """A one-axis table (index_1 only) of signed values."""
+    if len(values) != len(slews_ns):
+        raise CharError(f"{what}: {len(values)} values for {len(slews_ns)} transitions")
+    pad = " " * indent
+    cells = ", ".join(signed(v / scale, f"{what} at index_1 {s:g}") for v, s in zip(values, slews_ns))
+    return [f'{pad}{kind} ("{template}") {{', f'{pad}    index_1 ("{index(slews_ns, 1)}");',
+            f'{pad}    values ("{cells}");', f"{pad}}}"]
+
+
+def constraint(kind, template, rows, slews_ns, what, indent):
+    """A constraint table (ns): related pin transition x constrained pin transition, signed."""
+    if len(rows) != len(slews_ns) or any(len(r) != len(slews_ns) for r in rows):
+        raise CharError(f"{what}: {len(rows)} rows for {len(slews_ns)} x {len(slews_ns)} transitions")
+    pad = " " * indent
+    body = [f'{pad}{kind} ("{template}") {{',
+            f'{pad}    index_1 ("{index(slews_ns, 1)}");',
+            f'{pad}    index_2 ("{index(slews_ns, 1)}");']
+    lines = ['"' + ", ".join(signed(v, f"{what} at index_1 {slews_ns[i]:g}, index_2 {slews_ns[j]:g}")
+                             for j, v in enumerate(row)) + '"' for i, row in enumerate(rows)]
+    joint = ", \\\n" + pad + "            "
+    body.append(f"{pad}    values ({joint.join(lines)});")
+    body.append(f"{pad}}}")
+    return body
+
+
+def shared(rise, fall):
+    """Half of an input's rise plus fall energy each way: its gate coupling hands charge back to
+    VPWR while it rises, so one edge alone can read below zero."""
+    return (rise + fall) / 2
+
+
+def flop_cell(res, cell, what):
+    slews, loads = res["slews_ns"], res["loads_pf"]
+    cs = res["constraint_slews_ns"]
+    n, m = len(cs), len(slews)
+    own = res["own_energy_j"]
+    push, glitch = plan.PUSHOUT_PCT, plan.GLITCH_PCT
+    out = [f'    cell ("{cell.name}") {{',
+           f"        /* Setup, hold and recovery: the least separation (50 % to 50 %) at which CLK-to-Q stays",
+           f"           within {push:g} % of its value with the constrained edge {plan.FAR_NS:g} ns on its safe side (hold: D",
+           f"           still), Q settling within 10 % of its rail. Removal: the least separation from CLK's rise",
+           f"           to RESET_B's at which Q stays under {glitch:g} % of the swing. Minimum pulse widths: the least",
+           f"           width (50 % to 50 %) at which Q's edge after the pulse's first edge stays within {push:g} % of its",
+           f"           delay after a {plan.FAR_NS:g} ns pulse and Q keeps its level after the pulse; RESET_B's is the",
+           f"           larger of CLK high and CLK low. All at Q's lightest load. Internal energy of Q: what the",
+           f"           supplies deliver over the edge beyond leakage, less C_L vdd^2 on Q's rise, less the",
+           f"           related input's own energy for that edge with Q still (which its pin's tables hold).",
+           f"           Leakage: each state's DC operating point with the master's and slave's storage nets held",
+           f"           at their levels through 1 ohm, all sources' power counted. */"]
+    out += leakage(res, what)
+    out += [f"        area : {number(cell.area_um2, f'{what} area')};",
+            f'        cell_footprint : "{cell.name.split("__")[0]}__dfrtp";',
+            f"        cell_leakage_power : {number(mean_leakage(res) and mean_leakage(res) / NW, f'{what} cell_leakage_power')};"]
+    ff = cell.ff
+    out += [f'        ff ("{ff["state"]}","{ff["state_n"]}") {{',
+            f'            clear : "{ff["clear"]}";',
+            f'            clocked_on : "{ff["clocked_on"]}";',
+            f'            next_state : "{ff["next_state"]}";',
+            "        }"]
+    out += pg_pins()
+    max_slew = max(max(slews), max(cs))
+    clock, data, clear_pin = ff["clocked_on"], ff["next_state"], "RESET_B"
+    pins = res["pins"]
+
+    def own_power(pin, pad):
+        body = [f"{pad}internal_power () {{"]
+        rise = [shared(r, f) for r, f in zip(own[pin]["rise"], own[pin]["fall"])]
+        body += vector("rise_power", f"energy_in_{m}", rise, slews, f"{what} pin {pin} rise_power", len(pad) + 4)
+        body += vector("fall_power", f"energy_in_{m}", rise, slews, f"{what} pin {pin} fall_power", len(pad) + 4)
+        return body + [f"{pad}}}"]
+
+    def width(pin, edges, pad):
+        body = [f"{pad}timing () {{", f'{pad}    related_pin : "{pin}";']
+        for edge, key in edges:
+            body += vector(f"{edge}_constraint", f"width_{n}", res["pulses_ns"][key], cs,
+                           f"{what} pin {pin} min_pulse_width {edge}_constraint", len(pad) + 4, scale=1.0)
+        return body + [f'{pad}    timing_type : "min_pulse_width";', f"{pad}}}"]
+
+    def check(pin, kind, edges, pad):
+        body = [f"{pad}timing () {{", f'{pad}    related_pin : "{clock}";']
+        for edge, key in edges:
+            body += constraint(f"{edge}_constraint", f"constraint_{n}x{n}", res["constraints_ns"][key], cs,
+                               f"{what} pin {pin} {kind} {edge}_constraint", len(pad) + 4)
+        return body + [f'{pad}    timing_type : "{kind}";', f"{pad}}}"]
+
+    pad = " " * 12
+    # CLK
+    out += input_pin(clock, pins.get(clock, {}), max_slew, what, ['            clock : "true";'])[:-1]
+    out += own_power(clock, pad)
+    out += width(clock, (("rise", "clk_high"), ("fall", "clk_low")), pad)
+    out.append("        }")
+    # D
+    out += input_pin(data, pins.get(data, {}), max_slew, what, ['            clock : "false";'])[:-1]
+    for state, e in sorted(own[data].items()):
+        half = shared(e["rise_j"], e["fall_j"])
+        out += [f"{pad}internal_power () {{",
+                f'{pad}    rise_power ("scalar") {{ values ("{signed(half / PJ, f"{what} pin {data} rise_power")}"); }}',
+                f'{pad}    fall_power ("scalar") {{ values ("{signed(half / PJ, f"{what} pin {data} fall_power")}"); }}',
+                f'{pad}    when : "{state}";', f"{pad}}}"]
+    out += check(data, "setup_rising", (("rise", "setup_rise"), ("fall", "setup_fall")), pad)
+    out += check(data, "hold_rising", (("rise", "hold_rise"), ("fall", "hold_fall")), pad)
+    out.append("        }")
+    # Q
+    arc = dict(res["clock_arc"], pin="Q", related=clock, slews_ns=slews, loads_pf=loads)
+    clear = dict(res["clear_arc"], pin="Q", related=clear_pin, slews_ns=slews, loads_pf=loads)
+    worst = max(max(max(r) for r in tab) for tab in (arc["rise_transition"], arc["fall_transition"], clear["fall_transition"]))
+    out += ['        pin ("Q") {',
+            '            direction : "output";',
+            f'            function : "{cell.pins["Q"]["function"]}";']
+    out += internal_power(arc, "energy_7x7", what)
+    out += ["            internal_power () {", f'                related_pin : "{clear_pin}";']
+    out += table("fall_power", "energy_7x7", clear["fall_power"], slews, loads, PJ,
+                 f"{what} {clear_pin} to Q fall_power", 16)
+    out += ["            }",
+            f"            max_capacitance : {number(max(loads), f'{what} pin Q max_capacitance')};",
+            f"            max_transition : {number(worst / NS, f'{what} pin Q max_transition')};",
+            '            power_down_function : "(!VPWR + VGND)";',
+            '            related_ground_pin : "VGND";',
+            '            related_power_pin : "VPWR";']
+    out += timing_group(arc, "delay_7x7", what, (("timing_sense", "non_unate"), ("timing_type", "rising_edge")))
+    out += timing_group(clear, "delay_7x7", what, (("timing_sense", "positive_unate"), ("timing_type", "clear")),
+                        edges=("fall",))
+    out.append("        }")
+    # RESET_B
+    out += input_pin(clear_pin, pins.get(clear_pin, {}), max_slew, what, ['            clock : "false";'])[:-1]
+    out += own_power(clear_pin, pad)
+    out += check(clear_pin, "recovery_rising", (("rise", "recovery"),), pad)
+    out += check(clear_pin, "removal_rising", (("rise", "removal"),), pad)
+    body = [f"{pad}timing () {{", f'{pad}    related_pin : "{clear_pin}";']
+    body += vector("fall_constraint", f"width_{n}", res["pulses_ns"]["reset_low"], cs,
+                   f"{what} pin {clear_pin} min_pulse_width fall_constraint", len(pad) + 4, scale=1.0)
+    out += body + [f'{pad}    timing_type : "min_pulse_width";', f"{pad}}}"]
+    out += ["        }", "    }"]
+    return out
+
+
 def physical_cell(cell, what):
     """A cell with no signal pin (the tap): area and supplies, never chosen by synthesis."""
     return [f'    cell ("{cell.name}") {{',
@@ -251,6 +398,12 @@ def text(tname, corner, entries, sources):
                  "delay_5x5": ("lu_table_template", "input_net_transition", "total_output_net_capacitance", 5, 5),
                  "energy_7x7": ("power_lut_template", "input_transition_time", "total_output_net_capacitance", 7, 7),
                  "energy_5x5": ("power_lut_template", "input_transition_time", "total_output_net_capacitance", 5, 5)}
+    if any(cell.kind == "flop" for cell, _ in entries):
+        n, m = len(plan.FLOP_CONSTRAINT_SLEWS_NS), len(plan.LOGIC_SLEWS_NS)
+        templates.update({
+            f"constraint_{n}x{n}": ("lu_table_template", "related_pin_transition", "constrained_pin_transition", n, n),
+            f"width_{n}": ("lu_table_template", "related_pin_transition", None, n, None),
+            f"energy_in_{m}": ("power_lut_template", "input_transition_time", None, m, None)})
     th = plan.THRESHOLDS_PCT
     out = [f"/* Generated by python -m char (char/liberty.py); do not edit. Library {lib}, corner {name}:",
            f"   the kit's combined models, section {process}, {vdd:g} V, {temp:g} C, on the extracted netlists",
@@ -275,6 +428,8 @@ def text(tname, corner, entries, sources):
             raise CharError(f"{what} no characterisation result")
         elif cell.kind == "latch":
             out += latch_cell(res, cell, corner, what)
+        elif cell.kind == "flop":
+            out += flop_cell(res, cell, what)
         else:
             out += logic_cell(res, cell, what)
     out.append("}")

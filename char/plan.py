@@ -38,6 +38,7 @@ LOGIC_SLEWS_NS = (0.01, 0.03, 0.07, 0.15, 0.3, 0.55, 0.9)
 LOGIC_LOADS_PF = {
     "inv_1": (0.0005, 0.0013, 0.0035, 0.009, 0.02, 0.045, 0.09),
     "buf_2": (0.0005, 0.0015, 0.0045, 0.012, 0.03, 0.075, 0.18),
+    "rng_dfrtp_1": (0.0005, 0.0013, 0.0035, 0.009, 0.02, 0.045, 0.09),
 }
 # The latch's EQ-to-Q table: EQ's fall (an EQ tree of buf_2 and inv_4) x Q's load (one flop
 # and its wire; Q's inverter is the smallest the logic models allow).
@@ -53,7 +54,7 @@ LEAK_GMIN = 1e-15
 # Time an edge is given to settle before the next: the ramp, then a floor, then the load's RC
 # (ps per fF), generous for the weakest drive at ss; the bench checks the output settled.
 SETTLE_FLOOR_NS = 1.0
-SETTLE_PS_PER_FF = {"inv_1": 60.0, "buf_2": 30.0}
+SETTLE_PS_PER_FF = {"inv_1": 60.0, "buf_2": 30.0, "rng_dfrtp_1": 60.0}
 SETTLED_FRACTION = 0.01          # the output within 1 % of its rail at the end of a window
 T_START_NS = 0.05                # the first edge starts here, after the operating point
 WINDOW_END_NS = 0.02             # a window ends this long before the next edge's first corner
@@ -69,12 +70,32 @@ LATCH_DECIDE_NS = 3.7            # after EQ reaches 0 V, as the bench's t_decide
 LATCH_RUN_NS = 8.0               # a delay run lasts this long after EQ reaches 0 V
 LATCH_CAP_OFFSET_MV = 50.0       # EQ's capacitance runs resolve under the bench's forced offset
 
+# ------------------------------------------------------------------------------
+# The capture flop
+# ------------------------------------------------------------------------------
+# Constraint tables: related pin (CLK) transition x constrained pin transition, 3 x 3, the points
+# that STA and the arcs check read; pulse widths take the first axis alone.
+FLOP_CONSTRAINT_SLEWS_NS = (0.01, 0.15, 0.9)
+PUSHOUT_PCT = 10.0               # a constraint holds while CLK-to-Q (or RESET_B-to-Q) stays within this of its far value
+GLITCH_PCT = 10.0                # removal: Q must stay within this share of the swing of VGND
+FAR_NS = 1.5                     # the far separation that gives each criterion's reference delay
+SEARCH_STEP_PS = 16.0            # first step out from a guess; doubled until the boundary is bracketed
+SEARCH_NEAR_STEP_PS = 4.0        # the same from a neighbouring table point's result
+SEARCH_RESOLUTION_PS = 0.5       # bisection stops at this bracket width; the working side is stated
+SEARCH_STEPS_MAX = 24            # and fails past this many runs
+FLOP_TMAX_PS = 10.0              # timestep ceiling of every flop run
+FLOP_EDGE_NS = 0.05              # transition of the edges that only lead up to a measurement
+
 SIM_OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
 # The latch's runs: signoff's own tolerances and a 2 ps step. The trip offset that they find moves
 # by a few hundred uV with the step's pattern (1 ps or 5 ps against 0.5 or 2 ps at ss), so it is
 # a figure of this numerical setup; the arc, read 50 uV from it in the same setup, moves by 1 %.
 LATCH_OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 LATCH_TMAX_PS = 2.0
+# The flop's runs: a looser reltol with a tighter trtol than the logic cells' moves CLK-to-Q by
+# 0.1 ps, its transition by 1 % and its energy by 0.1 % (0.07 and 0.3 ns edges, tt), at a third
+# of the time a run; trtol 7 with the same reltol puts 6 % on the transition.
+FLOP_OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 

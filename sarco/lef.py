@@ -24,11 +24,13 @@ def _write(path, text):
 
 
 def direction(net, nl):
-    """INPUT on gates only, OUTPUT on a source or drain, INOUT without a netlist."""
+    """OUTPUT where a device's channel ties the net to a rail (a driver), else INPUT (gates and pass
+    devices, such as a flop's D at its master's pass gate); INOUT without a netlist."""
     if nl is None:
         return "INOUT"
-    sd = any(net in (d.d, d.s) for d in nl.devices.values())
-    return "OUTPUT" if sd else "INPUT"
+    driven = any(net in (d.d, d.s) and {d.d, d.s} - {net} <= set(SUPPLY) and {d.d, d.s} != {net}
+                 for d in nl.devices.values())
+    return "OUTPUT" if driven else "INPUT"
 
 
 def write(layout, name, template, nl, path):

@@ -98,8 +98,10 @@ side. Its findings and what covers each in this project are listed below.
    * - R12
      - The D/CLK fault's build cascades and crashes.
      - medium
-     - The fault's build remakes only the flop.
-     - Not built yet (rng_dfrtp_1).
+     - The fault's build remakes only the flop's CDL and layout (two make targets), never the
+       characterisation; signoff extracts and simulates the copy itself.
+     - The ``dfrtp_d_clk_swap`` fault in both libraries (``tests/faults/dfrtp_d_clk_swap.patch``),
+       caught by signoff's logic check on the flop's Q at each corner.
    * - R13
      - A CP-SAT count limit either errors or runs unbounded.
      - low
@@ -374,9 +376,10 @@ and their fixes are listed below.
      - high
      - None yet. Each hvtp arrangement considered (islands to the row edge, islands short of it,
        the cell's sides at full height) leaves some offset at which two facing rows' steps meet,
-       while an lvt pfet stands in template A's P band. No layout was tried. Pending rows
-       ``sarco_a:abutment:rows_2.72um/hvtp.1`` and ``.../hvtp.2``.
-     - signoff's abutment check of library A.
+       while an lvt pfet stands in template A's P band. No layout was tried. With rng_dfrtp_1 in
+       library A, signoff's sample array no longer sets such a pair of rows, so its abutment check
+       passes and the two pending rows were removed; the geometry that failed is unchanged.
+     - signoff's abutment check of library A (passes on the present sample only).
    * - L18
      - With rail straps trimmed li.3 clear of poly-contact pads, template A's inv_1 keeps its 3
        sites but loses 2 of its 9 licons, so its source contacts have fewer cuts and gain nothing.
@@ -407,8 +410,8 @@ and their fixes are listed below.
      - None yet. About 90 fixed track assignments, contacts free to move, vias in rail columns and
        other pin columns were compacted, and none was narrower. A y stage that weighs these x costs,
        or another row order, is the next step.
-     - ``signoff run tests/cases/dfrtp_drawn/signoff_a.toml`` and ``signoff_b.toml`` (drc, lvs, pex,
-       lef, abutment, original: clean); pending row ``sarco_a:goals:dfrtp_1_sites``.
+     - signoff's drc, lvs, pex, lef, abutment and original checks of both libraries; pending row
+       ``sarco_a:goals:dfrtp_1_sites``.
    * - L22
      - Drawing the flop found two compactor bugs: an uncontacted source/drain between devices of
        different widths had no diffusion step (poly.7 failed in drc), and an li1 wire from a contact
@@ -417,4 +420,80 @@ and their fixes are listed below.
      - high
      - Both fixed; the library's cells and the study's B variants draw byte-identical GDS.
      - ``tests/test_channel.py`` (a case for each, failing before the fix).
-
+   * - L23
+     - The LEF writer took every pin on a source or drain for an output, so the flop's D, which
+       reaches the master's pass gate, was an OUTPUT in the LEF and an input in the Liberty
+       (signoff's liberty check, both corners).
+     - high
+     - A pin is an OUTPUT only where a device's channel ties it to a rail. Every other cell's LEF
+       is byte-identical.
+     - ``tests/test_flop.py`` (``test_lef_direction_by_what_drives_the_pin``); signoff's liberty
+       check of both libraries.
+   * - L24
+     - The flop's first characterisation placed a tested edge 0.27 ns after the lead-in's CLK
+       pulse, so a setup trial was also a CLK-low pulse narrower than the flop's minimum (0.47 ns
+       at ss). Setup with D falling came out 190.8 ps at ss (CLK 0.15 ns, D 0.01 ns), and signoff's
+       arcs check found the cell working 30 % short of it.
+     - high
+     - Every tested edge now comes 1.5 ns after the lead-in's last edge, and each trial checks
+       that Q stands at its first level before the edges under test. The same point now gives
+       -11.8 ps.
+     - signoff's arcs check (setup, hold, recovery, removal and pulse widths at one point, 30 %
+       short of each); ``python -m char.checks`` (each constraint kind holds 2 ps past its value
+       and fails 2 ps short of it).
+   * - L25
+     - The request's second pin-swap patch (D and CLK swapped in the flop's stick alone) can't be
+       drawn: the compactor checks each device's nets and each pin's net in the stick against the
+       netlist, so lvs never sees such a layout.
+     - low
+     - Two faults in both libraries: the stick-only swap, caught by the compactor's own check
+       (``dfrtp_stick_pin_swap``), and the D and CLK labels exchanged in the GDS writer, caught by
+       signoff's lvs (``dfrtp_label_swap``).
+     - signoff's faults check of both libraries.
+   * - L26
+     - The extracted flop is slower than its schematic and than the kit's dfrtp_1. CLK-to-Q at
+       0.01 ns and 0.5 fF is 425 ps at tt in template B against 281 ps in the kit's Liberty, and
+       tau on the extracted cell is 57 to 58 ps at tt against 35 ps on the schematic, which has no
+       diffusion capacitance. The sizing comments in the flop's netlist quote the schematic's
+       figures.
+     - medium
+     - None in this change: the topology and sizes were chosen for tau on the schematic. The
+       datasheet will state the extracted figures.
+     - The Liberty of both libraries; bench ``dfrtp_meta`` (``tau_ratio`` row, ``dfrtp_tau`` and
+       ``dfrtp_window`` printed).
+   * - L27
+     - ngspice stopped one flop run whose stop time left its last step too short ("Timestep too
+       small" at exactly 5.785 ns); 5.784 and 5.786 ns ran.
+     - low
+     - The flop's session takes such a run once more, 1.3 ps longer; any other failure stands.
+     - ``tests/test_flop.py`` (a retaken run, and a failure at another time that stands).
+   * - L28
+     - The D/CLK fault makes signoff run its logic check once more on the clean copy, whole and on
+       one job (318 s for library B), so each signoff stage takes about 7 min against its 5 min
+       budget.
+     - medium
+     - The fault is narrowed to the flop's Q at tt, which makes the faulted run 4 s; the clean run
+       can't be narrowed from the configuration. Both signoff stages' budgets are 8 min, with the
+       reason beside them in the Makefile.
+     - CI's stage table.
+   * - L29
+     - The metastability bench measures D rising only and takes T_w for D falling as the same.
+       T_w comes from stretching the fit of CLK-to-Q out to its nominal value, so another fit range
+       moves it by up to 28 % (template B, tt). Its timestep must stay at 2 ps, since 5 ps brings
+       the fit's scatter to 1.9 % against its 2 % limit at ss.
+     - low
+     - None yet. The figures it cuts for time (5 CLK-to-Q points, 24 bisection steps) move tau by
+       1 to 2 % and T_w by 13 to 28 % against a deep run, both on the pessimistic side.
+     - ``tests/test_dfrtp_bench.py``; bench ``dfrtp_meta``.
+   * - L30
+     - The flop's removal at ss in template B came out 303.2 ps (CLK 0.15 ns, RESET_B 0.15 ns), and
+       the second simulation found the cell capturing a 1 there 1.2 ns after RESET_B's release, a
+       race in the master that the trial's window (0.3 ns past Q's reference delay) ended before.
+       The characterisation's circuit also held two forcing resistors (1e15 ohm) on M and S for its
+       leakage points, which decided such a race the other way.
+     - high
+     - Every constraint trial now runs 2.5 ns (20 of the slow corner's tau) past its last input
+       edge and Q's reference delay, the leakage points take a circuit of their own in the same
+       session, and the second simulation tests 2 ps either side of each value, never on it.
+     - ``python -m char.checks`` (the removal row of both libraries at both corners);
+       ``tests/test_flop.py`` (``test_trial_stops_after_the_push_out_and_a_late_change``).

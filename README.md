@@ -25,21 +25,46 @@ below says otherwise.
 | buf_2 | buffer, two stages, output stage folded in two fingers a side | nfet_01v8, pfet_01v8_hvt |
 | tap | well and substrate ties (template B only) | none |
 | rng_eqlatch_1 | TRNG entropy latch at alpha = 1 (Q = V1 through two stages, the same on V2) | lvt core, L 0.5 um |
+| rng_dfrtp_1 | capture flop: positive-edge D flip-flop, static master-slave, active-low asynchronous reset (RESET_B) | nfet_01v8, pfet_01v8_hvt |
 | rng_eqlatch_s | the same latch at the latch study's high alpha and flavour (`study/choice.toml`) | nfet_01v8 and pfet_01v8_hvt core, L 0.5 um |
 
-The capture flop rng_dfrtp_1 (a static master-slave D flip-flop with an active-low reset) has its
-netlist and a schematic testbench (`benches/dfrtp.py`, both corners), whose master loop resolves
-with a tau of 35 ps at tt and 73 ps at ss. Its stick compacts to 24 sites in template A and 22 in B,
-clean in signoff's drawn checks (`tests/cases/dfrtp_drawn/`), but the cell is not in the libraries
-yet, since its sequential Liberty and Verilog views are not written.
+rng_dfrtp_1 captures a latch's bit on CLK's rise and is cleared while RESET_B is low. Its master
+loop is sized for a short regeneration time, since a late bit can arrive near the capture edge. It
+takes 24 sites in template A (the kit's dfrtp_1 takes 20) and 22 in B. Its Liberty holds an `ff`
+group with its clear, CLK-to-Q (`rising_edge`) and RESET_B-to-Q (`clear`) tables of 7 x 7, setup
+and hold of D for each of D's edges, recovery and removal of RESET_B (3 x 3, CLK's transition by
+the other pin's), minimum pulse widths of CLK high and low and of RESET_B low, pin capacitance,
+internal energy and leakage in its 12 states. The Liberty's comment states the criterion of each
+constraint: setup, hold and recovery hold while CLK-to-Q stays within 10 % of its value far from
+the edge, removal while Q stays under 10 % of the swing. The Verilog model holds the flop's
+function and clear, the delays and `$setuphold`, `$recrem` and `$width` from the typical corner's
+Liberty.
 
-On the extracted cell, the same testbench runs as a signoff bench (`--figures meta`, configured in
-`tests/cases/dfrtp_meta/`). It gives tau from CLK-to-Q near the metastable point, the window T_w of
-the synchroniser model (MTBF = exp(t_r / tau) / (T_w f_clk f_data), D rising) and tau = C / G_m of
-the master loop as a second calculation. The extracted diffusion and wiring capacitance on M and MB
-(5.1 and 6.6 fF against 3.0 and 3.6 fF in the schematic, template B at tt) slows the loop to 1.6 to
-1.8 times the schematic's tau. The table gives the figures of
-`signoff run tests/cases/dfrtp_meta/signoff_a.toml --only spec` and of its template B counterpart.
+The table below gives the flop's main figures at 0.07 ns and 3.5 fF for delays and at 0.15 ns on
+each axis for constraints, from the characterisation of commit 71b323c (`make`, extracted cells).
+A negative hold means that D may change that long before CLK's rise, a negative recovery that
+RESET_B may be released that long after it.
+
+| figure | A tt | A ss | B tt | B ss |
+|---|---|---|---|---|
+| CLK to Q rise (ps) | 460 | 786 | 474 | 810 |
+| CLK to Q fall (ps) | 435 | 705 | 461 | 747 |
+| RESET_B to Q fall (ps) | 238 | 382 | 245 | 394 |
+| setup, D rising / falling (ps) | 23 / 41 | 41 / 45 | 32 / 42 | 58 / 47 |
+| hold, D rising / falling (ps) | 61 / -33 | 99 / -33 | 57 / -34 | 93 / -34 |
+| recovery / removal of RESET_B (ps) | -60 / 184 | -88 / 287 | -62 / 193 | -95 / 304 |
+| CLK high / low, RESET_B low (ps) | 264 / 306, 326 | 473 / 454, 481 | 274 / 315, 331 | 492 / 475, 489 |
+| CLK, D, RESET_B capacitance (fF) | 1.8, 3.7, 4.0 | 1.7, 3.8, 3.9 | 2.0, 4.2, 4.3 | 2.0, 4.2, 4.2 |
+| mean leakage (pW) | 15.5 | 35.2 | 15.5 | 33.8 |
+
+The extracted flop is about 1.5 times slower from CLK to Q than the kit's dfrtp_1 at the same point
+(design review L26). Its metastability comes from the signoff bench `dfrtp_meta` (`benches/dfrtp.py
+--figures meta`) on the extracted cell at each corner. It gives tau from CLK-to-Q near the
+metastable point, the window T_w of the synchroniser model (MTBF = exp(t_r / tau) / (T_w f_clk
+f_data), D rising) and tau = C / G_m of the master loop as a second calculation. The extracted
+diffusion and wiring capacitance on M and MB (5.1 and 6.6 fF against 3.0 and 3.6 fF in the
+schematic, template B at tt) slows the loop to 1.6 to 1.8 times the schematic's tau (35 ps at tt,
+73 ps at ss). The table gives the figures of `signoff run` of both libraries on commit 71b323c.
 
 | template | corner | tau (ps) | T_w (ps) | C / G_m (ps) | ratio |
 |---|---|---|---|---|---|
@@ -76,7 +101,7 @@ sky130-hdl21, which need their own protobuf) on first use. The other targets are
 | target | product |
 |---|---|
 | `lib-a`, `lib-b` | one template's CDL, GDS, LEF, .mag and Verilog |
-| `char` | Liberty of both templates at both corners, from the extracted cells, and the second calculations (`build/T/lib/checks.md`) |
+| `char` | Liberty of both templates at both corners, from the extracted cells (the flop's sequential tables included), and the second calculations (`build/T/lib/checks.md`) |
 | `symmetry-a`, `symmetry-b` | the entropy latch's symmetry test |
 | `views` | copies build/ into the committed `cdl/`, `lef/`, `lib/` and `verilog/` |
 | `unit` | the unit tests alone |
@@ -102,10 +127,28 @@ The specification's part of each configuration, `signoff/sarco_T.limits.toml`, i
 kept as an equal copy of the locked specification and compared by `signoff lock`.
 
 The figures that signoff does not simulate again are compared at one point with a hand calculation
-or a second simulation by `python -m char.checks` (part of `make char`). The entropy latch's bench
-(`benches/eqlatch.py`, run by signoff on the extracted cell at each corner) reports the node
-mismatch, the resolution under large offsets of each sign, the latch's own trip offset, eq. (2) of
-the latch paper beside its second simulation, and EQ's minimum high time.
+or a second simulation by `python -m char.checks` (part of `make char`). For the flop these are each
+kind of constraint (it must hold 2 ps past its value and fail 2 ps short of it, read from a
+waveform) and the leakage of one state at an operating point reached from a nodeset rather than by
+forcing. The entropy latch's bench (`benches/eqlatch.py`, run by signoff on the extracted cell at
+each corner) reports the node mismatch, the resolution under large offsets of each sign, the
+latch's own trip offset, eq. (2) of the latch paper beside its second simulation, and EQ's minimum
+high time. The flop's bench (`benches/dfrtp.py --figures meta`) reports tau, T_w and tau's second
+calculation.
+
+Each library lists its faults, which signoff plants in a copy of the project. The table below
+gives them and what must catch each.
+
+| fault | patch | caught by |
+|---|---|---|
+| `eqlatch_moved_inner_wire` | one inner wire of rng_eqlatch_1's stick moved one track | the symmetry test |
+| `eqlatch_device_mismatch` | the latch's core pfets unequal | the symmetry test |
+| `dfrtp_d_clk_swap` | D and CLK swapped in the flop's netlist and stick alike (lvs still passes) | signoff's logic check |
+| `dfrtp_label_swap` | the D and CLK labels exchanged as the GDS is written | signoff's lvs |
+| `dfrtp_stick_pin_swap` | D and CLK swapped in the flop's stick alone | the compactor's check of the stick against the netlist |
+
+A swap in the stick alone never reaches lvs, because the compactor refuses a stick whose nets
+disagree with the netlist at any device or pin (design review L25).
 
 ## 5. The latch study
 

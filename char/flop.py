@@ -245,25 +245,15 @@ def clock_run(cell, slew_ns, load_pf):
     return Run(clk, d, reset_b, load_pf, t2 + ramp / 2 + w), t1, t2
 
 
-def quiet_clock_run(cell, slew_ns):
-    """CLK rises and falls with D at Q's level (0): its own energy and charge at one transition."""
+def quiet_run(cell, pin, slew_ns):
+    """CLK rises and falls with D at Q's level (0), or RESET_B falls and rises with Q at 0: the pin's
+    own energy and charge at one transition. (Run, first edge, second edge)."""
     ramp = ramp_ns(slew_ns)
     clk, d, reset_b = cleared()
     t1 = RELEASE_NS + ramp_ns(plan.FLOP_EDGE_NS) / 2 + LEAD_NS + ramp / 2
     w = window_ns(cell, slew_ns, 0.0)
     t2 = t1 + ramp + w
-    clk.then(t1, slew_ns).then(t2, slew_ns)
-    return Run(clk, d, reset_b, plan.LOGIC_LOADS_PF[cell.base][0], t2 + ramp / 2 + w), t1, t2
-
-
-def quiet_reset_run(cell, slew_ns):
-    """RESET_B falls and rises with Q at 0, CLK low and D at 0: its own energy and charge."""
-    ramp = ramp_ns(slew_ns)
-    clk, d, reset_b = cleared()
-    t1 = RELEASE_NS + ramp_ns(plan.FLOP_EDGE_NS) / 2 + LEAD_NS + ramp / 2
-    w = window_ns(cell, slew_ns, 0.0)
-    t2 = t1 + ramp + w
-    reset_b.then(t1, slew_ns).then(t2, slew_ns)
+    {"CLK": clk, "RESET_B": reset_b}[pin].then(t1, slew_ns).then(t2, slew_ns)
     return Run(clk, d, reset_b, plan.LOGIC_LOADS_PF[cell.base][0], t2 + ramp / 2 + w), t1, t2
 
 
@@ -293,10 +283,10 @@ def delay_tables(bench):
     slews, loads = plan.LOGIC_SLEWS_NS, plan.LOGIC_LOADS_PF[cell.base]
     own = {"CLK": {}, "RESET_B": {}}
     for s in slews:
-        run, t1, t2 = quiet_clock_run(cell, s)
+        run, t1, t2 = quiet_run(cell, "CLK", s)
         bench.transient(run)
         own["CLK"][s] = own_edges(bench, run, s, t1, t2, "CLK", rising_first=True)
-        run, t1, t2 = quiet_reset_run(cell, s)
+        run, t1, t2 = quiet_run(cell, "RESET_B", s)
         bench.transient(run)
         own["RESET_B"][s] = own_edges(bench, run, s, t1, t2, "RESET_B", rising_first=False)
 
@@ -592,11 +582,11 @@ def pin_runs(bench):
     ramp = ramp_ns(s)
     w = window_ns(cell, s, 0.0)
     caps, energy = {}, {}
-    run, t1, t2 = quiet_clock_run(cell, s)
+    run, t1, t2 = quiet_run(cell, "CLK", s)
     bench.transient(run)
     e = own_edges(bench, run, s, t1, t2, "CLK", rising_first=True)
     caps["CLK"] = {"rise_capacitance_f": e["rise_c"] / bench.vdd, "fall_capacitance_f": e["fall_c"] / bench.vdd}
-    run, t1, t2 = quiet_reset_run(cell, s)
+    run, t1, t2 = quiet_run(cell, "RESET_B", s)
     bench.transient(run)
     e = own_edges(bench, run, s, t1, t2, "RESET_B", rising_first=False)
     caps["RESET_B"] = {"rise_capacitance_f": e["rise_c"] / bench.vdd, "fall_capacitance_f": e["fall_c"] / bench.vdd}

@@ -40,8 +40,10 @@ def index(values, scale):
     return ", ".join(f"{v / scale:.7g}" if scale != 1 else f"{v:.7g}" for v in values)
 
 
-def table(kind, template, rows, slews_ns, loads_pf, scale, what, indent):
-    """One NLDM table group: index_1 (transition, ns), index_2 (load, pF), values."""
+def table(kind, template, rows, slews_ns, loads_pf, scale, what, indent, fmt=None):
+    """One table group: index_1 (transition, ns), index_2 (load, pF, or a constraint's other
+    transition), values, each written by fmt (default: a positive figure)."""
+    fmt = fmt or number
     if len(rows) != len(slews_ns) or any(len(r) != len(loads_pf) for r in rows):
         raise CharError(f"{what}: {len(rows)} rows for {len(slews_ns)} transitions and {len(loads_pf)} loads")
     pad = " " * indent
@@ -50,8 +52,8 @@ def table(kind, template, rows, slews_ns, loads_pf, scale, what, indent):
             f'{pad}    index_2 ("{index(loads_pf, 1)}");']
     lines = []
     for i, row in enumerate(rows):
-        cells = ", ".join(number(v / scale if isinstance(v, (int, float)) else v,
-                                 f"{what} at index_1 {slews_ns[i]:g}, index_2 {loads_pf[j]:g}")
+        cells = ", ".join(fmt(v / scale if isinstance(v, (int, float)) else v,
+                              f"{what} at index_1 {slews_ns[i]:g}, index_2 {loads_pf[j]:g}")
                           for j, v in enumerate(row))
         lines.append(f'"{cells}"')
     joint = ", \\\n" + pad + "            "
@@ -255,18 +257,7 @@ def vector(kind, template, values, slews_ns, what, indent, scale=PJ):
 
 def constraint(kind, template, rows, slews_ns, what, indent):
     """A constraint table (ns): related pin transition x constrained pin transition, signed."""
-    if len(rows) != len(slews_ns) or any(len(r) != len(slews_ns) for r in rows):
-        raise CharError(f"{what}: {len(rows)} rows for {len(slews_ns)} x {len(slews_ns)} transitions")
-    pad = " " * indent
-    body = [f'{pad}{kind} ("{template}") {{',
-            f'{pad}    index_1 ("{index(slews_ns, 1)}");',
-            f'{pad}    index_2 ("{index(slews_ns, 1)}");']
-    lines = ['"' + ", ".join(signed(v, f"{what} at index_1 {slews_ns[i]:g}, index_2 {slews_ns[j]:g}")
-                             for j, v in enumerate(row)) + '"' for i, row in enumerate(rows)]
-    joint = ", \\\n" + pad + "            "
-    body.append(f"{pad}    values ({joint.join(lines)});")
-    body.append(f"{pad}}}")
-    return body
+    return table(kind, template, rows, slews_ns, slews_ns, 1.0, what, indent, fmt=signed)
 
 
 def shared(rise, fall):

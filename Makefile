@@ -158,11 +158,8 @@ test: | .venv/.done .venv-hdl21/.done
 	$(STAGE) study 4 -- $(MAKE) --no-print-directory study-checks
 	$(STAGE) views 1 -- $(MAKE) --no-print-directory lib-a lib-b
 	$(STAGE) symmetry 1 -- $(MAKE) --no-print-directory symmetry-a symmetry-b
-	@# 8 min each (5 before the flop): for the D/CLK fault signoff runs its logic check on the clean copy
-	@# once more, whole and on one job (318 s for library B alone); the faulted copy's run, narrowed
-	@# to the flop's Q, takes 4 s. The fault can't be narrowed further from the configuration.
-	$(STAGE) signoff-a 8 -- signoff run signoff/sarco_a.toml
-	$(STAGE) signoff-b 8 -- signoff run signoff/sarco_b.toml
+	$(STAGE) signoff-a 5 -- signoff run signoff/sarco_a.toml
+	$(STAGE) signoff-b 5 -- signoff run signoff/sarco_b.toml
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -468,13 +468,14 @@ and their fixes are listed below.
      - The flop's session takes such a run once more, 1.3 ps longer; any other failure stands.
      - ``tests/test_flop.py`` (a retaken run, and a failure at another time that stands).
    * - L28
-     - The D/CLK fault makes signoff run its logic check once more on the clean copy, whole and on
-       one job (318 s for library B), so each signoff stage takes about 7 min against its 5 min
-       budget.
-     - medium
-     - The fault is narrowed to the flop's Q at tt, which makes the faulted run 4 s; the clean run
-       can't be narrowed from the configuration. Both signoff stages' budgets are 8 min, with the
-       reason beside them in the Makefile.
+     - The first whole signoff run of library B with the flop took about 7 min against its 5 min
+       budget (faults 279 s). The flop's Verilog had been rewritten while it ran, so for the D/CLK
+       fault signoff ran its logic check once more on a clean copy, whole and on one job (318 s
+       for library B under ``--only faults``).
+     - low
+     - None needed: the budgets stay at 5 min. On a clean clone (``.ci/run`` of f88c526) signoff-a
+       took 140 s and signoff-b 179 s, their faults 12 and 31 s. The D/CLK fault is narrowed to the
+       flop's Q at tt, which makes its faulted run 4 s.
      - CI's stage table.
    * - L29
      - The metastability bench measures D rising only and takes T_w for D falling as the same.

@@ -137,7 +137,7 @@ class Bench:
             self.session.tran(step, run.stop_ns * 1e-9, step)
         except SessionError as e:
             # ngspice can stop a run whose very last step is left too short (seen at 5.785 ns); the
-            # run is taken again once, 1.3 ps longer, which moves no measure
+            # run is taken again once, 1.3 ps longer, and every window read ends before the first stop
             m = STOPPED_AT_END.search(str(e))
             if not m or abs(float(m.group(1)) - run.stop_ns * 1e-9) > 1e-15:
                 raise CharError(f"{self.where}: {e}") from None

@@ -421,17 +421,11 @@ def flop_entry(lcell, pin, timing_type, kind, index, path):
     if len(groups) != 1:
         raise CharError(f"{path}: {lcell.args[0]} has {len(groups)} {timing_type} groups with {kind} on {pin}")
     table = groups[0].find(kind)[0]
-    if "index_2" in table.attrs:
-        try:
-            _, _, rows = libread.table(table, path, f"{lcell.args[0]} {pin} {timing_type} {kind}")
-        except SarcoError as e:
-            raise CharError(str(e)) from None
-        return rows[index][index]
     try:
-        values = [float(v) for v in table.attrs["values"][0][0].split(",") if v.strip()]
-        return values[index]
-    except (KeyError, ValueError, IndexError):
-        raise CharError(f"{path}: {lcell.args[0]} {pin} {timing_type} {kind}: table unreadable") from None
+        _, _, rows = libread.table(table, path, f"{lcell.args[0]} {pin} {timing_type} {kind}")
+    except SarcoError as e:
+        raise CharError(str(e)) from None
+    return rows[index][index if "index_2" in table.attrs else 0]
 
 
 def flop_trials(cell, kind, stated_ns, slew_ns, stop_ref_ns):
@@ -473,7 +467,17 @@ def flop_outcome(w, run, t_edge, wanted, vdd, where):
     return True, at - t_edge * 1e-9, peak
 
 
-def flop_leakage(cell, corner, worker, ports):
+def clean_run(worker, stem, deck, values, where):
+    """Run one filled deck; its log. Any line that ngspice marks as an error or a voided run fails,
+    since a batch run goes on past them."""
+    log = worker.run(stem, fill((DECKS / deck).read_text(), values, deck))
+    bad = [line for line in log.splitlines() if FATAL.search(line)]
+    if bad:
+        raise CharError(f"{where}: ngspice: {bad[0].strip()}")
+    return log
+
+
+def flop_leakage(cell, corner, worker):
     """Static power (W) of LEAK_STATE at its operating point, reached from a nodeset of M and S."""
     name, process, vdd, temp = corner
     levels = dict(part.startswith("!") and (part[1:], 0) or (part, 1) for part in LEAK_STATE.split("&"))
@@ -483,17 +487,13 @@ def flop_leakage(cell, corner, worker, ports):
         raise CharError(f"{cell.name}: the netlist has no net {' or '.join(flop.STORAGE)}")
     values = {"cell": cell.name, "corner": name, "state": LEAK_STATE, "models": plan.models(process),
               "netlist": str(cell.netlist), "temp_c": temp, "vdd_v": vdd,
-              "ports": " ".join(ports[p.upper()] for p in cell.ports), "options": plan.FLOP_OPTIONS,
+              "ports": flop.nodes(cell, cell.ports), "options": plan.FLOP_OPTIONS,
               "leak_gmin": plan.LEAK_GMIN, "m": nets["m"], "s": nets["s"],
               "m_v": held["m"] * vdd, "s_v": held["s"] * vdd,
               **{f"{p.lower()}_v": levels[p] * vdd for p in ("CLK", "D", "RESET_B")},
               **{f"{p.lower()}_share": levels[p] for p in ("CLK", "D", "RESET_B")}}
     where = f"{cell.name} at {name}, leakage state {LEAK_STATE}"
-    log = worker.run(f"{cell.name}.{name}.flop_leak", fill((DECKS / "flop_leak.sp").read_text(), values,
-                                                          "flop_leak.sp"))
-    bad = [line for line in log.splitlines() if FATAL.search(line)]
-    if bad:
-        raise CharError(f"{where}: ngspice: {bad[0].strip()}")
+    log = clean_run(worker, f"{cell.name}.{name}.flop_leak", "flop_leak.sp", values, where)
     q = printed(log, "x_q", where)
     if abs(q - levels["Q"] * vdd) > 0.1 * vdd:
         raise CharError(f"{where}: the operating point left Q at {q:.4g} V, not the state's")
@@ -527,16 +527,12 @@ def flop_checks(tname, corner, root, worker):
             lines.append(f"alter @v{pin}[pwl] = [ {wave.pwl(vdd, pin.upper())} ]")
         lines += [f"tran 1e-11 {run.stop_ns * 1e-9:.9g} 0 {plan.FLOP_TMAX_PS * 1e-12:.6g}",
                   f"wrdata {cell.name}.{name}.{key}.txt v(p_q)", "destroy all"]
-    ports = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb", **flop.NODES}
     values = {"cell": cell.name, "corner": name, "models": plan.models(process), "netlist": str(cell.netlist),
-              "temp_c": temp, "vdd_v": vdd, "ports": " ".join(ports[p.upper()] for p in cell.ports),
+              "temp_c": temp, "vdd_v": vdd, "ports": flop.nodes(cell, cell.ports),
               "load_f": plan.LOGIC_LOADS_PF[cell.base][0] * 1e-12, "options": plan.FLOP_OPTIONS,
               "runs": "\n".join(lines)}
-    log = worker.run(f"{cell.name}.{name}.flop_check", fill((DECKS / "flop_check.sp").read_text(), values,
-                                                           "flop_check.sp"))
-    bad = [line for line in log.splitlines() if FATAL.search(line)]
-    if bad:
-        raise CharError(f"{cell.name} at {name}, second simulation: ngspice: {bad[0].strip()}")
+    clean_run(worker, f"{cell.name}.{name}.flop_check", "flop_check.sp", values,
+              f"{cell.name} at {name}, second simulation")
     where = f"{cell.name} at {name}"
     seen = {key: flop_outcome(waves(worker.folder / f"{cell.name}.{name}.{key}.txt"), run, t_edge, wanted, vdd,
                               f"{where}, {key}")
@@ -566,7 +562,7 @@ def flop_checks(tname, corner, root, worker):
                      "cell": cell.name, "corner": name, "point": point, "liberty": stated[kind] * 1e3,
                      "second": (stated[kind] * 1e3 - BRACKET_PS) if ok_at and ok_short else math.nan, "unit": "ps",
                      "ratio": math.nan, "bound": BRACKET_PS, "ok": ok_at and ok_short, "kind": "bracket"})
-    held_w = flop_leakage(cell, corner, worker, ports)
+    held_w = flop_leakage(cell, corner, worker)
     leak = {g.attrs.get("when"): float(g.attrs["value"]) * 1e-9 for g in lcell.find("leakage_power")}
     if LEAK_STATE not in leak:
         raise CharError(f"{path}: {cell.name} has no leakage_power when {LEAK_STATE}")

@@ -672,10 +672,15 @@ def dut(cell, path):
              f".subckt flop_dut {' '.join(sub[1])} {' '.join(nets[n] for n in STORAGE)}"]
     lines += [" ".join(words) for _, words in sub[2]]
     path.write_text("\n".join(lines + [".ends", ""]))
-    unknown = [p for p in sub[1] if p.upper() not in NODES]
+    return f"xdut {nodes(cell, sub[1])} p_m p_s flop_dut"
+
+
+def nodes(cell, ports):
+    """The bench's nets for the cell's ports, in their order; a port the bench lacks fails."""
+    unknown = [p for p in ports if p.upper() not in NODES]
     if unknown:
         raise CharError(f"{cell.name}: port {' '.join(unknown)} is not one of {' '.join(NODES)}")
-    return f"xdut {' '.join(NODES[p.upper()] for p in sub[1])} p_m p_s flop_dut"
+    return " ".join(NODES[p.upper()] for p in ports)
 
 
 def run(cell, corner, worker):
@@ -687,13 +692,9 @@ def run(cell, corner, worker):
     force = worker.folder / f"{cell.name}.{name}.force.sp"
     force.write_text(fill((DECKS / "flop_force.sp").read_text(), common | {
         "dut": str(dut_path), "instance": dut(cell, dut_path)}, "flop_force.sp"))
-    unknown = [p for p in cell.ports if p.upper() not in NODES]
-    if unknown:
-        raise CharError(f"{cell.name}: port {' '.join(unknown)} is not one of {' '.join(NODES)}")
     deck = worker.folder / f"{cell.name}.{name}.sp"
     deck.write_text(fill((DECKS / "flop.sp").read_text(), common | {
-        "netlist": str(cell.netlist),
-        "instance": f"xdut {' '.join(NODES[p.upper()] for p in cell.ports)} {cell.name}"}, "flop.sp"))
+        "netlist": str(cell.netlist), "instance": f"xdut {nodes(cell, cell.ports)} {cell.name}"}, "flop.sp"))
     try:
         with Session(worker.folder, f"{cell.name}.{name}", 1) as session:
             # the leakage circuit first; sourcing the cell's own circuit then makes it the current one

@@ -28,8 +28,7 @@ def direction(net, nl):
     devices, such as a flop's D at its master's pass gate); INOUT without a netlist."""
     if nl is None:
         return "INOUT"
-    driven = any(net in (d.d, d.s) and {d.d, d.s} - {net} <= set(SUPPLY) and {d.d, d.s} != {net}
-                 for d in nl.devices.values())
+    driven = any(net in (d.d, d.s) and ({d.d, d.s} - {net}) & set(SUPPLY) for d in nl.devices.values())
     return "OUTPUT" if driven else "INPUT"
 
 

@@ -109,7 +109,8 @@ def read(path):
 
 
 def table(group, path, what):
-    """(index_1, index_2, values) of a table group as floats; a malformed table raises."""
+    """(index_1, index_2, values) of a table group as floats; a malformed table raises. A one-axis
+    table (no index_2) comes back as a column: index_2 [0.0] and a row of one value per index_1."""
     def floats(entry):
         return [float(v) for part in entry for v in part.split(",") if v.strip()]
     try:
@@ -118,6 +119,8 @@ def table(group, path, what):
         rows = [floats([row]) for row in group.attrs["values"][0]]
     except (KeyError, ValueError, IndexError) as e:
         raise SarcoError(f"{path}: {what}: table unreadable ({e})") from None
+    if "index_2" not in group.attrs and len(rows) == 1 and len(i1) > 1:
+        rows = [[v] for v in rows[0]]
     if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
         raise SarcoError(f"{path}: {what}: table of {len(rows)} rows for {len(i1)} x {len(i2)} indices")
     return i1, i2, rows

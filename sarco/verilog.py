@@ -101,26 +101,20 @@ def nearest(index, value):
 
 def constraint_value(group, lib_path, what):
     """A constraint or width table's entry nearest REF_SLEW_NS on each axis: (value, its indices)."""
-    if "index_2" in group.attrs:
-        i1, i2, rows = libread.table(group, lib_path, what)
-        a, b = nearest(i1, REF_SLEW_NS), nearest(i2, REF_SLEW_NS)
-        return rows[a][b], (i1[a], i2[b])
-    try:
-        i1 = [float(v) for v in group.attrs["index_1"][0][0].split(",") if v.strip()]
-        values = [float(v) for v in group.attrs["values"][0][0].split(",") if v.strip()]
-    except (KeyError, ValueError, IndexError) as e:
-        raise SarcoError(f"{lib_path}: {what}: table unreadable ({e})") from None
-    if len(values) != len(i1):
-        raise SarcoError(f"{lib_path}: {what}: {len(values)} values for {len(i1)} indices")
+    i1, i2, rows = libread.table(group, lib_path, what)
     a = nearest(i1, REF_SLEW_NS)
-    return values[a], (i1[a],)
+    if "index_2" not in group.attrs:
+        return rows[a][0], (i1[a],)
+    b = nearest(i2, REF_SLEW_NS)
+    return rows[a][b], (i1[a], i2[b])
 
 
 def timing_checks(cell, lib_path, name, pins, ff):
     """$setuphold, $recrem and $width of a flop's inputs, each at the tables' entry nearest
     REF_SLEW_NS; a check the Liberty lacks is an error, since STA would then see none either."""
     clock_edge, clock, _ = edge_of(ff.get("clocked_on"), name, "clocked_on")
-    _, clear, _ = edge_of(ff.get("clear"), name, "clear")
+    active, clear, _ = edge_of(ff.get("clear"), name, "clear")
+    release = "posedge" if active == "negedge" else "negedge"
     data = ff.get("next_state")
     found = {}
     for port in pins:
@@ -145,9 +139,6 @@ def timing_checks(cell, lib_path, name, pins, ff):
         raise SarcoError(f"{lib_path}: {name} lacks {', '.join(missing)}")
     v = {key: found[key][0] for key in wanted}
     at = found[(data, "setup_rising", "rise")][1]
-    # the release of a clear is its inactive edge
-    release = "posedge" if ff["clear"].strip().startswith("!") else "negedge"
-    active = "negedge" if release == "posedge" else "posedge"
     return [f"    // checks of {lib_path.name} at transitions {', '.join(f'{x:g}' for x in at)} ns",
             f"    $setuphold({clock_edge} {clock}, posedge {data}, {v[(data, 'setup_rising', 'rise')]:.7g}, "
             f"{v[(data, 'hold_rising', 'rise')]:.7g});",

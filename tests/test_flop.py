@@ -458,3 +458,28 @@ def test_second_entry_without_its_table_fails(tmp_path):
     assert checks.flop_entry(lcell, "CLK", "min_pulse_width", "rise_constraint", 1, path) == pytest.approx(0.15)
     with pytest.raises(CharError, match="0 recovery_rising groups with fall_constraint on RESET_B"):
         checks.flop_entry(lcell, "RESET_B", "recovery_rising", "fall_constraint", 1, path)
+
+
+# ------------------------------------------------------------------------------
+# One-axis tables
+# ------------------------------------------------------------------------------
+
+def one_axis(tmp_path, values):
+    path = tmp_path / "w.lib"
+    path.write_text('library (x) { cell (c) { pin (CLK) { timing () { rise_constraint ("width_3") {\n'
+                    f'  index_1 ("0.01, 0.15, 0.9");\n  values ("{values}");\n}} }} }} }} }}\n')
+    group = libread.read(path).find("cell")[0].find("pin")[0].find("timing")[0].find("rise_constraint")[0]
+    return path, group
+
+
+def test_one_axis_table_reads_as_a_column(tmp_path):
+    path, group = one_axis(tmp_path, "0.26, 0.27, 1.5")
+    assert libread.table(group, path, "case") == ([0.01, 0.15, 0.9], [0.0], [[0.26], [0.27], [1.5]])
+    assert verilog.constraint_value(group, path, "case") == (0.27, (0.15,))
+
+
+@pytest.mark.parametrize("values", ["0.26, 0.27", "0.26, 0.27, 1.5, 2.0", "0.26, x, 1.5"])
+def test_one_axis_table_of_the_wrong_size_or_garbled_fails(tmp_path, values):
+    path, group = one_axis(tmp_path, values)
+    with pytest.raises(SarcoError, match="case"):
+        libread.table(group, path, "case")

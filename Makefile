@@ -6,6 +6,8 @@
 # targets write committed files on purpose: views (cdl/, lef/, lib/, verilog/) and sweep
 # (study/report.md).
 SHELL := /bin/bash
+# Both venvs are made with this interpreter, since hdl21 7.0 does not install under Python 3.13
+BASE_PYTHON ?= python3.11
 PY := .venv/bin/python
 HPY := .venv-hdl21/bin/python
 STAGE := tools/stage.sh
@@ -15,19 +17,21 @@ LIB_A := $(addprefix sarco_a__,$(CELLS_A))
 LIB_B := $(addprefix sarco_b__,$(CELLS_B))
 SARCO := $(wildcard sarco/*.py sarco/compact/*.py sarco/*.tcl) templates/templates.toml rules/sky130.toml
 
-.PHONY: all venv char lib-a lib-b views symmetry-a symmetry-b unit signoff-a signoff-b pending test clean \
+.PHONY: all venv base-python char lib-a lib-b views symmetry-a symmetry-b unit signoff-a signoff-b pending test clean \
         variants-a variants-b sweep study-checks
 .SECONDEXPANSION:
 
 all: lib-a lib-b
 
 venv: .venv/.done .venv-hdl21/.done
+base-python:
+	@echo $(BASE_PYTHON)
 .venv/.done: requirements.txt
-	python3 -m venv .venv
+	$(BASE_PYTHON) -m venv .venv
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 .venv-hdl21/.done: requirements-hdl21.txt
-	python3 -m venv .venv-hdl21
+	$(BASE_PYTHON) -m venv .venv-hdl21
 	.venv-hdl21/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 

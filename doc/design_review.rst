@@ -185,6 +185,15 @@ changes) reported the cases below, all for parts not built yet.
        variant again from the current stick and compactor before it runs, and the report names
        its run.
 
+   * - S11
+     - CI's cost does not fit 60 min on two cores: 108 core-minutes and 37.6 min of wall time on 8
+       cores would take about 61 min on 2.
+     - high
+     - CI runs on the project's 8-core machine kind and its limit is read there. CI prints the total
+       core time under its stage table and a 2-core projection, where each stage takes the larger
+       of its wall time and half its core time and the installs count their wall time.
+     - The projection line under ``.ci/run``'s stage table.
+
 3. Cases from the second review of the plan
 ===========================================
 
@@ -498,3 +507,29 @@ and their fixes are listed below.
        session, and the second simulation tests 2 ps either side of each value, never on it.
      - ``python -m char.checks`` (the removal row of both libraries at both corners);
        ``tests/test_flop.py`` (``test_trial_stops_after_the_push_out_and_a_late_change``).
+
+5. Findings of the third review
+===============================
+
+The third review measured the landed library on main as a new user would. Its findings and what
+covers each are listed below (S11 above is its CI cost).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - T1
+     - With the system's own PATH, where python3 is 3.13, ``.ci/run`` on a clean clone failed in its
+       installs, because hdl21 7.0 does not install under Python 3.13.
+     - high
+     - Both venvs are made with the Makefile's ``BASE_PYTHON`` (default ``python3.11``), which
+       ``.ci/run`` reads from make. ``.ci/run`` installs it and its venv module with apt where they
+       are missing, fails with a message where apt cannot, remakes a venv of another Python, and
+       adds /usr/local/bin, where the machine's tools lie, to a bare PATH.
+     - ``.ci/run`` on a clean clone with ``getconf PATH`` and with the usual PATH (closing note of
+       issue 18).

@@ -96,7 +96,9 @@ On a fresh clone two commands do everything, the Python environments included.
     make test     # unit tests, the build, the latch's symmetry test and `signoff run` of both libraries
 
 `make` creates `.venv` (gdstk, numpy, scipy, ortools, pytest) and `.venv-hdl21` (hdl21 and
-sky130-hdl21, which need their own protobuf) on first use. The other targets are listed below.
+sky130-hdl21, which need their own protobuf) on first use, both with Python 3.11 (the Makefile's
+`BASE_PYTHON`, default `python3.11`), since hdl21 7.0 does not install under the system's Python 3.13.
+`.ci/run` installs python3.11 and its venv module with apt where they are missing. The other targets are listed below.
 
 | target | product |
 |---|---|

@@ -60,7 +60,7 @@ RAW = (
     "held_a_v", "res_a_v", "res_last_a_v", "held_b_v", "res_b_v", "res_last_b_v", "done",
 )
 FAILURE = re.compile(r"error|failed|abort|too small|interrupted|singular|not converge|"
-                     r"no such|cannot|can't|unknown|fatal", re.I)
+                     r"no such|cannot|can't|unknown|fatal|\bskipped\b", re.I)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(f?)", re.I)

@@ -13,9 +13,10 @@ from .plan import CharError
 DECKS = Path(__file__).resolve().parent / "decks"
 # ngspice's own start-up for this session: one thread, the kit's models read as HSPICE writes them
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+# An error or a skipped command can stand anywhere in a line, after a run's progress output
 FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|interrupted due to error|singular matrix|"
                    r"no such command|unable to open|could not find|can't find|cannot open|fatal|"
-                   r"^error on line|undefined parameter|too (few|many) parameters|not converge|"
+                   r"error:|error on line|\bskipped\b|undefined parameter|too (few|many) parameters|not converge|"
                    r"gmin stepping failed|source stepping failed|unknown subckt|unknown model", re.I)
 MEASURE_FAILED = re.compile(r"error: measure\s+(?:x_)?(\w+)", re.I)   # the decks name a measure x_ + its figure
 # deck protocol: "point: ID" before each point, "raw: ID NAME = VALUE" for each figure

@@ -34,7 +34,9 @@ vk k 0 pwl(0 {k0} {t_rel_ns*1e-9} {k0} {(t_rel_ns+0.001)*1e-9} 0)
 
 .control
 set num_threads=1
-* carried from point to point: the last trip, and the first trip of the last row
+* carried from point to point in the const plot, which outlasts each destroy: the last trip, the
+* first trip of the last row, and V_S from the operating point for the AC hold
+let x_vs = 0
 let x_trip = 0
 let x_row = 0
 let x_lo = 0

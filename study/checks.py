@@ -24,10 +24,7 @@ ENERGY_BOUND = 1.25         # energy of a decision and its erase against the Lib
 CELL = "rng_eqlatch_1"
 # Comparisons that miss their bound and stay listed, each with what is known; they are printed as
 # MISS and do not fail the run. A listed comparison that passes is printed as such.
-LISTED_MISSES = {
-    ("ss_100C_1v60", "C_tot + C_c"): "the characterisation's AC run gives C_tot 7 % higher at ss (1.7 % at tt) "
-                                      "under the same stated conditions; the cause is not found yet",
-}
+LISTED_MISSES = {}
 COLUMNS = ("cell", "corner", "td_pos_ps", "td_neg_ps", "td_hand_ps", "sigma_uv", "sigma_est_uv", "istatic_ua",
            "vs_v", "gm_us", "c_ff", "energy_fj")
 SIGNED = ("trip_uv", "offset_per_ff_uv")

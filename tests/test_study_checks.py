@@ -173,6 +173,7 @@ def test_listed_miss_does_not_fail_but_an_unlisted_one_does(tmp_path, monkeypatc
         (tmp_path / f"{CELL}.{corner}.json").write_text(CHAR.read_text())
         (tmp_path / f"sarco_b__{corner}.lib").write_text(LIB.read_text())
     args = ["--csv-dir", str(tmp_path), "--lib-dir", str(tmp_path), "--char-dir", str(tmp_path)]
+    monkeypatch.setitem(checks.LISTED_MISSES, ("ss_100C_1v60", "C_tot + C_c"), "made-up test reason")
     assert checks.main(args) == 1
     out = capsys.readouterr().out
     assert "| ss_100C_1v60 | C_tot + C_c (fF) / the characterisation's" in out and "MISS (listed" in out

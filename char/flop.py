@@ -104,9 +104,9 @@ def cleared(d=0, clk=0):
     return Wave(clk), Wave(d), Wave(0).then(RELEASE_NS, plan.FLOP_EDGE_NS)
 
 
-def holding_one():
-    """Cleared, then a 1 captured by a first CLK pulse; free after FIRST_NS + FIRST_HIGH_NS."""
-    clk, d, reset_b = cleared(d=1)
+def holding(level):
+    """Cleared, then level captured by a first CLK pulse; free after FIRST_NS + FIRST_HIGH_NS."""
+    clk, d, reset_b = cleared(d=level)
     clk.then(FIRST_NS, plan.FLOP_EDGE_NS).then(FIRST_NS + FIRST_HIGH_NS, plan.FLOP_EDGE_NS)
     return clk, d, reset_b, FIRST_NS + FIRST_HIGH_NS + ramp_ns(plan.FLOP_EDGE_NS) / 2 + MARGIN_NS
 
@@ -364,11 +364,13 @@ def constraint_run(cell, kind, x_ns, clk_ns, other_ns, ref_ns=None):
     load = plan.LOGIC_LOADS_PF[cell.base][0]
     x = plan.FAR_NS if ref_ns is None else x_ns
     if kind in ("setup_rise", "setup_fall", "recovery"):
+        # Setup and hold start from a state that a capture left. After a clear by RESET_B the
+        # master switches sooner, and setup with D rising came out up to 30 % shorter.
         if kind == "setup_rise":
-            clk, d, reset_b = cleared()
-            free = RELEASE_NS + ramp_ns(quick) / 2 + LEAD_NS
+            clk, d, reset_b, free = holding(0)
+            free += LEAD_NS
         elif kind == "setup_fall":
-            clk, d, reset_b, free = holding_one()
+            clk, d, reset_b, free = holding(1)
             free += LEAD_NS
         else:
             clk, d, reset_b = Wave(0), Wave(1), Wave(0)
@@ -383,12 +385,13 @@ def constraint_run(cell, kind, x_ns, clk_ns, other_ns, ref_ns=None):
     if kind in ("hold_rise", "hold_fall"):
         # hold_rise: D rises after CLK has taken a 0, so Q falls from 1; hold_fall the other way
         if kind == "hold_rise":
-            clk, d, reset_b, free = holding_one()
+            clk, d, reset_b, free = holding(1)
             d.then(free + ramp_ns(quick) / 2, quick)
             free += ramp_ns(quick) + MARGIN_NS
         else:
-            clk, d, reset_b = cleared(d=1)
-            free = RELEASE_NS + ramp_ns(quick) / 2 + MARGIN_NS
+            clk, d, reset_b, free = holding(0)
+            d.then(free + ramp_ns(quick) / 2, quick)
+            free += ramp_ns(quick) + MARGIN_NS
         t_clk = free + max(LEAD_NS, -x + rk / 2 + MARGIN_NS, rc / 2)
         clk.then(t_clk, clk_ns)
         last = t_clk + rc / 2
@@ -428,7 +431,7 @@ def pulse_run(cell, kind, width_ns, slew_ns, clk_high=False, ref_ns=None):
         t = fall + w
         return Run(clk, d, reset_b, load, ending(cell, t, t + ramp / 2, ref_ns, slew_ns), fall - ramp / 2), t, "rise"
     if kind == "reset_low":
-        clk, d, reset_b, free = holding_one()
+        clk, d, reset_b, free = holding(1)
         if clk_high:
             clk.then(free + ramp_ns(quick) / 2, quick)
             free += ramp_ns(quick)

@@ -533,3 +533,40 @@ covers each are listed below (S11 above is its CI cost).
        adds /usr/local/bin, where the machine's tools lie, to a bare PATH.
      - ``.ci/run`` on a clean clone with ``getconf PATH`` and with the usual PATH (closing note of
        issue 18).
+   * - T3
+     - Three changes to the latch's characterisation survived a fault draw (seed 20261221): the
+       reset run's stop taken from the offset's drop instead of EQ's rise, the limit on V1 - V2
+       with EQ high doubled, and Q's low slew threshold at 40 % of VPWR instead of 20 %.
+     - medium
+     - Each is a patch under ``tests/faults/`` that a unit test applies to a copy of ``char/``. The
+       reset run's end is compared with a hand figure, the residual limit is tried 1 % inside and
+       1 % past it, and the deck's thresholds are compared with the Liberty's 20 % and 80 %. With
+       each patch applied to library B, the second calculations (``python -m char.checks``) were run
+       as reported in the closing note of issue 18.
+     - ``tests/test_latch_measures.py``.
+   * - T4
+     - The latch deck's C and C_c section kept V_S as a vector of the operating point's plot, which
+       ``destroy all`` deleted. Both ``alterparam`` lines that should have held V1 and V2 at V_S
+       were skipped, the AC run measured the nodes at 0 V (C_tot 8.47 fF instead of 7.88 fF, B,
+       ss), and the log reader's error pattern did not match the lines, so the run passed.
+     - high
+     - V_S is kept in the const plot, as the deck's other carried values are. Every ngspice log
+       reader fails on ``error:`` anywhere in a line and on a skipped command. The Liberty files
+       did not change, because C and C_c feed only the second calculations and the study's
+       checks. The hand tau of the EQ-to-Q second calculation moved (B, rng_eqlatch_1, ss: 231 to
+       218 ps), and the study's C_tot + C_c at ss now agrees with the characterisation (ratio
+       1.000, from a listed miss at 0.945), so that miss and its pending row were removed.
+     - ``tests/test_ngspice_errors.py`` (a mid-line error and a skipped command for each deck);
+       ``make study-checks``.
+   * - T6
+     - rng_dfrtp_1's setup with D rising came out 12 % under the bench's at tt in a second
+       simulation. The bench stores the old state with a first CLK pulse, and the second
+       simulation, like the characterisation, cleared Q with RESET_B.
+     - high
+     - After a clear the master switches sooner. On the extracted cell at 10 ps edges the bench's
+       setup is 39.8 ps from a captured 0 and 27.6 ps from a clear, so the Liberty's setup_rising
+       for D rising was optimistic. Setup and hold runs now start from a state that a CLK pulse
+       captured, and the bench's deck states how and why. The setup tables for D rising grew by 8
+       to 22 ps (A, tt, 10 ps edges: 33.8 to 45.2 ps). The pulse-width runs (CLK high and low)
+       still start from a clear, and whether a captured state moves them was not measured.
+     - ``test_setup_and_hold_start_from_a_captured_state``; ``python -m char.checks`` (setup rows).

@@ -483,3 +483,13 @@ def test_one_axis_table_of_the_wrong_size_or_garbled_fails(tmp_path, values):
     path, group = one_axis(tmp_path, values)
     with pytest.raises(SarcoError, match="case"):
         libread.table(group, path, "case")
+
+
+@pytest.mark.parametrize("kind, old", [("setup_rise", 0), ("setup_fall", 1), ("hold_rise", 1), ("hold_fall", 0)])
+def test_setup_and_hold_start_from_a_captured_state(cell, kind, old):
+    run, t_clk, _ = flop.constraint_run(cell, kind, 0.05, 0.01, 0.01, ref_ns=0.5)
+    rises = [t for t, _ in run.clk.edges][::2]
+    assert len(run.clk.edges) == 3 and rises[-1] == pytest.approx(t_clk)
+    first, first_fall = run.clk.edges[0][0], run.clk.edges[1][0]
+    assert run.reset_b.level(first - 0.01) == 1
+    assert run.d.level(first - 0.01) == old and run.d.level(first_fall + 0.01) == old

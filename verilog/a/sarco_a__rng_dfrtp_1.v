@@ -20,7 +20,7 @@ module sarco_a__rng_dfrtp_1 (CLK, D, RESET_B, VGND, VNB, VPB, VPWR, Q);
     // cell_fall of sarco_a__tt_025C_1v80.lib at input transition 0.07 ns, load 0.0035 pF
     (negedge RESET_B => (Q : 1'b0)) = (0.2382, 0.2382);
     // checks of sarco_a__tt_025C_1v80.lib at transitions 0.15, 0.15 ns
-    $setuphold(posedge CLK, posedge D, 0.02325, 0.061);
+    $setuphold(posedge CLK, posedge D, 0.033, 0.061);
     $setuphold(posedge CLK, negedge D, 0.04075, -0.03325);
     $recrem(posedge RESET_B, posedge CLK, -0.0595, 0.18375);
     $width(posedge CLK, 0.264);

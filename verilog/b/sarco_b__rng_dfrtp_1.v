@@ -20,7 +20,7 @@ module sarco_b__rng_dfrtp_1 (CLK, D, RESET_B, VGND, VNB, VPB, VPWR, Q);
     // cell_fall of sarco_b__tt_025C_1v80.lib at input transition 0.07 ns, load 0.0035 pF
     (negedge RESET_B => (Q : 1'b0)) = (0.2453, 0.2453);
     // checks of sarco_b__tt_025C_1v80.lib at transitions 0.15, 0.15 ns
-    $setuphold(posedge CLK, posedge D, 0.03225, 0.05675);
+    $setuphold(posedge CLK, posedge D, 0.041, 0.05675);
     $setuphold(posedge CLK, negedge D, 0.0415, -0.03425);
     $recrem(posedge RESET_B, posedge CLK, -0.06175, 0.1925);
     $width(posedge CLK, 0.2735);

@@ -97,8 +97,11 @@ class Template:
         # lvt devices sit 0.18 (lvtn.4b) inside the lvtn band, which keeps clear of facing rows.
         need(self.lvtn[0] >= half(r("space", "lvtn")), "lvtn_um",
              f"lvtn starts closer to VGND than half of lvtn.2 ({r.raw('space', 'lvtn')} um), so facing rows' lvtn would clash")
-        need(self.height - self.lvtn[1] >= r("space", "lvtn_hvtp"), "lvtn_um",
-             f"lvtn ends closer to VPWR than lvtn.9 ({r.raw('space', 'lvtn_hvtp')} um) to a facing row's hvtp")
+        # An lvt cell's hvtp bar is hvtp.1 wide and centred on the VPWR edge (see vt_shapes), so the
+        # same limit holds lvtn clear of a facing row's bar.
+        need(self.lvtn[1] + r("space", "lvtn_hvtp") + r("width", "hvtp") <= self.height + half(r("width", "hvtp")), "lvtn_um",
+             f"lvtn ends closer than lvtn.9 ({r.raw('space', 'lvtn_hvtp')} um) to the hvtp bar of lvt cells, "
+             f"hvtp.1 ({r.raw('width', 'hvtp')} um) wide and centred on VPWR")
         w_min = r("device.nfet_01v8_lvt", "w_min")
         enc = r("enclosure", "lvtn_gate")
         need(self.lvtn[0] + enc >= self.nband[0] and self.lvtn[0] + enc + w_min <= self.nband[1], "lvtn_um",

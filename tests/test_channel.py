@@ -52,28 +52,31 @@ def boxes(layout, layer, net):
 # ------------------------------------------------------------------------------
 
 def template_a_row_at(tmp_path, row_um):
-    """The project's templates with A's poly contact row and npc band moved to row_um, and its P band
-    starting at 1.56 um so that the row keeps licon.9 + psdm.5a from it."""
-    text, bands = re.subn(r"^pband_um\s*=\s*\[1\.485, 2\.485\]", "pband_um = [1.56, 2.485]",
-                          TEMPLATES.read_text(), count=1, flags=re.M)
+    """The project's templates with A's N band 10 nm lower, its poly contact row and npc band moved to
+    row_um, and its P band starting at 1.55 um, licon.9 + psdm.5a above a row at 1.23 um. A P band
+    any higher would leave no room for an lvt pfet of w_min under lvtn, which the template check
+    refuses."""
+    text, nbands = re.subn(r"^nband_um\s*=\s*\[0\.235, 0\.885\]", "nband_um = [0.225, 0.875]",
+                           TEMPLATES.read_text(), count=1, flags=re.M)
+    text, bands = re.subn(r"^pband_um\s*=\s*\[1\.485, 2\.485\]", "pband_um = [1.55, 2.485]", text, count=1, flags=re.M)
     text, rows = re.subn(r"^pc_rows_um\s*=\s*\[1\.16\]", f"pc_rows_um = [{row_um}]", text, count=1, flags=re.M)
     text, npcs = re.subn(r"^npc_um\s*=\s*\[0\.975, 1\.345\]",
                          f"npc_um = [{row_um - 0.185:.3f}, {row_um + 0.185:.3f}]", text, count=1, flags=re.M)
-    assert bands == rows == npcs == 1
+    assert nbands == bands == rows == npcs == 1
     path = tmp_path / "templates.toml"
     path.write_text(text)
     return path
 
 
-# inv_1's VGND strap stands exactly li.3 below the contact's pad with the row at 1.24 um
+# inv_1's VGND strap stands exactly li.3 below the contact's pad with the row at 1.23 um
 def test_a_rail_strap_li3_below_the_pad_is_left_as_it_is(tmp_path):
-    c, _ = compactor(TRIM / "inv_1.stk", TRIM / "inv_a.cdl", "a", template_a_row_at(tmp_path, 1.24))
-    assert c.licons[("n", 0)] == [78, 146] and c.strap[("n", 0)] == (0, 179)
+    c, _ = compactor(TRIM / "inv_1.stk", TRIM / "inv_a.cdl", "a", template_a_row_at(tmp_path, 1.23))
+    assert c.licons[("n", 0)] == [76, 144] and c.strap[("n", 0)] == (0, 177)
     assert pad_y0(c, c.pcs[0]) - c.strap[("n", 0)][1] == R("space", "li1")
 
 
 def test_a_rail_strap_5nm_into_li3_is_trimmed_and_the_gate_packs_at_licon11(tmp_path):
-    c, _ = compactor(TRIM / "inv_1.stk", TRIM / "inv_a.cdl", "a", template_a_row_at(tmp_path, 1.235))
+    c, _ = compactor(TRIM / "inv_1.stk", TRIM / "inv_a.cdl", "a", template_a_row_at(tmp_path, 1.225))
     assert pad_y0(c, c.pcs[0]) - c.strap[("n", 0)][1] >= R("space", "li1")
     assert len(c.licons[("n", 0)]) == 2
     licon11 = R("space", "licon_gate") + c.lic_half + R("device.nfet_01v8", "l_min") // 2

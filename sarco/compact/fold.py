@@ -94,7 +94,6 @@ class FoldStage:
             kinds = [toks[c][0] if c < len(toks) else "empty" for toks in (self.tokens.get(row, []) for row in ("n", "p"))]
             if kinds != ["dev", "dev"]:
                 self.err(line, f"column {c} is split, but it does not hold a device in each row")
-        self.mixed = any(d.flavour == "lvt" for d in nl.devices.values())
         # A run holds one vt flavour, since lvtn and hvtp are drawn per run.
         for row, out in self.tokens.items():
             for a, b in self.runs_of(out):

@@ -230,33 +230,55 @@ class XStage:
         self.shapes = S
 
     def vt_shapes(self, S):
-        """lvtn over each lvt run, and hvtp over each group of hvt pfet runs that no lvt run divides."""
-        t = self.t
-        lvt = [r for r in self.runs if r[3] == "lvt"]
+        """lvtn over each lvt run, and hvtp over each group of hvt pfet runs that no lvt run divides. A cell
+        with lvt runs also gets an hvtp bar along its VPWR edge and an hvtp column at each side."""
+        t, r = self.t, self.r
+        lvt = [run for run in self.runs if run[3] == "lvt"]
         for row, a, b, fl, xa, xb in lvt:
             S.append(Shape("lvtn", "~lvtn", xa, xb, t.lvtn[0], t.lvtn[1], (a, b), "lvtn"))
-        hv = sorted((r for r in self.runs if r[0] == "p" and r[3] == "hvt"), key=lambda r: r[1])
+        hv = sorted((run for run in self.runs if run[0] == "p" and run[3] == "hvt"), key=lambda run: run[1])
         groups = []
-        for r in hv:
-            if groups and not any(groups[-1][-1][2] < lr[2] and lr[1] < r[1] for lr in lvt):
-                groups[-1].append(r)
+        for run in hv:
+            if groups and not any(groups[-1][-1][2] < lr[2] and lr[1] < run[1] for lr in lvt):
+                groups[-1].append(run)
             else:
-                groups.append([r])
-        # The vt layers follow the device, not the row (review finding R5). A group reaches the
-        # cell's side unless an lvt run lies between, so that the kit's cells, whose hvtp spans the
-        # row, abut. Beside lvt runs hvtp is an island that ends where lvtn does, lvtn.9 short of
-        # the row edge, because a hole reaching the edge would meet a facing row's hvtp at a corner
-        # closer than hvtp.2 wherever two such cells stack at an offset. Without lvt runs hvtp is
-        # the kit's band, full width and to the row edge.
-        top = t.lvtn[1] if lvt else t.hvtp[1]
-        for gi, g in enumerate(groups):
+                groups.append([run])
+        # The vt layers follow the device, not the row (review finding R5). Without lvt runs hvtp is
+        # the kit's band, full width and up to the row edge.
+        # With lvt runs, hvtp reaches hvtp.1 / 2 past the row edge at every x, as a bar hvtp.1 wide
+        # centred on the VPWR edge, and at each side it spans the kit's band over hvtp.1 at least. A
+        # facing row's bar then falls on this one, and a side meets a kit cell's band over its whole
+        # height, so no offset of a kit cell or a facing row leaves a neck or notch under hvtp.1
+        # (design review L17). lvtn keeps lvtn.9 below the bar, which the template check holds.
+        width = r("width", "hvtp")
+        top = t.height + half_up(width) if lvt else t.hvtp[1]
+        reached = set()
+        for g in groups:
             first, last = g[0], g[-1]
             left = not any(lr[1] < first[1] for lr in lvt)
             right = not any(lr[2] > last[2] for lr in lvt)
+            if left:
+                reached.add("left")
+            if right:
+                reached.add("right")
             xa = (("zero", 0), 0) if left else first[4]
             xb = (("W", 0), 0) if right else last[5]
             S.append(Shape("hvtp", "~hvtp", xa, xb, t.hvtp[0], top, (first[1], last[2]),
                            "hvtp" + (" left" if left else "") + (" right" if right else "")))
+        if not lvt:
+            return
+
+        # Bar and side columns
+        # The columns take spans outside the cell's columns, so that every shape is ordered after the
+        # left one and before the right one.
+        S.append(Shape("hvtp", "~hvtp", (("zero", 0), 0), (("W", 0), 0), t.height - half_up(width), top,
+                       (-1, self.n), "hvtp bar left right"))
+        if "left" not in reached:
+            S.append(Shape("hvtp", "~hvtp", (("zero", 0), 0), (("zero", 0), width), t.hvtp[0], top, (-1, -1),
+                           "hvtp column left"))
+        if "right" not in reached:
+            S.append(Shape("hvtp", "~hvtp", (("W", 0), -width), (("W", 0), 0), t.hvtp[0], top, (self.n, self.n),
+                           "hvtp column right"))
 
     def centre(self, y0, y1, w):
         """Widen (y0, y1) to be symmetric about the row's middle; a span that leaves the row raises."""

@@ -16,9 +16,7 @@ class YStage:
     def band_y(self, row, w, flavour="svt"):
         """Diffusion y of a finger, at its band's rail side, or for lvt 0.18 (lvtn.4b) inside lvtn."""
         t = self.t
-        # In a cell with lvt devices the hvt pfets sit as low as the lvt ones, because their hvtp
-        # is an island that ends where lvtn does, lvtn.9 short of the row edge (see vt_shapes).
-        if flavour == "lvt" or (flavour == "hvt" and row == "p" and self.mixed):
+        if flavour == "lvt":
             enc = self.r("enclosure", "lvtn_gate")
             return (t.lvtn[0] + enc, t.lvtn[0] + enc + w) if row == "n" else (t.lvtn[1] - enc - w, t.lvtn[1] - enc)
         return (t.nband[0], t.nband[0] + w) if row == "n" else (t.pband[1] - w, t.pband[1])

@@ -27,7 +27,7 @@ nwell_side_um = 0.19             # nwell past each side, so that a one-site cell
 nsdm_um = [-0.19, 1.015]         # the kit's nsdm edges
 psdm_um = [1.355, 2.91]          # the kit's psdm edges
 hvtp_um = [1.25, 2.72]           # the kit's hvtp band over the P row
-lvtn_um = [0.19, 2.34]           # lvtn's band: 0.19 inside VGND so a facing row's lvtn is lvtn.2 (0.38) away; 0.38 inside VPWR for lvtn.9 to a facing row's hvtp, which the kit draws to the row edge
+lvtn_um = [0.19, 2.15]           # lvtn's band: 0.19 inside VGND so a facing row's lvtn is lvtn.2 (0.38) away; lvtn.9 (0.38) below the lvt cells' hvtp bar (hvtp.1, 0.38, centred on VPWR)
 tap = "sky130_fd_sc_hd__tapvpwrvgnd_1"   # the kit's tap: a 2.72 um tap of our own would be the kit's again
 tap_distance_um = 15             # latch-up: every diffusion within 15 um of a tap (signoff's tap_distance_um)
 flip_abut = true                 # rows flip about their rails and abut, as the kit's
@@ -47,7 +47,7 @@ pin_layer = "li1"
 pin_grid_x_um = [0.17, 0.34]     # as A
 pin_grid_y_um = [0.17, 0.34]     # as A
 nband_um = [0.235, 0.795]        # N band 1.1 um: bottom as the kit's; top leaves the channel below
-pband_um = [3.045, 3.845]        # P band 1.3 um: top 0.15 below the VPWR li1 rail (li.3 is met by the straps)
+pband_um = [2.865, 3.665]        # P band 0.8 um, and 0.465 um below lvtn.4b under lvtn's top, so that 0.84 um lvt pfets fold in two too
 pc_rows_um = [1.87, 2.21]        # poly contact centres on the pin grid: licon.14 to ndiff (>= 1.61), licon.9 + psdm.5a to pdiff (<= 2.225)
 npc_um = [1.685, 2.395]          # npc band: npc_pc 0.1 around both rows; licon.4 (0.09) to the diffusion contacts
 nwell_um = [2.02, 4.27]          # difftap.9 (ndiff 1.335 + 0.34 <= 2.02) and difftap.8 (pdiff 2.545 - 0.18 >= 2.02); 0.19 past VPWR so facing rows merge
@@ -55,7 +55,7 @@ nwell_side_um = 0.19             # as A: nwell.1 for a one-site cell
 nsdm_um = [-0.19, 1.52]          # n/psdm.5a: 0.125 past the N band (1.46); 0.19 past VGND so facing rows' nsdm meet without a gap
 psdm_um = [2.39, 4.27]           # n/psdm.5a: 0.125 below the P band (2.42); 0.19 past VPWR as nsdm
 hvtp_um = [2.02, 4.08]           # hvtp.3: over the P row, from the nwell edge to the row edge as the kit's band
-lvtn_um = [0.19, 3.70]           # as A: lvtn.2 to a facing row's lvtn at VGND, lvtn.9 to a facing row's hvtp at VPWR
+lvtn_um = [0.19, 3.51]           # as A: lvtn.2 to a facing row's lvtn at VGND, lvtn.9 below the hvtp bar
 tap = "sarco_b__tap"             # own tap cell
 tap_distance_um = 15             # latch-up, as A
 flip_abut = true                 # rows flip about their rails: nwell and implants of facing rows overlap across the shared rail

@@ -27,7 +27,7 @@ nwell_side_um = 0.19             # nwell past each side, so that a one-site cell
 nsdm_um = [-0.19, 1.015]         # the kit's nsdm edges
 psdm_um = [1.355, 2.91]          # the kit's psdm edges
 hvtp_um = [1.25, 2.72]           # the kit's hvtp band over the P row
-lvtn_um = [0.19, 2.34]           # lvtn's band: 0.19 inside VGND so a facing row's lvtn is lvtn.2 (0.38) away; 0.38 inside VPWR for lvtn.9 to a facing row's hvtp, which the kit draws to the row edge
+lvtn_um = [0.19, 2.15]           # lvtn's band: 0.19 inside VGND so a facing row's lvtn is lvtn.2 (0.38) away; lvtn.9 (0.38) below the lvt cells' hvtp bar (hvtp.1, 0.38, centred on VPWR)
 tap = "sky130_fd_sc_hd__tapvpwrvgnd_1"   # the kit's tap: a 2.72 um tap of our own would be the kit's again
 tap_distance_um = 15             # latch-up: every diffusion within 15 um of a tap (signoff's tap_distance_um)
 flip_abut = true                 # rows flip about their rails and abut, as the kit's
@@ -55,7 +55,7 @@ nwell_side_um = 0.19             # as A: nwell.1 for a one-site cell
 nsdm_um = [-0.19, 1.52]          # n/psdm.5a: 0.125 past the N band (1.46); 0.19 past VGND so facing rows' nsdm meet without a gap
 psdm_um = [2.39, 4.27]           # n/psdm.5a: 0.125 below the P band (2.42); 0.19 past VPWR as nsdm
 hvtp_um = [2.02, 4.08]           # hvtp.3: over the P row, from the nwell edge to the row edge as the kit's band
-lvtn_um = [0.19, 3.70]           # as A: lvtn.2 to a facing row's lvtn at VGND, lvtn.9 to a facing row's hvtp at VPWR
+lvtn_um = [0.19, 3.51]           # as A: lvtn.2 to a facing row's lvtn at VGND, lvtn.9 below the hvtp bar
 tap = "sarco_b__tap"             # own tap cell
 tap_distance_um = 15             # latch-up, as A
 flip_abut = true                 # rows flip about their rails: nwell and implants of facing rows overlap across the shared rail

@@ -1,4 +1,4 @@
-* a test input: an inverter of template A whose pfet fits a P band raised to 1.56 um
+* a test input: an inverter of template A whose pfet fits a P band raised to 1.55 um
 .SUBCKT sarco_a__inv_1
 + A VGND VNB VPB VPWR Y
 xmn

@@ -1,0 +1,111 @@
+# ==============================================================================
+# test_kit_abut.py
+# Entropy latch of template A among kit cells, kit DRC deck
+# ==============================================================================
+
+import math
+import os
+import shutil
+import subprocess
+import tomllib
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from conftest import CASES, ROOT, RULES, TEMPLATES
+from sarco import cli
+from sarco.template import Template
+
+CASE = CASES / "kit_abut"
+KIT = {"inv_1": "sky130_fd_sc_hd__inv_1", "tap": "sky130_fd_sc_hd__tapvpwrvgnd_1"}
+GAP_UM = 5.0        # between arrays, past every spacing rule
+
+
+def kit_root():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, and the kit's cells and DRC deck are needed")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A"
+
+
+def width(cell):
+    """The cell's width from its standard-cell area (81/4), which the kit's tap has and its boundary layer not."""
+    boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (81, 4)]
+    return round(max(b[1][0] for b in boxes) - min(b[0][0] for b in boxes), 3)
+
+
+def build_array(latch_gds, kit_gds, rows, path):
+    """Write one array of three rows for each step of rows.toml, under top cell kit_abut."""
+    kit = {c.name: c for c in gdstk.read_gds(str(kit_gds)).cells}
+    cells = {name: kit[full] for name, full in KIT.items()}
+    cells["rng_eqlatch_1"] = next(c for c in gdstk.read_gds(str(latch_gds)).cells if c.name == "sarco_a__rng_eqlatch_1")
+    t = Template(TEMPLATES, "a")
+    site, height = t.site_width * 0.005, t.height * 0.005
+    top = gdstk.Cell("kit_abut")
+
+    # A flipped row is mirrored about the x axis, with its VGND at y
+    def place(names, x, y, flipped):
+        for entry in names:
+            name, _, mirror = entry.partition("/")
+            cell = cells[name]
+            w = width(cell)
+            my = mirror == "my"
+            top.add(gdstk.Reference(cell, (round(x + w if my else x, 3), round(y, 3)), rotation=math.pi if my else 0,
+                                    x_reflection=flipped != my))
+            x += w
+
+    pad = sum(width(cells[name]) for name in rows["pad"])
+    low, high = rows["steps"]
+    for i, step in enumerate(range(low, high + 1)):
+        y = i * (3 * height + GAP_UM)
+        place(rows["pad"] + rows["cells"] + rows["pad"], 0.0, y, False)
+        place(rows["cells"], pad + step * site, y + 2 * height, True)
+        place(rows["cells"], pad + step * site, y, True)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(top, *top.dependencies(True))
+    lib.write_gds(str(path))
+    return top
+
+
+def run_deck(deck, gds, report):
+    """Rule name and item count of every violation that a KLayout deck reports."""
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH, and the DRC deck can't run")
+    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
+           "-rd", "top_cell=kit_abut", "-rd", "topcell=kit_abut", "-rd", "thr=1",
+           "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
+    done = subprocess.run(cmd, cwd=report.parent, capture_output=True, text=True)
+    if done.returncode or not report.exists():
+        pytest.fail(f"{deck.name} did not finish (exit {done.returncode}): {done.stderr[-2000:]}")
+    root = ET.parse(report).getroot()
+    rules = {c.findtext("name") for c in root.iter("category")}
+    counts = {}
+    for item in root.iter("item"):
+        rule = item.findtext("category").strip("'")
+        counts[rule] = counts.get(rule, 0) + 1
+    return rules, counts
+
+
+@pytest.fixture(scope="module")
+def latch_a(tmp_path_factory):
+    out = tmp_path_factory.mktemp("latch_a")
+    cli.compact_cell(ROOT / "cells/rng_eqlatch_1/rng_eqlatch_1.stk", ROOT / "cdl", TEMPLATES, RULES, "a", out)
+    return out / "a/gds/sarco_a__rng_eqlatch_1.gds"
+
+
+def test_latch_among_kit_cells_in_facing_rows_passes_the_kit_deck(latch_a, tmp_path):
+    kit = kit_root()
+    rows = tomllib.loads((CASE / "rows.toml").read_text())
+    gds = tmp_path / "kit_abut.gds"
+    top = build_array(latch_a, kit / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds", rows, gds)
+    low, high = rows["steps"]
+    latches = sum(1 for ref in top.references if ref.cell.name == "sarco_a__rng_eqlatch_1")
+    assert latches == 9 * (high - low + 1)
+
+    # The kit's deck as signoff runs it, and lvtn.9, which that deck lacks
+    rules, found = run_deck(kit / "libs.tech/klayout/drc/sky130A_mr.drc", gds, tmp_path / "kit.lyrdb")
+    assert {"hvtp.1", "hvtp.2", "lvtn.1a", "lvtn.2"} <= rules
+    vt_rules, vt_found = run_deck(CASE / "vt.drc", gds, tmp_path / "vt.lyrdb")
+    assert "lvtn.9" in vt_rules
+    assert found == {} and vt_found == {}

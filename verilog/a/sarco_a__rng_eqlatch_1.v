@@ -13,8 +13,8 @@ module sarco_a__rng_eqlatch_1 (EQ, VGND, VNB, VPB, VPWR, Q);
   assign Q = q_bit;
   specify
     // cell_fall of sarco_a__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (negedge EQ => (Q : 1'b0)) = (1.2759, 1.2759);
+    (negedge EQ => (Q : 1'b0)) = (1.2864, 1.2864);
     // cell_rise of sarco_a__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (posedge EQ => (Q : 1'b1)) = (0.8447, 0.8447);
+    (posedge EQ => (Q : 1'b1)) = (0.8627, 0.8627);
   endspecify
 endmodule

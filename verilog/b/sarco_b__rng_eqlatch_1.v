@@ -13,8 +13,8 @@ module sarco_b__rng_eqlatch_1 (EQ, VGND, VNB, VPB, VPWR, Q);
   assign Q = q_bit;
   specify
     // cell_fall of sarco_b__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (negedge EQ => (Q : 1'b0)) = (1.4097, 1.4097);
+    (negedge EQ => (Q : 1'b0)) = (1.4137, 1.4137);
     // cell_rise of sarco_b__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (posedge EQ => (Q : 1'b1)) = (0.9220, 0.9220);
+    (posedge EQ => (Q : 1'b1)) = (0.9396, 0.9396);
   endspecify
 endmodule

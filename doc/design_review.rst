@@ -56,8 +56,8 @@ side. Its findings and what covers each in this project are listed below.
      - The template's hvtp band covers the lvt core.
      - high
      - lvtn and hvtp drawn per device run, with their spacing rules to the cell's sides.
-     - ``test_vt_layers_keep_their_rules_and_the_sides``, ``test_lvtn_at_its_limit_from_vpwr_passes``,
-       ``test_lvtn_5nm_past_its_limit_fails``; signoff drc, lvs and abutment on rng_eqlatch_1.
+     - ``test_vt_layers_keep_their_rules_and_the_sides``, ``test_lvtn_at_its_limit_under_the_hvtp_bar_compacts``,
+       ``test_lvtn_5nm_past_its_limit_is_refused``; signoff drc, lvs and abutment on rng_eqlatch_1.
    * - R6
      - Folding makes fingers narrower than the lvt models allow.
      - high
@@ -370,16 +370,36 @@ and their fixes are listed below.
      - signoff's abutment array of library A, after rng_eqlatch_s's first stage changed, placed
        rng_eqlatch_1 beside a cell whose hvtp reaches the row edge, under a facing row that steps
        the other way at the same x: the two hvtp corners touch at the row edge (hvtp.1 and hvtp.2,
-       two each). rng_eqlatch_1's hvtp ends lvtn.9 (0.38 um) short of the row edge across the whole
-       cell, as its lvt core's lvtn does, so its side is a step against any cell with the kit's full
-       hvtp band.
+       two each). rng_eqlatch_1's hvtp ended lvtn.9 (0.38 um) short of the row edge, as its lvt
+       core's lvtn did, so its side was a step against any cell with the kit's full hvtp band, and
+       a step at the row edge meets an opposite one in a facing row at some site offset.
      - high
-     - None yet. Each hvtp arrangement considered (islands to the row edge, islands short of it,
-       the cell's sides at full height) leaves some offset at which two facing rows' steps meet,
-       while an lvt pfet stands in template A's P band. No layout was tried. With rng_dfrtp_1 in
-       library A, signoff's sample array no longer sets such a pair of rows, so its abutment check
-       passes and the two pending rows were removed; the geometry that failed is unchanged.
-     - signoff's abutment check of library A (passes on the present sample only).
+     - Fixed. In a cell with lvt devices hvtp now reaches 0.19 um (half of hvtp.1) past the VPWR
+       edge at every x: a bar 0.38 um wide centred on the row edge across the cell, the hvt pfets'
+       hvtp from the kit band's foot up to the bar's top, and at each side a column of that height
+       at least 0.38 um wide. A facing row's bar falls on this one, and a side overlaps a kit
+       cell's band over its whole height, so every junction of such cells, kit cells and facing
+       rows keeps a strip of at least 0.38 um across the row edge. The bar alone leaves a 0.19 um
+       neck beside a kit cell where no row faces it (kit band 1.25 to 2.72 um against the bar's
+       2.53 to 2.91 um), which the side columns close. lvtn ends lvtn.9 below the bar, so the
+       template check now holds lvtn's top + lvtn.9 + hvtp.1 to at most the height + 0.19 um
+       (lvtn's top 2.15 um in A, was 2.34, and 3.51 um in B, was 3.70). hvt pfets of such cells
+       stand at the P band's top again. The library's cells keep their widths (rng_eqlatch_1 16
+       sites in A and B). The latch study's core variants fold into more fingers under the
+       shorter lvt P band: in A alpha 4, 8, 12, 17 and 24 take 26, 36, 50, 64 and 84 sites (were
+       23, 30, 43, 50 and 64), in B alpha 2, 17 and 24 take 19, 50 and 57 (were 16, 43 and 50), and
+       ``study/report.md`` comes from the variants before this change. With its pfets moved,
+       rng_eqlatch_1's EQ minimum high time is now 1.47 and 4.08 ns in A, 1.64 and 4.54 ns in B
+       (tt, ss), 2 to 3 % longer. Two facing rows that both leave a gap, on opposite sides of one
+       x, still meet at a corner, as the kit's own cells do. Fillers close every gap in a placed
+       block, and signoff's arrays of both libraries hold whole rows from x = 0 to one common end.
+     - ``tests/test_kit_abut.py`` (rng_eqlatch_1 of A beside the kit's inv_1 and tap, upright and
+       mirrored, with a flipped row facing it across VPWR and across VGND at every site step from
+       -16 to 16: zero errors from the kit's ``sky130A_mr.drc`` and from lvtn.9 as the kit's
+       ``sky130A.lydrc`` states it, against 12 hvtp.1 and 12 hvtp.2 errors for the layout before
+       the fix); ``test_vt_layers_keep_their_rules_and_the_sides``,
+       ``test_lvtn_at_its_limit_under_the_hvtp_bar_compacts``, ``test_lvtn_5nm_past_its_limit_is_refused``;
+       a whole ``signoff run`` of each library, open only on its pending rows.
    * - L18
      - With rail straps trimmed li.3 clear of poly-contact pads, template A's inv_1 keeps its 3
        sites but loses 2 of its 9 licons, so its source contacts have fewer cuts and gain nothing.

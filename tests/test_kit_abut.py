@@ -44,7 +44,7 @@ def build_array(latch_gds, kit_gds, rows, path):
     site, height = t.site_width * 0.005, t.height * 0.005
     top = gdstk.Cell("kit_abut")
 
-    # A flipped row is mirrored about the x axis, with its VGND at y
+    # A row from x with its VGND at y, mirrored about that line where flipped
     def place(names, x, y, flipped):
         for entry in names:
             name, _, mirror = entry.partition("/")

@@ -393,11 +393,12 @@ and their fixes are listed below.
        (tt, ss), 2 to 3 % longer. Two facing rows that both leave a gap, on opposite sides of one
        x, still meet at a corner, as the kit's own cells do. Fillers close every gap in a placed
        block, and signoff's arrays of both libraries hold whole rows from x = 0 to one common end.
-     - ``tests/test_kit_abut.py`` (rng_eqlatch_1 of A beside the kit's inv_1 and tap, upright and
-       mirrored, with a flipped row facing it across VPWR and across VGND at every site step from
-       -16 to 16: zero errors from the kit's ``sky130A_mr.drc`` and from lvtn.9 as the kit's
-       ``sky130A.lydrc`` states it, against 12 hvtp.1 and 12 hvtp.2 errors for the layout before
-       the fix); ``test_vt_layers_keep_their_rules_and_the_sides``,
+     - ``tests/test_kit_abut.py`` (rng_eqlatch_1 of A and the vt test cell mixed, whose lvt
+       inverter stands at its side, beside the kit's inv_1 and tap, upright and mirrored, with a
+       flipped row facing them across VPWR and across VGND at every site step from -16 to 16: zero
+       errors from the kit's ``sky130A_mr.drc`` and from lvtn.9 as the kit's ``sky130A.lydrc``
+       states it, against 22 hvtp.1 and 22 hvtp.2 errors for the layouts before the fix and 82
+       hvtp.1 errors for the bar without side columns); ``test_vt_layers_keep_their_rules_and_the_sides``,
        ``test_lvtn_at_its_limit_under_the_hvtp_bar_compacts``, ``test_lvtn_5nm_past_its_limit_is_refused``;
        a whole ``signoff run`` of each library, open only on its pending rows.
    * - L18

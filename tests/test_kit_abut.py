@@ -1,6 +1,6 @@
 # ==============================================================================
 # test_kit_abut.py
-# Entropy latch of template A among kit cells, kit DRC deck
+# lvt cells of template A among kit cells, kit DRC deck
 # ==============================================================================
 
 import math
@@ -14,12 +14,13 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from conftest import CASES, ROOT, RULES, TEMPLATES
-from sarco import cli
+from conftest import CASES, ROOT, TEMPLATES, run
+from sarco import gds
 from sarco.template import Template
 
 CASE = CASES / "kit_abut"
 KIT = {"inv_1": "sky130_fd_sc_hd__inv_1", "tap": "sky130_fd_sc_hd__tapvpwrvgnd_1"}
+OWN = ("rng_eqlatch_1", "mixed")
 GAP_UM = 5.0        # between arrays, past every spacing rule
 
 
@@ -35,11 +36,12 @@ def width(cell):
     return round(max(b[1][0] for b in boxes) - min(b[0][0] for b in boxes), 3)
 
 
-def build_array(latch_gds, kit_gds, rows, path):
+def build_array(own, kit_gds, rows, path):
     """Write one array of three rows for each step of rows.toml, under top cell kit_abut."""
     kit = {c.name: c for c in gdstk.read_gds(str(kit_gds)).cells}
     cells = {name: kit[full] for name, full in KIT.items()}
-    cells["rng_eqlatch_1"] = next(c for c in gdstk.read_gds(str(latch_gds)).cells if c.name == "sarco_a__rng_eqlatch_1")
+    for name in OWN:
+        cells[name] = gdstk.read_gds(str(own / f"sarco_a__{name}.gds")).cells[0]
     t = Template(TEMPLATES, "a")
     site, height = t.site_width * 0.005, t.height * 0.005
     top = gdstk.Cell("kit_abut")
@@ -68,11 +70,11 @@ def build_array(latch_gds, kit_gds, rows, path):
     return top
 
 
-def run_deck(deck, gds, report):
+def run_deck(deck, layout, report):
     """Rule name and item count of every violation that a KLayout deck reports."""
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH, and the DRC deck can't run")
-    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
+    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={layout}", "-rd", f"report={report}",
            "-rd", "top_cell=kit_abut", "-rd", "topcell=kit_abut", "-rd", "thr=1",
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
     done = subprocess.run(cmd, cwd=report.parent, capture_output=True, text=True)
@@ -88,24 +90,28 @@ def run_deck(deck, gds, report):
 
 
 @pytest.fixture(scope="module")
-def latch_a(tmp_path_factory):
-    out = tmp_path_factory.mktemp("latch_a")
-    cli.compact_cell(ROOT / "cells/rng_eqlatch_1/rng_eqlatch_1.stk", ROOT / "cdl", TEMPLATES, RULES, "a", out)
-    return out / "a/gds/sarco_a__rng_eqlatch_1.gds"
+def own_a(tmp_path_factory):
+    """GDS of rng_eqlatch_1 and of the vt test cell mixed (its lvt inverter at its right side), template A."""
+    out = tmp_path_factory.mktemp("own_a")
+    for stk, cdl, cell in ((ROOT / "cells/rng_eqlatch_1/rng_eqlatch_1.stk", ROOT / "cdl/sarco_a__rng_eqlatch_1.cdl", "rng_eqlatch_1"),
+                           (CASES / "vt/mixed.stk", CASES / "vt/mixed_a.cdl", "mixed")):
+        gds.write(run(stk, cdl, tname="a"), f"sarco_a__{cell}", out / f"sarco_a__{cell}.gds")
+    return out
 
 
-def test_latch_among_kit_cells_in_facing_rows_passes_the_kit_deck(latch_a, tmp_path):
+def test_lvt_cells_among_kit_cells_in_facing_rows_pass_the_kit_deck(own_a, tmp_path):
     kit = kit_root()
     rows = tomllib.loads((CASE / "rows.toml").read_text())
-    gds = tmp_path / "kit_abut.gds"
-    top = build_array(latch_a, kit / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds", rows, gds)
+    array = tmp_path / "kit_abut.gds"
+    top = build_array(own_a, kit / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds", rows, array)
     low, high = rows["steps"]
-    latches = sum(1 for ref in top.references if ref.cell.name == "sarco_a__rng_eqlatch_1")
-    assert latches == 9 * (high - low + 1)
+    placed = [ref.cell.name for ref in top.references]
+    assert placed.count("sarco_a__rng_eqlatch_1") == 9 * (high - low + 1)
+    assert placed.count("sarco_a__mixed") == 6 * (high - low + 1)
 
     # The kit's deck as signoff runs it, and lvtn.9, which that deck lacks
-    rules, found = run_deck(kit / "libs.tech/klayout/drc/sky130A_mr.drc", gds, tmp_path / "kit.lyrdb")
+    rules, found = run_deck(kit / "libs.tech/klayout/drc/sky130A_mr.drc", array, tmp_path / "kit.lyrdb")
     assert {"hvtp.1", "hvtp.2", "lvtn.1a", "lvtn.2"} <= rules
-    vt_rules, vt_found = run_deck(CASE / "vt.drc", gds, tmp_path / "vt.lyrdb")
+    vt_rules, vt_found = run_deck(CASE / "vt.drc", array, tmp_path / "vt.lyrdb")
     assert "lvtn.9" in vt_rules
     assert found == {} and vt_found == {}

@@ -1,6 +1,6 @@
 # ==============================================================================
 # vt.drc
-# lvtn.9 on the facing-row array
+# lvtn.9 on the facing-row arrays
 # ==============================================================================
 # sky130A_mr.drc has no rule between lvtn and hvtp. These lines follow the kit's sky130A.lydrc,
 # whose front-end group is switched off in that file.

@@ -70,12 +70,12 @@ build/extracted/sarco_b__%.spice: build/b/gds/sarco_b__%.gds build/cdl/sarco_b__
 
 # Liberty of both templates and the study's reduced sweep, in one worker pool
 CHAR_JOBS ?= $(shell nproc)
-CHAR := $(wildcard char/*.py char/decks/*.sp) study/sweep.py study/session.py study/fit.py study/late.py study/choice.toml
+CHAR := $(wildcard char/*.py char/decks/*.sp sim/*.py pool/*.py) study/sweep.py study/fit.py study/late.py study/choice.toml
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LIBERTY := $(CORNERS:%=build/a/lib/sarco_a__%.lib) $(CORNERS:%=build/b/lib/sarco_b__%.lib)
 $(LIBERTY) &: $(LIB_A:%=build/extracted/%.spice) $(patsubst %,build/extracted/%.spice,$(filter-out sarco_b__tap,$(LIB_B))) \
               $(LIB_A:%=build/a/lef/%.lef) $(LIB_B:%=build/b/lef/%.lef) $(CHAR) signoff/sarco_a.toml signoff/sarco_b.toml | .venv/.done
-	$(PY) -m char -T a -T b --jobs $(CHAR_JOBS) --study reduced
+	$(PY) -m pool -T a -T b --jobs $(CHAR_JOBS) --study reduced
 build/%/lib/checks.md: $(LIBERTY) char/checks.py char/decks/check.sp
 	$(PY) -m char.checks -T $*
 char: $(LIBERTY) build/a/lib/checks.md build/b/lib/checks.md

@@ -12,8 +12,8 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches import eqlatch
-from char import plan
+from sim import spice
+from sim.spice import SimError
 
 ROOT = Path(__file__).resolve().parents[1]
 HERE = ROOT / "benches" / "dfrtp"
@@ -101,8 +101,6 @@ CHECKS = (
     ("clear_clk_low", "f_q_clr_low_max_v", "low", "RESET_B clears Q with CLK low, Q stays 0 after release"),
     ("capture_after_clear_low", "f_q_cap1d_v", "high", "D = 1 captured after the clear (18 ns)"),
 )
-# ngspice failure lines and 'raw:' values are read as the latch bench reads them
-BenchError = eqlatch.BenchError
 
 
 # ------------------------------------------------------------------------------
@@ -110,7 +108,7 @@ BenchError = eqlatch.BenchError
 # ------------------------------------------------------------------------------
 
 def values(settings, corner, models, dut, subckt, loop):
-    """The decks' fill for one corner: (name, process, vdd, temp) from char.plan."""
+    """The decks' fill for one corner: (name, process, vdd, temp) from sim.spice.corners."""
     name, _, vdd, temp = corner
     s = settings
     t_clk = s["t_clk_ns"] * 1e-9
@@ -146,10 +144,10 @@ def gm_sum(devices):
 
 def read_cell(path, cell=None):
     """The flop's .subckt from a CDL or an extracted netlist, with its ports in the bench's order."""
-    sub = eqlatch.read_subckt(path, cell)
+    sub = spice.read_subckt(path, cell)
     if tuple(p.upper() for p in sub[1]) != PORTS:
-        raise BenchError(f"{path}: .subckt {sub[0]} has ports {' '.join(sub[1])}, "
-                         f"the bench wires {' '.join(PORTS)}")
+        raise SimError(f"{path}: .subckt {sub[0]} has ports {' '.join(sub[1])}, "
+                       f"the bench wires {' '.join(PORTS)}")
     return sub
 
 
@@ -158,15 +156,15 @@ def loop_devices(sub, path="netlist"):
 
     Each pair must hold an nfet and a pfet. Fingers of one device all count.
     """
-    nets = eqlatch.all_nets(sub)
+    nets = spice.all_nets(sub)
     for net in ("m", "mb"):
         if net not in nets:
-            raise BenchError(f"{path}: no net {net.upper()} in .subckt {sub[0]}")
+            raise SimError(f"{path}: no net {net.upper()} in .subckt {sub[0]}")
     found = {group: [] for group in LOOP}
     for _, words in sub[2]:
         if words[0][0].lower() != "x":
             continue
-        terminals = [w.lower() for w in eqlatch._nets(words)]
+        terminals = [w.lower() for w in spice.nets(words)]
         if len(terminals) != 4:
             continue
         drain, gate, source = terminals[:3]
@@ -179,48 +177,37 @@ def loop_devices(sub, path="netlist"):
         if kinds != {"n", "p"}:
             gate_net, drain_nets = LOOP[group]
             names = ", ".join(name for name, _ in devices) or "none"
-            raise BenchError(f"{path}: the master loop's {group} pair (gate {gate_net.upper()}, drain on "
-                             f"{' or '.join(n.upper() for n in drain_nets)}) needs an nfet and a pfet, "
-                             f"found {names}")
+            raise SimError(f"{path}: the master loop's {group} pair (gate {gate_net.upper()}, drain on "
+                           f"{' or '.join(n.upper() for n in drain_nets)}) needs an nfet and a pfet, "
+                           f"found {names}")
     return found
 
 
 def write_decks(work, decks, fill_values):
     """Fill the regeneration runs into each deck and write the decks and timing.sp into work."""
     fill_values = dict(fill_values)
-    fill_values["regeneration"] = fill((HERE / "regeneration.sp").read_text(), fill_values,
-                                       "regeneration.sp")
+    fill_values["regeneration"] = spice.fill((HERE / "regeneration.sp").read_text(), fill_values,
+                                             "regeneration.sp")
     for deck in (*decks, "timing.sp"):
-        (work / deck).write_text(fill((HERE / deck).read_text(), fill_values, deck))
-
-
-def fill(template, fill_values, where):
-    """Replace each @key@; a placeholder without a value is an error."""
-    def put(m):
-        key = m.group(1)
-        if key not in fill_values:
-            raise BenchError(f"{where}: no value for @{key}@")
-        value = fill_values[key]
-        return value if isinstance(value, str) else f"{value:.12g}"
-    return re.sub(r"@(\w+)@", put, template)
+        (work / deck).write_text(spice.fill((HERE / deck).read_text(), fill_values, deck))
 
 
 def parse_log(text, names=RAW, function=FUNCTION):
     """The function measures and the 'raw:' values of an ngspice log."""
-    found = eqlatch.parse_log(text, names)
+    found = spice.raw_values(text, names)
     for m in re.finditer(r"^(f_\w+)\s+=\s+(\S+)", text, re.M):
         try:
             found[m.group(1)] = float(m.group(2))
         except ValueError:
-            raise BenchError(f"ngspice log: {m.group(1)} = {m.group(2)!r} is not a number") from None
+            raise SimError(f"ngspice log: {m.group(1)} = {m.group(2)!r} is not a number") from None
     for name, value in found.items():
         if not math.isfinite(value):
-            raise BenchError(f"ngspice log: {name} = {value}")
+            raise SimError(f"ngspice log: {name} = {value}")
     missing = [n for n in function if n not in found]
     if missing:
-        raise BenchError(f"ngspice log: no value for {', '.join(missing)}")
+        raise SimError(f"ngspice log: no value for {', '.join(missing)}")
     if found["short_runs"]:
-        raise BenchError(f"{found['short_runs']:g} transient runs stopped before their end")
+        raise SimError(f"{found['short_runs']:g} transient runs stopped before their end")
     return found
 
 
@@ -235,7 +222,7 @@ def tau_fit(points, lo_ps, hi_ps):
     """
     used = [(math.log(d * 1e-12), t) for d, t in points if lo_ps <= d <= hi_ps]
     if len(used) < 3:
-        raise BenchError(f"only {len(used)} CLK-to-Q points between {lo_ps:g} and {hi_ps:g} ps")
+        raise SimError(f"only {len(used)} CLK-to-Q points between {lo_ps:g} and {hi_ps:g} ps")
     n = len(used)
     mx = sum(x for x, _ in used) / n
     my = sum(y for _, y in used) / n
@@ -249,8 +236,8 @@ def tau_fit(points, lo_ps, hi_ps):
 def check_scatter(tau, rms, settings):
     """CLK-to-Q must follow the fit within fit_rms_max_pct of tau."""
     if rms > settings["fit_rms_max_pct"] / 100 * tau:
-        raise BenchError(f"CLK-to-Q does not follow t0 - tau ln(dt): rms {rms * 1e12:.3g} ps about "
-                         f"the fit, over {settings['fit_rms_max_pct']:g} % of tau {tau * 1e12:.4g} ps")
+        raise SimError(f"CLK-to-Q does not follow t0 - tau ln(dt): rms {rms * 1e12:.3g} ps about "
+                       f"the fit, over {settings['fit_rms_max_pct']:g} % of tau {tau * 1e12:.4g} ps")
 
 
 def check_read(points, tau, t0, settings):
@@ -263,8 +250,8 @@ def check_read(points, tau, t0, settings):
     smallest = min(d for d, _ in points) / settings["sep_margin"]
     needed = t0 - tau * math.log(smallest * 1e-12)
     if read_delay(settings) < needed:
-        raise BenchError(f"Q is read {read_delay(settings) * 1e9:.4g} ns after CLK, but by the fit a "
-                         f"separation of {smallest:.3g} ps resolves in {needed * 1e9:.4g} ns")
+        raise SimError(f"Q is read {read_delay(settings) * 1e9:.4g} ns after CLK, but by the fit a "
+                       f"separation of {smallest:.3g} ps resolves in {needed * 1e9:.4g} ns")
 
 
 def loop_tau(y, f_hz):
@@ -280,8 +267,8 @@ def loop_tau(y, f_hz):
     b = g["11"] * c["22"] + g["22"] * c["11"] - g["12"] * c["21"] - g["21"] * c["12"]
     k = g["11"] * g["22"] - g["12"] * g["21"]
     if g["12"] <= 0 or g["21"] <= 0 or k >= 0:
-        raise BenchError(f"the loop does not regenerate at the operating point: G12 {g['12']:.3g} S, "
-                         f"G21 {g['21']:.3g} S, det G {k:.3g}")
+        raise SimError(f"the loop does not regenerate at the operating point: G12 {g['12']:.3g} S, "
+                       f"G21 {g['21']:.3g} S, det G {k:.3g}")
     s = (-b + math.sqrt(b * b - 4 * a * k)) / (2 * a)
     return {
         "tau_s": 1 / s,
@@ -312,18 +299,18 @@ def regeneration(raw, settings):
     """Metastable point, tau from CLK-to-Q and tau = C / G_m of the master loop."""
     lo, hi = settings["sep_lo_ps"], settings["sep_hi_ps"]
     if not (lo < raw["sep_meta_lo_ps"] and raw["sep_meta_ps"] < hi):
-        raise BenchError(f"the metastable point is not inside the bisection's bounds {lo:g} and "
-                         f"{hi:g} ps: the bisection ended at {raw['sep_meta_lo_ps']:g} to "
-                         f"{raw['sep_meta_ps']:g} ps")
+        raise SimError(f"the metastable point is not inside the bisection's bounds {lo:g} and "
+                       f"{hi:g} ps: the bisection ended at {raw['sep_meta_lo_ps']:g} to "
+                       f"{raw['sep_meta_ps']:g} ps")
     out = {"sep_meta_ps": raw["sep_meta_ps"], "sep_meta_width_ps": raw["sep_meta_width_ps"]}
 
     points = []
     for j in range(settings["n_tau"]):
         d, t = raw.get(f"del_ps_{j}"), raw.get(f"tcq_s_{j}")
         if d is None or t is None:
-            raise BenchError(f"ngspice log: no CLK-to-Q point {j}")
+            raise SimError(f"ngspice log: no CLK-to-Q point {j}")
         if t < 0:
-            raise BenchError(f"D {d:g} ps past the metastable point was not captured")
+            raise SimError(f"D {d:g} ps past the metastable point was not captured")
         points.append((d, t))
     out["points"] = [(d, t * 1e12) for d, t in points]
     tau, t0, rms, n = tau_fit(points, settings["fit_min_ps"], settings["fit_max_ps"])
@@ -361,7 +348,7 @@ def window(tau, t0, tcq_nom):
     the same window is taken for D falling.
     """
     if tau <= 0:
-        raise BenchError(f"tau {tau:.3g} s: no window")
+        raise SimError(f"tau {tau:.3g} s: no window")
     return 2 * math.exp((t0 - tcq_nom) / tau)
 
 
@@ -369,7 +356,7 @@ def meta_figures(raw, settings):
     """The signoff bench's figures: tau, T_w and the second calculation of tau."""
     out = regeneration(raw, settings)
     if raw["tcq_far_1"] <= 0:
-        raise BenchError(f"nominal CLK-to-Q {raw['tcq_far_1']:g} s")
+        raise SimError(f"nominal CLK-to-Q {raw['tcq_far_1']:g} s")
     t_w = window(out["tau_tcq_ps"] * 1e-12, out["t0_ps"] * 1e-12, raw["tcq_far_1"])
     return {
         "tau_ps": out["tau_tcq_ps"], "t_w_ps": t_w * 1e12, "tau_cgm_ps": out["tau_cgm_ps"],
@@ -387,8 +374,8 @@ def cgm_tau(c_m, c_mb, gm_fb, gm_fwd):
     c_m and c_mb count the coupling capacitance twice, as the nodes swing apart.
     """
     if min(c_m, c_mb, gm_fb, gm_fwd) <= 0:
-        raise BenchError(f"C / G_m needs positive values: C {c_m:.3g}, {c_mb:.3g} F, "
-                         f"G_m {gm_fb:.3g}, {gm_fwd:.3g} S")
+        raise SimError(f"C / G_m needs positive values: C {c_m:.3g}, {c_mb:.3g} F, "
+                       f"G_m {gm_fb:.3g}, {gm_fwd:.3g} S")
     return math.sqrt(c_m * c_mb / (gm_fb * gm_fwd))
 
 
@@ -401,8 +388,8 @@ def check_settings(s):
     width = (s["sep_hi_ps"] - s["sep_lo_ps"]) / 2 ** s["n_meta"]
     smallest = s["del_max_ps"] * 10 ** (-(s["n_tau"] - 1) / s["tau_per_decade"])
     if smallest < s["sep_margin"] * width:
-        raise BenchError(f"{s['n_meta']} bisection steps leave the metastable point {width:.3g} ps "
-                         f"wide, over 1/{s['sep_margin']:g} of the smallest separation {smallest:.3g} ps")
+        raise SimError(f"{s['n_meta']} bisection steps leave the metastable point {width:.3g} ps "
+                       f"wide, over 1/{s['sep_margin']:g} of the smallest separation {smallest:.3g} ps")
 
 
 def run_corner(corner, dut, settings, cell=None):
@@ -411,9 +398,9 @@ def run_corner(corner, dut, settings, cell=None):
     check_settings(settings)
     sub = read_cell(dut, cell)
     work = Path(tempfile.mkdtemp(prefix=f"dfrtp_{name}_", dir="/tmp"))
-    fill_values = values(settings, corner, plan.models(process), dut, sub[0], loop_devices(sub, dut))
+    fill_values = values(settings, corner, spice.models(process), dut, sub[0], loop_devices(sub, dut))
     write_decks(work, ("dfrtp.sp",), fill_values)
-    out = figures(parse_log(eqlatch.run(work / "dfrtp.sp", work / "dfrtp.log")), vdd, settings)
+    out = figures(parse_log(spice.batch(work / "dfrtp.sp", work / "dfrtp.log")), vdd, settings)
     (work / "figures.json").write_text(json.dumps(out, indent=1) + "\n")
     return work, out
 
@@ -421,7 +408,7 @@ def run_corner(corner, dut, settings, cell=None):
 def run_meta(env, settings, cell=None):
     """The signoff bench at signoff's corner, on its netlist and in its folder: (subckt, figures)."""
     check_settings(settings)
-    eqlatch.header_temp(env["HEADER"], env["TEMP"])
+    spice.header_temp(env["HEADER"], env["TEMP"])
     netlist = Path(env["NETLIST"]).resolve()
     sub = read_cell(netlist, cell)
     corner = (env["CORNER"], None, env["VDD"], env["TEMP"])
@@ -429,7 +416,7 @@ def run_meta(env, settings, cell=None):
     fill_values = values(settings, corner, models, netlist, sub[0], loop_devices(sub, netlist))
     work = Path(env["DIR"])
     write_decks(work, ("meta.sp",), fill_values)
-    raw = parse_log(eqlatch.run(work / "meta.sp", work / "meta.log"), RAW_META, ())
+    raw = parse_log(spice.batch(work / "meta.sp", work / "meta.log"), RAW_META, ())
     return sub, meta_figures(raw, settings)
 
 
@@ -487,7 +474,7 @@ def main(argv=None):
     if not args.cdl.is_file():
         print(f"dfrtp: no CDL {args.cdl}; write it with cells/{CELL}/netlist.py", file=sys.stderr)
         return 2
-    corners = plan.corners("a")
+    corners = spice.corners("a")
     if args.corner:
         unknown = sorted(set(args.corner) - {c[0] for c in corners})
         if unknown:
@@ -503,7 +490,7 @@ def main(argv=None):
             try:
                 work, results[name] = job.result()
                 print(f"dfrtp: {name} in {work}", file=sys.stderr)
-            except (BenchError, plan.CharError) as e:
+            except SimError as e:
                 print(f"dfrtp: {name}: {e}", file=sys.stderr)
                 failed = True
     if results:
@@ -517,9 +504,9 @@ def main_meta(cell):
     """The signoff bench: one corner, figures printed as 'name = value'."""
     s = META
     try:
-        env = eqlatch.environment()
+        env = spice.environment()
         sub, out = run_meta(env, s, cell)
-    except BenchError as e:
+    except SimError as e:
         print(f"dfrtp: {e}", file=sys.stderr)
         return 1
     print(f"# dfrtp {sub[0]} at {env['CORNER']}: D rising, {s['n_meta']} bisection steps from "

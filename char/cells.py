@@ -6,15 +6,13 @@ import hashlib
 import itertools
 import math
 import re
-import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .plan import LIBS, ROOT, CharError
+from sim import spice
 
-sys.path.insert(0, str(ROOT))
-from benches import eqlatch as bench  # noqa: E402  (the latch transform and netlist reader)
+from .plan import LIBS, ROOT, CharError
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
@@ -103,8 +101,8 @@ def load(full, tname, root=ROOT, need_netlist=True):
         raise CharError(f"{full}: the extracted netlist is older than {gds.relative_to(root) if gds.is_relative_to(root) else gds} "
                         f"(run signoff extract signoff/{lib}.toml {full})")
     try:
-        sub = bench.read_subckt(path, full)
-    except bench.BenchError as e:
+        sub = spice.read_subckt(path, full)
+    except spice.SimError as e:
         raise CharError(f"{full}: {e}") from None
     cell.ports, cell.netlist = sub[1], path
     cell.netlist_sha256 = hashlib.sha256(path.read_bytes()).hexdigest()

@@ -11,9 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
+from sim import spice
+from sim.latch import OPTIONS as LATCH_OPTIONS
+from sim.spice import FATAL, SimError, Worker, fill
+
 from . import cells, flop, latch, plan
-from .plan import ROOT, CharError
-from .session import DECKS, FATAL, Worker, fill
+from .plan import DECKS, ROOT, CharError
 
 sys.path.insert(0, str(ROOT))
 from sarco import libread  # noqa: E402
@@ -316,7 +319,7 @@ def latch_second(tname, corner, root, worker, base="rng_eqlatch_1"):
     if (slew_ns, load_pf) != (plan.LATCH_SLEWS_NS[i], plan.LATCH_LOADS_PF[j]):
         raise CharError(f"{path}: {name}'s table point {LATCH_POINT} is {slew_ns:g} ns, {load_pf:g} pF, not the plan's")
     corner_name, process, vdd, temp = corner
-    models = plan.models(process)
+    models = spice.models(process)
     dut = worker.folder / f"{name}.dut.spice"
     t = {k: v * 1e-9 for k, v in latch.timing(slew_ns, lcell.time_scale).items()}
     trip_v = res["trip_uv"][i][j] * 1e-6
@@ -347,7 +350,7 @@ def latch_leakage(lcell, sub, corner, models, dut, worker):
                                  ("Q0", 0.0, f".nodeset v(v1)=0 v(v2)={vdd}")):
         values = {"cell": lcell.name, "corner": corner_name, "state": state, "models": models, "dut": str(dut),
                   "temp_c": temp, "vdd_v": vdd, "eq_v": eq_v, "instance": latch.instance(sub), "nodeset": nodeset,
-                  "options": plan.LATCH_OPTIONS, "leak_gmin": plan.LEAK_GMIN, "device_prints": prints}
+                  "options": LATCH_OPTIONS, "leak_gmin": plan.LEAK_GMIN, "device_prints": prints}
         where = f"{lcell.name} at {corner_name}, state {state}"
         log = worker.run(f"{lcell.name}.{corner_name}.leak_{state}", fill((DECKS / "latch_leak.sp").read_text(),
                                                                            values, "latch_leak.sp"))
@@ -378,9 +381,9 @@ def logic_checks(tname, corner, root, worker):
     name, process, vdd, temp = corner
     ramp = slew_ns * plan.RAMP_PER_SLEW * 1e-9
     width = 6e-9
-    pfets, prints = pull_ups(cells.bench.read_subckt(cell.netlist, cell.name), cell.name)
+    pfets, prints = pull_ups(spice.read_subckt(cell.netlist, cell.name), cell.name)
     supply = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb", "A": "p_a", "Y": "p_y"}
-    values = {"cell": cell.name, "corner": name, "models": plan.models(process), "netlist": str(cell.netlist),
+    values = {"cell": cell.name, "corner": name, "models": spice.models(process), "netlist": str(cell.netlist),
               "temp_c": temp, "vdd_v": vdd, "ramp_s": ramp, "load_f": load_pf * 1e-12, "width_s": width,
               "in": "p_a", "out": "p_y", "ports": " ".join(supply[p] for p in cell.ports),
               "delay_s": 0.1e-9, "options": plan.SIM_OPTIONS, "tstep_s": 1e-12, "tstop_s": 0.1e-9 + 2 * (ramp + width),
@@ -482,10 +485,10 @@ def flop_leakage(cell, corner, worker):
     name, process, vdd, temp = corner
     levels = dict(part.startswith("!") and (part[1:], 0) or (part, 1) for part in LEAK_STATE.split("&"))
     held = flop.storage({p: levels[p] for p in ("CLK", "D", "RESET_B")}, levels["Q"])
-    nets = {n.lower(): n for n in cells.bench.all_nets(cells.bench.read_subckt(cell.netlist, cell.name))}
+    nets = {n.lower(): n for n in spice.all_nets(spice.read_subckt(cell.netlist, cell.name))}
     if not all(n in nets for n in flop.STORAGE):
         raise CharError(f"{cell.name}: the netlist has no net {' or '.join(flop.STORAGE)}")
-    values = {"cell": cell.name, "corner": name, "state": LEAK_STATE, "models": plan.models(process),
+    values = {"cell": cell.name, "corner": name, "state": LEAK_STATE, "models": spice.models(process),
               "netlist": str(cell.netlist), "temp_c": temp, "vdd_v": vdd,
               "ports": flop.nodes(cell, cell.ports), "options": plan.FLOP_OPTIONS,
               "leak_gmin": plan.LEAK_GMIN, "m": nets["m"], "s": nets["s"],
@@ -527,7 +530,7 @@ def flop_checks(tname, corner, root, worker):
             lines.append(f"alter @v{pin}[pwl] = [ {wave.pwl(vdd, pin.upper())} ]")
         lines += [f"tran 1e-11 {run.stop_ns * 1e-9:.9g} 0 {plan.FLOP_TMAX_PS * 1e-12:.6g}",
                   f"wrdata {cell.name}.{name}.{key}.txt v(p_q)", "destroy all"]
-    values = {"cell": cell.name, "corner": name, "models": plan.models(process), "netlist": str(cell.netlist),
+    values = {"cell": cell.name, "corner": name, "models": spice.models(process), "netlist": str(cell.netlist),
               "temp_c": temp, "vdd_v": vdd, "ports": flop.nodes(cell, cell.ports),
               "load_f": plan.LOGIC_LOADS_PF[cell.base][0] * 1e-12, "options": plan.FLOP_OPTIONS,
               "runs": "\n".join(lines)}
@@ -600,13 +603,13 @@ def main(argv=None):
     try:
         worker = Worker(root / "build" / "char" / f"checks_{a.template}")
         rows = []
-        for corner in plan.corners(a.template, root):
+        for corner in spice.corners(a.template, root):
             for base in LATCHES:
                 rows += latch_check(a.template, corner, root, base)
                 rows += latch_second(a.template, corner, root, worker, base)
             rows += logic_checks(a.template, corner, root, worker)
             rows += flop_checks(a.template, corner, root, worker)
-    except CharError as e:
+    except (CharError, SimError) as e:
         print(f"char.checks: {e}", file=sys.stderr)
         return 1
     text = markdown(a.template, rows)

@@ -7,12 +7,11 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from study.session import Session, SessionError
+from sim import spice
+from sim.spice import Session, SimError, fill
 
 from . import plan
-from .cells import bench
-from .plan import CharError
-from .session import DECKS, fill
+from .plan import DECKS, CharError
 
 NODES = {"CLK": "p_clk", "D": "p_d", "RESET_B": "p_reset_b", "Q": "p_q",
          "VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
@@ -135,7 +134,7 @@ class Bench:
         step = plan.FLOP_TMAX_PS * 1e-12
         try:
             self.session.tran(step, run.stop_ns * 1e-9, step)
-        except SessionError as e:
+        except SimError as e:
             # ngspice can stop a run whose very last step is left too short (seen at 5.785 ns); the
             # run is taken again once, 1.3 ps longer, and every window read ends before the first stop
             m = STOPPED_AT_END.search(str(e))
@@ -143,13 +142,13 @@ class Bench:
                 raise CharError(f"{self.where}: {e}") from None
             try:
                 self.session.tran(step, run.stop_ns * 1e-9 + 1.3e-12, step)
-            except SessionError as e:
+            except SimError as e:
                 raise CharError(f"{self.where}: {e}") from None
 
     def send(self, commands):
         try:
             return self.session.send(commands)
-        except SessionError as e:
+        except SimError as e:
             raise CharError(f"{self.where}: {e}") from None
 
     def read(self, measures):
@@ -158,7 +157,7 @@ class Bench:
         lines = [f"meas tran x_{name.lower()} {text}" for name, text in measures.items()]
         try:
             found = self.session.values(lines + ["print " + " ".join(f"x_{n.lower()}" for n in measures)])
-        except SessionError as e:
+        except SimError as e:
             raise CharError(f"{self.where}: {e}") from None
         out = {}
         for name in measures:
@@ -647,7 +646,7 @@ def leakage(bench):
             volts = {"vvpwr": vdd, "vvpb": vdd, "vforce_m": held["m"] * vdd, "vforce_s": held["s"] * vdd,
                      **{SOURCES[p]: levels[p] * vdd for p in levels}}
             out[when] = -sum(volts[n] * found[f"x_{n}"] for n in names)
-    except SessionError as e:
+    except SimError as e:
         raise CharError(f"{bench.where}: {e}") from None
     finally:
         bench.send(["option gmin=1e-12"])
@@ -661,10 +660,10 @@ def leakage(bench):
 def dut(cell, path):
     """The cell's copy with M and S brought out as two more ports."""
     try:
-        sub = bench.read_subckt(cell.netlist, cell.name)
-    except bench.BenchError as e:
+        sub = spice.read_subckt(cell.netlist, cell.name)
+    except SimError as e:
         raise CharError(f"{cell.name}: {e}") from None
-    nets = {n.lower(): n for n in bench.all_nets(sub)}
+    nets = {n.lower(): n for n in spice.all_nets(sub)}
     missing = [n for n in STORAGE if n not in nets]
     if missing:
         raise CharError(f"{cell.name}: the netlist has no net {' or '.join(missing)} (the master's and slave's storage)")
@@ -687,7 +686,7 @@ def run(cell, corner, worker):
     """Characterise the flop at one corner in one session: (results, number of simulations)."""
     name, process, vdd, temp = corner
     dut_path = worker.folder / f"{cell.name}.dut.spice"
-    common = {"cell": cell.name, "corner": name, "models": plan.models(process), "temp_c": temp, "vdd_v": vdd,
+    common = {"cell": cell.name, "corner": name, "models": spice.models(process), "temp_c": temp, "vdd_v": vdd,
               "options": plan.FLOP_OPTIONS}
     force = worker.folder / f"{cell.name}.{name}.force.sp"
     force.write_text(fill((DECKS / "flop_force.sp").read_text(), common | {
@@ -706,7 +705,7 @@ def run(cell, corner, worker):
             clock, clear, clear_state, own = delay_tables(bench_)
             tables, pulses, refs, _ = constraint_tables(bench_)
             runs = bench_.runs + len(leak)
-    except SessionError as e:
+    except SimError as e:
         raise CharError(f"{cell.name} at {name}: {e}") from None
     slews, loads = list(plan.LOGIC_SLEWS_NS), list(plan.LOGIC_LOADS_PF[cell.base])
     ins = list(plan.LOGIC_SLEWS_NS)

@@ -4,10 +4,12 @@
 # ==============================================================================
 import itertools
 
+from sim import spice
+from sim.latch import OPTIONS, SETTINGS, core_devices, offset_subckt
+from sim.spice import block, fill, parse
+
 from . import plan
-from .cells import bench
-from .plan import CharError
-from .session import DECKS, block, fill, parse
+from .plan import DECKS, CharError
 
 PORTS = {"EQ": "p_eq", "Q": "p_q", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 POINT_FIGURES = ("trip_v", "widened", "failed", "undecided",
@@ -48,7 +50,7 @@ def core_sums(sub):
     """ngspice expressions for G_m = g_mn + g_mp and g_o = g_dsn + g_dsp of inverter 1 (gate V2),
     summed over its fingers."""
     gm, gds = [], []
-    for i, gate in bench.core_devices(sub):
+    for i, gate in core_devices(sub):
         if gate != "v2":
             continue
         words = sub[2][i][1]
@@ -75,7 +77,7 @@ def timing(slew_ns, scale=1.0):
 
 def settings(cell):
     """The bench's settings with the cell's EQ pulse for its erase time stretched as its windows."""
-    return dict(bench.SETTINGS, eq_long_ns=bench.SETTINGS["eq_long_ns"] * cell.time_scale)
+    return dict(SETTINGS, eq_long_ns=SETTINGS["eq_long_ns"] * cell.time_scale)
 
 
 def points():
@@ -88,10 +90,10 @@ def common_values(cell, corner, models, folder_dut):
     """(subckt, the deck's values shared by every run); the transformed cell is written to folder_dut."""
     name, process, vdd, temp = corner
     try:
-        sub = bench.read_subckt(cell.netlist, cell.name)
-        folder_dut.write_text(f"* {cell.name} with its core gates on G1, G2 (benches/eqlatch.py)\n"
-                              + bench.offset_subckt(sub))
-    except bench.BenchError as e:
+        sub = spice.read_subckt(cell.netlist, cell.name)
+        folder_dut.write_text(f"* {cell.name} with its core gates on G1, G2 (sim/latch.py)\n"
+                              + offset_subckt(sub))
+    except spice.SimError as e:
         raise CharError(f"{cell.name}: {e}") from None
     gm, gds = core_sums(sub)
     s = settings(cell)
@@ -103,7 +105,7 @@ def common_values(cell, corner, models, folder_dut):
     eq_rise_end = s["t_rise_ns"] + s["tr_ps"] * 1e-3
     common = {
         "cell": cell.name, "corner": name, "models": models, "dut": str(folder_dut), "temp_c": temp, "vdd_v": vdd,
-        "ramp_per_slew": plan.RAMP_PER_SLEW, "instance": instance(sub), "options": plan.LATCH_OPTIONS,
+        "ramp_per_slew": plan.RAMP_PER_SLEW, "instance": instance(sub), "options": OPTIONS,
         "r_on_ohm": s["r_on_ohm"], "r_off_ohm": s["r_off_ohm"],
         "t0_ns": T0_NS, "t0_s": T0_NS * 1e-9, "tmax_s": plan.LATCH_TMAX_PS * 1e-12, "tstep_s": plan.LATCH_TMAX_PS * 1e-12,
         "v_hi": vdd * plan.THRESHOLDS_PCT["slew_upper_threshold_pct"] / 100,
@@ -242,7 +244,7 @@ def results(cell, corner, raw):
                             f"or {plan.TRIP_STEPS_MAX} bisection steps were not enough)")
         if r["undecided"]:
             raise CharError(f"{where}, {what}: {r['undecided']:g} bisection runs left |V1 - V2| under "
-                            f"{bench.SETTINGS['decided_mv']:g} mV at t_decide: the latch had not decided")
+                            f"{SETTINGS['decided_mv']:g} mV at t_decide: the latch had not decided")
         for kind, value in edges(r, slews[i], loads[j], vdd, static_w, f"{where}, {what}", cell.time_scale,
                                  cell.q_eq).items():
             tables[kind][i][j] = value
@@ -258,7 +260,7 @@ def results(cell, corner, raw):
     caps = {"EQ": {"fall_capacitance_f": abs(cap["q_fall"] - cap["i_fall"] * fall_span) / vdd,
                    "rise_capacitance_f": abs(cap["q_rise"] - cap["i_rise"] * rise_span) / vdd}}
     op = {k: raw[("op", k)] for k in TAIL["op"]}
-    if abs(op["vd_eq_v"]) >= bench.SETTINGS["res_max_uv"] * 1e-6:
+    if abs(op["vd_eq_v"]) >= SETTINGS["res_max_uv"] * 1e-6:
         raise CharError(f"{where}: EQ does not equalise: V1 - V2 = {op['vd_eq_v']:.3g} V with EQ high")
     ac = {k: raw[("ac", k)] for k in TAIL["ac"]}
     if abs(ac["v1"] - 1) > 1e-5 or ac["v2"] > 1e-5:
@@ -287,7 +289,7 @@ def results(cell, corner, raw):
 
 def run(cell, corner, worker):
     """Characterise the latch at one corner in one session: (results, number of simulations)."""
-    text, described = deck(cell, corner, plan.models(corner[1]), worker.folder / f"{cell.name}.dut.spice")
+    text, described = deck(cell, corner, spice.models(corner[1]), worker.folder / f"{cell.name}.dut.spice")
     log = worker.run(f"{cell.name}.{corner[0]}", text)
     raw = parse(log, wanted(), f"{cell.name} at {corner[0]}", described)
     # settling times are printed only where the residual got under its limit; results() asks

@@ -4,9 +4,11 @@
 # ==============================================================================
 import itertools
 
+from sim import spice
+from sim.spice import block, fill, parse
+
 from . import cells, plan
-from .plan import CharError
-from .session import DECKS, block, fill, parse
+from .plan import DECKS, CharError
 
 FIGURES = ("d", "lo", "hi", "end", "qp", "ip", "qb", "ib", "ql", "qi", "ii")
 NODE = "p_{}"           # the bench's net for a pin: never a bare name such as eq, which ngspice reads as an operator
@@ -181,7 +183,7 @@ def results(cell, corner, raw):
 
 def run(cell, corner, worker):
     """Characterise one logic cell at one corner in one session: (results, number of simulations)."""
-    text, described, _ = deck(cell, corner, plan.models(corner[1]))
+    text, described, _ = deck(cell, corner, spice.models(corner[1]))
     log = worker.run(f"{cell.name}.{corner[0]}", text)
     raw = parse(log, wanted(cell), f"{cell.name} at {corner[0]}", described)
     return results(cell, corner, raw), len(described)

@@ -1,18 +1,17 @@
 # ==============================================================================
 # plan.py
-# Corners, grids, thresholds and stimulus settings
+# Grids, thresholds and stimulus settings
 # ==============================================================================
-import os
-import re
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-LIBS = {"a": "sarco_a", "b": "sarco_b"}
+from sim.spice import LIBS, ROOT
+
+DECKS = Path(__file__).resolve().parent / "decks"
 
 
 class CharError(Exception):
-    """A clear failure of characterisation; the driver prints it and writes no Liberty."""
+    """A clear failure of characterisation; the pool prints it and writes no Liberty."""
 
 
 # Liberty thresholds (percent of the swing), used by every bench and written in the header.
@@ -87,34 +86,12 @@ FLOP_TMAX_PS = 10.0              # timestep ceiling of every flop run
 FLOP_EDGE_NS = 0.05              # transition of the edges that only lead up to a measurement
 
 SIM_OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
-# The latch's runs: signoff's own tolerances and a 2 ps step. The trip offset that they find moves
-# by a few hundred uV with the step's pattern (1 ps or 5 ps against 0.5 or 2 ps at ss), so it is
-# a figure of this numerical setup; the arc, read 50 uV from it in the same setup, moves by 1 %.
-LATCH_OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# The latch's runs take sim.latch.OPTIONS, which the study shares, and a 2 ps step
 LATCH_TMAX_PS = 2.0
 # The flop's runs: a looser reltol with a tighter trtol than the logic cells' moves CLK-to-Q by
 # 0.1 ps, its transition by 1 % and its energy by 0.1 % (0.07 and 0.3 ns edges, tt), at a third
 # of the time a run; trtol 7 with the same reltol puts 6 % on the transition.
 FLOP_OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-
-
-def corners(tname, root=ROOT):
-    """[(name, process, vdd_v, temp_c)] from the library's locked specification."""
-    path = root / "signoff" / f"{LIBS[tname]}.limits.toml"
-    try:
-        spec = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as e:
-        raise CharError(f"{path}: {e}") from None
-    found = []
-    for entry in spec.get("corner", []):
-        try:
-            found.append((entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
-        except (KeyError, TypeError, ValueError):
-            raise CharError(f"{path}: a [[corner]] without name, process, vdd and temp") from None
-    if not found:
-        raise CharError(f"{path}: no [[corner]]")
-    return found
 
 
 def cells(tname, root=ROOT):
@@ -125,18 +102,3 @@ def cells(tname, root=ROOT):
     except (OSError, KeyError, tomllib.TOMLDecodeError) as e:
         raise CharError(f"{path}: no [library] cells ({e})") from None
     return list(names)
-
-
-def models(process, pdk_root=None):
-    """The .lib line that loads the kit's combined models for a process; a missing one fails."""
-    pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
-    if not pdk_root:
-        raise CharError("PDK_ROOT is not set, so the kit's models can't be found")
-    path = Path(pdk_root) / MODELS
-    try:
-        text = path.read_text(errors="replace")
-    except OSError:
-        raise CharError(f"no model library {path}") from None
-    if not re.search(rf"^\.lib\s+{re.escape(process)}\s*$", text, re.M | re.I):
-        raise CharError(f"{path} has no section {process!r}: no models for this corner")
-    return f".lib {path} {process}"

@@ -110,9 +110,9 @@ side. Its findings and what covers each in this project are listed below.
    * - R14
      - trnoise transients abort at tstop.
      - medium
-     - A voided run fails the stage: ``study/session.py`` fails on any error line of ngspice. EQ's
-       edges and every stop time stay off the noise sources' steps. The sources are ``trrandom``,
-       because ``trnoise`` on this machine ignores ``setseed``.
+     - A voided run fails the stage: the session in ``sim/spice.py`` fails on any error line of
+       ngspice. EQ's edges and every stop time stay off the noise sources' steps. The sources are
+       ``trrandom``, because ``trnoise`` on this machine ignores ``setseed``.
      - ``tests/test_study_sweep.py`` (a refused command, an ended session, the seed cases); the
        reduced sweep in CI, where a voided run fails the characterisation stage.
    * - R15
@@ -167,7 +167,7 @@ changes) reported the cases below, all for parts not built yet.
    * - S4
      - The CI budget counts two cores twice.
      - medium
-     - One worker pool for the characterisation and the reduced sweep (``python -m char --study
+     - One worker pool for the characterisation and the reduced sweep (``python -m pool --study
        reduced``), which prints both shares in core-minutes; the stage table gives each stage's
        core time beside its wall time.
      - CI's stage table and the characterisation's run table.

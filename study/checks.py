@@ -190,12 +190,12 @@ def main(argv=None):
     ap.add_argument("-T", "--template", default="b", choices=["a", "b"])
     a = ap.parse_args(argv)
     sys.path.insert(0, str(ROOT))
-    from char import plan
+    from sim import spice
     lib = f"sarco_{a.template}"
     cell = f"{lib}__{CELL}"
     failed, missed, lines = 0, 0, []
     try:
-        corners = plan.corners(a.template, ROOT)
+        corners = spice.corners(a.template, ROOT)
         for corner in corners:
             name, process, vdd, _ = corner
             found = [r for r in rows(a.csv_dir / f"variants_{name}.csv") if r["cell"] == cell]
@@ -204,7 +204,7 @@ def main(argv=None):
             bench = None
             if a.bench_dir:
                 bench = bench_figures(cell, ROOT / "build" / "extracted" / f"{cell}.spice", corner,
-                                      plan.models(process), a.bench_dir / name)
+                                      spice.models(process), a.bench_dir / name)
             for what, measured, second, ratio, passed in check_corner(found[0], vdd, a.lib_dir / f"{lib}__{name}.lib",
                                                                       cell, a.char_dir / f"{cell}.{name}.json", bench):
                 listed = next((why for (corner_name, start), why in LISTED_MISSES.items()
@@ -213,7 +213,7 @@ def main(argv=None):
                 failed += not passed and not listed
                 missed += not passed and bool(listed)
                 lines.append(f"| {name} | {what} | {measured:.4g} | {second:.4g} | {ratio:.3f} | {verdict} |")
-    except (CheckError, plan.CharError) as e:
+    except (CheckError, spice.SimError) as e:
         print(f"study checks: {e}", file=sys.stderr)
         return 1
     print(f"Study figures of {cell} against their second calculations (bounds: t_d {TD_BOUND}, "

@@ -17,14 +17,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import eqlatch as bench  # noqa: E402
-from char import plan  # noqa: E402
-from char.plan import CharError  # noqa: E402
+from sim import spice  # noqa: E402
+from sim.latch import OPTIONS, core_devices, eq2, node_caps, offset_subckt  # noqa: E402
+from sim.spice import Session, SimError  # noqa: E402
 
 from . import fit as fitting  # noqa: E402
 from . import late  # noqa: E402
 from .report import POINT_COLUMNS, VARIANT_COLUMNS  # noqa: E402
-from .session import Session, SessionError  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -95,10 +94,10 @@ def load(cell, root=ROOT, flavour=None, alpha=None):
         raise StudyError(f"{cell} is not a variant name sarco_T__eqlatch_FLAVOUR_aALPHA")
     path = root / "build" / "extracted" / f"{cell}.spice"
     try:
-        sub = bench.read_subckt(path, cell)
-        bench.core_devices(sub)
-        caps = bench.node_caps(sub, path)
-    except bench.BenchError as e:
+        sub = spice.read_subckt(path, cell)
+        core_devices(sub)
+        caps = node_caps(sub, path)
+    except SimError as e:
         raise StudyError(f"{cell}: {e}") from None
     if caps is None:
         raise StudyError(f"{path}: no capacitor, so not an extracted netlist")
@@ -116,7 +115,7 @@ def ports(v, sub, q):
 def core_gm(v, sub, prefix):
     """ngspice expressions of G_m = g_mn + g_mp and g_ds of inverter 1 (gate V2), all fingers."""
     gm, gds = [], []
-    for i, gate in bench.core_devices(sub):
+    for i, gate in core_devices(sub):
         if gate == "v2":
             words = sub[2][i][1]
             model = [w for w in words[1:] if "=" not in w][-1]
@@ -147,13 +146,13 @@ def head(title, corner, variants):
              "* " + "=" * 78,
              "* study deck, written by study/sweep.py",
              "* " + "=" * 78,
-             plan.models(process),
+             spice.models(process),
              f".temp {temp}",
              f".param vdd_v={vdd}",
              f"veq eq 0 pulse({vdd} 0 {T_FALL_PS}p {EQ_EDGE_PS}p {EQ_EDGE_PS}p 1 2)"]
     for v, var in enumerate(variants):
         lines.append(f"* {var.cell}")
-        lines.append(bench.offset_subckt(var.sub, f"dut{v}").rstrip())
+        lines.append(offset_subckt(var.sub, f"dut{v}").rstrip())
         lines.append(f"vdd{v} vpwr{v} 0 {{vdd_v}}")
         lines.append(f"voff{v} off{v} 0 dc 0")
     return lines
@@ -171,7 +170,7 @@ def det_deck(corner, variants):
                   f"rh2_{v} v2_{v} h2_{v} 1e15",
                   f"x{v} {ports(v, var.sub, f'q{v}')} v1_{v} v2_{v} g1_{v} g2_{v} dut{v}",
                   f".nodeset v(v1_{v})={corner[2] / 2} v(v2_{v})={corner[2] / 2}"]
-    lines += [f".option noinit {plan.LATCH_OPTIONS.replace(' trtol=0.15', '')}", ".end"]
+    lines += [f".option noinit {OPTIONS.replace(' trtol=0.15', '')}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -188,7 +187,7 @@ def noise_deck(corner, variants, copies, rms_v, nt_s):
                       f"x{n} {ports(v, var.sub, f'q{n}')} v1_{n} v2_{n} g1_{n} g2_{n} dut{v}",
                       f".nodeset v(v1_{n})={corner[2] / 2} v(v2_{n})={corner[2] / 2}",
                       f".save v1_{n} v2_{n}"]
-    lines += [f".option noinit {plan.LATCH_OPTIONS.replace(' trtol=0.15', '')}", ".end"]
+    lines += [f".option noinit {OPTIONS.replace(' trtol=0.15', '')}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -534,7 +533,7 @@ def run_corner(tname, corner, cells, copies, seed, folder, out_dir, mode, bisect
                 "energy_fj": max(t["energy_pos_j"], t["energy_neg_j"]) * 1e15,
                 "istatic_ua": op["istatic_a"] * 1e6,
                 "offset_per_ff_uv": (trips[v] - trips_ct[v]) * 1e6,
-                "eq2_per_ff_uv": bench.eq2(CTEST_F, c, op["cc_f"], t["vout0_v"], op["vs_v"]) * 1e6,
+                "eq2_per_ff_uv": eq2(CTEST_F, c, op["cc_f"], t["vout0_v"], op["vs_v"]) * 1e6,
                 "dc_ff": (var.caps[1] - var.caps[0]) * 1e15, "hold": op["hold"], "geq_us": op["geq_s"] * 1e6,
                 "_td_s": td, "_tau_td_s": td / math.log(vdd / 3 / D_START_V)})
             rows[-1]["offset_dc_uv"] = rows[-1]["offset_per_ff_uv"] * rows[-1]["dc_ff"]
@@ -607,14 +606,14 @@ def study_job(args):
     try:
         return run_corner(tname, corner, cells, copies, seed, out / f"session_{corner[0]}", out, mode, steps,
                           Path(root)), None
-    except (StudyError, SessionError, CharError, fitting.FitError, late.LateError, bench.BenchError) as e:
+    except (StudyError, SimError, fitting.FitError, late.LateError) as e:
         return None, f"study {mode} {tname} {corner[0]}: {e}"
 
 
 def jobs(tname, mode, root=ROOT, seed=1):
     copies, steps, chosen = MODES[mode]
     cells = cell_names(tname, root) if chosen is None else library_latches(tname, root)
-    corners = plan.corners(tname, root)
+    corners = spice.corners(tname, root)
     return [(tname, corner, cells, copies, seed + k, mode, steps, str(root)) for k, corner in enumerate(corners)]
 
 
@@ -628,7 +627,7 @@ def main(argv=None):
     start = time.monotonic()
     try:
         work = jobs(a.template, a.mode, ROOT, a.seed)
-    except (StudyError, CharError) as e:
+    except (StudyError, SimError) as e:
         print(f"study: {e}", file=sys.stderr)
         return 1
     errors, done = [], []

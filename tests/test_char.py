@@ -9,8 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from char import cells, checks, driver, latch, liberty, logic, plan, session
+from char import cells, checks, latch, liberty, logic, plan
 from char.plan import CharError
+from pool import driver
+from sim import spice
+from sim.spice import SimError
 
 CASES = Path(__file__).resolve().parent / "cases" / "char"
 TT = ("tt_025C_1v80", "tt", 1.8, 25.0)
@@ -45,36 +48,36 @@ def test_failed_measure_names_cell_corner_and_point(root):
     cell = with_netlist(root)
     described = {pid: what for pid, what, *_ in logic.points(cell)}
     text = (CASES / "meas_failed.out").read_text()
-    with pytest.raises(CharError, match=r"sarco_b__inv_1 at tt_025C_1v80, A to Y \(no side input\) at "
-                                        r"transition 0\.07 ns, load 0\.009 pF: measure d1 failed"):
-        session.parse(text, logic.wanted(cell), "sarco_b__inv_1 at tt_025C_1v80", described)
+    with pytest.raises(SimError, match=r"sarco_b__inv_1 at tt_025C_1v80, A to Y \(no side input\) at "
+                                       r"transition 0\.07 ns, load 0\.009 pF: measure d1 failed"):
+        spice.parse(text, logic.wanted(cell), "sarco_b__inv_1 at tt_025C_1v80", described)
 
 
 def test_empty_value_names_the_point_and_figure(root):
     cell = with_netlist(root)
     described = {pid: what for pid, what, *_ in logic.points(cell)}
-    with pytest.raises(CharError, match=r"sarco_b__inv_1 at tt_025C_1v80, A to Y \(no side input\) at "
-                                        r"transition 0\.03 ns, load 0\.02 pF: no value for d1"):
-        session.parse((CASES / "empty_value.out").read_text(), [("a0s0i1j4", "d1")],
-                      "sarco_b__inv_1 at tt_025C_1v80", described)
+    with pytest.raises(SimError, match=r"sarco_b__inv_1 at tt_025C_1v80, A to Y \(no side input\) at "
+                                       r"transition 0\.03 ns, load 0\.02 pF: no value for d1"):
+        spice.parse((CASES / "empty_value.out").read_text(), [("a0s0i1j4", "d1")],
+                    "sarco_b__inv_1 at tt_025C_1v80", described)
 
 
 def test_voided_run_names_the_point(root):
     cell = with_netlist(root)
     described = {pid: what for pid, what, *_ in logic.points(cell)}
-    with pytest.raises(CharError, match=r"transition 0\.9 ns, load 0\.09 pF: ngspice: .*Timestep too small"):
-        session.parse((CASES / "voided.out").read_text(), [], "sarco_b__inv_1 at tt_025C_1v80", described)
+    with pytest.raises(SimError, match=r"transition 0\.9 ns, load 0\.09 pF: ngspice: .*Timestep too small"):
+        spice.parse((CASES / "voided.out").read_text(), [], "sarco_b__inv_1 at tt_025C_1v80", described)
 
 
 def test_log_values_are_read_by_point():
     text = "point: p1\nraw: p1 d1 = 1.5E-11\nraw: p1 lo1 = 2e-12\n"
-    assert session.parse(text, [("p1", "d1"), ("p1", "lo1")], "x", {}) == {("p1", "d1"): 1.5e-11,
-                                                                          ("p1", "lo1"): 2e-12}
+    assert spice.parse(text, [("p1", "d1"), ("p1", "lo1")], "x", {}) == {("p1", "d1"): 1.5e-11,
+                                                                        ("p1", "lo1"): 2e-12}
 
 
 def test_template_placeholder_left_over_fails():
-    with pytest.raises(CharError, match="no value for @load_ff@"):
-        session.fill("alterparam load_ff = @load_ff@\n", {}, "logic.sp")
+    with pytest.raises(SimError, match="no value for @load_ff@"):
+        spice.fill("alterparam load_ff = @load_ff@\n", {}, "logic.sp")
 
 
 # The slowest side state
@@ -186,13 +189,13 @@ def test_missing_netlist_fails_clearly(root):
 
 
 def test_corner_without_models_fails_clearly(root):
-    assert plan.models("tt", pdk_root=root / "pdk").endswith("sky130.lib.spice tt")
-    with pytest.raises(CharError, match=r"has no section 'ss': no models for this corner"):
-        plan.models("ss", pdk_root=root / "pdk")
-    with pytest.raises(CharError, match=r"no model library .*nokit"):
-        plan.models("tt", pdk_root=root / "nokit")
-    with pytest.raises(CharError, match="PDK_ROOT is not set"):
-        plan.models("tt", pdk_root="")
+    assert spice.models("tt", pdk_root=root / "pdk").endswith("sky130.lib.spice tt")
+    with pytest.raises(SimError, match=r"has no section 'ss': no models for this corner"):
+        spice.models("ss", pdk_root=root / "pdk")
+    with pytest.raises(SimError, match=r"no model library .*nokit"):
+        spice.models("tt", pdk_root=root / "nokit")
+    with pytest.raises(SimError, match="PDK_ROOT is not set"):
+        spice.models("tt", pdk_root="")
 
 
 def test_driver_writes_no_liberty_on_a_missing_netlist(root, monkeypatch, capsys):

@@ -10,6 +10,8 @@ from pathlib import Path
 import pytest
 
 from benches import dfrtp as db
+from sim import spice
+from sim.spice import SimError
 
 PS, FF, US = 1e-12, 1e-15, 1e-6
 CORNER = ("tt_025C_1v80", "tt", 1.8, 25.0)
@@ -28,7 +30,7 @@ def test_tau_fit_recovers_the_slope():
 
 
 def test_tau_fit_needs_three_points():
-    with pytest.raises(db.BenchError, match="only 2 CLK-to-Q points"):
+    with pytest.raises(SimError, match="only 2 CLK-to-Q points"):
         db.tau_fit([(1e-3, 1e-10), (1e-4, 2e-10), (1.0, 3e-10)], 1e-4, 1e-3)
 
 
@@ -44,13 +46,13 @@ def test_symmetric_loop_gives_c_plus_two_cc_over_gm_less_g():
 
 def test_loop_without_gain_fails():
     y = {"11": (200 * US, 0.0), "22": (200 * US, 0.0), "12": (100 * US, 0.0), "21": (100 * US, 0.0)}
-    with pytest.raises(db.BenchError, match="does not regenerate"):
+    with pytest.raises(SimError, match="does not regenerate"):
         db.loop_tau(y, 1e6)
 
 
 def test_cgm_tau_is_the_geometric_mean():
     assert db.cgm_tau(4 * FF, 9 * FF, 100 * US, 100 * US) == pytest.approx(60 * PS)
-    with pytest.raises(db.BenchError, match="positive"):
+    with pytest.raises(SimError, match="positive"):
         db.cgm_tau(4 * FF, 9 * FF, -1 * US, 100 * US)
 
 
@@ -111,35 +113,35 @@ def test_netlist_without_a_loop_device_fails(tmp_path, line, group):
     assert line in text
     netlist = tmp_path / "cells.spice"
     netlist.write_text(re.sub(rf"^{line}.*\n", "", text, flags=re.M))
-    with pytest.raises(db.BenchError, match=f"master loop's {group} pair .* needs an nfet and a pfet"):
+    with pytest.raises(SimError, match=f"master loop's {group} pair .* needs an nfet and a pfet"):
         db.loop_devices(db.read_cell(netlist), netlist)
 
 
 def test_netlist_without_the_loop_nets_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(re.sub(r"\bmb\b", "x1_mb", EXTRACTED.read_text()))
-    with pytest.raises(db.BenchError, match="no net MB"):
+    with pytest.raises(SimError, match="no net MB"):
         db.loop_devices(db.read_cell(netlist), netlist)
 
 
 def test_ports_in_another_order_fail(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(EXTRACTED.read_text().replace("CLK D RESET_B", "D CLK RESET_B", 1))
-    with pytest.raises(db.BenchError, match="the bench wires CLK D RESET_B"):
+    with pytest.raises(SimError, match="the bench wires CLK D RESET_B"):
         db.read_cell(netlist)
 
 
 def test_two_subcircuits_need_a_cell(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(EXTRACTED.read_text() + ".subckt other a\n.ends\n")
-    with pytest.raises(db.BenchError, match="2 subcircuits"):
+    with pytest.raises(SimError, match="2 subcircuits"):
         db.read_cell(netlist)
     assert db.read_cell(netlist, "sarco_b__rng_dfrtp_1")[0] == "sarco_b__rng_dfrtp_1"
 
 
 def test_fill_refuses_a_missing_value():
-    with pytest.raises(db.BenchError, match="no value for @vdd_v@"):
-        db.fill(".param v=@vdd_v@", {}, "deck")
+    with pytest.raises(SimError, match="no value for @vdd_v@"):
+        spice.fill(".param v=@vdd_v@", {}, "deck")
 
 
 def log_text(short_runs=0):
@@ -155,31 +157,31 @@ def test_log_gives_every_measure():
 
 
 def test_log_with_an_error_line_or_a_short_run_fails():
-    with pytest.raises(db.BenchError, match="ngspice: Error"):
+    with pytest.raises(SimError, match="ngspice: Error"):
         db.parse_log(log_text() + "Error: measure  m_tq  when(WHEN) : out of interval\n")
-    with pytest.raises(db.BenchError, match="stopped before their end"):
+    with pytest.raises(SimError, match="stopped before their end"):
         db.parse_log(log_text(short_runs=2))
-    with pytest.raises(db.BenchError, match="no value for f_q_cap1_v"):
+    with pytest.raises(SimError, match="no value for f_q_cap1_v"):
         db.parse_log(re.sub(r"^f_q_cap1_v.*\n", "", log_text(), flags=re.M))
 
 
 def test_log_with_a_garbled_measure_fails():
-    with pytest.raises(db.BenchError, match="f_q_cap1_v = 'x1' is not a number"):
+    with pytest.raises(SimError, match="f_q_cap1_v = 'x1' is not a number"):
         db.parse_log(re.sub(r"^f_q_cap1_v.*$", "f_q_cap1_v          =  x1", log_text(), flags=re.M))
-    with pytest.raises(db.BenchError, match="f_q_cap1_v = nan"):
+    with pytest.raises(SimError, match="f_q_cap1_v = nan"):
         db.parse_log(re.sub(r"^f_q_cap1_v.*$", "f_q_cap1_v          =  nan", log_text(), flags=re.M))
 
 
 def test_log_of_the_regeneration_runs_needs_every_value():
     text = (CASES / "meta_tt.out").read_text()
     assert db.parse_log(text, db.RAW_META, ())["tcq_far_1"] == pytest.approx(485.999 * PS)
-    with pytest.raises(db.BenchError, match="no value for gm_fb_s"):
+    with pytest.raises(SimError, match="no value for gm_fb_s"):
         db.parse_log(re.sub(r"^raw: gm_fb_s.*\n", "", text, flags=re.M), db.RAW_META, ())
-    with pytest.raises(db.BenchError, match="tcq_s_3 = '1.09245E-0x' is not a number"):
+    with pytest.raises(SimError, match="tcq_s_3 = '1.09245E-0x' is not a number"):
         db.parse_log(text.replace("1.09245E-09", "1.09245E-0x"), db.RAW_META, ())
-    with pytest.raises(db.BenchError, match="tcq_s_3 = nan"):
+    with pytest.raises(SimError, match="tcq_s_3 = nan"):
         db.parse_log(text.replace("1.09245E-09", "nan"), db.RAW_META, ())
-    with pytest.raises(db.BenchError, match="stopped before their end"):
+    with pytest.raises(SimError, match="stopped before their end"):
         db.parse_log(text.replace("short_runs = 0", "short_runs = 1"), db.RAW_META, ())
 
 
@@ -231,20 +233,20 @@ def test_window_at_a_hand_computed_point():
 def test_bisection_steps_just_enough_and_one_short():
     db.check_settings(db.SETTINGS)
     db.check_settings(db.META)
-    with pytest.raises(db.BenchError, match="23 bisection steps"):
+    with pytest.raises(SimError, match="23 bisection steps"):
         db.check_settings(dict(db.META, n_meta=23))
 
 
 @pytest.mark.parametrize("key, inside, bound", [("sep_meta_lo_ps", -149.99, -150.0), ("sep_meta_ps", 249.99, 250.0)])
 def test_metastable_point_at_a_bound_fails(key, inside, bound):
     db.regeneration(meta_raw(**{key: inside}), db.META)
-    with pytest.raises(db.BenchError, match="not inside the bisection's bounds"):
+    with pytest.raises(SimError, match="not inside the bisection's bounds"):
         db.regeneration(meta_raw(**{key: bound}), db.META)
 
 
 def test_scatter_just_inside_and_past_its_limit():
     db.check_scatter(50 * PS, 0.999 * PS, db.META)
-    with pytest.raises(db.BenchError, match="does not follow"):
+    with pytest.raises(SimError, match="does not follow"):
         db.check_scatter(50 * PS, 1.001 * PS, db.META)
 
 
@@ -255,16 +257,16 @@ def test_read_time_just_inside_and_past_its_limit(order):
     points = [(0.1, 0.0), (1e-3, 0.0)][::order]
     at_limit = db.read_delay(s) + tau * math.log(1e-3 / s["sep_margin"] * PS)
     db.check_read(points, tau, at_limit - 1 * PS, s)
-    with pytest.raises(db.BenchError, match="Q is read 2.99 ns after CLK"):
+    with pytest.raises(SimError, match="Q is read 2.99 ns after CLK"):
         db.check_read(points, tau, at_limit + 1 * PS, s)
 
 
 def test_uncaptured_or_missing_point_fails():
-    with pytest.raises(db.BenchError, match="0.001 ps past the metastable point was not captured"):
+    with pytest.raises(SimError, match="0.001 ps past the metastable point was not captured"):
         db.meta_figures(meta_raw(tcq_s_4=-1.0), db.META)
     raw = meta_raw()
     del raw["tcq_s_4"]
-    with pytest.raises(db.BenchError, match="no CLK-to-Q point 4"):
+    with pytest.raises(SimError, match="no CLK-to-Q point 4"):
         db.meta_figures(raw, db.META)
 
 
@@ -273,9 +275,9 @@ def test_gm_of_an_unknown_device_fails():
     text = (CASES / "meta_tt.out").read_text().replace(
         "raw: gm_fwd_s = 0.000143103",
         "Error: no such device or model name m.xop.x99.msky130_fd_pr__nfet_01v8\nraw: gm_fwd_s = 0")
-    with pytest.raises(db.BenchError, match="ngspice: Error: no such device"):
+    with pytest.raises(SimError, match="ngspice: Error: no such device"):
         db.parse_log(text, db.RAW_META, ())
-    with pytest.raises(db.BenchError, match="C / G_m needs positive values"):
+    with pytest.raises(SimError, match="C / G_m needs positive values"):
         db.meta_figures(meta_raw(gm_fwd_s=0.0), db.META)
 
 
@@ -297,7 +299,7 @@ def recorded(text=None):
 
 
 def test_meta_bench_prints_its_figures(signoff_env, monkeypatch, capsys):
-    monkeypatch.setattr(db.eqlatch, "run", recorded())
+    monkeypatch.setattr(db.spice, "batch", recorded())
     assert db.main(["--figures", "meta"]) == 0
     lines = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("#")]
     figures = dict(line.split(" = ") for line in lines)
@@ -313,7 +315,7 @@ def test_meta_bench_prints_its_figures(signoff_env, monkeypatch, capsys):
     (lambda env: env.setenv("SIGNOFF_TEMP", "100"), r"\.temp \['25'\], the corner's is 100"),
 ])
 def test_meta_bench_without_its_inputs_fails(signoff_env, monkeypatch, capsys, change, message):
-    monkeypatch.setattr(db.eqlatch, "run", recorded())
+    monkeypatch.setattr(db.spice, "batch", recorded())
     change(monkeypatch)
     assert db.main(["--figures", "meta"]) == 1
     captured = capsys.readouterr()
@@ -325,7 +327,7 @@ def test_meta_bench_on_a_netlist_without_the_loop_fails(signoff_env, monkeypatch
     netlist = signoff_env / "cells.spice"
     netlist.write_text(re.sub(r"^X25 .*\n", "", EXTRACTED.read_text(), flags=re.M))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setattr(db.eqlatch, "run", recorded())
+    monkeypatch.setattr(db.spice, "batch", recorded())
     assert db.main(["--figures", "meta"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
@@ -334,7 +336,7 @@ def test_meta_bench_on_a_netlist_without_the_loop_fails(signoff_env, monkeypatch
 
 def test_meta_bench_with_a_garbled_value_prints_nothing(signoff_env, monkeypatch, capsys):
     text = (CASES / "meta_tt.out").read_text().replace("raw: gm_fwd_s = 0.000143103", "raw: gm_fwd_s = nan?")
-    monkeypatch.setattr(db.eqlatch, "run", recorded(text))
+    monkeypatch.setattr(db.spice, "batch", recorded(text))
     assert db.main(["--figures", "meta"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""

@@ -8,6 +8,8 @@ from pathlib import Path
 import pytest
 
 from benches import eqlatch as eb
+from sim import latch, spice
+from sim.spice import SimError
 
 CASES = Path(__file__).resolve().parent / "cases" / "eqlatch"
 FF = 1e-15
@@ -15,18 +17,18 @@ FF = 1e-15
 
 def caps(name):
     path = CASES / name
-    return eb.node_caps(eb.read_subckt(path), path)
+    return latch.node_caps(spice.read_subckt(path), path)
 
 
 def test_numbers_in_both_of_magics_forms():
-    assert eb.spice_number("2.551e-17") == pytest.approx(2.551e-17)
-    assert eb.spice_number("0.05405f") == pytest.approx(5.405e-17)
-    assert eb.spice_number("54fF") == pytest.approx(5.4e-14)
-    assert eb.spice_number("1meg") == pytest.approx(1e6)
-    assert eb.spice_number("1e-15F") == pytest.approx(1e-30)   # F is femto, as in ngspice
+    assert spice.spice_number("2.551e-17") == pytest.approx(2.551e-17)
+    assert spice.spice_number("0.05405f") == pytest.approx(5.405e-17)
+    assert spice.spice_number("54fF") == pytest.approx(5.4e-14)
+    assert spice.spice_number("1meg") == pytest.approx(1e6)
+    assert spice.spice_number("1e-15F") == pytest.approx(1e-30)   # F is femto, as in ngspice
     for bad in ("0.41q", "abc", "1.2.3", ""):
-        with pytest.raises(eb.BenchError, match="not a number"):
-            eb.spice_number(bad)
+        with pytest.raises(SimError, match="not a number"):
+            spice.spice_number(bad)
 
 
 def test_node_capacitance_counts_coupling_on_both_sides():
@@ -35,21 +37,21 @@ def test_node_capacitance_counts_coupling_on_both_sides():
     c1, c2 = caps("extracted.spice")
     assert c1 == pytest.approx(0.62 * FF)
     assert c2 == pytest.approx(0.63 * FF)
-    dc, pct = eb.mismatch(c1, c2)
+    dc, pct = latch.mismatch(c1, c2)
     assert dc == pytest.approx(0.01 * FF)
     assert pct == pytest.approx(0.01 / 0.62 * 100)
 
 
 def test_mismatch_either_way_round():
     # the same |dC| on the larger and on the smaller side of C(V1)
-    dc_up, pct_up = eb.mismatch(10 * FF, 10.1 * FF)
-    dc_down, pct_down = eb.mismatch(10 * FF, 9.9 * FF)
+    dc_up, pct_up = latch.mismatch(10 * FF, 10.1 * FF)
+    dc_down, pct_down = latch.mismatch(10 * FF, 9.9 * FF)
     assert pct_up == pytest.approx(1.0)
     assert pct_down == pytest.approx(1.0)
     assert dc_up == pytest.approx(0.1 * FF)
     assert dc_down == pytest.approx(-0.1 * FF)
     # the specification's percentage is of C(V1)
-    assert eb.mismatch(12 * FF, 10 * FF)[1] == pytest.approx(2 / 12 * 100)
+    assert latch.mismatch(12 * FF, 10 * FF)[1] == pytest.approx(2 / 12 * 100)
 
 
 def test_schematic_has_no_capacitance_figures():
@@ -57,36 +59,36 @@ def test_schematic_has_no_capacitance_figures():
 
 
 def test_missing_node_fails():
-    with pytest.raises(eb.BenchError, match="no net V2"):
+    with pytest.raises(SimError, match="no net V2"):
         caps("no_v2.spice")
 
 
 def test_garbled_capacitor_fails():
-    with pytest.raises(eb.BenchError, match=r"garbled.spice:\d+: can't read the capacitor's "
-                                            r"value '0.41q'"):
+    with pytest.raises(SimError, match=r"garbled.spice:\d+: can't read the capacitor's "
+                                       r"value '0.41q'"):
         caps("garbled.spice")
 
 
 def test_capacitor_without_value_fails(tmp_path):
     path = tmp_path / "short.spice"
     path.write_text(".subckt c EQ VGND VNB VPB VPWR Q\nX0 V1 V2 VGND VNB n\nC0 V1 V2\n.ends\n")
-    with pytest.raises(eb.BenchError, match="without two nets and a value"):
-        eb.node_caps(eb.read_subckt(path), path)
+    with pytest.raises(SimError, match="without two nets and a value"):
+        latch.node_caps(spice.read_subckt(path), path)
 
 
 def test_rc_pieces_fail(tmp_path):
     path = tmp_path / "rc.spice"
     path.write_text(".subckt c EQ VGND VNB VPB VPWR Q\nX0 V1 V2 VGND VNB n\n"
                     "C0 V1 V2 1f\nC1 V1__1 VGND 1f\nC2 V2 VGND 1f\n.ends\n")
-    with pytest.raises(eb.BenchError, match="rc extraction"):
-        eb.node_caps(eb.read_subckt(path), path)
+    with pytest.raises(SimError, match="rc extraction"):
+        latch.node_caps(spice.read_subckt(path), path)
 
 
 def test_offset_transform_finds_the_four_core_devices():
-    sub = eb.read_subckt(CASES / "extracted.spice")
-    core = eb.core_devices(sub)
+    sub = spice.read_subckt(CASES / "extracted.spice")
+    core = latch.core_devices(sub)
     assert sorted(sub[2][i][1][0] for i, _ in core) == ["X0", "X1", "X2", "X3"]
-    text = eb.offset_subckt(sub)
+    text = latch.offset_subckt(sub)
     lines = {line.split()[0]: line.split() for line in text.splitlines()[1:-1]}
     assert text.splitlines()[0] == (".subckt eqlatch_dut EQ VGND VNB VPB VPWR Q V1 V2 G1 G2")
     # inverter 1 (gate was V2, drives V1) gets G1; inverter 2 gets G2; nothing else moves
@@ -101,46 +103,46 @@ def test_offset_transform_finds_the_four_core_devices():
 
 
 def test_offset_transform_takes_folded_fingers():
-    sub = eb.read_subckt(CASES / "folded_core.spice")
-    core = dict((sub[2][i][1][0], gate) for i, gate in eb.core_devices(sub))
+    sub = spice.read_subckt(CASES / "folded_core.spice")
+    core = dict((sub[2][i][1][0], gate) for i, gate in latch.core_devices(sub))
     assert core == {"X0": "v2", "X1": "v2", "X11": "v2", "X2": "v1", "X3": "v1", "X13": "v1"}
-    lines = {line.split()[0]: line.split() for line in eb.offset_subckt(sub).splitlines()[1:-1]}
+    lines = {line.split()[0]: line.split() for line in latch.offset_subckt(sub).splitlines()[1:-1]}
     assert lines["X11"][2] == "G1" and lines["X13"][2] == "G2"
 
 
 @pytest.mark.parametrize("name, count", [("five_core.spice", 5), ("three_core.spice", 3)])
 def test_offset_transform_fails_on_another_count(name, count):
-    sub = eb.read_subckt(CASES / name)
-    with pytest.raises(eb.BenchError, match=f"{count} core devices"):
-        eb.offset_subckt(sub)
+    sub = spice.read_subckt(CASES / name)
+    with pytest.raises(SimError, match=f"{count} core devices"):
+        latch.offset_subckt(sub)
 
 
 def test_complete_log_parses():
-    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw = spice.raw_values((CASES / "complete.out").read_text(), eb.RAW)
     assert raw["vs_v"] == pytest.approx(0.807287)
     assert raw["t_settle_a_s"] == pytest.approx(3.62265e-9)
 
 
 def test_failed_measure_fails():
-    with pytest.raises(eb.BenchError, match="ngspice: Error: measure  m_t_settle"):
-        eb.parse_log((CASES / "meas_failed.out").read_text())
+    with pytest.raises(SimError, match="ngspice: Error: measure  m_t_settle"):
+        spice.raw_values((CASES / "meas_failed.out").read_text(), eb.RAW)
 
 
 def test_missing_value_fails():
-    with pytest.raises(eb.BenchError, match="no value for vd_eq_v, q_pos_v, q_neg_v, trip_v"):
-        eb.parse_log((CASES / "no_value.out").read_text())
+    with pytest.raises(SimError, match="no value for vd_eq_v, q_pos_v, q_neg_v, trip_v"):
+        spice.raw_values((CASES / "no_value.out").read_text(), eb.RAW)
 
 
 def test_eq2_at_a_hand_computed_point():
     # 1/2 * 1 fF / (4 fF + 1 fF) * (0.80 V - 0.85 V) = -5 mV
-    assert eb.eq2(1 * FF, 4 * FF, 1 * FF, 0.80, 0.85) == pytest.approx(-5e-3)
+    assert latch.eq2(1 * FF, 4 * FF, 1 * FF, 0.80, 0.85) == pytest.approx(-5e-3)
     # dC of the other sign, or V_out0 on the other side of V_S, flips it
-    assert eb.eq2(-1 * FF, 4 * FF, 1 * FF, 0.80, 0.85) == pytest.approx(5e-3)
-    assert eb.eq2(1 * FF, 4 * FF, 1 * FF, 0.90, 0.85) == pytest.approx(5e-3)
+    assert latch.eq2(-1 * FF, 4 * FF, 1 * FF, 0.80, 0.85) == pytest.approx(5e-3)
+    assert latch.eq2(1 * FF, 4 * FF, 1 * FF, 0.90, 0.85) == pytest.approx(5e-3)
 
 
 def test_figures_signs_and_units():
-    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw = spice.raw_values((CASES / "complete.out").read_text(), eb.RAW)
     out = eb.figures(raw, (0.62 * FF, 0.63 * FF), eb.SETTINGS, 1.8)
     c = (6.90911e-15 - 9.88537e-16)
     assert out["cnode_ff"] == pytest.approx(c / FF)
@@ -158,25 +160,25 @@ def test_figures_signs_and_units():
 
 def test_no_equalisation_fails_plainly():
     """Where the operating point with EQ high splits V1 and V2, no decision means anything."""
-    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw = spice.raw_values((CASES / "complete.out").read_text(), eb.RAW)
     raw["vd_eq_v"] = -0.0799
-    with pytest.raises(eb.BenchError, match="EQ does not equalise: V1 - V2 = -79.9 mV"):
+    with pytest.raises(SimError, match="EQ does not equalise: V1 - V2 = -79.9 mV"):
         eb.figures(raw, None, eb.SETTINGS, 1.8)
 
 
 def test_equaliser_just_inside_and_past_its_limit():
-    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw = spice.raw_values((CASES / "complete.out").read_text(), eb.RAW)
     raw["vd_eq_v"] = 4.99e-6
     eb.figures(raw, None, eb.SETTINGS, 1.8)
     raw["vd_eq_v"] = 5.0e-6
-    with pytest.raises(eb.BenchError, match="EQ does not equalise"):
+    with pytest.raises(SimError, match="EQ does not equalise"):
         eb.figures(raw, None, eb.SETTINGS, 1.8)
 
 
 def test_slow_equaliser_is_printed_not_hidden(capsys):
     """A residual still over the limit at the end of the long EQ pulse leaves eq_min_ns unmeasured
     (no number stands in for it) and prints the residual, for the bench's own row to judge."""
-    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw = spice.raw_values((CASES / "complete.out").read_text(), eb.RAW)
     raw["res_last_a_v"] = 33.9e-6
     del raw["t_settle_a_s"]
     out = eb.figures(raw, None, eb.SETTINGS, 1.8)
@@ -186,13 +188,13 @@ def test_slow_equaliser_is_printed_not_hidden(capsys):
 
 @pytest.mark.parametrize("a, b", [(1e-6, 3e-6), (3e-6, 1e-6)])
 def test_the_larger_residual_is_taken_in_both_orders(a, b):
-    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw = spice.raw_values((CASES / "complete.out").read_text(), eb.RAW)
     raw["res_a_v"], raw["res_b_v"] = a, b
     assert abs(eb.figures(raw, None, eb.SETTINGS, 1.8)["eq_residual_uv"] - 3.0) < 1e-9
 
 
 def test_wrong_forced_output_is_zero():
-    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw = spice.raw_values((CASES / "complete.out").read_text(), eb.RAW)
     raw["q_pos_v"] = 0.9
     out = eb.figures(raw, None, eb.SETTINGS, 1.8)
     assert out["pos_ok"] == 0 and out["neg_ok"] == 1
@@ -206,23 +208,23 @@ def test_template_is_filled_completely():
     values = eb.derived(eb.SETTINGS, 1.8)
     values.update(corner="tt_025C_1v80", header="header.spice", dut="eqlatch_dut.spice",
                   instance="xdut eq 0 0 vpwr vpwr q v1 v2 g1 g2 eqlatch_dut")
-    deck = eb.fill(eb.TEMPLATE.read_text(), values)
+    deck = spice.fill(eb.TEMPLATE.read_text(), values, eb.TEMPLATE.name)
     assert "@" not in deck.replace("alter @", "")
     assert deck.splitlines()[0].startswith("* eqlatch")
     assert "set num_threads=1" in deck
-    with pytest.raises(eb.BenchError, match="no value for @corner@"):
-        eb.fill("* t @corner@\n", {})
+    with pytest.raises(SimError, match="no value for @corner@"):
+        spice.fill("* t @corner@\n", {}, eb.TEMPLATE.name)
 
 
 def test_missing_environment_fails(monkeypatch):
     for key in ("CORNER", "VDD", "TEMP", "DIR", "HEADER", "NETLIST"):
         monkeypatch.delenv("SIGNOFF_" + key, raising=False)
-    with pytest.raises(eb.BenchError, match="SIGNOFF_CORNER is not set"):
-        eb.environment()
+    with pytest.raises(SimError, match="SIGNOFF_CORNER is not set"):
+        spice.environment()
 
 
 def test_the_two_benches_split_the_figures():
-    raw = eb.parse_log((CASES / "complete.out").read_text())
+    raw = spice.raw_values((CASES / "complete.out").read_text(), eb.RAW)
     out = eb.figures(raw, (0.62 * FF, 0.63 * FF), eb.SETTINGS, 1.8)
     cell, model = eb.printed(out, "cell"), eb.printed(out, "model")
     assert set(cell) | set(model) == set(out) and not set(cell) & set(model)

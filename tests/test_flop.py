@@ -371,11 +371,11 @@ class StopsOnce:
         return []
 
     def tran(self, step, stop, tmax):
-        from study.session import SessionError
+        from sim.spice import SimError
         self.stops.append(stop)
         if len(self.stops) == 1:
-            raise SessionError(f"ngspice: doAnalyses: TRAN:  Timestep too small; time = {self.at_s:.4g}, "
-                               "timestep = 2.5e-24: trouble with node \"vload#branch\"")
+            raise SimError(f"ngspice: doAnalyses: TRAN:  Timestep too small; time = {self.at_s:.4g}, "
+                           "timestep = 2.5e-24: trouble with node \"vload#branch\"")
 
 
 def test_run_stopped_at_its_end_is_taken_once_more_a_little_longer(cell):

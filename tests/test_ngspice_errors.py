@@ -9,10 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from benches import dfrtp, eqlatch
-from char import checks, session
+from benches import dfrtp
+from char import checks
 from char.plan import CharError
-from study.session import Session, SessionError
+from sim import spice
+from sim.spice import Session, SimError
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGS = Path(__file__).resolve().parent / "cases" / "ngspice"
@@ -22,7 +23,7 @@ BAD = ["error_after_progress.out", "skipped_command.out"]
 # Readers
 
 def batch(deck, text):
-    session.parse(text, [], f"{deck} log", {})
+    spice.parse(text, [], f"{deck} log", {})
 
 
 class StubWorker:
@@ -59,7 +60,7 @@ def interactive(tmp_path, monkeypatch, text):
 
 
 def bench(deck, text):
-    eqlatch.parse_log(text, ())
+    spice.raw_values(text, ())
 
 
 def bench_flop(deck, text):
@@ -67,19 +68,19 @@ def bench_flop(deck, text):
 
 
 READERS = {
-    "char/decks/latch.sp": (batch, CharError),
-    "char/decks/logic.sp": (batch, CharError),
+    "char/decks/latch.sp": (batch, SimError),
+    "char/decks/logic.sp": (batch, SimError),
     "char/decks/check.sp": (checked, CharError),
     "char/decks/latch_check.sp": (checked, CharError),
     "char/decks/latch_leak.sp": (checked, CharError),
     "char/decks/flop_check.sp": (checked, CharError),
     "char/decks/flop_leak.sp": (checked, CharError),
-    "char/decks/flop.sp": ("session", SessionError),
-    "char/decks/flop_force.sp": ("session", SessionError),
-    "study/sweep.py": ("session", SessionError),
-    "benches/eqlatch/eqlatch.sp": (bench, eqlatch.BenchError),
-    "benches/dfrtp/dfrtp.sp": (bench_flop, eqlatch.BenchError),
-    "benches/dfrtp/meta.sp": (bench_flop, eqlatch.BenchError),
+    "char/decks/flop.sp": ("session", SimError),
+    "char/decks/flop_force.sp": ("session", SimError),
+    "study/sweep.py": ("session", SimError),
+    "benches/eqlatch/eqlatch.sp": (bench, SimError),
+    "benches/dfrtp/dfrtp.sp": (bench_flop, SimError),
+    "benches/dfrtp/meta.sp": (bench_flop, SimError),
 }
 
 

@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 from scipy import special
 
+from sim.spice import Session, SimError
 from study import sweep
-from study.session import Session, SessionError
 from study.sweep import StudyError, Variant
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -300,7 +300,7 @@ def test_trip_just_outside_the_bracket_fails(trip):
 # ------------------------------------------------------------------------------
 @pytest.fixture
 def noisy_case(tmp_path, monkeypatch):
-    monkeypatch.setattr(sweep.plan, "models", lambda process: f".lib models.lib {process}")
+    monkeypatch.setattr(sweep.spice, "models", lambda process: f".lib models.lib {process}")
     variant = sweep.load(CASE_CELL, extracted(tmp_path, CASE_CELL), "core", 1)
     row = {"template": "b", "corner": "tt_025C_1v80", "tau_ps": 120.0, "psd_v2hz": 1e-20, "_td_s": 300e-12,
            "sigma_est_uv": 400.0, "trip_uv": 30.0}
@@ -354,7 +354,7 @@ def test_session_prints_values(tmp_path):
 
 def test_refused_command_fails(tmp_path):
     with Session(tmp_path, "session", 1) as session:
-        with pytest.raises(SessionError, match=r"nosuchvector is not available"):
+        with pytest.raises(SimError, match=r"nosuchvector is not available"):
             session.send(["print nosuchvector"])
 
 
@@ -362,13 +362,13 @@ def test_exited_session_fails(tmp_path):
     with Session(tmp_path, "session", 1) as session:
         session.proc.stdin.write("quit\n")
         session.proc.stdin.flush()
-        with pytest.raises(SessionError, match=r"ngspice (has exited|ended before)"):
+        with pytest.raises(SimError, match=r"ngspice (has exited|ended before)"):
             session.send(["op"])
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(SessionError, match=r"ngspice is not on PATH"):
+    with pytest.raises(SimError, match=r"ngspice is not on PATH"):
         Session(tmp_path, "session", 1)
 
 

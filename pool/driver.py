@@ -12,22 +12,26 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from char import cells, flop, latch, liberty, logic, plan
+from char.plan import CharError
+from sim import spice
+from sim.spice import ROOT, SimError, Worker
 from study import sweep
 
-from . import cells, flop, latch, liberty, logic, plan
-from .plan import ROOT, CharError
-from .session import Worker
-
-HERE = Path(__file__).resolve().parent
+# Code and decks that make the stored results. The second calculations and the Liberty writer
+# only read those results, so they are left out.
+CODE = ("char/*.py", "char/decks/*.sp", "sim/*.py")
+NOT_CODE = ("char/checks.py", "char/liberty.py", "char/decks/check.sp")
 _worker = None
 
 
 def fingerprint():
     """A hash of the characterisation's own code and decks: a stored result from other code is stale."""
     h = hashlib.sha256()
-    for path in sorted([*HERE.glob("*.py"), *HERE.glob("decks/*.sp")]):
-        if path.name not in ("checks.py", "driver.py", "__main__.py", "liberty.py", "check.sp"):
-            h.update(path.name.encode() + path.read_bytes())
+    for path in sorted(p for pattern in CODE for p in ROOT.glob(pattern)):
+        name = path.relative_to(ROOT).as_posix()
+        if name not in NOT_CODE:
+            h.update(name.encode() + path.read_bytes())
     return h.hexdigest()[:16]
 
 
@@ -43,9 +47,9 @@ def job(tname, full, corner, root):
         cell = cells.load(full, tname, Path(root))
         run = {"latch": latch.run, "flop": flop.run}.get(cell.kind, logic.run)
         res, sims = run(cell, corner, _worker)
-    except CharError as e:
+    except (CharError, SimError) as e:
         return None, str(e)
-    res.update(generated_by="python -m char (char/driver.py)", cell=full, kind=cell.kind, corner=corner[0], netlist_sha256=cell.netlist_sha256,
+    res.update(generated_by="python -m pool (pool/driver.py)", cell=full, kind=cell.kind, corner=corner[0], netlist_sha256=cell.netlist_sha256,
                fingerprint=fingerprint(), sims=sims, wall_s=round(time.monotonic() - start, 2))
     return res, None
 
@@ -55,7 +59,7 @@ def stored(path, cell):
     try:
         res = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError):
-        raise CharError(f"{cell.name}: no characterisation result {path}; run python -m char for it") from None
+        raise CharError(f"{cell.name}: no characterisation result {path}; run python -m pool for it") from None
     if res.get("netlist_sha256") != cell.netlist_sha256 or res.get("fingerprint") != fingerprint():
         raise CharError(f"{cell.name}: {path} was made from another netlist or other code; characterise it again")
     return res
@@ -77,7 +81,7 @@ def choose(tname, names, root):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m char")
+    ap = argparse.ArgumentParser(prog="python -m pool")
     ap.add_argument("-T", "--template", action="append", required=True, choices=sorted(plan.LIBS))
     ap.add_argument("--jobs", type=int, default=2, help="worker processes (default 2)")
     ap.add_argument("--root", default=str(ROOT))
@@ -87,24 +91,24 @@ def main(argv=None):
     root = Path(a.root).resolve()
     templates = list(dict.fromkeys(a.template))
     if a.jobs < 1:
-        print("char: --jobs must be 1 or more", file=sys.stderr)
+        print("pool: --jobs must be 1 or more", file=sys.stderr)
         return 2
     start = time.monotonic()
     try:
         plans, jobs = {}, []
         for tname in templates:
             library, chosen = choose(tname, a.cells, root)
-            corners = plan.corners(tname, root)
+            corners = spice.corners(tname, root)
             for corner in corners:
-                plan.models(corner[1])
+                spice.models(corner[1])
             for full in chosen:
                 cells.load(full, tname, root)            # a missing netlist fails before any run
             plans[tname] = (library, corners)
             jobs += [(tname, full, corner) for full in chosen for corner in corners]
-    except CharError as e:
-        print(f"char: {e}", file=sys.stderr)
+    except (CharError, SimError) as e:
+        print(f"pool: {e}", file=sys.stderr)
         removed = remove_liberty(root, templates)
-        print("char: no Liberty written" + (f", and the old {', '.join(removed)} removed" if removed else ""),
+        print("pool: no Liberty written" + (f", and the old {', '.join(removed)} removed" if removed else ""),
               file=sys.stderr)
         return 1
     # the latch's sessions are the longest: start them first; then ss before tt
@@ -116,8 +120,8 @@ def main(argv=None):
     if a.study:
         try:
             study_work = sweep.jobs("b", a.study, root)
-        except (sweep.StudyError, CharError) as e:
-            print(f"char: {e}", file=sys.stderr)
+        except (sweep.StudyError, SimError) as e:
+            print(f"pool: {e}", file=sys.stderr)
             return 1
     done, errors, studied, study_errors = {}, [], [], []
     with ProcessPoolExecutor(max_workers=a.jobs, initializer=_start, initargs=(slots, str(root))) as pool:
@@ -150,9 +154,9 @@ def main(argv=None):
           f"pool {char_min + study_min:.1f} of {a.jobs * wall / 60:.1f} ({a.jobs} workers x {wall / 60:.1f} min wall)")
     if errors:
         for error in errors:
-            print(f"char: {error}", file=sys.stderr)
+            print(f"pool: {error}", file=sys.stderr)
         removed = remove_liberty(root, templates)
-        print(f"char: {len(errors)} of {len(jobs)} jobs failed; no Liberty written"
+        print(f"pool: {len(errors)} of {len(jobs)} jobs failed; no Liberty written"
               + (f", and the old {', '.join(removed)} removed" if removed else ""), file=sys.stderr)
         return 1
     for (tname, full, corner_name), res in done.items():
@@ -174,19 +178,19 @@ def main(argv=None):
                 sources = "build/extracted/{" + ",".join(c.name for c, _ in entries if c.kind != "physical") + "}.spice"
                 texts[root / "build" / tname / "lib" / f"{plan.LIBS[tname]}__{corner[0]}.lib"] = liberty.text(
                     tname, corner, entries, sources)
-    except CharError as e:
-        print(f"char: {e}", file=sys.stderr)
+    except (CharError, SimError) as e:
+        print(f"pool: {e}", file=sys.stderr)
         removed = remove_liberty(root, templates)
-        print("char: no Liberty written" + (f", and the old {', '.join(removed)} removed" if removed else ""), file=sys.stderr)
+        print("pool: no Liberty written" + (f", and the old {', '.join(removed)} removed" if removed else ""), file=sys.stderr)
         return 1
     for path, body in texts.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         tmp = path.with_name(path.name + ".tmp")
         tmp.write_text(body)
         os.replace(tmp, path)
-        print(f"char: wrote {path.relative_to(root)}")
+        print(f"pool: wrote {path.relative_to(root)}")
     for error in study_errors:
-        print(f"char: {error}", file=sys.stderr)
+        print(f"pool: {error}", file=sys.stderr)
     return 1 if study_errors else 0
 
 

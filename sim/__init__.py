@@ -1,9 +1,4 @@
 # ==============================================================================
-# __main__.py
-# Entry point of python -m char
+# __init__.py
+# SPICE layer beneath characterisation, benches and study
 # ==============================================================================
-import sys
-
-from .driver import main
-
-sys.exit(main())

@@ -113,9 +113,10 @@ sky130-hdl21, which need their own protobuf) on first use, both with Python 3.11
 | `sweep` | the latch study (100 copies a point, both corners), then `study/report.md` |
 | `study-checks` | the reduced sweep's second calculations and its report under `build/study/b/reduced/` |
 
-Characterisation runs one ngspice session per cell and corner on a pool of workers (`CHAR_JOBS`,
-the number of cores by default). `.ci/run` is what CI runs: it installs what the project uses,
-then runs `make` and `make test` on the clean clone.
+Characterisation runs one ngspice session per cell and corner on a pool of workers (`python -m
+pool`, `CHAR_JOBS` workers, the number of cores by default), which also runs the study's reduced
+sweep. `.ci/run` is what CI runs: it installs what the project uses, then runs `make` and
+`make test` on the clean clone.
 
 ## 4. Sign-off
 
@@ -171,14 +172,18 @@ and the study's seeds must be fixed.
 
 ## 6. Source tree
 
-The tree is laid out as follows.
+The tree is laid out as follows. The simulation code is layered: `sim/` lies beneath `char/`,
+`benches/` and `study/`, which never import one another, and `pool/` lies above `char/` and
+`study/` (`tests/test_layers.py`).
 
 | path | contents |
 |---|---|
 | `cells/NAME/` | `netlist.py` (Hdl21), `NAME.stk` (stick) and `cell.toml` (pins and logic) |
 | `templates/`, `rules/` | row templates, and the kit's rules that the compactor uses, by rule name |
 | `sarco/` | the compactor (`sarco/compact/`, a file a stage: folding, y stage, x stage, landing, drawing) and the writers of GDS, .mag, LEF, CDL and Verilog; the symmetry test |
+| `sim/` | the SPICE layer: netlist reader, deck filling, ngspice batch runs and sessions, log readers, the kit's corners and models, the latch's offset transform and bench settings |
 | `char/` | characterisation: decks, Liberty writer, second calculations |
+| `pool/` | the worker pool of the characterisation and the reduced sweep, its stored results and the Liberty files (`python -m pool`) |
 | `benches/` | ngspice benches that signoff runs, and the capture flop's testbench (`benches/dfrtp.py`, schematic and signoff) |
 | `study/` | the latch study: sweep, fit, late bits, report, `choice.toml` and `report.md` |
 | `signoff/` | configurations, the locked limits, `pending` |

@@ -533,3 +533,24 @@ covers each are listed below (S11 above is its CI cost).
        adds /usr/local/bin, where the machine's tools lie, to a bare PATH.
      - ``.ci/run`` on a clean clone with ``getconf PATH`` and with the usual PATH (closing note of
        issue 18).
+   * - T5
+     - ``char/`` imported ``benches/`` (the latch's netlist reader, offset transform and settings)
+       and ``study/`` (the reduced sweep, and the interactive session of the flop's runs), and
+       ``benches/dfrtp.py`` imported ``char/`` and ``benches/eqlatch.py``, so two imports ran back
+       up the tree. The characterisation's fingerprint covered neither ``benches/eqlatch.py`` nor
+       ``study/session.py``, and the Makefile's prerequisites of the Liberty left out the first, so
+       a change to either could leave stale results standing.
+     - medium
+     - One SPICE layer, ``sim/``, lies beneath ``char/``, ``benches/`` and ``study/``, which no
+       longer import one another. ``sim/spice.py`` holds the netlist reader, deck filling, batch
+       runs, the interactive session, the log readers with one error pattern, the kit's corners
+       and models and one error class. ``sim/latch.py`` holds the latch's offset transform, node
+       capacitance, eq. (2), the latch bench's settings and the latch options. The worker pool of
+       the characterisation and the reduced sweep is ``pool/`` (``python -m pool``). ``sim/`` is
+       hashed into the fingerprint and is a prerequisite of the Liberty.
+     - ``tests/test_layers.py`` reads every module's imports. A full ``make``, ``make char`` and
+       ``make study-checks`` of the move (d7133e7) gave Liberty files byte-identical to the build of
+       the commit before it (1f9a44d, which rewords only the Liberty's first line). Against the
+       build of 4604227, ``checks.md`` of both libraries is byte-identical and the reduced sweep's
+       CSVs differ only in the run's name and wall time. ``signoff run`` of both libraries with
+       ``--only spec`` printed the same bench figures on 1f9a44d and on d7133e7.

@@ -110,9 +110,9 @@ side. Its findings and what covers each in this project are listed below.
    * - R14
      - trnoise transients abort at tstop.
      - medium
-     - A voided run fails the stage: ``study/session.py`` fails on any error line of ngspice. EQ's
-       edges and every stop time stay off the noise sources' steps. The sources are ``trrandom``,
-       because ``trnoise`` on this machine ignores ``setseed``.
+     - A voided run fails the stage: the session in ``sim/spice.py`` fails on any error line of
+       ngspice. EQ's edges and every stop time stay off the noise sources' steps. The sources are
+       ``trrandom``, because ``trnoise`` on this machine ignores ``setseed``.
      - ``tests/test_study_sweep.py`` (a refused command, an ended session, the seed cases); the
        reduced sweep in CI, where a voided run fails the characterisation stage.
    * - R15
@@ -167,7 +167,7 @@ changes) reported the cases below, all for parts not built yet.
    * - S4
      - The CI budget counts two cores twice.
      - medium
-     - One worker pool for the characterisation and the reduced sweep (``python -m char --study
+     - One worker pool for the characterisation and the reduced sweep (``python -m pool --study
        reduced``), which prints both shares in core-minutes; the stage table gives each stage's
        core time beside its wall time.
      - CI's stage table and the characterisation's run table.
@@ -554,6 +554,14 @@ covers each are listed below (S11 above is its CI cost).
        adds /usr/local/bin, where the machine's tools lie, to a bare PATH.
      - ``.ci/run`` on a clean clone with ``getconf PATH`` and with the usual PATH (closing note of
        issue 18).
+   * - T2
+     - Template A's abutment check failed hvtp.1 and hvtp.2 where an lvt cell's shortened hvtp met a
+       cell with the kit's full band under a facing row (L17).
+     - high
+     - Cells with lvt devices carry an hvtp bar across the VPWR edge and a full-height column at
+       each side, as L17 gives; lvtn's top is held lvtn.9 under the bar by the template check.
+     - ``tests/test_kit_abut.py``; the template tests at the limit and 5 nm past it; signoff's
+       abutment check of both libraries.
    * - T3
      - Three changes to the latch's characterisation survived a fault draw (seed 20261221): the
        reset run's stop taken from the offset's drop instead of EQ's rise, the limit on V1 - V2
@@ -579,6 +587,27 @@ covers each are listed below (S11 above is its CI cost).
        1.000, from a listed miss at 0.945), so that miss and its pending row were removed.
      - ``tests/test_ngspice_errors.py`` (a mid-line error and a skipped command for each deck);
        ``make study-checks``.
+   * - T5
+     - ``char/`` imported ``benches/`` (the latch's netlist reader, offset transform and settings)
+       and ``study/`` (the reduced sweep, and the interactive session of the flop's runs), and
+       ``benches/dfrtp.py`` imported ``char/`` and ``benches/eqlatch.py``, so two imports ran back
+       up the tree. The characterisation's fingerprint covered neither ``benches/eqlatch.py`` nor
+       ``study/session.py``, and the Makefile's prerequisites of the Liberty left out the first, so
+       a change to either could leave stale results standing.
+     - medium
+     - One SPICE layer, ``sim/``, lies beneath ``char/``, ``benches/`` and ``study/``, which no
+       longer import one another. ``sim/spice.py`` holds the netlist reader, deck filling, batch
+       runs, the interactive session, the log readers with one error pattern, the kit's corners
+       and models and one error class. ``sim/latch.py`` holds the latch's offset transform, node
+       capacitance, eq. (2), the latch bench's settings and the latch options. The worker pool of
+       the characterisation and the reduced sweep is ``pool/`` (``python -m pool``). ``sim/`` is
+       hashed into the fingerprint and is a prerequisite of the Liberty.
+     - ``tests/test_layers.py`` reads every module's imports. A full ``make``, ``make char`` and
+       ``make study-checks`` of the move (d7133e7) gave Liberty files byte-identical to the build of
+       the commit before it (1f9a44d, which rewords only the Liberty's first line). Against the
+       build of 4604227, ``checks.md`` of both libraries is byte-identical and the reduced sweep's
+       CSVs differ only in the run's name and wall time. ``signoff run`` of both libraries with
+       ``--only spec`` printed the same bench figures on 1f9a44d and on d7133e7.
    * - T6
      - rng_dfrtp_1's setup with D rising came out 12 % under the bench's at tt in a second
        simulation. The bench stores the old state with a first CLK pulse, and the second

@@ -279,11 +279,12 @@ def latch_rows(name, corner, point, stated, second, leak_second, q_eq=1):
     units = {"cell": (1e-12, "ps", SECOND_BOUND), "transition": (1e-12, "ps", SECOND_BOUND),
              "power": (1e-15, "fJ", ENERGY_BOUND), "capacitance": (1e-15, "fF", CAPACITANCE_BOUND)}
     eq_of = {"fall": "fall", "rise": "rise"} if q_eq else {"fall": "rise", "rise": "fall"}
+    moving = {"fall": "falling", "rise": "rising"}
     names = {}
     for q in ("fall", "rise"):
         eq = eq_of[q]
         names |= {f"cell_{q}": f"EQ {eq} to Q {q} delay", f"{q}_transition": f"Q {q} transition",
-                  f"{q}_power": f"internal energy, EQ {eq}ing, Q {q}ing"}
+                  f"{q}_power": f"internal energy, EQ {moving[eq]}, Q {moving[q]}"}
     names |= {"fall_capacitance": "EQ fall_capacitance", "rise_capacitance": "EQ rise_capacitance"}
     rows = []
     for key, label in names.items():

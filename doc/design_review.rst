@@ -569,9 +569,12 @@ covers each are listed below (S11 above is its CI cost).
      - medium
      - Each is a patch under ``tests/faults/`` that a unit test applies to a copy of ``char/``. The
        reset run's end is compared with a hand figure, the residual limit is tried 1 % inside and
-       1 % past it, and the deck's thresholds are compared with the Liberty's 20 % and 80 %. With
-       each patch applied to library B, the second calculations (``python -m char.checks``) were run
-       as reported in the closing note of issue 18.
+       1 % past it, and the deck's thresholds are compared with the Liberty's 20 % and 80 %. Each
+       patch was also applied to a copy of library B's characterisation at 8095962 (both latches
+       characterised again, the other cells' results kept) and the second calculations run. The
+       reset stop and the doubled limit passed them: the first moved two energies by 0.01 fJ, and
+       the second left the Liberty byte-identical, since V1 - V2 with EQ high is under 2e-15 V at
+       every corner. The 40 % threshold failed 8 transition rows (ratios 0.61 to 0.71).
      - ``tests/test_latch_measures.py``.
    * - T4
      - The latch deck's C and C_c section kept V_S as a vector of the operating point's plot, which

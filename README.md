@@ -41,7 +41,10 @@ function and clear, the delays and `$setuphold`, `$recrem` and `$width` from the
 Liberty.
 
 The table below gives the flop's main figures at 0.07 ns and 3.5 fF for delays and at 0.15 ns on
-each axis for constraints, from the characterisation of commit 71b323c (`make`, extracted cells).
+each axis for constraints, from the characterisation of commit 71b323c (`make`, extracted cells),
+and setup with D rising from that of a02ad0a, where setup and hold runs start from a state that a
+CLK pulse captured (after a clear by RESET_B the master switches sooner, and setup with D rising
+came out 8 to 22 ps shorter).
 A negative hold means that D may change that long before CLK's rise, a negative recovery that
 RESET_B may be released that long after it.
 
@@ -50,7 +53,7 @@ RESET_B may be released that long after it.
 | CLK to Q rise (ps) | 460 | 786 | 474 | 810 |
 | CLK to Q fall (ps) | 435 | 705 | 461 | 747 |
 | RESET_B to Q fall (ps) | 238 | 382 | 245 | 394 |
-| setup, D rising / falling (ps) | 23 / 41 | 41 / 45 | 32 / 42 | 58 / 47 |
+| setup, D rising / falling (ps) | 33 / 41 | 60 / 45 | 41 / 42 | 75 / 47 |
 | hold, D rising / falling (ps) | 61 / -33 | 99 / -33 | 57 / -34 | 93 / -34 |
 | recovery / removal of RESET_B (ps) | -60 / 184 | -88 / 287 | -62 / 193 | -95 / 304 |
 | CLK high / low, RESET_B low (ps) | 264 / 306, 326 | 473 / 454, 481 | 274 / 315, 331 | 492 / 475, 489 |
@@ -75,7 +78,7 @@ schematic, template B at tt) slows the loop to 1.6 to 1.8 times the schematic's 
 
 rng_eqlatch_s resolves about four times slower than rng_eqlatch_1 and draws a fifth of its static
 current with EQ high. It needs EQ high for 2.1 ns at tt and 4.9 ns at ss (template B) to erase the
-last bit, against 1.6 and 4.4 ns for rng_eqlatch_1. Its Liberty states all three. The latch study's
+last bit, against 1.6 and 4.5 ns for rng_eqlatch_1 (characterisation of a02ad0a). Its Liberty states all three. The latch study's
 report (`study/report.md`) gives why alpha 2 of the logic flavour was chosen.
 
 rng_eqlatch_1 holds Q at VPWR while EQ is high. When EQ falls the latch resolves to a random bit,

@@ -91,10 +91,10 @@ side. Its findings and what covers each in this project are listed below.
      - 100 latch copies in one transient, each variant in its own noise deck ended at its own
        decision time, offsets by bisection and at 1 and 2 sigma.
      - ``make sweep`` prints its wall time and core-minutes, and ``study/report.md`` section 1 each
-       corner's: 86 min at tt and 126 min at ss on a shared machine, with the bisection cut from 3
-       steps to 2 (124 and 174 min before), still over the 2 h a corner at ss (pending row
-       ``brief:study:sweep_time``). CI's reduced sweep takes about 6 min a corner in the
-       characterisation's pool.
+       corner's. The sweep of 8095962 took 64 min at tt and 99 min at ss (2 sessions, on a machine
+       shared with CI runs and helpers' builds), within the 2 h a corner. An earlier one took 86 and
+       126 min, and 124 and 174 min before the bisection was cut from 3 steps to 2. CI's reduced
+       sweep takes about 6 min a corner in the characterisation's pool.
    * - R12
      - The D/CLK fault's build cascades and crashes.
      - medium

@@ -528,6 +528,16 @@ and their fixes are listed below.
        session, and the second simulation tests 2 ps either side of each value, never on it.
      - ``python -m char.checks`` (the removal row of both libraries at both corners);
        ``tests/test_flop.py`` (``test_trial_stops_after_the_push_out_and_a_late_change``).
+   * - L31
+     - Every GDS was written on a 5 nm database unit. The flow's KLayout merge read the DEF at
+       1 nm and then the cells, wrote the block's own shapes five times too large (a 300 um die
+       for a 60 um one), and its log said that every cell matched.
+     - high
+     - Every GDS is written with a user unit of 1 um and a database unit of 1 nm, as the kit's.
+       The coordinates stay on the 5 nm grid. Magic's .mag of a cell changes only in its labels'
+       text size.
+     - ``tests/test_gds.py`` (units read back from a written GDS, the boundary and the VPWR rail's
+       top edge in um).
 
 5. Findings of the third review
 ===============================

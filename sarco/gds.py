@@ -20,7 +20,9 @@ PIN = {"li1": (67, 16), "met1": (68, 16), "nwell": (64, 16), "pwell": (122, 16)}
 
 
 def write(layout, name, path):
-    lib = gdstk.Library(unit=1e-6, precision=5e-9)
+    # The kit's units, 1 um and 1 nm. A KLayout merge that read a 1 nm DEF and then 5 nm cells drew
+    # the DEF's own shapes five times too large.
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = lib.new_cell(name)
     um = lambda v: v * UNIT_UM
     for r in layout.rects:

@@ -34,7 +34,7 @@ def write_layout(folder, edit=None):
     if edit:
         edit(data)
     um = lambda v: v * 0.005
-    lib = gdstk.Library(unit=1e-6, precision=5e-9)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = lib.new_cell(CELL)
     for layer, net, x0, y0, x1, y1 in data["rects"]:
         number, datatype = gds.DRAWING[layer]

@@ -12,7 +12,9 @@ PY := .venv/bin/python
 HPY := .venv-hdl21/bin/python
 STAGE := tools/stage.sh
 CELLS_A := inv_1 buf_2 rng_eqlatch_1 rng_dfrtp_1 rng_eqlatch_s
-CELLS_B := inv_1 buf_2 tap rng_eqlatch_1 rng_dfrtp_1 rng_eqlatch_s
+CELLS_B := inv_1 buf_2 tap fill_1 fill_4 rng_eqlatch_1 rng_dfrtp_1 rng_eqlatch_s
+# Cells with no device, which no CDL is read for and no characterisation runs on
+NO_DEVICE_B := tap fill_1 fill_4
 LIB_A := $(addprefix sarco_a__,$(CELLS_A))
 LIB_B := $(addprefix sarco_b__,$(CELLS_B))
 SARCO := $(wildcard sarco/*.py sarco/compact/*.py sarco/*.tcl) templates/templates.toml rules/sky130.toml
@@ -45,7 +47,7 @@ build/a/gds/sarco_a__%.gds build/a/lef/sarco_a__%.lef build/a/compact/sarco_a__%
         cells/%/$$*.stk build/cdl/sarco_a__%.cdl $(SARCO) | .venv/.done
 	$(PY) -m sarco compact -T a $*
 build/b/gds/sarco_b__%.gds build/b/lef/sarco_b__%.lef build/b/compact/sarco_b__%.shapes.json build/b/compact/sarco_b__%.json &: \
-        cells/%/$$*.stk $$(if $$(filter tap,$$*),,build/cdl/sarco_b__%.cdl) $(SARCO) | .venv/.done
+        cells/%/$$*.stk $$(if $$(filter $(NO_DEVICE_B),$$*),,build/cdl/sarco_b__%.cdl) $(SARCO) | .venv/.done
 	$(PY) -m sarco compact -T b $*
 # rng_eqlatch_s: the latch's own stick and netlist at the study's chosen alpha and flavour
 build/cdl/sarco_a__rng_eqlatch_s.cdl build/cdl/sarco_b__rng_eqlatch_s.cdl: cells/rng_eqlatch_1/netlist.py study/choice.toml
@@ -73,7 +75,7 @@ CHAR_JOBS ?= $(shell nproc)
 CHAR := $(wildcard char/*.py char/decks/*.sp sim/*.py pool/*.py) study/sweep.py study/fit.py study/late.py study/choice.toml
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LIBERTY := $(CORNERS:%=build/a/lib/sarco_a__%.lib) $(CORNERS:%=build/b/lib/sarco_b__%.lib)
-$(LIBERTY) &: $(LIB_A:%=build/extracted/%.spice) $(patsubst %,build/extracted/%.spice,$(filter-out sarco_b__tap,$(LIB_B))) \
+$(LIBERTY) &: $(LIB_A:%=build/extracted/%.spice) $(patsubst %,build/extracted/%.spice,$(filter-out $(NO_DEVICE_B:%=sarco_b__%),$(LIB_B))) \
               $(LIB_A:%=build/a/lef/%.lef) $(LIB_B:%=build/b/lef/%.lef) $(CHAR) signoff/sarco_a.toml signoff/sarco_b.toml | .venv/.done
 	$(PY) -m pool -T a -T b --jobs $(CHAR_JOBS) --study reduced
 build/%/lib/checks.md: $(LIBERTY) char/checks.py char/decks/check.sp

@@ -538,6 +538,28 @@ and their fixes are listed below.
        text size.
      - ``tests/test_gds.py`` (units read back from a written GDS, the boundary and the VPWR rail's
        top edge in um).
+   * - L32
+     - sarco_b__tap with no cell on either side left implant islands of 0.46 x 0.38 um (0.175 um2)
+       at its VGND and VPWR edges, under n/psdm.10a and n/psdm.10b (0.265 um2). Ten of twelve
+       taps in the probe's block stood alone. The abutment check places cells in pairs, and
+       sky130A_mr.drc has no implant area rule, so neither saw it.
+     - high
+     - The edge pieces are 0.58 um tall (nsdm to 0.39, psdm from 3.69). The p+ tap moves up and
+       the n+ tap down, each keeping its licons, and the compactor holds the tap's table to the
+       area rules, n/psdm.5b, difftap.10 and difftap.11 before it draws the tap.
+     - ``tests/test_tap_row.py`` (a lone tap, the tap beside inv_1, and gaps of one to four sites
+       closed by fill cells, clean in sky130A_mr.drc and in the two area rules of
+       sky130A.lydrc); ``tests/test_compact.py`` (each edge piece 5 nm short fails).
+   * - L33
+     - The probe left gaps of one to three sites between cells of template B. Each cell's nwell
+       stands 0.19 um past its side, so a gap of 0.92 um left 0.54 um of nwell spacing against
+       nwell.2a (1.27 um).
+     - high
+     - sarco_b__fill_1 and sarco_b__fill_4 carry the template's rails, nwell, implants and hvtp
+       across a gap, with no device (stick statement ``fill N``, LEF class ``CORE SPACER``).
+       Template A keeps the kit's fill cells.
+     - ``tests/test_tap_row.py`` (open gaps of one to three sites fail nwell.2a inside the gaps
+       alone); signoff's drawn checks of library B.
 
 5. Findings of the third review
 ===============================

@@ -25,7 +25,7 @@ def compact_cell(stick_path, cdl_dir, templates, rules_path, tname, out, conflic
         st.cell = cell
     name = f"{t.library}__{st.cell}"
     nl = None
-    if not st.tapcell:
+    if not (st.tapcell or st.fill):
         nl = netlist.read(Path(cdl_dir) / f"{name}.cdl", name)
     # The layout is made before the first file is written, so a bad input leaves nothing behind.
     layout = compact.compact(st, nl, t, rules, conflicts, wire_conflicts)

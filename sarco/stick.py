@@ -45,6 +45,7 @@ class Stick:
     vias: list = field(default_factory=list)        # (net, col, track, line)
     pins: list = field(default_factory=list)        # (net, layer, col, line)
     tapcell: bool = False
+    fill: int = 0                                   # sites of a fill cell
     mirror: tuple = None                            # (net1, net2, axis in half columns, line)
     crossover: tuple = None                         # (c1, c2, line)
     balance: list = field(default_factory=list)     # (track name, track name, line)
@@ -158,6 +159,10 @@ def parse(path):
             st.splits[c] = n
         elif op == "tapcell" and len(w) == 1:
             st.tapcell = True
+        elif op == "fill" and len(w) == 2:
+            st.fill = _int(w[1], where, "fill width in sites")
+            if st.fill < 1:
+                raise SarcoError(f"{where}: a fill cell is at least one site wide")
         elif op == "mirror" and len(w) == 5 and w[3] == "axis":
             m = re.fullmatch(r"(\d+)(\.5)?", w[4])
             if not m:
@@ -177,6 +182,8 @@ def parse(path):
             raise SarcoError(f"{where}: cannot read the statement {text!r}")
     if st.cell is None:
         raise SarcoError(f"{path}: no 'cell NAME' statement")
-    if not st.tapcell and not st.rows:
-        raise SarcoError(f"{path}: no diffusion rows and not a tap cell")
+    if st.fill and (st.tapcell or st.rows):
+        raise SarcoError(f"{path}: a fill cell has no diffusion rows and is not a tap cell")
+    if not st.tapcell and not st.fill and not st.rows:
+        raise SarcoError(f"{path}: no diffusion rows and not a tap or fill cell")
     return st

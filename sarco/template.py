@@ -49,6 +49,7 @@ class Template:
         for key in OTHER:
             setattr(self, key.removesuffix("_um"), need(key))
         self.pc_rows = [to_grid(v, f"{path}: [{name}] pc_rows_um") for v in self.pc_rows]
+        self.fill = t.get("fill", [])
         self.tapcell = None
         if "tapcell" in t:
             tc = t["tapcell"]
@@ -108,6 +109,35 @@ class Template:
              "an lvt nfet of w_min, 0.18 (lvtn.4b) above the lvtn edge, does not fit the N band")
         need(self.lvtn[1] - enc <= self.pband[1] and self.lvtn[1] - enc - w_min >= self.pband[0], "lvtn_um",
              "an lvt pfet of w_min, 0.18 (lvtn.4b) below the lvtn edge, does not fit the P band")
+        if errors:
+            raise SarcoError("; ".join(errors))
+
+    def check_tapcell(self, rules):
+        """Hold the tap's implant pieces, each alone beside a gap, and its taps inside them to the rules."""
+        r, tc = rules, self.tapcell
+        errors = []
+
+        def need(ok, key, text):
+            if not ok:
+                errors.append(f"{self.path}: [{self.name}.tapcell] {key}: {text}")
+
+        width = tc["width_sites"] * self.site_width
+        imp = r("enclosure", "implant_diff")
+        rule = {"nsdm": "n/psdm.10a", "psdm": "n/psdm.10b"}
+        pieces = [("nsdm_low", "nsdm"), ("psdm_ptap", "psdm"), ("nsdm_ntap", "nsdm"), ("psdm_high", "psdm")]
+        for key, layer in pieces:
+            area = width * (tc[key][1] - tc[key][0])
+            need(area >= r.area(f"{layer}_um2"), f"{key}_um", f"{layer} piece of {area * 25e-6:.4f} um2, under "
+                 f"{rule[layer]} ({r.raw('area', f'{layer}_um2')} um2) where the tap stands alone")
+        for (key, _), (above, _) in zip(pieces, pieces[1:]):
+            need(tc[key][1] <= tc[above][0], f"{key}_um", f"overlaps {above}_um")
+        for tap, key in (("ptap", "psdm_ptap"), ("ntap", "nsdm_ntap")):
+            need(tc[f"{tap}_y"][0] - tc[key][0] >= imp and tc[key][1] - tc[f"{tap}_y"][1] >= imp, f"{tap}_y_um",
+                 f"{key} encloses the tap by less than n/psdm.5b ({r.raw('enclosure', 'implant_diff')} um)")
+        need(self.nwell[0] - tc["ptap_y"][1] >= r("space", "ptap_nwell"), "ptap_y_um",
+             f"the p+ tap lies closer than difftap.11 ({r.raw('space', 'ptap_nwell')} um) to nwell")
+        need(tc["ntap_y"][0] - self.nwell[0] >= r("enclosure", "nwell_ntap"), "ntap_y_um",
+             f"nwell encloses the n+ tap by less than difftap.10 ({r.raw('enclosure', 'nwell_ntap')} um)")
         if errors:
             raise SarcoError("; ".join(errors))
 

@@ -5,7 +5,7 @@
 
 import pytest
 
-from conftest import CASES, RULES, TEMPLATES, run
+from conftest import CASES, ROOT, RULES, TEMPLATES, run
 from sarco import cli
 from sarco.errors import SarcoError
 from sarco.rules import Rules
@@ -184,3 +184,37 @@ def test_one_gate_line_of_two_lengths():
 def test_site_of_a_template_without_its_own_site_is_refused(capsys):
     assert cli.main(["site", "-T", "a"]) == 1
     assert "uses the kit's site unithd" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("key, value, rule", [("nsdm_low_um", "[-0.19, 0.385]", "n/psdm.10a"),
+                                               ("psdm_high_um", "[3.695, 4.27]", "n/psdm.10b")])
+def test_tap_implant_piece_5nm_under_its_area_alone_fails(tmp_path, key, value, rule):
+    text = TEMPLATES.read_text()
+    line = next(l for l in text.splitlines() if l.startswith(key))
+    (tmp_path / "templates.toml").write_text(text.replace(line, f"{key} = {value}"))
+    with pytest.raises(SarcoError) as e:
+        Template(tmp_path / "templates.toml", "b").check_tapcell(Rules(RULES))
+    assert f"[b.tapcell] {key}" in str(e.value) and rule in str(e.value)
+
+
+def test_fill_cells_carry_the_row_with_no_device(tmp_path):
+    for sites in (1, 4):
+        rep = cli.compact_cell(ROOT / f"cells/fill_{sites}/fill_{sites}.stk", tmp_path, TEMPLATES, RULES, "b", tmp_path)
+        assert rep["sites"] == sites
+        lef = (tmp_path / f"b/lef/sarco_b__fill_{sites}.lef").read_text()
+        assert "CLASS CORE SPACER ;" in lef and f"SIZE {0.46 * sites:.3f} BY 4.080 ;" in lef
+        layout = run(ROOT / f"cells/fill_{sites}/fill_{sites}.stk")
+        layers = {r.layer for r in layout.rects}
+        assert {"met1", "li1", "mcon", "nwell", "nsdm", "psdm", "hvtp"} <= layers
+        assert not layers & {"diff", "tap", "poly", "licon"}
+
+
+def test_fill_on_a_template_with_the_kits_fill_is_refused():
+    with pytest.raises(SarcoError, match="sarco_a__fill_1 is not a fill cell of template a"):
+        run(ROOT / "cells/fill_1/fill_1.stk", tname="a")
+
+
+def test_fill_with_no_sites_is_refused(tmp_path):
+    (tmp_path / "fill_0.stk").write_text("cell fill_0\nfill 0\n")
+    with pytest.raises(SarcoError, match="fill_0.stk:2: a fill cell is at least one site wide"):
+        run(tmp_path / "fill_0.stk")

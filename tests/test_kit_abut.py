@@ -4,17 +4,12 @@
 # ==============================================================================
 
 import math
-import os
-import shutil
-import subprocess
 import tomllib
-import xml.etree.ElementTree as ET
-from pathlib import Path
 
 import gdstk
 import pytest
 
-from conftest import CASES, ROOT, TEMPLATES, run
+from conftest import CASES, ROOT, TEMPLATES, kit_root, run, run_deck, width
 from sarco import gds
 from sarco.template import Template
 
@@ -22,18 +17,6 @@ CASE = CASES / "kit_abut"
 KIT = {"inv_1": "sky130_fd_sc_hd__inv_1", "tap": "sky130_fd_sc_hd__tapvpwrvgnd_1"}
 OWN = ("rng_eqlatch_1", "mixed")
 GAP_UM = 5.0        # between arrays, past every spacing rule
-
-
-def kit_root():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set, and the kit's cells and DRC deck are needed")
-    return Path(os.environ["PDK_ROOT"]) / "sky130A"
-
-
-def width(cell):
-    """The cell's width from its standard-cell area (81/4), which the kit's tap has and its boundary layer not."""
-    boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (81, 4)]
-    return round(max(b[1][0] for b in boxes) - min(b[0][0] for b in boxes), 3)
 
 
 def build_array(own, kit_gds, rows, path):
@@ -70,25 +53,6 @@ def build_array(own, kit_gds, rows, path):
     return top
 
 
-def run_deck(deck, layout, report):
-    """Rule name and item count of every violation that a KLayout deck reports."""
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH, and the DRC deck can't run")
-    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={layout}", "-rd", f"report={report}",
-           "-rd", "top_cell=kit_abut", "-rd", "topcell=kit_abut", "-rd", "thr=1",
-           "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
-    done = subprocess.run(cmd, cwd=report.parent, capture_output=True, text=True)
-    if done.returncode or not report.exists():
-        pytest.fail(f"{deck.name} did not finish (exit {done.returncode}): {done.stderr[-2000:]}")
-    root = ET.parse(report).getroot()
-    rules = {c.findtext("name") for c in root.iter("category")}
-    counts = {}
-    for item in root.iter("item"):
-        rule = item.findtext("category").strip("'")
-        counts[rule] = counts.get(rule, 0) + 1
-    return rules, counts
-
-
 @pytest.fixture(scope="module")
 def own_a(tmp_path_factory):
     """GDS of rng_eqlatch_1 and of the vt test cell mixed (its lvt inverter at its right side), template A."""
@@ -110,8 +74,8 @@ def test_lvt_cells_among_kit_cells_in_facing_rows_pass_the_kit_deck(own_a, tmp_p
     assert placed.count("sarco_a__mixed") == 6 * (high - low + 1)
 
     # The kit's deck as signoff runs it, and lvtn.9, which that deck lacks
-    rules, found = run_deck(kit / "libs.tech/klayout/drc/sky130A_mr.drc", array, tmp_path / "kit.lyrdb")
+    rules, found, _ = run_deck(kit / "libs.tech/klayout/drc/sky130A_mr.drc", array, tmp_path / "kit.lyrdb", "kit_abut")
     assert {"hvtp.1", "hvtp.2", "lvtn.1a", "lvtn.2"} <= rules
-    vt_rules, vt_found = run_deck(CASE / "vt.drc", array, tmp_path / "vt.lyrdb")
+    vt_rules, vt_found, _ = run_deck(CASE / "vt.drc", array, tmp_path / "vt.lyrdb", "kit_abut")
     assert "lvtn.9" in vt_rules
     assert found == {} and vt_found == {}

@@ -28,6 +28,8 @@ class Compactor(FoldStage, YStage, XStage, LandingStage, DrawStage):
         self.t.check(self.r)
         if self.st.tapcell:
             L = self.tapcell()
+        elif self.st.fill:
+            L = self.fillcell()
         else:
             self.check()
             self.fold()

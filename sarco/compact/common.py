@@ -35,6 +35,7 @@ class Layout:
     mirror: dict = None                               # axis and crossover window of a matched cell
     warnings: list = field(default_factory=list)
     report: dict = field(default_factory=dict)
+    lef_class: str = "CORE"
 
 
 @dataclass

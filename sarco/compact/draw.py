@@ -1,6 +1,6 @@
 # ==============================================================================
 # draw.py
-# Drawing of the solved cell and the tap cell
+# Drawing of the solved cell, the tap and the fill cells
 # ==============================================================================
 
 from ..errors import SarcoError
@@ -125,9 +125,10 @@ class DrawStage:
         tc = t.tapcell
         if tc is None:
             raise SarcoError(f"{self.st.path}: template {t.name} has no tap cell of its own (it uses {t.tap})")
+        t.check_tapcell(r)
         W, H = tc["width_sites"] * t.site_width, t.height
         self.W = W
-        L = Layout(self.st.cell, W, H)
+        L = Layout(self.st.cell, W, H, lef_class="CORE WELLTAP")
         add = lambda layer, x0, y0, x1, y1, net="": L.rects.append(Rect(layer, x0, y0, x1, y1, net))
         x0, x1 = tc["tap_x"]
         lic = r("width", "licon")
@@ -157,5 +158,25 @@ class DrawStage:
         add("psdm", 0, tc["psdm_high"][0], W, tc["psdm_high"][1])
         add("hvtp", 0, t.hvtp[0], W, t.hvtp[1])
         L.report = {"sites": tc["width_sites"], "width_um": W * 0.005, "wire_um": 0.0, "gap": 0.0, "conflicts": 0,
+                    "time_s": 0.0, "pairs": 0, "wire_stage": "fixed"}
+        return L
+
+    # --------------------------------------------------------------------------
+    # Fill cells
+    # --------------------------------------------------------------------------
+    def fillcell(self):
+        """The template's rails, nwell, implants and hvtp across the stick's sites, with no device."""
+        t = self.t
+        name = f"{t.library}__{self.st.cell}"
+        if name not in t.fill:
+            raise SarcoError(f"{self.st.path}: {name} is not a fill cell of template {t.name} "
+                             f"(its fill cells are {', '.join(t.fill) or 'none'})")
+        W = self.st.fill * t.site_width
+        self.W = W
+        L = Layout(self.st.cell, W, t.height, lef_class="CORE SPACER")
+        self.draw_row(L)
+        # hvtp band, as the tap
+        L.rects.append(Rect("hvtp", 0, t.hvtp[0], W, t.hvtp[1]))
+        L.report = {"sites": self.st.fill, "width_um": W * 0.005, "wire_um": 0.0, "gap": 0.0, "conflicts": 0,
                     "time_s": 0.0, "pairs": 0, "wire_stage": "fixed"}
         return L

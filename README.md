@@ -12,7 +12,13 @@ Both templates are stated in `templates/templates.toml`, each value with its rul
 | template | row height | site | abuts | tap and fill |
 |---|---|---|---|---|
 | A | 2.72 um | `unithd` (0.46 um) | `sky130_fd_sc_hd` | the kit's |
-| B | 4.08 um, 12 tracks of 0.34 um | `sarco12t` (0.46 um) | its own cells | `sarco_b__tap` |
+| B | 4.08 um, 12 tracks of 0.34 um | `sarco12t` (0.46 um) | its own cells | `sarco_b__tap`, `sarco_b__fill_1`, `sarco_b__fill_4` |
+
+Each cell's nwell stands 0.19 um past its sides, so a gap of one to three sites between two cells
+breaks nwell.2a (1.27 um) unless fill cells close it. A gap of four sites or more may stay open.
+B's tap is clean alone in a row, beside a gap of any width, since each of its implant pieces meets
+n/psdm.10a and n/psdm.10b (0.265 um2) by itself. Every GDS is written with the kit's units, a user
+unit of 1 um and a database unit of 1 nm, and its coordinates lie on the 5 nm grid.
 
 ## 2. Cells
 
@@ -24,6 +30,7 @@ below says otherwise.
 | inv_1 | inverter | nfet_01v8 0.65 um, pfet_01v8_hvt 1.0 um |
 | buf_2 | buffer, two stages, output stage folded in two fingers a side | nfet_01v8, pfet_01v8_hvt |
 | tap | well and substrate ties (template B only) | none |
+| fill_1, fill_4 | fill of one and four sites, the template's rails, nwell, implants and hvtp across a gap (template B only) | none |
 | rng_eqlatch_1 | TRNG entropy latch at alpha = 1 (Q = V1 through two stages, the same on V2) | lvt core, L 0.5 um |
 | rng_dfrtp_1 | capture flop: positive-edge D flip-flop, static master-slave, active-low asynchronous reset (RESET_B) | nfet_01v8, pfet_01v8_hvt |
 | rng_eqlatch_s | the same latch at the latch study's high alpha and flavour (`study/choice.toml`) | nfet_01v8 and pfet_01v8_hvt core, L 0.5 um |

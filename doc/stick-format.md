@@ -54,13 +54,17 @@ The statements are listed below, those that every cell uses first.
 | `mirror NET1 NET2 axis A` | The cell is matched about column A, or about a half column such as `4.5` (section 7) |
 | `crossover C1..C2` | The columns where the mirrored nets cross the axis (section 7) |
 | `tapcell` | The cell is the template's tap, drawn from the template's `tapcell` table |
+| `fill N` | The cell is a fill cell N sites wide, with the template's rails, nwell, implants and hvtp and no device |
 
 LAYER is `li1`, `met1` or `poly`. A pin's pad is drawn on li1 whatever LAYER it names. Every
 signal port of the netlist must have a pin, while the supplies (VPWR, VGND, VPB, VNB) need none.
 Template A has one poly contact row and template B has two.
 
 A tap cell needs only `cell` and `tapcell`, and no netlist is read for it. A template without a
-`tapcell` table has no tap cell of its own, and compacting a tap stick on it is an error.
+`tapcell` table has no tap cell of its own, and compacting a tap stick on it is an error. A fill
+cell needs only `cell` and `fill N`, and no netlist is read for it either. Its LEF class is
+`CORE SPACER`. The template's `fill` key lists its fill cells, and a fill stick of any other name
+is an error, so template A keeps the kit's fill cells.
 
 ## 3. Example
 

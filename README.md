@@ -16,9 +16,9 @@ Both templates are stated in `templates/templates.toml`, each value with its rul
 
 Each cell's nwell stands 0.19 um past its sides, so a gap of one to three sites between two cells
 breaks nwell.2a (1.27 um) unless fill cells close it. A gap of four sites or more may stay open.
-B's tap is clean alone in a row, beside a gap of any width, since each of its implant pieces meets
-n/psdm.10a and n/psdm.10b (0.265 um2) by itself. Every GDS is written with the kit's units, a user
-unit of 1 um and a database unit of 1 nm, and its coordinates lie on the 5 nm grid.
+B's tap may stand alone in a row, since each of its implant pieces meets n/psdm.10a and n/psdm.10b
+(0.265 um2) by itself. Every GDS is written with the kit's units, a user unit of 1 um and a
+database unit of 1 nm, and its coordinates lie on the 5 nm grid.
 
 ## 2. Cells
 

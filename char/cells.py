@@ -21,7 +21,7 @@ SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 class Cell:
     name: str                    # full name, sarco_b__inv_1
     base: str                    # inv_1
-    kind: str                    # logic, latch, flop or physical
+    kind: str                    # logic, latch, flop, tie or physical
     pins: dict                   # cell.toml [pins]
     ports: list = field(default_factory=list)
     netlist: Path = None
@@ -70,8 +70,15 @@ def load(full, tname, root=ROOT, need_netlist=True):
     if q_eq not in (0, 1) or isinstance(q_eq, bool):
         raise CharError(f"{spec}: [latch] q_with_eq_high {q_eq!r} is not 0 or 1")
     outs = [p for p, v in pins.items() if v.get("direction") == "output"]
+    ins = [p for p, v in pins.items() if v.get("direction") == "input"]
     if not pins:
         kind = "physical"
+    elif outs and not ins and "ff" not in data:
+        kind = "tie"
+        for p in outs:
+            if "function" not in pins[p]:
+                raise CharError(f"{spec}: output {p} of a cell without inputs needs a constant function")
+            evaluate(pins[p]["function"], {})
     elif "ff" in data:
         kind = "flop"
     elif all("function" in pins[p] for p in outs) and outs:
@@ -113,9 +120,9 @@ def load(full, tname, root=ROOT, need_netlist=True):
     return cell
 
 
-# Logic: a Liberty-style function (!, &, |, ^, parentheses) of the input pins.
+# Logic: a Liberty-style function (!, &, |, ^, parentheses, 0 and 1) of the input pins.
 
-TOKENS = re.compile(r"\s*([A-Za-z_]\w*|[!&|^()*+'])")
+TOKENS = re.compile(r"\s*([A-Za-z_]\w*|[01](?!\w)|[!&|^()*+'])")
 
 
 def evaluate(function, levels):
@@ -147,6 +154,8 @@ def evaluate(function, levels):
             if take() != ")":
                 raise CharError(f"function {function!r}: unbalanced parentheses")
             return v
+        if t in ("0", "1"):
+            return int(t)
         if t is None or not re.fullmatch(r"[A-Za-z_]\w*", t):
             raise CharError(f"function {function!r}: expected a pin at {t!r}")
         if t not in levels:

@@ -15,7 +15,7 @@ from sim import spice
 from sim.latch import OPTIONS as LATCH_OPTIONS
 from sim.spice import FATAL, SimError, Worker, fill
 
-from . import cells, flop, latch, plan
+from . import cells, flop, latch, liberty, plan
 from .plan import DECKS, ROOT, CharError
 
 sys.path.insert(0, str(ROOT))
@@ -37,6 +37,7 @@ ENERGY_POINT = (2, 3)        # inv_1: 0.07 ns, 9 fF (C_L vdd^2 about 4x the inte
 LATCH_POINT = (1, 2)         # latch: 0.05 ns (the pin capacitance edge), 6 fF
 EQ_WINDOW_NS = 2.0           # EQ's charge is read over its ramp and this long after
 COMPONENTS = ("id", "igidl", "igisl", "ibd", "ibs", "igs", "igd", "igb")
+PATHS = COMPONENTS[1:]       # the tie's: every component but the channel's
 FLOP_POINT = 1               # the flop's constraint tables: 0.15 ns on each axis
 BRACKET_PS = 2.0             # a constraint must hold this much past its value and fail this much short of it
 LEAK_STATE = "RESET_B&CLK&D&Q"
@@ -177,29 +178,30 @@ def latch_edges(dec_w, rst_w, vdd, load_f, times, where, q_eq=1):
     return out
 
 
-def device_sum(log, devices):
-    """The summed magnitudes of every printed current component of each device named (A)."""
+def device_sum(log, devices, parts=COMPONENTS):
+    """The summed magnitudes of the printed current components (parts) of each device named (A)."""
     found = {}
     for m in re.finditer(r"^@(\S+)\[(\w+)\]\s*=\s*(\S+)\s*$", log, re.M):
         found[(m.group(1).lower(), m.group(2).lower())] = float(m.group(3))
     total = 0.0
     for device in devices:
-        for part in COMPONENTS:
+        for part in parts:
             if (device, part) not in found:
                 raise CharError(f"the operating point printed no {part} of {device}")
             total += abs(found[(device, part)])
     return total
 
 
-def pull_ups(sub, name):
-    """The pfets of a subcircuit as ngspice device paths, and the print lines of their currents."""
+def pull_ups(sub, name, kind="pfet"):
+    """The pfets (or every fet, kind "fet") of a subcircuit as ngspice device paths, and the print
+    lines of their currents."""
     pfets = []
     for _, words in sub[2]:
         model = [w for w in words[1:] if "=" not in w][-1:]
-        if words[0][0].lower() == "x" and model and "pfet" in model[0].lower():
+        if words[0][0].lower() == "x" and model and kind in model[0].lower():
             pfets.append(f"m.xdut.{words[0].lower()}.m{model[0].lower()}")
     if not pfets:
-        raise CharError(f"{name}: no pfet in the netlist for the leakage sum")
+        raise CharError(f"{name}: no {kind} in the netlist for the leakage sum")
     return pfets, "\n".join(f"print @{d}[{p}]" for d in pfets for p in COMPONENTS)
 
 
@@ -404,6 +406,55 @@ def logic_checks(tname, corner, root, worker):
 
 
 # ------------------------------------------------------------------------------
+# The tie cell
+# ------------------------------------------------------------------------------
+def tie_row(name, corner, point, stated_w, second_w):
+    """A tie's leakage row: a figure within LEAK_BOUND of the second, or a 0 with the second under
+    the Liberty writer's floor."""
+    floor = liberty.TIE_LEAK_FLOOR_W
+    figure = ("leakage, against vdd times the gate, junction and GIDL currents of both devices summed, from "
+              "the other state's nodeset")
+    if stated_w > 0:
+        return row(figure, name, corner, point, stated_w * 1e15, second_w * 1e15, "fW", LEAK_BOUND)
+    return {"figure": figure, "cell": name, "corner": corner, "point": point, "liberty": stated_w * 1e15,
+            "second": second_w * 1e15, "unit": "fW", "ratio": math.nan, "bound": floor * 1e15,
+            "ok": stated_w == 0 and second_w < floor, "kind": "floor"}
+
+
+def tie_checks(tname, corner, root, worker):
+    """The tie's leakage at the operating point reached from a nodeset of the wrong state (HI low,
+    LO high), which must come back to HI high and LO low, one ngspice run."""
+    lib = plan.LIBS[tname]
+    cell = cells.load(f"{lib}__conb_1", tname, root)
+    path = root / "build" / tname / "lib" / f"{lib}__{corner[0]}.lib"
+    lcell = liberty_cell(path, cell.name)
+    try:
+        stated = float(lcell.attrs["cell_leakage_power"]) * 1e-9
+    except (KeyError, TypeError, ValueError):
+        raise CharError(f"{path}: {cell.name} has no cell_leakage_power") from None
+    name, process, vdd, temp = corner
+    devices, prints = pull_ups(spice.read_subckt(cell.netlist, cell.name), cell.name, "fet")
+    supply = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
+    wrong = {pin: (1 - cells.evaluate(cell.pins[pin]["function"], {})) * vdd for pin in cell.outputs}
+    values = {"cell": cell.name, "corner": name, "models": spice.models(process), "netlist": str(cell.netlist),
+              "temp_c": temp, "vdd_v": vdd, "ports": " ".join(supply.get(p, f"p_{p.lower()}") for p in cell.ports),
+              "nodeset": ".nodeset " + " ".join(f"v(p_{p.lower()})={v:g}" for p, v in wrong.items()),
+              "options": plan.SIM_OPTIONS, "leak_gmin": plan.LEAK_GMIN,
+              "level_prints": "\n".join(f"print v(p_{p.lower()})" for p in cell.outputs), "device_prints": prints}
+    where = f"{cell.name} at {name}, operating point from the other state"
+    log = clean_run(worker, f"{cell.name}.{name}.tie_check", "tie_check.sp", values, where)
+    for pin, level in wrong.items():
+        found = printed(log, f"v(p_{pin.lower()})", where)
+        if abs(found - (vdd - level)) > 0.1 * vdd:
+            raise CharError(f"{where}: {pin} stays at {found:.4g} V")
+    # Channel currents are left out. Each drain's only other path is the other device's gate, so
+    # what a channel carries beyond those currents is the solver's residue (abstol, 1 pA).
+    second = vdd * device_sum(log, devices, PATHS)
+    return [tie_row(cell.name, name, "DC, " + ", ".join(f"{p} from {v:g} V" for p, v in wrong.items()),
+                    stated, second)]
+
+
+# ------------------------------------------------------------------------------
 # The capture flop
 # ------------------------------------------------------------------------------
 FLOP_CASES = (
@@ -584,6 +635,11 @@ def markdown(tname, rows):
            "| figure | cell | corner | point | Liberty | second | unit | ratio | bound | verdict |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
+        if r.get("kind") == "floor":
+            out.append(f"| {r['figure']} | {r['cell']} | {r['corner']} | {r['point']} | {r['liberty']:.4g} | "
+                       f"{r['second']:.4g} | {r['unit']} | | 0 with the second under {r['bound']:g} {r['unit']} | "
+                       f"{'pass' if r['ok'] else 'FAIL'} |")
+            continue
         if r.get("kind") == "bracket":
             out.append(f"| {r['figure']} | {r['cell']} | {r['corner']} | {r['point']} | {r['liberty']:.4g} | "
                        f"{r['second']:.4g} | {r['unit']} | | within {r['bound']:g} ps | "
@@ -610,6 +666,7 @@ def main(argv=None):
                 rows += latch_second(a.template, corner, root, worker, base)
             rows += logic_checks(a.template, corner, root, worker)
             rows += flop_checks(a.template, corner, root, worker)
+            rows += tie_checks(a.template, corner, root, worker)
     except (CharError, SimError) as e:
         print(f"char.checks: {e}", file=sys.stderr)
         return 1

@@ -8,6 +8,9 @@ from . import plan
 from .plan import CharError
 
 NS, PF, NW, PJ = 1e-9, 1e-12, 1e-9, 1e-12
+# A tie's operating point carries only the simulator's residue (under 1e-16 W at both corners), and
+# a figure under this floor, a thousandth of inv_1's leakage at tt, is written as 0
+TIE_LEAK_FLOOR_W = 1e-15
 PG_PINS = (
     ("VGND", {"pg_type": "primary_ground", "related_bias_pin": "VNB", "voltage_name": "VGND"}),
     ("VNB", {"pg_type": "pwell", "physical_connection": "device_layer", "voltage_name": "VNB"}),
@@ -371,6 +374,41 @@ def flop_cell(res, cell, what):
     return out
 
 
+def tie_cell(res, cell, what):
+    """Constant outputs and no inputs: no arc, no pin capacitance, and one leakage state."""
+    watts = res["leakage_w"]
+    out = [f'    cell ("{cell.name}") {{',
+           "        /* HI and LO are held by a pfet and an nfet, each on with no voltage across it, so the",
+           "           models give no static current but the simulator's residue. Leakage under",
+           f"           {TIE_LEAK_FLOOR_W:g} W at the operating point is written as 0. */",
+           f"        area : {number(cell.area_um2, f'{what} area')};",
+           f'        cell_footprint : "{cell.name.split("__")[0]}__{cell.base.rsplit("_", 1)[0]}";',
+           f"        cell_leakage_power : {tie_leakage(watts, what)};"]
+    out += pg_pins()
+    for pin in cell.outputs:
+        out += [f'        pin ("{pin}") {{',
+                '            direction : "output";',
+                f'            function : "{cell.pins[pin]["function"]}";',
+                '            power_down_function : "(!VPWR + VGND)";',
+                '            related_ground_pin : "VGND";',
+                '            related_power_pin : "VPWR";',
+                "        }"]
+    out.append("    }")
+    return out
+
+
+def tie_leakage(watts, what):
+    """A tie's leakage (nW) as Liberty text: 0 under the floor, a figure over it, and power that
+    flows back into the supplies refused."""
+    if watts is None or isinstance(watts, bool) or not isinstance(watts, (int, float)) or not math.isfinite(watts):
+        raise CharError(f"{what} cell_leakage_power: no value ({watts!r})")
+    if watts <= -TIE_LEAK_FLOOR_W:
+        raise CharError(f"{what} cell_leakage_power: {watts:g} W flows back into the supplies")
+    if watts < TIE_LEAK_FLOOR_W:
+        return "0"
+    return number(watts / NW, f"{what} cell_leakage_power")
+
+
 def physical_cell(cell, what):
     """A cell with no signal pin (the tap): area and supplies, never chosen by synthesis."""
     return [f'    cell ("{cell.name}") {{',
@@ -421,6 +459,8 @@ def text(tname, corner, entries, sources):
             out += latch_cell(res, cell, corner, what)
         elif cell.kind == "flop":
             out += flop_cell(res, cell, what)
+        elif cell.kind == "tie":
+            out += tie_cell(res, cell, what)
         else:
             out += logic_cell(res, cell, what)
     out.append("}")

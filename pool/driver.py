@@ -12,7 +12,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from char import cells, flop, latch, liberty, logic, plan
+from char import cells, flop, latch, liberty, logic, plan, tie
 from char.plan import CharError
 from sim import spice
 from sim.spice import ROOT, SimError, Worker
@@ -45,7 +45,7 @@ def job(tname, full, corner, root):
     start = time.monotonic()
     try:
         cell = cells.load(full, tname, Path(root))
-        run = {"latch": latch.run, "flop": flop.run}.get(cell.kind, logic.run)
+        run = {"latch": latch.run, "flop": flop.run, "tie": tie.run}.get(cell.kind, logic.run)
         res, sims = run(cell, corner, _worker)
     except (CharError, SimError) as e:
         return None, str(e)

@@ -24,10 +24,10 @@ LIBS = {"a": "sarco_a", "b": "sarco_b"}
 
 
 def expression(function, where):
-    """A Liberty-style function (!, &, |, ^, parentheses, pin names) as a Verilog expression."""
+    """A Liberty-style function (!, &, |, ^, parentheses, pin names, 0 and 1) as a Verilog expression."""
     if not re.fullmatch(r"[A-Za-z0-9_!&|^() ]+", function):
         raise SarcoError(f"{where}: function {function!r} has a character the writer does not know")
-    return function.replace("!", "~")
+    return re.sub(r"(?<!\w)([01])(?!\w)", r"1'b\1", function).replace("!", "~")
 
 
 def edge_of(expression, where, what):
@@ -229,7 +229,9 @@ def write(root, tname, cell, out, lib_path=None):
         raise SarcoError(f"{spec}: {e}") from None
     nl = netlist.read_ports(root / "build" / "cdl" / f"{name}.cdl", name)
     specify = None
-    if lib_path is not None and any(p.get("direction") == "output" for p in pins.values()):
+    # A cell without inputs (the tie) has no arc, so no specify block
+    directions = {p.get("direction") for p in pins.values()}
+    if lib_path is not None and {"input", "output"} <= directions:
         specify = specify_block(libread.read(lib_path), Path(lib_path), name, pins, ff)
     text = model(name, nl, pins, spec.relative_to(root) if spec.is_relative_to(root) else spec, specify, ff)
     path = out / tname / "verilog" / f"{name}.v"

@@ -75,6 +75,8 @@ READERS = {
     "char/decks/latch_leak.sp": (checked, CharError),
     "char/decks/flop_check.sp": (checked, CharError),
     "char/decks/flop_leak.sp": (checked, CharError),
+    "char/decks/tie.sp": (batch, SimError),
+    "char/decks/tie_check.sp": (checked, CharError),
     "char/decks/flop.sp": ("session", SimError),
     "char/decks/flop_force.sp": ("session", SimError),
     "study/sweep.py": ("session", SimError),

@@ -23,10 +23,17 @@ below says otherwise.
 |---|---|---|
 | inv_1 | inverter | nfet_01v8 0.65 um, pfet_01v8_hvt 1.0 um |
 | buf_2 | buffer, two stages, output stage folded in two fingers a side | nfet_01v8, pfet_01v8_hvt |
+| conb_1 | tie cell: HI at VPWR, LO at VGND | nfet_01v8 0.42 um, pfet_01v8_hvt 0.64 um |
 | tap | well and substrate ties (template B only) | none |
 | rng_eqlatch_1 | TRNG entropy latch at alpha = 1 (Q = V1 through two stages, the same on V2) | lvt core, L 0.5 um |
 | rng_dfrtp_1 | capture flop: positive-edge D flip-flop, static master-slave, active-low asynchronous reset (RESET_B) | nfet_01v8, pfet_01v8_hvt |
 | rng_eqlatch_s | the same latch at the latch study's high alpha and flavour (`study/choice.toml`) | nfet_01v8 and pfet_01v8_hvt core, L 0.5 um |
+
+conb_1 drives synthesis' constants (HI for 1, LO for 0). Its pfet pulls HI to VPWR and is gated
+by LO, and its nfet pulls LO to VGND and is gated by HI, so no gate is tied to a rail. The two gates
+are the parts of one split poly column, and the cell takes 3 sites in both templates, as the kit's
+conb_1 does. Its Liberty has no arcs. Both devices conduct with no voltage across them, so the
+models give it no leakage, and a tie's leakage under 1 fW is written as 0.
 
 rng_dfrtp_1 captures a latch's bit on CLK's rise and is cleared while RESET_B is low. Its master
 loop is sized for a short regeneration time, since a late bit can arrive near the capture edge. It
@@ -136,11 +143,12 @@ The figures that signoff does not simulate again are compared at one point with 
 or a second simulation by `python -m char.checks` (part of `make char`). For the flop these are each
 kind of constraint (it must hold 2 ps past its value and fail 2 ps short of it, read from a
 waveform) and the leakage of one state at an operating point reached from a nodeset rather than by
-forcing. The entropy latch's bench (`benches/eqlatch.py`, run by signoff on the extracted cell at
-each corner) reports the node mismatch, the resolution under large offsets of each sign, the
-latch's own trip offset, eq. (2) of the latch paper beside its second simulation, and EQ's minimum
-high time. The flop's bench (`benches/dfrtp.py --figures meta`) reports tau, T_w and tau's second
-calculation.
+forcing. For conb_1 it is the leakage at the operating point reached from a nodeset of the opposite
+state (HI low, LO high), which must return to HI high and LO low. The entropy latch's bench
+(`benches/eqlatch.py`, run by signoff on the extracted cell at each corner) reports the node
+mismatch, the resolution under large offsets of each sign, the latch's own trip offset, eq. (2) of
+the latch paper beside its second simulation, and EQ's minimum high time. The flop's bench
+(`benches/dfrtp.py --figures meta`) reports tau, T_w and tau's second calculation.
 
 Each library lists its faults, which signoff plants in a copy of the project. The table below
 gives them and what must catch each.

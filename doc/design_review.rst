@@ -528,6 +528,19 @@ and their fixes are listed below.
        session, and the second simulation tests 2 ps either side of each value, never on it.
      - ``python -m char.checks`` (the removal row of both libraries at both corners);
        ``tests/test_flop.py`` (``test_trial_stops_after_the_push_out_and_a_late_change``).
+   * - L31
+     - signoff's arcs check simulates nothing of a cell without arcs ("no Liberty arc to
+       simulate"), so no signoff check judges conb_1's leakage. Both of its devices conduct with no
+       voltage across them and the models carry no gate current, so its operating point gives only
+       the simulator's residue (under 1e-16 W, of either sign). The nwell's junction to the
+       substrate is in no extracted netlist, so every cell's leakage leaves it out.
+     - low
+     - A tie's leakage under 1 fW is written as 0. The second calculation starts the operating
+       point from a nodeset of the opposite state (HI low, LO high), requires HI high and LO low,
+       and sums the gate, junction and GIDL currents of both devices, which must stay under 1 fW
+       (at most 0.0007 fW in both libraries, at ss).
+     - ``python -m char.checks`` (the conb_1 rows); ``tests/test_tie.py``; signoff's logic check
+       of HI and LO at both corners.
 
 5. Findings of the third review
 ===============================

@@ -11,8 +11,8 @@ BASE_PYTHON ?= python3.11
 PY := .venv/bin/python
 HPY := .venv-hdl21/bin/python
 STAGE := tools/stage.sh
-CELLS_A := inv_1 buf_2 rng_eqlatch_1 rng_dfrtp_1 rng_eqlatch_s
-CELLS_B := inv_1 buf_2 tap fill_1 fill_4 rng_eqlatch_1 rng_dfrtp_1 rng_eqlatch_s
+CELLS_A := inv_1 buf_2 rng_eqlatch_1 rng_dfrtp_1 rng_eqlatch_s conb_1
+CELLS_B := inv_1 buf_2 tap fill_1 fill_4 rng_eqlatch_1 rng_dfrtp_1 rng_eqlatch_s conb_1
 # Cells with no device, which no CDL is read for and no characterisation runs on
 NO_DEVICE_B := tap fill_1 fill_4
 LIB_A := $(addprefix sarco_a__,$(CELLS_A))

@@ -1,3 +1,7 @@
+# ==============================================================================
+# templates.toml
+# Template B with short bands, for folding tests
+# ==============================================================================
 # a test input: template B with a 0.56 um N band and a 0.8 um P band, so 0.84 um devices fold in two
 # Row templates of Sarco: A abuts sky130_fd_sc_hd on its 2.72 um row, B is the 12-track 4.08 um row.
 # All values in um. Each value names the rule or the kit cell it follows. The table assumes no

@@ -1,3 +1,7 @@
+# ==============================================================================
+# key_missing.toml
+# Template B without its nwell_um key
+# ==============================================================================
 # a test input: template B without its nwell_um key
 # Row templates of Sarco: A abuts sky130_fd_sc_hd on its 2.72 um row, B is the 12-track 4.08 um row.
 # All values in um. Each value names the rule or the kit cell it follows. The table assumes no

@@ -1,3 +1,7 @@
+# ==============================================================================
+# pc_under_limit.toml
+# Template B, poly contact row 5 nm inside licon.14
+# ==============================================================================
 # a test input: template B with its first poly contact row 5 nm inside licon.14 from the N band
 # Row templates of Sarco: A abuts sky130_fd_sc_hd on its 2.72 um row, B is the 12-track 4.08 um row.
 # All values in um. Each value names the rule or the kit cell it follows. The table assumes no

@@ -49,14 +49,8 @@ build/a/gds/sarco_a__%.gds build/a/lef/sarco_a__%.lef build/a/compact/sarco_a__%
 build/b/gds/sarco_b__%.gds build/b/lef/sarco_b__%.lef build/b/compact/sarco_b__%.shapes.json build/b/compact/sarco_b__%.json &: \
         cells/%/$$*.stk $$(if $$(filter $(NO_DEVICE_B),$$*),,build/cdl/sarco_b__%.cdl) $(SARCO) | .venv/.done
 	$(PY) -m sarco compact -T b $*
-# rng_eqlatch_s: the latch's own stick and netlist at the study's chosen alpha and flavour
+# rng_eqlatch_s: its netlist reads rng_eqlatch_1's and the study's choice (study/choice.toml)
 build/cdl/sarco_a__rng_eqlatch_s.cdl build/cdl/sarco_b__rng_eqlatch_s.cdl: cells/rng_eqlatch_1/netlist.py study/choice.toml
-build/a/gds/sarco_a__rng_eqlatch_s.gds build/a/lef/sarco_a__rng_eqlatch_s.lef build/a/compact/sarco_a__rng_eqlatch_s.shapes.json build/a/compact/sarco_a__rng_eqlatch_s.json &: \
-        cells/rng_eqlatch_1/rng_eqlatch_1.stk build/cdl/sarco_a__rng_eqlatch_s.cdl $(SARCO) | .venv/.done
-	$(PY) -m sarco compact -T a --stick cells/rng_eqlatch_1/rng_eqlatch_1.stk rng_eqlatch_s
-build/b/gds/sarco_b__rng_eqlatch_s.gds build/b/lef/sarco_b__rng_eqlatch_s.lef build/b/compact/sarco_b__rng_eqlatch_s.shapes.json build/b/compact/sarco_b__rng_eqlatch_s.json &: \
-        cells/rng_eqlatch_1/rng_eqlatch_1.stk build/cdl/sarco_b__rng_eqlatch_s.cdl $(SARCO) | .venv/.done
-	$(PY) -m sarco compact -T b --stick cells/rng_eqlatch_1/rng_eqlatch_1.stk rng_eqlatch_s
 build/b/lef/sarco12t.lef: templates/templates.toml sarco/lef.py | .venv/.done
 	$(PY) -m sarco site -T b
 build/a/mag/sarco_a__%.mag: build/a/gds/sarco_a__%.gds sarco/gds2mag.tcl | .venv/.done
@@ -99,26 +93,30 @@ lib-b: $(LIB_B:%=build/cdl/%.cdl) $(LIB_B:%=build/b/gds/%.gds) \
 symmetry-a: build/cdl/sarco_a__rng_eqlatch_1.cdl build/a/gds/sarco_a__rng_eqlatch_1.gds \
             build/cdl/sarco_a__rng_eqlatch_s.cdl build/a/gds/sarco_a__rng_eqlatch_s.gds
 	$(PY) -m sarco.symmetry -T a rng_eqlatch_1 V1 V2
-	$(PY) -m sarco.symmetry -T a rng_eqlatch_s V1 V2 --variant-of rng_eqlatch_1
+	$(PY) -m sarco.symmetry -T a rng_eqlatch_s V1 V2
 symmetry-b: build/cdl/sarco_b__rng_eqlatch_1.cdl build/b/gds/sarco_b__rng_eqlatch_1.gds \
             build/cdl/sarco_b__rng_eqlatch_s.cdl build/b/gds/sarco_b__rng_eqlatch_s.gds
 	$(PY) -m sarco.symmetry -T b rng_eqlatch_1 V1 V2
-	$(PY) -m sarco.symmetry -T b rng_eqlatch_s V1 V2 --variant-of rng_eqlatch_1
+	$(PY) -m sarco.symmetry -T b rng_eqlatch_s V1 V2
 
-# Latch study: every variant drawn from the latch's own stick, extracted, swept
+# Latch study: each flavour's variants drawn from its latch's own netlist and stick at each alpha:
+# core from rng_eqlatch_s (complementary equaliser), logic from rng_eqlatch_1 (nfet equaliser)
 ALPHAS := 1 2 4 8 12 17 24
 VARIANTS := $(foreach f,core logic,$(foreach a,$(ALPHAS),eqlatch_$(f)_a$(a)))
-LATCH_STICK := cells/rng_eqlatch_1/rng_eqlatch_1.stk
+STUDY_OF_core := rng_eqlatch_s
+STUDY_OF_logic := rng_eqlatch_1
 variant = $(subst _, ,$(word 2,$(subst __, ,$*)))
-build/study/cdl/sarco_%.cdl: cells/rng_eqlatch_1/netlist.py sarco/cdl.py | .venv-hdl21/.done
-	$(HPY) $< --lib sarco_$(word 1,$(subst __, ,$*)) --cell $(word 2,$(subst __, ,$*)) \
+vlatch = $(STUDY_OF_$(word 2,$(variant)))
+glatch = $(STUDY_OF_$(word 1,$(subst _, ,$*)))
+build/study/cdl/sarco_%.cdl: cells/$$(vlatch)/netlist.py cells/rng_eqlatch_1/netlist.py sarco/cdl.py | .venv-hdl21/.done
+	$(HPY) cells/$(vlatch)/netlist.py --lib sarco_$(word 1,$(subst __, ,$*)) --cell $(word 2,$(subst __, ,$*)) \
 	    --set flavour=$(word 2,$(variant)) --set alpha=$(patsubst a%,%,$(word 3,$(variant))) --out $@
 build/study/a/gds/sarco_a__eqlatch_%.gds build/study/a/lef/sarco_a__eqlatch_%.lef &: \
-        $(LATCH_STICK) build/study/cdl/sarco_a__eqlatch_%.cdl $(SARCO) | .venv/.done
-	$(PY) -m sarco compact -T a --stick $(LATCH_STICK) --cdl build/study/cdl --out build/study eqlatch_$*
+        cells/$$(glatch)/$$(glatch).stk build/study/cdl/sarco_a__eqlatch_%.cdl $(SARCO) | .venv/.done
+	$(PY) -m sarco compact -T a --stick cells/$(glatch)/$(glatch).stk --cdl build/study/cdl --out build/study eqlatch_$*
 build/study/b/gds/sarco_b__eqlatch_%.gds build/study/b/lef/sarco_b__eqlatch_%.lef &: \
-        $(LATCH_STICK) build/study/cdl/sarco_b__eqlatch_%.cdl $(SARCO) | .venv/.done
-	$(PY) -m sarco compact -T b --stick $(LATCH_STICK) --cdl build/study/cdl --out build/study eqlatch_$*
+        cells/$$(glatch)/$$(glatch).stk build/study/cdl/sarco_b__eqlatch_%.cdl $(SARCO) | .venv/.done
+	$(PY) -m sarco compact -T b --stick cells/$(glatch)/$(glatch).stk --cdl build/study/cdl --out build/study eqlatch_$*
 build/extracted/sarco_a__eqlatch_%.spice: build/study/a/gds/sarco_a__eqlatch_%.gds build/study/cdl/sarco_a__eqlatch_%.cdl
 	signoff extract study/variants_a.toml sarco_a__eqlatch_$*
 build/extracted/sarco_b__eqlatch_%.spice: build/study/b/gds/sarco_b__eqlatch_%.gds build/study/cdl/sarco_b__eqlatch_%.cdl

@@ -126,14 +126,16 @@ def core_gm(v, sub, prefix):
 
 
 def equaliser_gds(v, sub, prefix):
-    """ngspice expression of the equaliser's channel conductance, all fingers."""
+    """ngspice expression of the equaliser's channel conductance: every device between V1 and V2
+    with its gate on EQ or EQB, all fingers."""
     terms = []
     for _, words in sub[2]:
-        if words[0][0].lower() in "xm" and len(words) > 4 and words[2].lower() == "eq":
+        if (words[0][0].lower() in "xm" and len(words) > 4 and words[2].lower() in ("eq", "eqb")
+                and {words[1].lower(), words[3].lower()} == {"v1", "v2"}):
             model = [w for w in words[1:] if "=" not in w][-1]
             terms.append(f"@m.{prefix}.{words[0].lower()}.m{model.lower()}[gds]")
     if not terms:
-        raise StudyError(f".subckt {sub[0]}: no device with its gate on EQ")
+        raise StudyError(f".subckt {sub[0]}: no device between V1 and V2 with its gate on EQ or EQB")
     return "+".join(terms)
 
 

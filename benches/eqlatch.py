@@ -13,12 +13,16 @@ TEMPLATE = HERE / "eqlatch" / "eqlatch.sp"
 # signoff runs this file as a script, so the project's root goes on the path for sim
 sys.path.insert(0, str(HERE.parent))
 from sim import spice  # noqa: E402
-from sim.latch import SETTINGS, eq2, mismatch, node_caps, offset_subckt  # noqa: E402
-from sim.spice import SimError  # noqa: E402
+from sim.latch import SETTINGS, core_devices, eq2, mismatch, node_caps, offset_subckt  # noqa: E402
+from sim.spice import SimError, spice_number  # noqa: E402
 
 # Figures of the model bench (--figures model)
 MODEL_FIGURES = ("voff_eq2_uv", "trip_test_uv", "voff_bal_uv", "voff_eq2_test_uv", "eq2_ratio",
                  "voff_held_uv", "eq2_ratio_held")
+
+# The request's device rule for a latch core: these models, at least this length
+CORE_MODELS = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
+CORE_L_MIN_UM = 0.35
 
 # Bench nets of the cell's ports
 PORT_NETS = {"EQ": "eq", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", "Q": "q"}
@@ -149,6 +153,22 @@ def figures(raw, caps, s, vdd):
     return out
 
 
+def core_rule(sub):
+    """Figures of the core devices against the device rule: how many are off the core models, and
+    the least length in um. Each finger counts; a length that can't be read fails."""
+    off, lengths = 0, []
+    for i, _ in core_devices(sub):
+        n, words = sub[2][i]
+        models = [w.lower() for w in words[5:] if "=" not in w]
+        params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+        if len(models) != 1 or "l" not in params:
+            raise SimError(f".subckt {sub[0]}, line {n}: core device {words[0]} has no model and l= to read")
+        kind = "p" if "pfet" in models[0] else "n"
+        off += models[0] != CORE_MODELS[kind]
+        lengths.append(spice_number(params["l"]))
+    return {"core_off_model": off, "core_l_min_um": min(lengths)}
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -156,8 +176,9 @@ def figures(raw, caps, s, vdd):
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Bench eqlatch: the entropy latch (rng_eqlatch_*) at one corner, on signoff's netlist.")
     ap.add_argument("--cell", help="the .subckt to test, when the netlist holds more than one")
-    ap.add_argument("--figures", choices=("cell", "model"), default="cell",
-                    help="cell: the latch's own figures; model: eq. (2) against its second simulation")
+    ap.add_argument("--figures", choices=("cell", "model", "devices"), default="cell",
+                    help="cell: the latch's own figures; model: eq. (2) against its second simulation; "
+                         "devices: the core's models and least length against the device rule")
     ap.add_argument("--decide-ns", type=float, default=SETTINGS["t_decide_ns"],
                     help="decisions and Q read this long after EQ starts to fall (a slower latch needs more)")
     ap.add_argument("--eq-long-ns", type=float, default=SETTINGS["eq_long_ns"],
@@ -172,6 +193,8 @@ def main(argv=None):
         print(f"eqlatch: --decide-ns {args.decide_ns:g} is not after EQ's fall and within 100 ns", file=sys.stderr)
         return 2
     settings.update(t_decide_ns=args.decide_ns, tstop_ns=args.decide_ns + 0.1, eq_long_ns=args.eq_long_ns)
+    if args.figures == "devices":
+        return devices(args.cell)
     try:
         env = spice.environment()
         spice.header_temp(env["HEADER"], env["TEMP"])
@@ -202,6 +225,22 @@ def main(argv=None):
     # and arcs, is judged by the cell's rows alone.
     for name, value in printed(out, args.figures).items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+def devices(cell):
+    """The devices bench: no simulation, the netlist's core devices alone."""
+    try:
+        env = spice.environment()
+        sub = spice.read_subckt(env["NETLIST"], cell)
+        out = core_rule(sub)
+    except SimError as e:
+        print(f"eqlatch: {e}", file=sys.stderr)
+        return 1
+    print(f"# eqlatch {sub[0]} at {env['CORNER']}: core devices against {CORE_MODELS['n']}, "
+          f"{CORE_MODELS['p']} and L >= {CORE_L_MIN_UM:g} um")
+    print(f"core_off_model = {out['core_off_model']}")
+    print(f"core_l_min_um = {out['core_l_min_um']:.6g}")
     return 0
 
 

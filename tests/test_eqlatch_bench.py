@@ -242,3 +242,75 @@ def test_decision_time_out_of_range_fails(decide_ns, capsys):
 def test_long_eq_pulse_out_of_range_fails(eq_long_ns, capsys):
     assert eb.main(["--eq-long-ns", eq_long_ns]) == 2
     assert "--eq-long-ns" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# The devices bench: the request's device rule on the core
+# ------------------------------------------------------------------------------
+def core_case(tmp_path, edit):
+    """The extracted case with one core device's line rewritten by edit(words)."""
+    lines = (CASES / "extracted.spice").read_text().splitlines()
+    out = []
+    for line in lines:
+        words = line.split()
+        out.append(" ".join(edit(words)) if words and words[0] in ("X0", "X1", "X2", "X3") else line)
+    path = tmp_path / "case.spice"
+    path.write_text("\n".join(out) + "\n")
+    return spice.read_subckt(path)
+
+
+def test_lvt_core_at_the_least_length_passes():
+    out = eb.core_rule(spice.read_subckt(CASES / "extracted.spice"))
+    assert out == {"core_off_model": 0, "core_l_min_um": pytest.approx(0.35)}
+
+
+def test_a_logic_core_counts_each_device_off_the_rule(tmp_path):
+    def logic(words):
+        return [w.replace("nfet_01v8_lvt", "nfet_01v8").replace("pfet_01v8_lvt", "pfet_01v8_hvt") for w in words]
+    assert eb.core_rule(core_case(tmp_path, logic))["core_off_model"] == 4
+
+
+@pytest.mark.parametrize("dev", ["X0", "X3"])
+def test_one_device_off_the_rule_either_side(tmp_path, dev):
+    def one(words):
+        return [w.replace("_lvt", "") for w in words] if words[0] == dev else words
+    assert eb.core_rule(core_case(tmp_path, one))["core_off_model"] == 1
+
+
+@pytest.mark.parametrize("first, second", [("0.345", "0.5"), ("0.5", "0.345")])
+def test_the_least_length_is_taken_in_both_orders(tmp_path, first, second):
+    def lengths(words):
+        length = first if words[0] == "X0" else second if words[0] == "X3" else "0.5"
+        return [f"l={length}" if w.startswith("l=") else w for w in words]
+    assert eb.core_rule(core_case(tmp_path, lengths))["core_l_min_um"] == pytest.approx(0.345)
+
+
+def test_a_core_device_without_its_length_fails(tmp_path):
+    def no_l(words):
+        return [w for w in words if not w.startswith("l=")] if words[0] == "X1" else words
+    with pytest.raises(SimError, match="X1 has no model and l="):
+        eb.core_rule(core_case(tmp_path, no_l))
+
+
+def test_a_garbled_length_fails(tmp_path):
+    def garbled(words):
+        return [("l=0.3.5" if w.startswith("l=") else w) for w in words] if words[0] == "X2" else words
+    with pytest.raises(SimError, match="not a number"):
+        eb.core_rule(core_case(tmp_path, garbled))
+
+
+def test_devices_bench_without_its_netlist_fails(monkeypatch, tmp_path, capsys):
+    for key, value in (("CORNER", "tt_025C_1v80"), ("VDD", "1.8"), ("TEMP", "25"), ("DIR", str(tmp_path)),
+                       ("HEADER", str(CASES / "extracted.spice")), ("NETLIST", str(tmp_path / "none.spice"))):
+        monkeypatch.setenv("SIGNOFF_" + key, value)
+    assert eb.main(["--figures", "devices"]) == 1
+    assert "no file" in capsys.readouterr().err
+
+
+def test_devices_bench_prints_its_two_figures(monkeypatch, tmp_path, capsys):
+    for key, value in (("CORNER", "tt_025C_1v80"), ("VDD", "1.8"), ("TEMP", "25"), ("DIR", str(tmp_path)),
+                       ("HEADER", str(CASES / "extracted.spice")), ("NETLIST", str(CASES / "extracted.spice"))):
+        monkeypatch.setenv("SIGNOFF_" + key, value)
+    assert eb.main(["--figures", "devices"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1:] == ["core_off_model = 0", "core_l_min_um = 0.35"]

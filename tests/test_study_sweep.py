@@ -395,3 +395,34 @@ def test_q_level_with_eq_high(q_v, level):
 def test_q_level_just_inside_either_rail_band_fails(q_v):
     with pytest.raises(sweep.StudyError, match="at neither rail"):
         sweep.q_level(q_v, 1.8, "cell")
+
+
+# ------------------------------------------------------------------------------
+# The equaliser's conductance
+# ------------------------------------------------------------------------------
+def sub_of(lines):
+    return ("dut", ["EQ", "VGND", "VNB", "VPB", "VPWR", "Q"], [(n, line.split()) for n, line in enumerate(lines, 1)])
+
+
+def test_an_nfet_equaliser_alone():
+    sub = sub_of(["X4 v2 EQ v1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15"])
+    assert sweep.equaliser_gds(0, sub, "x0") == "@m.x0.x4.msky130_fd_pr__nfet_01v8_lvt[gds]"
+
+
+def test_the_complementary_equaliser_leaves_out_the_eqb_inverters():
+    sub = sub_of(["X1 v1 EQ v2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15",
+                  "X2 EQB EQ VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15",
+                  "X3 VPWR EQ EQB VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35",
+                  "X5 v2 EQB v1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35",
+                  "X6 v1 EQB v2 VPB sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35",
+                  "X7 v1 EQB VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35"])
+    assert sweep.equaliser_gds(0, sub, "x0").split("+") == [
+        "@m.x0.x1.msky130_fd_pr__nfet_01v8_lvt[gds]", "@m.x0.x5.msky130_fd_pr__pfet_01v8_lvt[gds]",
+        "@m.x0.x6.msky130_fd_pr__pfet_01v8_lvt[gds]"]
+
+
+def test_no_equaliser_between_the_nodes_fails():
+    sub = sub_of(["X2 EQB EQ VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15",
+                  "X7 v1 EQB VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35"])
+    with pytest.raises(StudyError, match="no device between V1 and V2 with its gate on EQ or EQB"):
+        sweep.equaliser_gds(0, sub, "x0")

@@ -38,6 +38,7 @@ LATCH_POINT = (1, 2)         # latch: 0.05 ns (the pin capacitance edge), 6 fF
 EQ_WINDOW_NS = 2.0           # EQ's charge is read over its ramp and this long after
 COMPONENTS = ("id", "igidl", "igisl", "ibd", "ibs", "igs", "igd", "igb")
 PATHS = COMPONENTS[1:]       # the tie's: every component but the channel's
+BODY = ("igidl", "igisl", "ibd", "ibs", "igb")   # a pfet's currents to its body
 FLOP_POINT = 1               # the flop's constraint tables: 0.15 ns on each axis
 BRACKET_PS = 2.0             # a constraint must hold this much past its value and fail this much short of it
 LEAK_STATE = "RESET_B&CLK&D&Q"
@@ -179,13 +180,15 @@ def latch_edges(dec_w, rst_w, vdd, load_f, times, where, q_eq=1):
 
 
 def device_sum(log, devices, parts=COMPONENTS):
-    """The summed magnitudes of the printed current components (parts) of each device named (A)."""
+    """The summed magnitudes of the printed current components (parts) of each device named (A); a
+    device given as (name, its parts) sums those parts instead."""
     found = {}
     for m in re.finditer(r"^@(\S+)\[(\w+)\]\s*=\s*(\S+)\s*$", log, re.M):
         found[(m.group(1).lower(), m.group(2).lower())] = float(m.group(3))
     total = 0.0
     for device in devices:
-        for part in parts:
+        device, own = (device, parts) if isinstance(device, str) else device
+        for part in own:
             if (device, part) not in found:
                 raise CharError(f"the operating point printed no {part} of {device}")
             total += abs(found[(device, part)])
@@ -203,6 +206,21 @@ def pull_ups(sub, name, kind="pfet"):
     if not pfets:
         raise CharError(f"{name}: no {kind} in the netlist for the leakage sum")
     return pfets, "\n".join(f"print @{d}[{p}]" for d in pfets for p in COMPONENTS)
+
+
+def supply_pfets(sub, name):
+    """The pfets as (ngspice device path, components) whose currents the supply gives: every component
+    of a pfet with its source or drain on VPWR, and of any other pfet, such as an equaliser between
+    the latch's nodes, only those that flow to its body (VPB); with the print lines of their currents."""
+    devices = []
+    for _, words in sub[2]:
+        model = [w for w in words[1:] if "=" not in w][-1:]
+        if words[0][0].lower() == "x" and model and "pfet" in model[0].lower():
+            on_rail = "vpwr" in (words[1].lower(), words[3].lower())
+            devices.append((f"m.xdut.{words[0].lower()}.m{model[0].lower()}", COMPONENTS if on_rail else BODY))
+    if not any(parts == COMPONENTS for _, parts in devices):
+        raise CharError(f"{name}: no pfet on VPWR in the netlist for the leakage sum")
+    return devices, "\n".join(f"print @{d}[{p}]" for d, _ in devices for p in COMPONENTS)
 
 
 def printed(log, name, where):
@@ -294,7 +312,7 @@ def latch_rows(name, corner, point, stated, second, leak_second, q_eq=1):
         rows.append(row(f"{label}, against a second simulation read from its waveform", name, corner, point,
                         stated[key] / scale, second[key] / scale, unit, bound))
     for state, label in (("EQ", "EQ high"), ("!EQ", "EQ low, the larger of Q = 1 and Q = 0")):
-        rows.append(row(f"leakage when {state} ({label}), against the pull-ups' currents summed", name, corner,
+        rows.append(row(f"leakage when {state} ({label}), against the supply's pfet currents summed", name, corner,
                         "operating point", stated[f"leak_{state}"] * 1e9, leak_second[state] * 1e9, "nW", LEAK_BOUND))
     return rows
 
@@ -344,9 +362,9 @@ def latch_second(tname, corner, root, worker, base="rng_eqlatch_1"):
 
 
 def latch_leakage(lcell, sub, corner, models, dut, worker):
-    """Summed pull-up currents times vdd (W) with EQ high, and the larger of the two held states."""
+    """The supply's pfet currents summed, times vdd (W), with EQ high, and the larger of the two held states."""
     corner_name, process, vdd, temp = corner
-    pfets, prints = pull_ups(sub, lcell.name)
+    pfets, prints = supply_pfets(sub, lcell.name)
     watts = {}
     for state, eq_v, nodeset in (("EQ", vdd, "* no nodeset: EQ high has one operating point"),
                                  ("Q1", 0.0, f".nodeset v(v1)={vdd} v(v2)=0"),

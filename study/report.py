@@ -24,6 +24,9 @@ GENERATOR = "python -m study.report (study/report.py)"
 
 FLAVOURS = {"core": ("nfet_01v8_lvt", "pfet_01v8_lvt"),
             "logic": ("nfet_01v8", "pfet_01v8_hvt")}
+# Each flavour's equaliser: the latch whose netlist and stick draw its variants, and its devices
+EQUALISERS = {"core": ("rng_eqlatch_s", "an nfet on EQ and six pfets on EQB"),
+              "logic": ("rng_eqlatch_1", "an nfet on EQ")}
 ALPHAS = (1, 2, 4, 8, 12, 17, 24)
 LIBRARY_LATCHES = ("rng_eqlatch_1", "rng_eqlatch_s")
 KNEE = 17                    # alpha past which the latch paper finds G_m level
@@ -371,16 +374,19 @@ def design(study):
     template = study.template.upper()
     corners = ", ".join(corner.name for corner in study.corners)
     out = paragraph(
-        "The entropy latch rng_eqlatch_1 is a pair of cross-coupled inverters whose nodes V1 and V2",
-        "are equalised while EQ is high and resolve to a random bit when EQ falls. The study varies",
-        "alpha, the PMOS:NMOS width ratio of the inverters, which sets their gain, noise and speed.")
+        "The entropy latch is a pair of cross-coupled inverters whose nodes V1 and V2 are equalised",
+        "while EQ is high and resolve to a random bit when EQ falls. The study varies alpha, the",
+        "PMOS:NMOS width ratio of the inverters, which sets their gain, noise and speed.")
     out += ["## 1. Design and method", ""]
     out += paragraph(
-        "Each variant is the latch's netlist at one alpha, compacted from the latch's own stick on",
+        "Each variant is one latch's netlist at one alpha, compacted from that latch's own stick on",
         f"template {template}, extracted, and simulated in ngspice at every corner ({corners}).",
         f"Alpha takes the values {', '.join(map(str, ALPHAS[:-1]))} and {ALPHAS[-1]} in the two",
-        "flavours listed below.")
-    out += table(["flavour", "NMOS", "PMOS"], [[name, *models] for name, models in FLAVOURS.items()])
+        "flavours listed below. The core flavour is rng_eqlatch_s's netlist and stick, whose",
+        "equaliser adds lvt pfets on EQB to the nfet on EQ, since V_S rises toward VPWR with alpha and",
+        "an nfet alone loses its overdrive. The logic flavour is rng_eqlatch_1's, with the nfet alone.")
+    out += table(["flavour", "NMOS", "PMOS", "drawn as", "equaliser"],
+                 [[name, *models, *EQUALISERS[name]] for name, models in FLAVOURS.items()])
     out += paragraph(
         "Device noise is not simulated in the transient. Noise comes from a Gaussian source in series",
         "with each core gate (ngspice's trrandom, which holds each value for one step nt), whose rms",

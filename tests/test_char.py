@@ -249,6 +249,36 @@ def test_leakage_device_sum_on_a_stored_log():
         checks.device_sum((CASES / "op.out").read_text(), ["m.xdut.x9"])
 
 
+def test_a_device_with_its_own_parts_sums_those_alone():
+    device = "m.xdut.x0.msky130_fd_pr__pfet_01v8_hvt"
+    log = (CASES / "op.out").read_text()
+    assert checks.device_sum(log, [(device, ("igidl", "ibd"))]) == pytest.approx(1.5e-12 + 2e-15, rel=1e-9)
+    assert checks.device_sum(log, [(device, checks.COMPONENTS)]) == checks.device_sum(log, [device])
+
+
+def supply_case(lines):
+    return ("dut", ["EQ", "VGND", "VNB", "VPB", "VPWR", "Q"], [(n, line.split()) for n, line in enumerate(lines, 1)])
+
+
+def test_supply_pfets_take_an_equaliser_pfet_by_its_body_alone():
+    sub = supply_case(["X1 v1 v2 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5",
+                       "X2 VPWR v1 v2 VPB sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5",
+                       "X3 v2 EQB v1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35",
+                       "X4 v1 v2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5"])
+    devices, prints = checks.supply_pfets(sub, "dut")
+    assert devices == [("m.xdut.x1.msky130_fd_pr__pfet_01v8_lvt", checks.COMPONENTS),
+                       ("m.xdut.x2.msky130_fd_pr__pfet_01v8_lvt", checks.COMPONENTS),
+                       ("m.xdut.x3.msky130_fd_pr__pfet_01v8_lvt", checks.BODY)]
+    assert "id" not in checks.BODY and "print @m.xdut.x3.msky130_fd_pr__pfet_01v8_lvt[id]" in prints
+
+
+def test_supply_pfets_without_a_pfet_on_vpwr_fail():
+    sub = supply_case(["X3 v2 EQB v1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.48 l=0.35",
+                       "X4 v1 v2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5"])
+    with pytest.raises(CharError, match="no pfet on VPWR"):
+        checks.supply_pfets(sub, "dut")
+
+
 def test_latch_hand_check_catches_a_factor_of_two(tmp_path):
     (tmp_path / "build" / "b" / "char").mkdir(parents=True)
     (tmp_path / "build" / "b" / "lib").mkdir(parents=True)

@@ -12,9 +12,9 @@ module sarco_a__rng_eqlatch_s (EQ, VGND, VNB, VPB, VPWR, Q);
   always @(EQ) if (EQ !== 1'b0) q_bit = 1'bx; else q_bit = $random;
   assign Q = q_bit;
   specify
-    // cell_rise of sarco_a__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (negedge EQ => (Q : 1'b1)) = (4.5942, 4.5942);
     // cell_fall of sarco_a__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (posedge EQ => (Q : 1'b0)) = (0.9834, 0.9834);
+    (negedge EQ => (Q : 1'b0)) = (1.9142, 1.9142);
+    // cell_rise of sarco_a__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
+    (posedge EQ => (Q : 1'b1)) = (0.4123, 0.4123);
   endspecify
 endmodule

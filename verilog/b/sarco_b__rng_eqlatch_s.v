@@ -12,9 +12,9 @@ module sarco_b__rng_eqlatch_s (EQ, VGND, VNB, VPB, VPWR, Q);
   always @(EQ) if (EQ !== 1'b0) q_bit = 1'bx; else q_bit = $random;
   assign Q = q_bit;
   specify
-    // cell_rise of sarco_b__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (negedge EQ => (Q : 1'b1)) = (5.0226, 5.0226);
     // cell_fall of sarco_b__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (posedge EQ => (Q : 1'b0)) = (1.0723, 1.0723);
+    (negedge EQ => (Q : 1'b0)) = (1.9775, 1.9775);
+    // cell_rise of sarco_b__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
+    (posedge EQ => (Q : 1'b1)) = (0.4326, 0.4326);
   endspecify
 endmodule

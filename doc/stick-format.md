@@ -247,7 +247,7 @@ fingers, with its terminals on the mirrored nets.
 
 A variant compacted from another cell's stick (`sarco compact --stick`), such as the latch study's,
 is tested with `--variant-of` naming that cell, and the build folder that holds it:
-`python -m sarco.symmetry -T b eqlatch_core_a4 V1 V2 --build build/study --variant-of rng_eqlatch_1`.
+`python -m sarco.symmetry -T b eqlatch_core_a4 V1 V2 --build build/study --variant-of rng_eqlatch_s`.
 The stick must then be of the cell named, as it must otherwise be of the cell tested.
 
 ## 8. Poly contact heights

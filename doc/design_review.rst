@@ -317,16 +317,11 @@ and their fixes are listed below.
      - None yet. The symmetry test names Q's pad as the one shape left out of its comparison.
      - ``make symmetry-a``, ``make symmetry-b`` print it as its own row.
    * - L12
-     - The latch study's core flavour (nfet_01v8_lvt with pfet_01v8_lvt) cannot hold V1 = V2 with
-       EQ high above alpha 1 at ss_100C_1v60 and above alpha 2 at tt_025C_1v80
-       (2 g_eq / (G_m - g_ds) of 0.62 at alpha 2, ss, and 0.86 at alpha 4, tt). V_S rises toward
-       VPWR with alpha, so the nfet equaliser loses its overdrive. Such a variant has no equalised
-       start, and the high-alpha low-vt latch of the latch paper cannot be drawn with this
-       topology.
+     - An nfet equaliser cannot hold V1 = V2 on the core flavour above alpha 2, so rng_eqlatch_s
+       took logic devices against the request's device rule.
      - high
-     - None in this change. Each failing variant is reported with its operating point and its
-       reason. A complementary equaliser needs split gates in the compactor.
-     - ``failed_<corner>.csv`` of ``make sweep`` and ``study/report.md`` section 1.
+     - Six lvt pfets on EQB join the nfet; core devices.
+     - Rows ``eqlatch_s_core_models``, ``eqlatch_s_trip_offset``; ``study/report.md``.
    * - L13
      - Every variant whose pfets fold into three or more fingers had V1 and V2 capacitances apart
        by more than the locked 0.5 % (logic alpha 4: 1.29 % in A, 0.57 % in B; logic alpha 24:
@@ -350,8 +345,8 @@ and their fixes are listed below.
      - high
      - The logic flavour's first stages now switch above V_S instead: a weak 0.42 x 1.0 um
        nfet_01v8 against a 0.64 um pfet_01v8_hvt switches at 0.84 V (tt) and 0.755 V (ss), so
-       their gain at V_S is -0.36 and -1.3, and Q stands at VGND while EQ is high. rng_eqlatch_s
-       now erases the last bit in 1.9 ns at tt and 4.4 ns at ss in A, 2.1 and 4.9 ns in B (characterisation), at 1 and 2 sites more width (17 sites in A and in B). The characterisation, its second calculations,
+       their gain at V_S is -0.36 and -1.3, and Q stands at VGND while EQ is high. rng_eqlatch_s,
+       then of the logic flavour, erased the last bit in 1.9 ns at tt and 4.4 ns at ss in A, 2.1 and 4.9 ns in B (characterisation), at 17 sites in A and in B. The characterisation, its second calculations,
        the Liberty, the Verilog and the study's late-bit figures take Q's level with EQ high from
        the cell (``[latch] q_with_eq_high`` in ``cell.toml``, and the study's operating point).
        Tried before: an lvt first-stage nfet (1.4 and 5.5 ns on the schematic), which is not

@@ -34,7 +34,7 @@ below says otherwise.
 | fill_1, fill_4 | fill of one and four sites, the template's rails, nwell, implants and hvtp across a gap (template B only) | none |
 | rng_eqlatch_1 | TRNG entropy latch at alpha = 1 (Q = V1 through two stages, the same on V2) | lvt core, L 0.5 um |
 | rng_dfrtp_1 | capture flop: positive-edge D flip-flop, static master-slave, active-low asynchronous reset (RESET_B) | nfet_01v8, pfet_01v8_hvt |
-| rng_eqlatch_s | the same latch at the latch study's high alpha and flavour (`study/choice.toml`) | nfet_01v8 and pfet_01v8_hvt core, L 0.5 um |
+| rng_eqlatch_s | the latch at the latch study's high alpha (`study/choice.toml`), with a complementary equaliser | lvt core, L 0.5 um; nfet_01v8_lvt on EQ and six pfet_01v8_lvt on EQB |
 
 conb_1 drives synthesis' constants (HI for 1, LO for 0). Its pfet pulls HI to VPWR and is gated
 by LO, and its nfet pulls LO to VGND and is gated by HI, so no gate is tied to a rail. The two gates
@@ -90,20 +90,24 @@ schematic, template B at tt) slows the loop to 1.6 to 1.8 times the schematic's 
 | B | tt_025C_1v80 | 58.5 | 201 | 56.5 | 1.04 |
 | B | ss_100C_1v60 | 127.6 | 112 | 123.6 | 1.03 |
 
-rng_eqlatch_s resolves about four times slower than rng_eqlatch_1 and draws a fifth of its static
-current with EQ high. It needs EQ high for 2.1 ns at tt and 4.9 ns at ss (template B) to erase the
-last bit, against 1.6 and 4.5 ns for rng_eqlatch_1 (characterisation of a02ad0a). Its Liberty states all three. The latch study's
-report (`study/report.md`) gives why alpha 2 of the logic flavour was chosen.
+rng_eqlatch_s is the latch at alpha 8 on the core devices. V_S rises toward VPWR with alpha and
+takes the overdrive of an nfet equaliser with it, so beside the nfet on EQ it has three
+pfet_01v8_lvt (0.48/0.35 um) on EQB each side of the axis, and EQB comes from an lvt inverter each
+side. The equalised state holds with 2 g_eq / (G_m - g_ds) of 3.3 at tt (template B, reduced
+sweep of 2e87e8f). V1's and V2's crossing wires each run between an EQ track and the EQB track, so
+that EQ's fall and EQB's rise couple alike into both nodes; a layout with EQ on one side of the
+crossing and EQB on the other moved the trip by 3.4 mV. The cell takes 51 sites in template A and
+45 in B. From the characterisation of 6052438 (template B, tt and ss): EQ to Q from a 50 uV start
+takes 1.37 and 2.20 ns against 1.16 and 2.02 ns for rng_eqlatch_1, the static power with EQ high
+is 89 and 40 uW against 32 and 14 uW, EQ's capacitance is 13 fF against 1.1 fF, and EQ high for
+1.00 and 1.67 ns erases the last bit against 1.64 and 4.54 ns. Its Liberty states them. The latch
+study's report (`study/report.md`) gives why alpha 8 was chosen.
 
-rng_eqlatch_1 holds Q at VPWR while EQ is high. When EQ falls the latch resolves to a random bit,
-and a 0 brings Q down. When EQ rises again after a 0, Q returns to VPWR. rng_eqlatch_s holds Q at
-VGND while EQ is high instead, because its first buffer stage switches above the logic core's
-switching voltage (0.84 V against 0.70 V at tt), so a 1 brings Q up and EQ's rise brings it back
-down. A first stage switching below it, as rng_eqlatch_1's does, would stand too near it and slow
-the erase. A bit still
-unresolved at the capture edge reads as Q's level with EQ high. Each Liberty carries both edges
-(`falling_edge` for the decision, `rising_edge` for the erase), the pin capacitance, internal
-energy, leakage with EQ high and low, and EQ's minimum high time.
+Both latches hold Q at VPWR while EQ is high, since their first buffer stage switches below the
+core's V_S. When EQ falls the latch resolves to a random bit, and a 0 brings Q down. When EQ
+rises again after a 0, Q returns to VPWR. A bit still unresolved at the capture edge reads as 1.
+Each Liberty carries both edges (`falling_edge` for the decision, `rising_edge` for the erase),
+the pin capacitance, internal energy, leakage with EQ high and low, and EQ's minimum high time.
 
 ## 3. Building
 
@@ -173,9 +177,11 @@ disagree with the netlist at any device or pin (design review L25).
 
 ## 5. The latch study
 
-The latch's netlist takes alpha (the core's PMOS:NMOS width ratio) and the core's flavour as
-parameters: `core` is nfet_01v8_lvt with pfet_01v8_lvt, `logic` is nfet_01v8 with pfet_01v8_hvt.
-Every variant at alpha 1, 2, 4, 8, 12, 17 and 24 is compacted from the latch's own stick, extracted
+The study sweeps alpha (the core's PMOS:NMOS width ratio) in two flavours, each drawn from one
+latch's netlist and stick: `core` (nfet_01v8_lvt with pfet_01v8_lvt) from rng_eqlatch_s, whose
+equaliser adds pfet_01v8_lvt on EQB to the nfet on EQ, and `logic` (nfet_01v8 with pfet_01v8_hvt)
+from rng_eqlatch_1, with the nfet alone. Every variant at alpha 1, 2, 4, 8, 12, 17 and 24 is
+compacted from its latch's stick, extracted
 with `signoff extract` (`make variants-b`, listed in `study/variants_b.toml`) and simulated at both
 corners by `python -m study.sweep`, one ngspice session a corner. `make sweep` runs 100 noisy copies
 a point and writes `study/report.md` with its plots under `build/study/plots`. CI runs a reduced

@@ -13,8 +13,8 @@ module sarco_a__rng_eqlatch_s (EQ, VGND, VNB, VPB, VPWR, Q);
   assign Q = q_bit;
   specify
     // cell_fall of sarco_a__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (negedge EQ => (Q : 1'b0)) = (1.9142, 1.9142);
+    (negedge EQ => (Q : 1'b0)) = (1.7286, 1.7286);
     // cell_rise of sarco_a__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (posedge EQ => (Q : 1'b1)) = (0.4123, 0.4123);
+    (posedge EQ => (Q : 1'b1)) = (0.4461, 0.4461);
   endspecify
 endmodule

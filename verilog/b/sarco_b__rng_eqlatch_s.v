@@ -13,8 +13,8 @@ module sarco_b__rng_eqlatch_s (EQ, VGND, VNB, VPB, VPWR, Q);
   assign Q = q_bit;
   specify
     // cell_fall of sarco_b__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (negedge EQ => (Q : 1'b0)) = (1.9775, 1.9775);
+    (negedge EQ => (Q : 1'b0)) = (1.7994, 1.7994);
     // cell_rise of sarco_b__tt_025C_1v80.lib at input transition 0.15 ns, load 0.006 pF
-    (posedge EQ => (Q : 1'b1)) = (0.4326, 0.4326);
+    (posedge EQ => (Q : 1'b1)) = (0.4774, 0.4774);
   endspecify
 endmodule

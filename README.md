@@ -90,18 +90,18 @@ schematic, template B at tt) slows the loop to 1.6 to 1.8 times the schematic's 
 | B | tt_025C_1v80 | 58.5 | 201 | 56.5 | 1.04 |
 | B | ss_100C_1v60 | 127.6 | 112 | 123.6 | 1.03 |
 
-rng_eqlatch_s is the latch at alpha 8 on the core devices. V_S rises toward VPWR with alpha and
+rng_eqlatch_s is the latch at alpha 4 on the core devices. V_S rises toward VPWR with alpha and
 takes the overdrive of an nfet equaliser with it, so beside the nfet on EQ it has three
 pfet_01v8_lvt (0.48/0.35 um) on EQB each side of the axis, and EQB comes from an lvt inverter each
-side. The equalised state holds with 2 g_eq / (G_m - g_ds) of 3.3 at tt (template B, reduced
-sweep of 2e87e8f). V1's and V2's crossing wires each run between an EQ track and the EQB track, so
-that EQ's fall and EQB's rise couple alike into both nodes; a layout with EQ on one side of the
-crossing and EQB on the other moved the trip by 3.4 mV. The cell takes 51 sites in template A and
-45 in B. From the characterisation of 6052438 (template B, tt and ss): EQ to Q from a 50 uV start
-takes 1.37 and 2.20 ns against 1.16 and 2.02 ns for rng_eqlatch_1, the static power with EQ high
-is 89 and 40 uW against 32 and 14 uW, EQ's capacitance is 13 fF against 1.1 fF, and EQ high for
-1.00 and 1.67 ns erases the last bit against 1.64 and 4.54 ns. Its Liberty states them. The latch
-study's report (`study/report.md`) gives why alpha 8 was chosen.
+side. The equalised state holds with 2 g_eq / (G_m - g_ds) of 4.2 at tt and 3.7 at ss (template B,
+reduced sweep of 8fccbdf). V1's and V2's crossing wires each run between an EQ track and the EQB
+track, so that EQ's fall and EQB's rise couple alike into both nodes, which keeps the trip offset
+within the 500 uV of the row eqlatch_s_trip_offset. The cell takes 41 sites in template A and 38 in
+B. From the characterisation of 8fccbdf (template B, tt and ss): EQ to Q from a 50 uV start takes
+1.28 and 2.13 ns against 1.16 and 2.02 ns for rng_eqlatch_1, the static power with EQ high is 68 and
+30 uW against 32 and 14 uW, EQ's capacitance is 12 fF against 1.4 fF, and EQ high for 0.80 and 1.62
+ns erases the last bit against 1.64 and 4.54 ns. Its Liberty states them. The latch study's report
+(`study/report.md`) gives why alpha 4 was chosen.
 
 Both latches hold Q at VPWR while EQ is high, since their first buffer stage switches below the
 core's V_S. When EQ falls the latch resolves to a random bit, and a 0 brings Q down. When EQ

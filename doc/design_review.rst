@@ -663,3 +663,9 @@ covers each are listed below (S11 above is its CI cost).
        to 22 ps (A, tt, 10 ps edges: 33.8 to 45.2 ps). The pulse-width runs (CLK high and low)
        still start from a clear, and whether a captured state moves them was not measured.
      - ``test_setup_and_hold_start_from_a_captured_state``; ``python -m char.checks`` (setup rows).
+   * - T7
+     - README statements read wider than their conditions: random bits and the erase assume
+       nominal devices, EQ's erase time a bare Q, D's capacitance averages two states, two corners.
+     - low
+     - Words added where each is stated.
+     - None: documents only.

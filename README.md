@@ -22,8 +22,9 @@ database unit of 1 nm, and its coordinates lie on the 5 nm grid.
 
 ## 2. Cells
 
-Every cell is built in both templates as `sarco_a__NAME` and `sarco_b__NAME` unless the table
-below says otherwise.
+Every cell is built in both templates as `sarco_a__NAME` and `sarco_b__NAME` unless the table below
+says otherwise. The cells are characterised at tt_025C_1v80 and ss_100C_1v60 only. At 1.6 V some of
+them are slower when colder, so ss_100C_1v60 does not bound their delays below 100 C.
 
 | cell | function | devices |
 |---|---|---|
@@ -58,9 +59,9 @@ The table below gives the flop's main figures at 0.07 ns and 3.5 fF for delays a
 each axis for constraints, from the characterisation of commit 71b323c (`make`, extracted cells),
 and setup with D rising from that of a02ad0a, where setup and hold runs start from a state that a
 CLK pulse captured (after a clear by RESET_B the master switches sooner, and setup with D rising
-came out 8 to 22 ps shorter).
-A negative hold means that D may change that long before CLK's rise, a negative recovery that
-RESET_B may be released that long after it.
+came out 8 to 22 ps shorter). A negative hold means that D may change that long before CLK's rise, a
+negative recovery that RESET_B may be released that long after it. D's capacitance is the mean of
+its values with CLK low and with CLK high; with CLK low it is larger.
 
 | figure | A tt | A ss | B tt | B ss |
 |---|---|---|---|---|
@@ -100,14 +101,17 @@ within the 500 uV of the row eqlatch_s_trip_offset. The cell takes 41 sites in t
 B. From the characterisation of 8fccbdf (template B, tt and ss): EQ to Q from a 50 uV start takes
 1.28 and 2.13 ns against 1.16 and 2.02 ns for rng_eqlatch_1, the static power with EQ high is 68 and
 30 uW against 32 and 14 uW, EQ's capacitance is 12 fF against 1.4 fF, and EQ high for 0.80 and 1.62
-ns erases the last bit against 1.64 and 4.54 ns. Its Liberty states them. The latch study's report
-(`study/report.md`) gives why alpha 4 was chosen.
+ns erases the last bit against 1.64 and 4.54 ns (with no load on Q; a load on Q lengthens it). Its
+Liberty states them. The latch study's report (`study/report.md`) gives why alpha 4 was chosen.
 
 Both latches hold Q at VPWR while EQ is high, since their first buffer stage switches below the
-core's V_S. When EQ falls the latch resolves to a random bit, and a 0 brings Q down. When EQ
-rises again after a 0, Q returns to VPWR. A bit still unresolved at the capture edge reads as 1.
-Each Liberty carries both edges (`falling_edge` for the decision, `rising_edge` for the erase),
-the pin capacitance, internal energy, leakage with EQ high and low, and EQ's minimum high time.
+core's V_S. With nominal devices the latch resolves to a random bit when EQ falls, and a 0 brings Q
+down. Device mismatch, which is not characterised here, gives each latch a static offset that the
+latch paper expects a per-die calibration to cancel, and it can lengthen the EQ high time that
+erases the last bit. When EQ rises again after a 0, Q returns to VPWR. A bit still unresolved at the
+capture edge reads as 1. Each Liberty carries both edges (`falling_edge` for the decision,
+`rising_edge` for the erase), the pin capacitance, internal energy, leakage with EQ high and low,
+and EQ's minimum high time.
 
 ## 3. Building
 

@@ -195,14 +195,20 @@ def device_sum(log, devices, parts=COMPONENTS):
     return total
 
 
-def pull_ups(sub, name, kind="pfet"):
-    """The pfets (or every fet, kind "fet") of a subcircuit as ngspice device paths, and the print
-    lines of their currents."""
-    pfets = []
+def fets(sub, kind="pfet"):
+    """(ngspice device path, netlist words) of each fet of a subcircuit whose model names kind."""
+    out = []
     for _, words in sub[2]:
         model = [w for w in words[1:] if "=" not in w][-1:]
         if words[0][0].lower() == "x" and model and kind in model[0].lower():
-            pfets.append(f"m.xdut.{words[0].lower()}.m{model[0].lower()}")
+            out.append((f"m.xdut.{words[0].lower()}.m{model[0].lower()}", words))
+    return out
+
+
+def pull_ups(sub, name, kind="pfet"):
+    """The pfets (or every fet, kind "fet") of a subcircuit as ngspice device paths, and the print
+    lines of their currents."""
+    pfets = [path for path, _ in fets(sub, kind)]
     if not pfets:
         raise CharError(f"{name}: no {kind} in the netlist for the leakage sum")
     return pfets, "\n".join(f"print @{d}[{p}]" for d in pfets for p in COMPONENTS)
@@ -212,12 +218,8 @@ def supply_pfets(sub, name):
     """The pfets as (ngspice device path, components) whose currents the supply gives: every component
     of a pfet with its source or drain on VPWR, and of any other pfet, such as an equaliser between
     the latch's nodes, only those that flow to its body (VPB); with the print lines of their currents."""
-    devices = []
-    for _, words in sub[2]:
-        model = [w for w in words[1:] if "=" not in w][-1:]
-        if words[0][0].lower() == "x" and model and "pfet" in model[0].lower():
-            on_rail = "vpwr" in (words[1].lower(), words[3].lower())
-            devices.append((f"m.xdut.{words[0].lower()}.m{model[0].lower()}", COMPONENTS if on_rail else BODY))
+    devices = [(path, COMPONENTS if "vpwr" in (words[1].lower(), words[3].lower()) else BODY)
+               for path, words in fets(sub)]
     if not any(parts == COMPONENTS for _, parts in devices):
         raise CharError(f"{name}: no pfet on VPWR in the netlist for the leakage sum")
     return devices, "\n".join(f"print @{d}[{p}]" for d, _ in devices for p in COMPONENTS)

@@ -672,5 +672,5 @@ covers each are listed below (S11 above is its CI cost).
    * - T8
      - The README called rng_eqlatch_s's t_d figures EQ to Q; Q moves 0.3 to 0.9 ns later.
      - low
-     - The figures are named t_d, and the Liberty's falling_edge arc is quoted for EQ to Q.
+     - The figures are named t_d, and the Liberty's falling_edge arc is named for EQ to Q.
      - None: documents only.

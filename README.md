@@ -100,10 +100,10 @@ track, so that EQ's fall and EQB's rise couple alike into both nodes, which keep
 within the 500 uV of the row eqlatch_s_trip_offset. The cell takes 41 sites in template A and 38 in
 B. From the characterisation of 8fccbdf (template B, tt and ss): t_d, from EQ's fall to |V1 - V2| =
 VDD/3 from a 50 uV start, is 1.28 and 2.13 ns against 1.16 and 2.02 ns for rng_eqlatch_1 (Q moves
-later: the Liberty's `falling_edge` arc from EQ to Q gives 1.72 and 2.89 ns against 1.45 and 2.45 ns
-at EQ 0.01 ns and Q 0.5 fF), the static power with EQ high is 68 and 30 uW against 32 and 14 uW,
-EQ's capacitance is 12 fF against 1.4 fF, and EQ high for 0.80 and 1.62 ns erases the last bit against 1.64 and 4.54 ns (with no load on Q; a load on Q lengthens it). Its
-Liberty states them. The latch study's report (`study/report.md`) gives why alpha 4 was chosen.
+later, as the Liberty's `falling_edge` arc from EQ to Q gives), the static power with EQ high is 68
+and 30 uW against 32 and 14 uW, EQ's capacitance is 12 fF against 1.4 fF, and EQ high for 0.80 and
+1.62 ns erases the last bit against 1.64 and 4.54 ns (with no load on Q; a load on Q lengthens it).
+Its Liberty states them. The latch study's report (`study/report.md`) gives why alpha 4 was chosen.
 
 Both latches hold Q at VPWR while EQ is high, since their first buffer stage switches below the
 core's V_S. With nominal devices the latch resolves to a random bit when EQ falls, and a 0 brings Q
